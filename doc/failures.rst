@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while the macro was designed, with its cause and the fix.
+
+Strike swing off by up to 0.67 V
+--------------------------------
+
+The first strike bench ran with a 100 ps time-step limit. The struck-node swings came out up to
+0.67 V apart between cases that are mirror images (x0 and x2), so the figures depended on the
+time step rather than the circuit. The 10 ps rise of the strike current was stepped over. The
+bench now limits the step to 10 ps, and 20 ps was found within 0.05 V of it.
+
+Sense amplifier always chose one side
+-------------------------------------
+
+The first StrongARM latch drove the set-reset NAND gates straight from its outputs, and it decided
+the same way even with 40 mV against it. The input capacitance of the two NAND gates depended on
+the latch state, about 1 fF of imbalance on a 5 fF node. Each latch output now drives a
+two-inverter buffer, whose first inverter has a low threshold so that it ignores the common-mode
+dip, and the set-reset latch hangs on the buffers.
+
+Sense amplifier offset of 14 mV
+-------------------------------
+
+With reset PMOS of 0.42/0.15 the offset sigma was 14 mV at tt, against a budget of 15 mV. The reset
+devices still conduct while SAE rises, and their threshold mismatch adds to the offset, as did the
+small latch NMOS. Larger reset devices, latch NMOS and input pair and a halved tail brought the
+sigma to 5 mV at tt, ss and sf (30 fixed-seed samples each). The SAE load roughly trebled, and the
+access time at tt rose from 1.22 to 1.60 ns.
+
+Sequencer registers merged
+--------------------------
+
+Yosys merged the register of the array switch gate into that of the trickle segment, and the
+WL_CLAMP register into that of the last segment, because each pair has the same next-state logic.
+The netlist would have joined two ports of the sequencer. The registers are now kept apart, and
+the SPICE writer refuses two ports on one net.
+
+Leaking switches
+----------------
+
+An open array switch of 200 um at L = 0.15 leaks 3.2 nA/um at ff and 85 C, about 640 nA against
+the 160 nA of the whole array, which holds VDDA near VDD in power-down. Every switch now has
+L = 0.18, which leaks about 80 times less.
+
+Power-down operating point out of reach
+---------------------------------------
+
+The wakeup and retention benches were written to start from the power-down operating point, with
+the retained pattern given to ngspice as ``.nodeset`` on the cell nodes. For the whole macro the
+operating point ran past ten minutes at tt. With gmin stepping it settled all 256 cells at their
+metastable point, which drew a crowbar current and pulled VDDA to 0.55 V. Holding the low node of
+every cell with ``.ic``, forcing VDDP, using KLU and returning to the default gmin did not bring it
+under ten minutes. The benches now start with ``uic`` from a consistent power-down state, and the
+retention limit is not measured yet.
+
+Floating periphery rail
+-----------------------
+
+In power-down VDDP floated at about 90 mV, set only by the leakage of the open switch against
+the periphery, so every periphery node had a level that no device defined. The sleep header now
+has a small NMOS from VDDP to ground, gated by the trickle segment's gate, which holds VDDP at
+ground while the trickle is open and turns off as it closes.
+
+Array bench run time
+--------------------
+
+The first whole-array run with Sparse 1.3 took 27.7 CPU minutes at tt, against a budget of 15.
+With KLU it took 13.1 minutes, and the macro benches now use KLU.

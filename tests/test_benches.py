@@ -1,0 +1,104 @@
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import benches  # noqa: E402
+
+
+def test_committed_decks_match_generator(tmp_path):
+    subprocess.run([sys.executable, ROOT / "scripts/benches.py", "--out", tmp_path], check=True)
+    for name in benches.BENCHES:
+        assert (tmp_path / f"{name}.sp").read_text() == (ROOT / "benches" / f"{name}.sp").read_text(), name
+
+
+def run_checks(tmp_path, bench, q_wave, extra=()):
+    """Run the bench's read checks on a made-up q waveform with a 1.8 V supply."""
+    stop = benches.edge_time(max(edge for edge, _, _ in bench.reads) + 1)
+    deck = [
+        "read check on known waveforms",
+        bench.stimulus.pwl("clk").replace("{vdd}", "1.8"),
+        "rclk clk_src clk 1",
+        "vbench vbench 0 1.8",
+        f"vq q 0 pwl({q_wave})",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {stop}",
+        "let supply = v(vbench)[0]",
+        "let half = supply / 2",
+        *bench.read_checks(),
+        "let worst_ns = worst * 1e9",
+        "echo \"worst_ns = $&worst_ns\"",
+        "echo \"errors = $&errors\"",
+        *extra,
+        ".endc",
+        ".end",
+    ]
+    path = tmp_path / "check.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return float(found["worst_ns"]), float(found["errors"])
+
+
+def slice_reads(values):
+    bench = benches.Bench(slice_top=True)
+    for index, value in enumerate(values):
+        bench.access(2 + index, index, False, [value])
+    bench.clock(3 + len(values))
+    return bench
+
+
+def edges_of(bench, moves):
+    """PWL text for q that moves `delay` after the clock's rising edge on each read, to the given level."""
+    points = ["0 0"]
+    for (edge, _, _), (delay, level) in zip(bench.reads, moves):
+        at = benches.edge_time(edge) + delay
+        old = points[-1].split()[1]
+        points += [f"{at - 50e-12:.6g} {old}", f"{at + 50e-12:.6g} {level}"]
+    return " ".join(points)
+
+
+@pytest.mark.parametrize("delays", [(2e-9, 3e-9), (3e-9, 2e-9)])
+def test_worst_access_is_the_slower_read_in_either_order(tmp_path, delays):
+    bench = slice_reads([0, 1, 0])
+    q = edges_of(bench, [(1e-9, 0), (delays[0], 1.8), (delays[1], 0)])
+    worst, errors = run_checks(tmp_path, bench, q)
+    assert errors == 0
+    assert worst == pytest.approx(3.0, abs=0.06)
+
+
+def test_wrong_read_is_counted(tmp_path):
+    bench = slice_reads([0, 1, 1])
+    q = edges_of(bench, [(1e-9, 0), (2e-9, 1.8), (2e-9, 0)])
+    _, errors = run_checks(tmp_path, bench, q)
+    assert errors == 1
+
+
+def test_falling_read_is_timed_on_its_own_edge(tmp_path):
+    bench = slice_reads([1, 0])
+    q = edges_of(bench, [(1e-9, 1.8), (4e-9, 0)])
+    worst, errors = run_checks(tmp_path, bench, q)
+    assert errors == 0
+    assert worst == pytest.approx(4.0, abs=0.06)
+
+
+@pytest.mark.parametrize("word, data", [(16, [1]), (-1, [0]), (3, [2]), (3, [0, 1])])
+def test_bad_access_is_refused(word, data):
+    bench = benches.Bench(slice_top=True)
+    with pytest.raises(ValueError):
+        bench.access(3, word, False, data)
+
+
+def test_march_is_march_c_minus():
+    operations = list(benches.march_elements())
+    assert len(operations) == 160
+    assert [op for op in operations if not op[1]][:2] == [(0, False, 0), (1, False, 0)]
+    assert operations[16:18] == [(0, False, 0), (0, True, 1)]
+    assert operations[80:82] == [(15, False, 0), (15, True, 1)]
+    assert operations[-1] == (15, False, 0)

@@ -1,0 +1,106 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -100 -360 0 1 {name=p1 lab=bl}
+C {devices/iopin.sym} -100 -320 0 1 {name=p2 lab=blb}
+C {devices/iopin.sym} -100 -280 0 1 {name=p3 lab=pre_b}
+C {devices/iopin.sym} -100 -240 0 1 {name=p4 lab=vddp}
+T {precharge: small, a written line has 5 ns to recover} 260 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=MPP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -190 0 1 {name=l1 sig_type=std_logic lab=vddp}
+C {devices/lab_pin.sym} 180 -160 0 0 {name=l2 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 220 -130 0 1 {name=l3 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 220 -160 0 1 {name=l4 sig_type=std_logic lab=vddp}
+T {precharge: small, a written line has 5 ns to recover} 960 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=MPP2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -190 0 1 {name=l5 sig_type=std_logic lab=vddp}
+C {devices/lab_pin.sym} 880 -160 0 0 {name=l6 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l7 sig_type=std_logic lab=blb}
+C {devices/lab_pin.sym} 920 -160 0 1 {name=l8 sig_type=std_logic lab=vddp}
+T {equalise: minimum, the precharge does the work} 1660 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -160 0 0 {name=MPE
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -190 0 1 {name=l9 sig_type=std_logic lab=blb}
+C {devices/lab_pin.sym} 1580 -160 0 0 {name=l10 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l11 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 1620 -160 0 1 {name=l12 sig_type=std_logic lab=vddp}
+T {keeper: minimum, holds the high line against 16 cells of leakage} 2360 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -160 0 0 {name=MPK1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 -190 0 1 {name=l13 sig_type=std_logic lab=vddp}
+C {devices/lab_pin.sym} 2280 -160 0 0 {name=l14 sig_type=std_logic lab=blb}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l15 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 2320 -160 0 1 {name=l16 sig_type=std_logic lab=vddp}
+T {keeper: minimum, holds the high line against 16 cells of leakage} 260 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPK2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l17 sig_type=std_logic lab=vddp}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=bl}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l19 sig_type=std_logic lab=blb}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l20 sig_type=std_logic lab=vddp}
