@@ -20,12 +20,16 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# a macro run takes about 4 GB in ngspice, so the runs side by side are limited by memory
+# as well as by cores
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ {n = int($$2 / 4800000); if (n > cores) n = cores; if (n < 1) n = 1; print n}' /proc/meminfo)
+
 test: build
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 march: build

@@ -63,7 +63,8 @@ loads included.
      - 30 s
      - 16
 
-The whole CI run on 8 cores is recorded in the closing notes of each landing.
+A run of the macro takes about 3.9 GB in ngspice (measured on the retention bench at ff), so
+``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
 
 Power-down start
 ----------------

@@ -68,3 +68,11 @@ Array bench run time
 
 The first whole-array run with Sparse 1.3 took 27.7 CPU minutes at tt, against a budget of 15.
 With KLU it took 13.1 minutes, and the macro benches now use KLU.
+
+Simulations killed for memory
+-----------------------------
+
+The first whole CI run started one ngspice run for each of the eight cores. Every run of the
+macro takes about 3.9 GB, and the kernel killed the wakeup and retention runs when the machine's
+24 GB ran out. The test target now gives ``signoff run`` one job for each 4.8 GB of memory, at most
+one for each core.
