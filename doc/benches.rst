@@ -14,7 +14,8 @@ Cost
 ----
 
 The figures below come from single ``signoff sim`` runs at tt on the schematic, on the 8-core
-development machine. Device counts are the MOSFETs after flattening, the bench's drivers and
+development machine, except the march bench's time points, which come from the ``signoff run`` of
+the whole configuration. There the march took 12 to 14 CPU minutes at every corner. Device counts are the MOSFETs after flattening, the bench's drivers and
 loads included.
 
 .. list-table::
@@ -41,7 +42,7 @@ loads included.
    * - march
      - slice
      - about 1,020
-     - not recorded
+     - 31,526
      - 12.0 min
      - 5
    * - array

@@ -76,3 +76,11 @@ The first whole CI run started one ngspice run for each of the eight cores. Ever
 macro takes about 3.9 GB, and the kernel killed the wakeup and retention runs when the machine's
 24 GB ran out. The test target now gives ``signoff run`` one job for each 4.8 GB of memory, at most
 one for each core.
+
+Retained cells read against the full supply
+-------------------------------------------
+
+The wakeup bench first judged the cells at PD release against half the supply. In power-down a
+high node sits at VDDA, which starts at 0.4 VDD, so all 128 cells that store a one were counted
+as lost although every read and the final state of all 256 cells were right. The check at release
+now uses half of VDDA at that moment.

@@ -403,9 +403,9 @@ def wakeup_bench():
     control = [
         f"tran 20p {number(stop)} 0 200p uic",
         "let supply = v(vbench)[0]", "let half = supply / 2",
-        "let release_errors = 0",
-        *bench.state_checks(pattern, "release_errors", at=release),
         f"meas tran vdda_release find v(xdut.vdda) at={number(release)}",
+        "let release_errors = 0",
+        *bench.state_checks(pattern, "release_errors", at=release, level="vdda_release / 2"),
         f"meas tran vddp_release find v(xdut.vddp) at={number(release)}",
         f"meas tran supply_peak min i(vsup) from={number(release)} to={number(read_edge)}",
         f"meas tran vdd_low min v(vdd) from={number(release)} to={number(read_edge)}",

@@ -102,3 +102,26 @@ def test_march_is_march_c_minus():
     assert operations[16:18] == [(0, False, 0), (0, True, 1)]
     assert operations[80:82] == [(15, False, 0), (15, True, 1)]
     assert operations[-1] == (15, False, 0)
+
+
+def test_state_check_reads_cells_against_the_given_level(tmp_path):
+    """Cells held at 0.7 V count as high against half of a 0.72 V rail, and as low against half of 1.8 V."""
+    bench = benches.Bench(slice_top=True)
+    stored_one = [word for word in range(benches.WORDS) if benches.checkerboard(word, 0)]
+    lines = ["state check on known levels", "vclk clk 0 0", "vrail rail 0 0.72"]
+    for word in range(benches.WORDS):
+        path = benches.cell_path("xdut", word, None)
+        high = 0.7 if word in stored_one else 0.0
+        lines += [f"v{word}a {path}.x0 0 {high}", f"v{word}b {path}.x2 0 {high}"]
+    at = 1e-9
+    lines += [".control", "set num_threads=1", "tran 10p 2n", "let half = 0.9",
+              "meas tran rail_level find v(rail) at=1n", "let low_rail = 0", "let full_rail = 0",
+              *bench.state_checks(benches.checkerboard, "low_rail", at=at, level="rail_level / 2"),
+              *bench.state_checks(benches.checkerboard, "full_rail", at=at),
+              "echo \"low_rail = $&low_rail\"", "echo \"full_rail = $&full_rail\"", ".endc", ".end"]
+    path = tmp_path / "state.sp"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    assert float(found["low_rail"]) == 0
+    assert float(found["full_rail"]) == 2 * len(stored_one)

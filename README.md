@@ -22,19 +22,19 @@ pfet_01v8 only.
 
 ## Results
 
-Figures from the schematic, at the typical corner unless stated, from `signoff sim` runs of the
-benches named. Every row is judged again at every corner of the specification by `signoff run`
+Figures from the schematic, from the benches named, run by `signoff sim` at the typical corner and
+by `signoff run` at the other corners. Every row is judged again at every corner of the specification by `signoff run`
 in CI, whose table in `build/signoff/pegrise/` is the record. No figure here comes from an extracted
 layout or from the model, neither of which exists yet.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
 | Upsets after a 150 fC strike on any storage node, both states | 0 | 0 at tt, ss, ff, sf and fs | strike |
-| Read access, clock edge to Q | 5 ns at ss and sf with mismatch | 1.66 ns at tt, no mismatch | access |
-| March C- read errors, slice | 0 | 0 | march |
+| Read access, clock edge to Q | 5 ns at ss and sf with mismatch | 2.53 ns, worst of ss and sf at -40 and 85 C with six mismatch samples (1.66 ns at tt) | access |
+| March C- read errors, slice | 0 | 0 at tt, ss, ff, sf and fs | march |
 | Whole-array checkerboard errors, reads and final cell states | 0 | 0 | array |
 | Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.32 mW | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101 ns | wakeup |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101 to 102 ns at all five corners, peak supply current at most 9.3 mA and droop at most 40 mV (ff) | wakeup |
 | Bits lost across power-down and wake-up | 0 | 0 | wakeup |
 | Array and clamp current in retention | 5 uA at ff and 85 C | at most 0.59 uA at ff | retention |
 | Retention voltage above the data-retention limit | 0.2 V | not measured yet | retention |
