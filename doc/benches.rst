@@ -66,6 +66,9 @@ loads included.
 
 A run of the macro takes about 3.9 GB in ngspice (measured on the retention bench at ff), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
+On the 8-core, 24 GB development machine that is five at a time, and the whole CI run
+(``bash .ci/run`` in a fresh clone with an empty HOME) took 1,932 s, of which ``signoff run`` spent
+1,910 s on the benches. The longest single run is the march at ss, about 14 CPU minutes.
 
 Power-down start
 ----------------
