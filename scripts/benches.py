@@ -471,7 +471,7 @@ def retention_bench():
         f"meas tran vdda_v find v(xdut.vdda) at={number(stop)}",
         f"meas tran vdda_settle find v(xdut.vdda) at={number(settle)}",
         f"meas tran vddp_v find v(xdut.vddp) at={number(stop)}",
-        f"let vdda_rise_mv = (vdda_v - vdda_settle) * 1e3",
+        "let vdda_rise_mv = (vdda_v - vdda_settle) * 1e3",
         "let current_ua = -array_avg * 1e6",
         "if vdda_rise_mv <= 0",
         "  echo \"the array rail fell, so the clamp current does not bound the settled current\"",

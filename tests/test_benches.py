@@ -38,12 +38,17 @@ def run_checks(tmp_path, bench, q_wave, extra=()):
         ".endc",
         ".end",
     ]
+    found = run_deck(tmp_path, deck)
+    return float(found["worst_ns"]), float(found["errors"])
+
+
+def run_deck(tmp_path, lines):
+    """Run a deck in ngspice and return the 'name = value' lines it echoed."""
     path = tmp_path / "check.sp"
-    path.write_text("\n".join(deck) + "\n")
+    path.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    return float(found["worst_ns"]), float(found["errors"])
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
 
 
 def slice_reads(values):
@@ -119,9 +124,6 @@ def test_state_check_reads_cells_against_the_given_level(tmp_path):
               *bench.state_checks(benches.checkerboard, "low_rail", at=at, level="rail_level / 2"),
               *bench.state_checks(benches.checkerboard, "full_rail", at=at),
               "echo \"low_rail = $&low_rail\"", "echo \"full_rail = $&full_rail\"", ".endc", ".end"]
-    path = tmp_path / "state.sp"
-    path.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    found = run_deck(tmp_path, lines)
     assert float(found["low_rail"]) == 0
     assert float(found["full_rail"]) == 2 * len(stored_one)
