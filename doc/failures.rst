@@ -1,7 +1,11 @@
 Design failures
 ===============
 
-Each failure met while the macro was designed, with its cause and the fix.
+Each failure met while the macro was designed, with its cause and the fix. Every figure here comes
+from the schematic. The sense amplifier, switch and strike figures come from block test decks run
+at one corner during design, which are not part of the project. The other figures come from the
+project's own benches, run by ``signoff sim`` at tt or by ``signoff run`` in CI, as each entry
+says.
 
 Strike swing off by up to 0.67 V
 --------------------------------
@@ -49,7 +53,7 @@ Power-down operating point out of reach
 
 The wakeup and retention benches were written to start from the power-down operating point, with
 the retained pattern given to ngspice as ``.nodeset`` on the cell nodes. For the whole macro the
-operating point ran past ten minutes at tt. With gmin stepping it settled all 256 cells at their
+operating point ran past ten minutes at tt in the retention bench run by ``signoff sim``. With gmin stepping it settled all 256 cells at their
 metastable point, which drew a crowbar current and pulled VDDA to 0.55 V. Holding the low node of
 every cell with ``.ic``, forcing VDDP, using KLU and returning to the default gmin did not bring it
 under ten minutes. The benches now start with ``uic`` from a consistent power-down state, and the
@@ -66,13 +70,13 @@ ground while the trickle is open and turns off as it closes.
 Array bench run time
 --------------------
 
-The first whole-array run with Sparse 1.3 took 27.7 CPU minutes at tt, against a budget of 15.
+The first whole-array run by ``signoff sim`` with Sparse 1.3 took 27.7 CPU minutes at tt, against a budget of 15.
 With KLU it took 13.1 minutes, and the macro benches now use KLU.
 
 Simulations killed for memory
 -----------------------------
 
-The first whole CI run started one ngspice run for each of the eight cores. Every run of the
+The first whole CI run (``signoff run``) started one ngspice run for each of the eight cores. Every run of the
 macro takes about 3.9 GB, and the kernel killed the wakeup and retention runs when the machine's
 24 GB ran out. The test target now gives ``signoff run`` one job for each 4.8 GB of memory, at most
 one for each core.
@@ -80,7 +84,7 @@ one for each core.
 Retained cells read against the full supply
 -------------------------------------------
 
-The wakeup bench first judged the cells at PD release against half the supply. In power-down a
+In the second whole CI run, the wakeup bench judged the cells at PD release against half the supply. In power-down a
 high node sits at VDDA, which starts at 0.4 VDD, so all 128 cells that store a one were counted
 as lost although every read and the final state of all 256 cells were right. The check at release
 now uses half of VDDA at that moment.
