@@ -6,7 +6,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all build netlists march sim test clean
+.PHONY: all build netlists march sim test clean strike-pairs crossings
 
 all: march
 
@@ -40,6 +40,13 @@ sim: build
 
 clean:
 	rm -rf build
+
+# records outside CI
+strike-pairs: build
+	python3 scripts/strike_pairs.py spice/element.spice --out doc/strike_pairs.rst
+
+crossings: build
+	python3 scripts/crossings.py -j $(JOBS)
 
 # sequencer gate netlist
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

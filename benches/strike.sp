@@ -5,6 +5,8 @@ Pegrise strike row, one element holding at full supply with every wordline off
 .param charge=150f
 .param peak={charge/(200p-10p)}
 
+.option klu
+
 * supplies
 vsup vdd 0 {vdd}
 vdda vdda 0 {vdd}

@@ -32,8 +32,10 @@ def number(value):
     return f"{value:.6g}"
 
 
-def edge_time(edge):
-    return FIRST_EDGE + edge * PERIOD
+def edge_time(edge, fast=0):
+    """Rising clock edge; the first `fast` cycles run at twice the clock rate."""
+    quick = min(edge, fast)
+    return FIRST_EDGE + quick * PERIOD / 2 + (edge - quick) * PERIOD
 
 
 class Stimulus:
@@ -78,8 +80,9 @@ def wrap(line, width=100):
 class Bench:
     """One macro or slice bench: a clock, accesses on given edges, and the checks of every read."""
 
-    def __init__(self, slice_top):
+    def __init__(self, slice_top, fast=0):
         self.slice = slice_top
+        self.fast = fast
         self.bits = [None] if slice_top else list(range(BITS))
         self.stimulus = Stimulus()
         self.reads = []
@@ -91,17 +94,20 @@ class Bench:
         for pin in self.pins:
             self.stimulus.start(pin, 0)
 
+    def edge(self, edge):
+        return edge_time(edge, self.fast)
+
     def clock(self, edges, stop_after=None):
         last = edges if stop_after is None else stop_after
         for edge in range(last):
-            self.stimulus.set("clk", edge_time(edge), 1)
-            self.stimulus.set("clk", edge_time(edge) + PERIOD / 2, 0)
+            self.stimulus.set("clk", self.edge(edge), 1)
+            self.stimulus.set("clk", (self.edge(edge) + self.edge(edge + 1)) / 2, 0)
 
     def access(self, edge, word, write, data):
         """An access clocked on `edge`; its inputs are launched just after the edge before."""
         if not 0 <= word < WORDS or len(data) != len(self.data_pins) or set(data) - {0, 1} or edge < 1:
             raise ValueError(f"bad access on edge {edge}: word {word}, data {data}")
-        launch = edge_time(edge - 1) + LAUNCH
+        launch = self.edge(edge - 1) + LAUNCH
         for index in range(4):
             self.stimulus.set(f"a{index}", launch, (word >> index) & 1)
         self.stimulus.set("we", launch, int(write))
@@ -184,7 +190,7 @@ class Bench:
         lines = [f"let {errors} = 0", "let worst = 0", "let moves = 0"]
         previous = {q: None for q in self.q_pins}
         for index, (edge, word, data) in enumerate(self.reads):
-            at = edge_time(edge) + SAMPLE
+            at = self.edge(edge) + SAMPLE
             for q, value in zip(self.q_pins, data):
                 name = f"r{index}_{q}"
                 lines.append(f"meas tran {name} find v({q}) at={number(at)}")
@@ -199,7 +205,7 @@ class Bench:
     def access_time(self, index, q, edge, value):
         """Clock pin at half supply to q at half supply, measured only where q reached its new value."""
         name = f"t{index}_{q}"
-        start = edge_time(edge)
+        start = self.edge(edge)
         sampled = f"r{index}_{q}"
         moved = f"{sampled} {'>' if value else '<'} half"
         return [
@@ -240,18 +246,24 @@ def wakeup_sequence(bench, first_edge=1):
     return first_edge + 7
 
 
-def opening(stop, step_limit, first_access, uic=""):
+def opening(bench, stop, step_limit, first_access, uic=""):
     """Control lines that run the transient and read READY just before the first access."""
     return [
         f"tran 20p {number(stop)} 0 {step_limit}{uic}",
         "let supply = v(vbench)[0]", "let half = supply / 2",
-        f"meas tran ready_at_first find v(ready) at={number(edge_time(first_access) - 1e-9)}",
+        f"meas tran ready_at_first find v(ready) at={number(bench.edge(first_access) - 1e-9)}",
     ]
 
 
+# The access bench clocks its reset and wake-up at 100 MHz to save run time. The synchronizer
+# takes edges 0 and 1 and the four steps edges 2 to 5, so READY is up for the read on edge 6.
+ACCESS_PROLOGUE = 6
+
+
 def access_bench():
-    bench = Bench(slice_top=True)
-    first = wakeup_sequence(bench)
+    bench = Bench(slice_top=True, fast=ACCESS_PROLOGUE)
+    wakeup_sequence(bench)
+    first = ACCESS_PROLOGUE
     bench.access(first, 0, True, [1])
     bench.access(first + 1, 1, True, [0])
     bench.access(first + 2, 1, False, [0])
@@ -259,11 +271,12 @@ def access_bench():
     bench.access(first + 4, 1, False, [0])
     edges = first + 6
     bench.clock(edges)
-    stop = edge_time(edges)
+    stop = bench.edge(edges)
     control = "\n".join([
-        *opening(stop, "100p", first),
+        *opening(bench, stop, "100p", first),
         *bench.read_checks(),
-        *[line for index, (edge, _, _) in enumerate(bench.reads) for line in split_check(index, edge)],
+        "let split_min = 1e6",
+        *[line for index, (edge, _, _) in enumerate(bench.reads) for line in split_check(bench, index, edge)],
         "let access_ns = worst * 1e9",
         "if moves < 2",
         "  echo \"a read did not move q, so its access was not timed\"",
@@ -272,17 +285,19 @@ def access_bench():
         "if ready_at_first < half",
         "  echo \"READY was low at the first access\"",
         "  let access_ns = 1000",
+        "  let split_min = 0",
         "end",
         "echo \"access_ns = $&access_ns\"",
+        "echo \"split_min_mv = $&split_min\"",
         "echo \"read_errors = $&errors\"",
     ])
     return bench.deck("Pegrise read access, slice, farthest cell", stop, control=control,
                       extra_saves=["v(xdut.sae)", "v(xdut.xcol.bl)", "v(xdut.xcol.blb)"],
-                      options=[".option method=gear"])
+                      options=[".option method=gear klu"])
 
 
-def split_check(index, edge):
-    start = edge_time(edge)
+def split_check(bench, index, edge):
+    start = bench.edge(edge)
     name = f"sae{index}"
     return [
         f"meas tran {name} when v(xdut.sae)=$&half rise=1 td={number(start)}",
@@ -290,6 +305,9 @@ def split_check(index, edge):
         f"meas tran blb{index} find v(xdut.xcol.blb) at=$&{name}",
         f"let split{index} = abs(bl{index} - blb{index}) * 1e3",
         f"echo \"split_{index}_mv = $&split{index}\"",
+        f"if split{index} < split_min",
+        f"  let split_min = split{index}",
+        "end",
     ]
 
 
@@ -321,7 +339,7 @@ def march_bench():
     bench.clock(edges)
     stop = edge_time(edges)
     control = "\n".join([
-        *opening(stop, "200p", first),
+        *opening(bench, stop, "200p", first),
         *bench.read_checks(),
         "if ready_at_first < half",
         "  echo \"READY was low at the first access\"",
@@ -333,7 +351,7 @@ def march_bench():
         "echo \"errors = $&errors\"",
     ])
     return bench.deck("Pegrise March C-, slice", stop, control=control,
-                      options=[".option method=gear"])
+                      options=[".option method=gear klu"])
 
 
 def array_bench():
@@ -350,7 +368,7 @@ def array_bench():
     idle_from = pattern_end + 2 * PERIOD
     stop = idle_from + PERIOD
     control = "\n".join([
-        *opening(stop, "200p", first, uic=" uic"),
+        *opening(bench, stop, "200p", first, uic=" uic"),
         *bench.read_checks(access=False),
         "let read_errors = errors",
         "let state_errors = 0",
