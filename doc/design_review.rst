@@ -114,3 +114,91 @@ A second reading of the plan and the specification raised the case below, which 
      - Every cell starts with the complement of its expected value, and after the last cycle
        every cell's state is compared with the pattern and counted in the whole-array errors.
      - array bench (state_errors)
+
+Review of the revised plan
+--------------------------
+
+After the first cut, the revised plan (corners, matching, two-node strikes, layout and model) was
+read by one reviewer who had only the specification, the plan and the locked rows, beside the
+first cut's own results. Each case below was checked against the plan and the plan was changed.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The clamp was sized at ff and 85 C for VDDA near 1.1 V. The stack's drop follows the
+       ratio of leakage to diode current, not the supply, so at fs, 85 C and 1.62 V VDDA falls to
+       0.5 to 0.6 V, where the skewed cell's retention limit is highest. The first cut's
+       retention runs stopped 40 ns in with VDDA still moving at every corner.
+     - serious
+     - The clamp is sized at fs, 85 C, 1.62 V and its current checked at ff, 85 C. The retention
+       bench runs until VDDA has settled within 5 mV and fails if it has not.
+     - retention bench at every corner, settled VDDA and retention_margin
+   * - 14
+     - Lowering VDDAR cannot find the retention limit, because the clamp and the open switch only
+       source current into VDDA, which then falls by the array leakage alone, tens of
+       milliseconds at ss and -40 C.
+     - serious
+     - A second transient drives VDDA from a bench source through a resistor, steps it down
+       25 mV at a time, restores it and reads every cell.
+     - retention bench, retention_margin at every corner with three mismatch samples
+   * - 15
+     - Sensing is self-timed, so the access time is clock, replica, SAE chain, latch and output.
+       A model that sums wordline and bitline delays comes out about 17% low.
+     - serious
+     - The model's access time follows the self-timed path, and the split at SAE is a second
+       output that flags a read error.
+     - model bench, model_agreement (not built yet)
+   * - 16
+     - A row comparing the access bench's split with an offset bench's sigma needs results of two
+       benches, which signoff does not share, and a 30-sample offset bench is 30 runs a corner.
+     - serious
+     - An own row on the access bench alone: the smallest split at SAE at least 90 mV, six times
+       the 15 mV sigma of the budget.
+     - access bench, sense_split row at ss and sf with mismatch
+   * - 17
+     - The plan's own table summed to about 215 CPU minutes with the faults, over 100 minutes on
+       a 2-core machine.
+     - serious
+     - KLU in every bench, the access bench's wake-up clocked at 100 MHz, retention runs under
+       2 minutes, each bench's time recorded.
+     - CPU table in :doc:`benches` and the CI wall time
+   * - 18
+     - The slice's fifteen load columns kept 52.5 fF of estimated wordline wire after the element
+       was drawn, so the far column's wordline was lighter than in the array.
+     - minor
+     - The load columns take their wordline capacitance from the extracted element, and the
+       access bench prints it.
+     - access bench
+   * - 19
+     - A reset test that looks only after two edges of RST_N low passes a sequencer with a
+       synchronous reset, which leaves READY and the switch gates unknown at power-on with the
+       clock stopped.
+     - minor
+     - RST_N falls with the clock stopped, and every output must be known and at its reset value
+       within a few nanoseconds, with the release tried at both clock phases.
+     - sequencer reset test (not built yet)
+   * - 20
+     - Once extracted, the eight cells differ in their crossing-wire tracks, and the strike bench
+       strikes only one of them.
+     - minor
+     - The element's strike bench strikes the cell with the least extracted storage-node
+       capacitance, chosen from the extraction, with a test that keeps the choice true.
+     - element configuration, strike row
+   * - 21
+     - A strike on the two nodes of one group upsets the cell in one of its two states: with X0
+       low, raising X0 and lowering X1 together turns on the NMOS of X3 and the PMOS of X2, and
+       all four nodes follow. The reference article (Basic Memory Elements Using DICE Cells for
+       Fault-Tolerant 28 nm CMOS RAM, Section 2) treats a pair within one group as safe.
+     - serious
+     - The pair is the off PMOS of one node and the off NMOS of the other, in different wells, so
+       the layout places them at opposite ends of the group, and the DMIN measurement reports
+       their distance. A make target records the smallest upsetting charge of every node pair.
+     - DMIN measurement (ingroup_um) and the two-node strike table in :doc:`strike_pairs`
