@@ -52,3 +52,12 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/sequencer_synth.tcl sc
 	@mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l $(@D)/yosys.log -c scripts/sequencer_synth.tcl
 	python3 scripts/gate_spice.py $(@D)/sequencer.json $(CELL_LIBRARY) $@ --top sequencer
+
+# picture of the drawn element
+PYTHON_EXE ?= python3
+ELEMENT_GDS := build/layout/element.gds
+
+.PHONY: layout-png
+
+layout-png: $(ELEMENT_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(ELEMENT_GDS) doc/element_layout.png
