@@ -102,3 +102,7 @@ def test_missing_label(tmp_path):
 
 def test_missing_device(tmp_path):
     fails(run(tmp_path, omit_part=(3, "B", "MP1")), "cell 3 has 11 devices, not 12")
+
+
+def test_device_without_implant(tmp_path):
+    fails(run(tmp_path, bare_part=(7, "A", "N2")), "neither an n nor a p implant")

@@ -73,11 +73,12 @@ class Drawing:
         self.box("met1", x - 0.08, y - 0.1, x + 0.08, track + 0.1)
         self.square("via", x, track, 0.15)
 
-    def strip(self, kind, left, bottom, terminals, nets):
+    def strip(self, kind, left, bottom, terminals, nets, implant=True):
         right = left + sum(GATE if isinstance(terminal, tuple) else DIFFUSION for terminal in terminals)
         self.box("diff", left, bottom, right, bottom + WIDTH)
-        self.box("nsdm" if kind == "n" else "psdm", left, bottom, right, bottom + WIDTH)
-        if kind == "p":
+        if implant:
+            self.box("nsdm" if kind == "n" else "psdm", left, bottom, right, bottom + WIDTH)
+        if implant and kind == "p":
             self.box("nwell", left, bottom, right, bottom + WIDTH)
         x = left
         for terminal in terminals:
@@ -100,8 +101,11 @@ class Drawing:
         self.top.shapes(layer).insert(db.DText(name, db.DTrans(db.DVector(-0.9, track))))
 
 
-def write(path, moves=None, omit_label=None, omit_part=None):
-    """Write the element; moves maps (cell, group, part or "group") to an (x, y) offset in um."""
+def write(path, moves=None, omit_label=None, omit_part=None, bare_part=None):
+    """Write the element; moves maps (cell, group, part or "group") to an (x, y) offset in um.
+
+    The part omit_part is left out, and bare_part is drawn without its implant and well.
+    """
     moves = moves or {}
     drawing = Drawing()
     for cell in range(8):
@@ -113,7 +117,8 @@ def write(path, moves=None, omit_label=None, omit_part=None):
                 if omit_part == (cell, group, name):
                     continue
                 move_x, move_y = moves.get((cell, group, name), (0.0, 0.0))
-                drawing.strip(kind, origin + x + shift_x + move_x, shift_y + move_y, terminals, nets)
+                drawing.strip(kind, origin + x + shift_x + move_x, shift_y + move_y, terminals, nets,
+                              implant=bare_part != (cell, group, name))
     right = 16 * COLUMN_PITCH + 1.0
     for index, name in enumerate(net_names()):
         if name != omit_label:
