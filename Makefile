@@ -6,11 +6,11 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all build netlists march sim test clean
+.PHONY: all build netlists layout march sim test clean
 
 all: march
 
-build: netlists sequencer
+build: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,17 @@ sim: build
 
 clean:
 	rm -rf build
+
+# drawn element
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/element.gds
+
+build/layout/element.gds: layout/element.tcl
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/element.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/element.log 2>&1 < /dev/null || { tail -20 $(@D)/element.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@; see $(@D)/element.log"; exit 1; }
 
 # sequencer gate netlist
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
