@@ -27,15 +27,19 @@ set strip 0.62
 set contact 0.83
 set gate_contact 0.285
 
-# band centres: contacts and gates alternate every 0.5 um
+# heights
 set wordline_base 0.40
-set wordline_step 0.45
-set ptap_y 4.25
-set nband {blb 5.05 ma2 5.55 out2 6.05 mn2 6.55 vss 7.05 mn1 7.55 out1 8.05 ma1 8.55 bl 9.05}
-set pband {out2 10.0 mp2 10.5 vdda 11.0 mp1 11.5 out1 12.0}
-set ntap_y 12.95
-set nwell_bottom 9.6
-set nwell_top 13.45
+set wordline_step 0.90
+set ptap_y 7.40
+
+# contact and gate bands alternate every 0.5 um, so each band holds one metal 1 piece
+# mp1 sits at the top of the column and mn2 next to its foot, because the off pmos of one
+# node and the off nmos of the other (mp1 and mn2 with x0 low) upset the cell when both are struck
+set nband {blb 8.20 ma2 8.70 out2 9.20 mn2 9.70 vss 10.20 mn1 10.70 out1 11.20 ma1 11.70 bl 12.20}
+set pband {out2 13.15 mp2 13.65 vdda 14.15 mp1 14.65 out1 15.15}
+set ntap_y 16.10
+set nwell_bottom 12.75
+set nwell_top 16.60
 set track_base 0.5
 set track_step 0.64
 

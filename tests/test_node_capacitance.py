@@ -77,3 +77,5 @@ def test_struck_cell_has_least_capacitance(tmp_path):
     struck = set(re.findall(r"(?m)^i\w+\s+0\s+xe\.xc(\d+)\.x[0-3]\s", bench))
     assert len(re.findall(r"(?m)^i\w+\s+0\s+xe\.xc\d+\.x[0-3]\s", bench)) == 4
     assert struck == {str(node_capacitance.least(cells))}
+    watched = set(re.findall(r"xe\.xc(\d+)\.", bench[bench.index(".control"):]))
+    assert watched == struck
