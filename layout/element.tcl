@@ -189,10 +189,7 @@ for {set x 0.6} {$x < $width - 0.5} {set x [expr {$x + 1.05}]} {
 }
 
 # supply rails, joined by straps at the ends
-foreach y [list $ptap_y $n(vss)] {
-    rect metal1 0.25 [expr {$y - 0.115}] [expr {$width - 0.25}] [expr {$y + 0.115}]
-}
-foreach y [list $p(vdda) $ntap_y] {
+foreach y [list $ptap_y $n(vss) $p(vdda) $ntap_y] {
     rect metal1 0.25 [expr {$y - 0.115}] [expr {$width - 0.25}] [expr {$y + 0.115}]
 }
 rect metal1 0.25 [expr {$ptap_y - 0.115}] 0.65 [expr {$n(vss) + 0.115}]
@@ -204,7 +201,7 @@ foreach y [list $n(bl) $n(blb)] {
     rect metal1 $left [expr {$y - 0.115}] [expr {$right - 0.1}] [expr {$y + 0.115}]
 }
 
-# wordlines below the array, each reaching the access gates of its two groups
+# wordlines below the groups, each reaching the access gates of its two groups
 for {set k 0} {$k < 8} {incr k} {
     set y [expr {$wordline_base + $k * $wordline_step}]
     rect metal1 0.25 [expr {$y - 0.13}] [expr {$width - 0.25}] [expr {$y + 0.13}]
@@ -217,6 +214,7 @@ for {set k 0} {$k < 8} {incr k} {
 }
 
 # crossing wires: one metal 3 track for each node, with metal 2 risers in both groups
+# a cell's tracks lie side by side as x0 x1 x2 x3, so no two neighbours of one cell hold one value
 set drops(out1) [list $n(out1) $p(out1) $p(mp2)]
 set drops(out2) [list $n(out2) $p(out2) $n(mn1)]
 set drops(in1) [list $p(mp1)]
