@@ -48,24 +48,24 @@ cload_q q 0 20f
 
 * stored pattern
 * word 15 holds 0 before the first write, the other words a checkerboard
-.ic v(xcol.xe1.xc7.x0)=0 v(xcol.xe1.xc7.x1)={vdd} v(xcol.xe1.xc7.x2)=0 v(xcol.xe1.xc7.x3)={vdd}
-.ic v(xcol.xe1.xc6.x0)={vdd} v(xcol.xe1.xc6.x1)=0 v(xcol.xe1.xc6.x2)={vdd} v(xcol.xe1.xc6.x3)=0
-.ic v(xcol.xe1.xc5.x0)=0 v(xcol.xe1.xc5.x1)={vdd} v(xcol.xe1.xc5.x2)=0 v(xcol.xe1.xc5.x3)={vdd}
-.ic v(xcol.xe1.xc4.x0)={vdd} v(xcol.xe1.xc4.x1)=0 v(xcol.xe1.xc4.x2)={vdd} v(xcol.xe1.xc4.x3)=0
-.ic v(xcol.xe1.xc3.x0)=0 v(xcol.xe1.xc3.x1)={vdd} v(xcol.xe1.xc3.x2)=0 v(xcol.xe1.xc3.x3)={vdd}
-.ic v(xcol.xe1.xc2.x0)={vdd} v(xcol.xe1.xc2.x1)=0 v(xcol.xe1.xc2.x2)={vdd} v(xcol.xe1.xc2.x3)=0
-.ic v(xcol.xe1.xc1.x0)=0 v(xcol.xe1.xc1.x1)={vdd} v(xcol.xe1.xc1.x2)=0 v(xcol.xe1.xc1.x3)={vdd}
-.ic v(xcol.xe1.xc0.x0)={vdd} v(xcol.xe1.xc0.x1)=0 v(xcol.xe1.xc0.x2)={vdd} v(xcol.xe1.xc0.x3)=0
-.ic v(xcol.xe0.xc7.x0)=0 v(xcol.xe0.xc7.x1)={vdd} v(xcol.xe0.xc7.x2)=0 v(xcol.xe0.xc7.x3)={vdd}
-.ic v(xcol.xe0.xc6.x0)={vdd} v(xcol.xe0.xc6.x1)=0 v(xcol.xe0.xc6.x2)={vdd} v(xcol.xe0.xc6.x3)=0
-.ic v(xcol.xe0.xc5.x0)=0 v(xcol.xe0.xc5.x1)={vdd} v(xcol.xe0.xc5.x2)=0 v(xcol.xe0.xc5.x3)={vdd}
-.ic v(xcol.xe0.xc4.x0)={vdd} v(xcol.xe0.xc4.x1)=0 v(xcol.xe0.xc4.x2)={vdd} v(xcol.xe0.xc4.x3)=0
-.ic v(xcol.xe0.xc3.x0)=0 v(xcol.xe0.xc3.x1)={vdd} v(xcol.xe0.xc3.x2)=0 v(xcol.xe0.xc3.x3)={vdd}
-.ic v(xcol.xe0.xc2.x0)={vdd} v(xcol.xe0.xc2.x1)=0 v(xcol.xe0.xc2.x2)={vdd} v(xcol.xe0.xc2.x3)=0
-.ic v(xcol.xe0.xc1.x0)=0 v(xcol.xe0.xc1.x1)={vdd} v(xcol.xe0.xc1.x2)=0 v(xcol.xe0.xc1.x3)={vdd}
-.ic v(xcol.xe0.xc0.x0)={vdd} v(xcol.xe0.xc0.x1)=0 v(xcol.xe0.xc0.x2)={vdd} v(xcol.xe0.xc0.x3)=0
+.ic v(xcol.xe1.xc7_x0)=0 v(xcol.xe1.xc7_x1)={vdd} v(xcol.xe1.xc7_x2)=0 v(xcol.xe1.xc7_x3)={vdd}
+.ic v(xcol.xe1.xc6_x0)={vdd} v(xcol.xe1.xc6_x1)=0 v(xcol.xe1.xc6_x2)={vdd} v(xcol.xe1.xc6_x3)=0
+.ic v(xcol.xe1.xc5_x0)=0 v(xcol.xe1.xc5_x1)={vdd} v(xcol.xe1.xc5_x2)=0 v(xcol.xe1.xc5_x3)={vdd}
+.ic v(xcol.xe1.xc4_x0)={vdd} v(xcol.xe1.xc4_x1)=0 v(xcol.xe1.xc4_x2)={vdd} v(xcol.xe1.xc4_x3)=0
+.ic v(xcol.xe1.xc3_x0)=0 v(xcol.xe1.xc3_x1)={vdd} v(xcol.xe1.xc3_x2)=0 v(xcol.xe1.xc3_x3)={vdd}
+.ic v(xcol.xe1.xc2_x0)={vdd} v(xcol.xe1.xc2_x1)=0 v(xcol.xe1.xc2_x2)={vdd} v(xcol.xe1.xc2_x3)=0
+.ic v(xcol.xe1.xc1_x0)=0 v(xcol.xe1.xc1_x1)={vdd} v(xcol.xe1.xc1_x2)=0 v(xcol.xe1.xc1_x3)={vdd}
+.ic v(xcol.xe1.xc0_x0)={vdd} v(xcol.xe1.xc0_x1)=0 v(xcol.xe1.xc0_x2)={vdd} v(xcol.xe1.xc0_x3)=0
+.ic v(xcol.xe0.xc7_x0)=0 v(xcol.xe0.xc7_x1)={vdd} v(xcol.xe0.xc7_x2)=0 v(xcol.xe0.xc7_x3)={vdd}
+.ic v(xcol.xe0.xc6_x0)={vdd} v(xcol.xe0.xc6_x1)=0 v(xcol.xe0.xc6_x2)={vdd} v(xcol.xe0.xc6_x3)=0
+.ic v(xcol.xe0.xc5_x0)=0 v(xcol.xe0.xc5_x1)={vdd} v(xcol.xe0.xc5_x2)=0 v(xcol.xe0.xc5_x3)={vdd}
+.ic v(xcol.xe0.xc4_x0)={vdd} v(xcol.xe0.xc4_x1)=0 v(xcol.xe0.xc4_x2)={vdd} v(xcol.xe0.xc4_x3)=0
+.ic v(xcol.xe0.xc3_x0)=0 v(xcol.xe0.xc3_x1)={vdd} v(xcol.xe0.xc3_x2)=0 v(xcol.xe0.xc3_x3)={vdd}
+.ic v(xcol.xe0.xc2_x0)={vdd} v(xcol.xe0.xc2_x1)=0 v(xcol.xe0.xc2_x2)={vdd} v(xcol.xe0.xc2_x3)=0
+.ic v(xcol.xe0.xc1_x0)=0 v(xcol.xe0.xc1_x1)={vdd} v(xcol.xe0.xc1_x2)=0 v(xcol.xe0.xc1_x3)={vdd}
+.ic v(xcol.xe0.xc0_x0)={vdd} v(xcol.xe0.xc0_x1)=0 v(xcol.xe0.xc0_x2)={vdd} v(xcol.xe0.xc0_x3)=0
 
-.save v(clk) v(vbench) v(wl15) v(xcol.xe1.xc7.x0) v(xcol.xe1.xc7.x1) v(xcol.xe1.xc7.x2) v(xcol.xe1.xc7.x3)
+.save v(clk) v(vbench) v(wl15) v(xcol.xe1.xc7_x0) v(xcol.xe1.xc7_x1) v(xcol.xe1.xc7_x2) v(xcol.xe1.xc7_x3)
 
 .control
 set num_threads=1
@@ -74,8 +74,18 @@ let supply = v(vbench)[0]
 let half = supply / 2
 
 * the cell flips once both node pairs have crossed, x0 against x1 and x2 against x3
-let pair_a = v(xcol.xe1.xc7.x0) - v(xcol.xe1.xc7.x1)
-let pair_b = v(xcol.xe1.xc7.x2) - v(xcol.xe1.xc7.x3)
+let pair_a = v(xcol.xe1.xc7_x0) - v(xcol.xe1.xc7_x1)
+let pair_b = v(xcol.xe1.xc7_x2) - v(xcol.xe1.xc7_x3)
+
+* a search that finds nothing keeps these values, which fail the row
+let rise1 = 0
+let fall1 = 0
+let flip1_a = 1
+let flip1_b = 1
+let rise0 = 0
+let fall0 = 0
+let flip0_a = 1
+let flip0_b = 1
 
 * write 1 on the edge at 10 ns
 meas tran rise1 when v(wl15)=$&half rise=1 td=9n
@@ -125,13 +135,19 @@ echo "flip_0_ns = $&flip_0_ns"
 echo "wordline_1_ns = $&wordline_1_ns"
 echo "wordline_0_ns = $&wordline_0_ns"
 
-let fraction = flip_1_ns / wordline_1_ns
-if flip_0_ns / wordline_0_ns > fraction
-  let fraction = flip_0_ns / wordline_0_ns
-end
-let margin = wordline_1_ns - flip_1_ns
-if wordline_0_ns - flip_0_ns < margin
-  let margin = wordline_0_ns - flip_0_ns
+let fraction = 100
+let margin = -100
+if wordline_1_ns > 0.1
+  if wordline_0_ns > 0.1
+    let fraction = flip_1_ns / wordline_1_ns
+    if flip_0_ns / wordline_0_ns > fraction
+      let fraction = flip_0_ns / wordline_0_ns
+    end
+    let margin = wordline_1_ns - flip_1_ns
+    if wordline_0_ns - flip_0_ns < margin
+      let margin = wordline_0_ns - flip_0_ns
+    end
+  end
 end
 if write_errors > 0
   echo "a write did not leave the cell holding its new value"

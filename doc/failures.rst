@@ -88,3 +88,27 @@ In the second whole CI run, the wakeup bench judged the cells at PD release agai
 high node sits at VDDA, which starts at 0.4 VDD, so all 128 cells that store a one were counted
 as lost although every read and the final state of all 256 cells were right. The check at release
 now uses half of VDDA at that moment.
+
+Metal 2 notch on the riser pads
+-------------------------------
+
+The first GDS of the element had 12 errors under Magic's met2.2 rule and 2 under the KLayout
+deck's m2.2. On one riser a via 1 pad (0.26 um wide) and a via 2 pad (0.28 um wide) ended 5 nm
+apart, which both decks read as a spacing error. The layout script now joins pads closer than
+0.7 um at full pad width. Found by ``signoff run signoff/element.toml``.
+
+Wordline coupling in the element
+--------------------------------
+
+The first drawing put 11.5 to 13.6 fF of wire on each wordline of the element against an estimate
+of 3.5 fF, most of it coupling to the next wordline 0.19 um away. The wordlines are now spaced
+0.9 um apart under the crossing tracks, so the element grew no taller, and carry 10.0 to 11.6 fF
+each (Magic's extraction by ``signoff extract``). The rest follows from the element's width of
+35.6 um. The change also moved the least loaded cell from xc3 to xc4, which the element's strike
+bench now strikes.
+
+Magic cell name from the save path
+----------------------------------
+
+Saving the element as ``build/layout/element`` from Magic named the GDS top cell
+``build/layout/element``. The layout script now changes into the output folder before it saves.

@@ -21,11 +21,15 @@ def checkerboard(word, bit):
     return (word + bit) % 2
 
 
-def cell_path(top, word, bit):
-    """Hierarchical name of a cell in the macro (top = xdut) or in the slice's one column."""
+def cell_node(top, word, bit, node):
+    """Storage node of a cell in the macro (top = xdut) or in the slice's one column.
+
+    The element is simulated as extracted from its layout, a flat subcircuit whose storage nets
+    are named xc{cell}_x{node}, and signoff does not rename probes below the deck's own level.
+    """
     element, cell = divmod(word, 8)
     column = f"xarr.xcol{bit}" if bit is not None else "xcol"
-    return f"{top}.{column}.xe{element}.xc{cell}"
+    return f"{top}.{column}.xe{element}.xc{cell}_{node}"
 
 
 def number(value):
@@ -167,7 +171,7 @@ class Bench:
 
         saves = ["v(clk)", "v(ready)", "v(vbench)"] + [f"v({q})" for q in self.q_pins] + list(extra_saves)
         if save_cells:
-            saves += [f"v({cell_path('xdut', w, b)}.{node})" for w in range(WORDS) for b in self.bits
+            saves += [f"v({cell_node('xdut', w, b, node)})" for w in range(WORDS) for b in self.bits
                       for node in ("x0", "x2")]
         lines += ["", wrap(".save " + " ".join(saves))]
         lines += ["", ".control", "set num_threads=1", control.strip(), ".endc", ".end", ""]
@@ -179,10 +183,9 @@ class Bench:
         for word in range(WORDS):
             for bit in self.bits:
                 stored = value_of(word, 0 if bit is None else bit)
-                path = cell_path("xdut", word, bit)
                 ones, zeros = (("x0", "x2"), ("x1", "x3")) if stored else (("x1", "x3"), ("x0", "x2"))
-                entries += [f"v({path}.{node})={high}" for node in ones if high is not None]
-                entries += [f"v({path}.{node})={low}" for node in zeros if low is not None]
+                entries += [f"v({cell_node('xdut', word, bit, node)})={high}" for node in ones if high is not None]
+                entries += [f"v({cell_node('xdut', word, bit, node)})={low}" for node in zeros if low is not None]
         return [f"{card} " + " ".join(entries[i:i + 4]) for i in range(0, len(entries), 4)]
 
     def read_checks(self, errors="errors", access=True):
@@ -227,13 +230,13 @@ class Bench:
         for word in range(WORDS):
             for bit in self.bits:
                 stored = expected(word, 0 if bit is None else bit)
-                path = cell_path("xdut", word, bit)
                 for node in ("x0", "x2"):
+                    probe = f"v({cell_node('xdut', word, bit, node)})"
                     if at is None:
-                        value = f"v({path}.{node})[last]"
+                        value = f"{probe}[last]"
                     else:
                         value = f"s{word}_{0 if bit is None else bit}_{node}"
-                        lines.append(f"meas tran {value} find v({path}.{node}) at={number(at)}")
+                        lines.append(f"meas tran {value} find {probe} at={number(at)}")
                     lines.append(f"if {value} {'<' if stored else '>'} {level}")
                     lines.append(f"  let {errors} = {errors} + 1")
                     lines.append("end")
@@ -293,7 +296,9 @@ def access_bench():
     ])
     return bench.deck("Pegrise read access, slice, farthest cell", stop, control=control,
                       extra_saves=["v(xdut.sae)", "v(xdut.xcol.bl)", "v(xdut.xcol.blb)"],
-                      options=[".option method=gear klu"])
+                      options=[".option method=gear klu", "", "* wire on the read wordlines over the fifteen load columns",
+                               *[f".meas tran wordline_load_{word}_ff param='15*wordline_wire_{word}*1e15'"
+                                 for word in (0, 1)]])
 
 
 def split_check(bench, index, edge):

@@ -1,4 +1,5 @@
 .include column.spice
+.include wordline_wire.spice
 .include decoder.spice
 
 * The fifteen columns left out are loads on the lines they share with the full column. Each load
@@ -42,23 +43,23 @@ xwl14p vdda wl14 vdda vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15
 xwl15n vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15
 xwl15p vdda wl15 vdda vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15
 
-* wordline wire over fifteen more elements, 3.5 fF each
-cwl0 wl0 vss 52.5f
-cwl1 wl1 vss 52.5f
-cwl2 wl2 vss 52.5f
-cwl3 wl3 vss 52.5f
-cwl4 wl4 vss 52.5f
-cwl5 wl5 vss 52.5f
-cwl6 wl6 vss 52.5f
-cwl7 wl7 vss 52.5f
-cwl8 wl8 vss 52.5f
-cwl9 wl9 vss 52.5f
-cwl10 wl10 vss 52.5f
-cwl11 wl11 vss 52.5f
-cwl12 wl12 vss 52.5f
-cwl13 wl13 vss 52.5f
-cwl14 wl14 vss 52.5f
-cwl15 wl15 vss 52.5f
+* wordline wire over fifteen more elements, as extracted from the drawn element
+cwl0 wl0 vss {15*wordline_wire_0}
+cwl1 wl1 vss {15*wordline_wire_1}
+cwl2 wl2 vss {15*wordline_wire_2}
+cwl3 wl3 vss {15*wordline_wire_3}
+cwl4 wl4 vss {15*wordline_wire_4}
+cwl5 wl5 vss {15*wordline_wire_5}
+cwl6 wl6 vss {15*wordline_wire_6}
+cwl7 wl7 vss {15*wordline_wire_7}
+cwl8 wl8 vss {15*wordline_wire_0}
+cwl9 wl9 vss {15*wordline_wire_1}
+cwl10 wl10 vss {15*wordline_wire_2}
+cwl11 wl11 vss {15*wordline_wire_3}
+cwl12 wl12 vss {15*wordline_wire_4}
+cwl13 wl13 vss {15*wordline_wire_5}
+cwl14 wl14 vss {15*wordline_wire_6}
+cwl15 wl15 vss {15*wordline_wire_7}
 
 * precharge, three PMOS gates a column
 xpre vddp pre_b vddp vddp sky130_fd_pr__pfet_01v8 w=31.5 l=0.15

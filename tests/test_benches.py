@@ -115,9 +115,9 @@ def test_state_check_reads_cells_against_the_given_level(tmp_path):
     stored_one = [word for word in range(benches.WORDS) if benches.checkerboard(word, 0)]
     lines = ["state check on known levels", "vclk clk 0 0", "vrail rail 0 0.72"]
     for word in range(benches.WORDS):
-        path = benches.cell_path("xdut", word, None)
         high = 0.7 if word in stored_one else 0.0
-        lines += [f"v{word}a {path}.x0 0 {high}", f"v{word}b {path}.x2 0 {high}"]
+        lines += [f"v{word}a {benches.cell_node('xdut', word, None, 'x0')} 0 {high}",
+                  f"v{word}b {benches.cell_node('xdut', word, None, 'x2')} 0 {high}"]
     at = 1e-9
     lines += [".control", "set num_threads=1", "tran 10p 2n", "let half = 0.9",
               "meas tran rail_level find v(rail) at=1n", "let low_rail = 0", "let full_rail = 0",
