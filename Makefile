@@ -6,11 +6,11 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all build netlists layout march sim test clean strike-pairs crossings
+.PHONY: all build netlists layout extraction march sim test clean strike-pairs crossings
 
 all: march
 
-build: netlists sequencer layout
+build: netlists sequencer layout extraction
 
 netlists: $(NETLISTS)
 
@@ -52,9 +52,21 @@ build/layout/element.gds: layout/element.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/element.log 2>&1 < /dev/null || { tail -20 $(@D)/element.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see $(@D)/element.log"; exit 1; }
 
+# The macro's benches simulate the extracted element with its small couplings grounded, which
+# halves their run time (see the bench notes); the element's own configuration keeps them all.
+ELEMENT_MACRO := build/extracted/element_macro.spice
+
+extraction: $(ELEMENT_MACRO)
+
+$(ELEMENT_MACRO): build/layout/element.gds build/netlists/dice_group.spice spice/element.spice spice/dice_cell.spice scripts/reduce_extraction.py
+	signoff extract signoff/element.toml element
+	python3 scripts/reduce_extraction.py build/extracted/element.spice $@
+
 # records outside CI
 strike-pairs: build
-	python3 scripts/strike_pairs.py spice/element.spice --out doc/strike_pairs.rst
+	signoff extract signoff/element.toml element
+	python3 scripts/strike_pairs.py build/extracted/element.spice --node 'xc{cell}_{node}' \
+	  --source "the extracted element" --out doc/strike_pairs.rst
 
 crossings: build
 	python3 scripts/crossings.py -j $(JOBS)

@@ -129,7 +129,7 @@ def bisect(upsets_at, count, highest=HIGHEST_FC, resolution=RESOLUTION_FC):
     return [high[i] if at_top[i] else None for i in range(count)]
 
 
-def table(thresholds, command):
+def table(thresholds, source):
     lines = [
         "Two-node strikes",
         "================",
@@ -141,7 +141,8 @@ def table(thresholds, command):
         f"{HIGHEST_FC:.0f} fC. State 1 holds X0 = X2 = 1. A pair of same-valued nodes lies in different",
         "groups of the element, and the pairs X0 with X1 and X2 with X3 lie within one group.",
         "",
-        f"The figures come from ``{command}`` (written by ``scripts/strike_pairs.py``).",
+        f"The figures come from ``make strike-pairs`` on {source}, which runs ``scripts/strike_pairs.py``",
+        "and writes this table.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -164,7 +165,7 @@ def main():
     parser.add_argument("element", help="netlist of the element subcircuit")
     parser.add_argument("--node", default="xc{cell}.{node}",
                         help="name of a storage node inside the element, with {cell} and {node}")
-    parser.add_argument("--source", default="the schematic element", help="what the element netlist is")
+    parser.add_argument("--source", default="the schematic element", help="what the element netlist is, for the table")
     parser.add_argument("--out", required=True, help="the reStructuredText table to write")
     args = parser.parse_args()
     element = pathlib.Path(args.element).resolve()
@@ -172,8 +173,7 @@ def main():
         print(f"no element netlist at {element}", file=sys.stderr)
         return 1
     thresholds = bisect(lambda charges: simulate(charges, element, args.node), len(cases()))
-    command = f"make strike-pairs, on {args.source}"
-    pathlib.Path(args.out).write_text(table(thresholds, command))
+    pathlib.Path(args.out).write_text(table(thresholds, args.source))
     for ((first, second), state), value in zip(cases(), thresholds):
         print(f"{first}_{second}_s{state}_fc = {'none' if value is None else f'{value:.1f}'}")
     return 0
