@@ -1,22 +1,43 @@
 Benches
 =======
 
-Every bench is a plain ngspice deck run by ``signoff`` with one thread. The decks for the slice
-and the macro (access, march, array, wakeup and retention) are written by ``scripts/benches.py``
-from their stimulus and committed with it, and a test checks that the committed decks equal the
-generator's output. The strike deck is written by hand.
+Every bench is a plain ngspice deck run by ``signoff`` with one thread, or a command that signoff
+runs. The decks for the slice and the macro (access, march, array, wakeup and retention) are
+written by ``scripts/benches.py`` from their stimulus and committed with it, and a test checks
+that the committed decks equal the generator's output. The strike, element strike and write decks
+are written by hand. DMIN is a Python command on the element's GDS (``scripts/dmin.py``).
 
 Inputs are driven through sky130_fd_sc_hd__buf_2 cells from PWL sources with 100 ps edges, and
 every output is loaded with a sky130_fd_sc_hd__buf_1 input and 20 fF. The clock runs at 50 MHz,
-and the inputs of each access change 0.5 ns after the rising edge before it.
+and the inputs of each access change 0.5 ns after the rising edge before it. The access bench
+clocks the reset and the four wake-up steps at 100 MHz and makes its first access on the sixth
+edge, which cut its run from 290 to 190 ns. Every deck uses KLU.
+
+Extracted element
+-----------------
+
+Every bench of the macro's configuration that instantiates the element simulates it as drawn and
+extracted by Magic (capacitance only). The element's own configuration simulates Magic's
+extraction as it is, with its 744 capacitors. In the macro's configuration the couplings under
+0.5 fF between two signal nets are moved to ground on both nets (``scripts/reduce_extraction.py``,
+run by ``make build``), which leaves 140 capacitors an element and every net its total
+capacitance. With all 744 couplings the slice's access run at tt took 57 CPU seconds against 28 s,
+and the figures moved by less than 0.2% (access 1.6635 against 1.6621 ns, smallest split 984
+against 982 mV). The macro strike's excursions moved by less than 0.01 V and the whole-array
+power by 0.4% (0.4149 against 0.4134 mW). Each figure comes from one ``signoff sim`` run at tt.
+
+The slice's fifteen load columns take the wire capacitance of each wordline from the extraction
+(``spice/wordline_wire.spice``, written by ``scripts/wordline_wire.py`` and checked against a new
+extraction by a test), 10.0 to 11.6 fF an element, so a wordline of the slice carries 150 to
+174 fF of wire from the columns left out. The access bench prints the load on the two wordlines
+it reads.
 
 Cost
 ----
 
-The figures below come from single ``signoff sim`` runs at tt on the schematic, on the 8-core
-development machine, except the march bench's time points, which come from the ``signoff run`` of
-the whole configuration. There the march took 12 to 14 CPU minutes at every corner. Device counts are the MOSFETs after flattening, the bench's drivers and
-loads included.
+The figures below come from single ``signoff sim`` runs at tt on the 8-core development machine,
+with the extracted element as above. Device counts are the MOSFETs after flattening, the bench's
+drivers and loads included.
 
 .. list-table::
    :header-rows: 1
@@ -31,64 +52,88 @@ loads included.
      - one element with its precharge and row drivers
      - 203
      - 10,009 in each of two transients
-     - 23 s
+     - 20 s
      - 5
+   * - element strike (element configuration)
+     - the extracted element alone, wordlines low and bitlines high through the bench's buffers
+     - 156
+     - not recorded
+     - 21 s
+     - 3
    * - access
      - slice
      - about 1,020
-     - 3,611
-     - 82 s
+     - 2,494
+     - 28 s
      - 24 (ss and sf, -40 and 85 C, 6 mismatch samples)
+   * - write
+     - the slice less its sequencer and sleep header, fed straight from the supply
+     - not counted
+     - 1,090
+     - 10 s
+     - 6 (sf and fs, 3 mismatch samples)
    * - march
      - slice
      - about 1,020
-     - 31,526
-     - 12.0 min
+     - 31,784
+     - 9.0 min
      - 5
    * - array
      - macro
      - about 5,200
-     - 7,555
-     - 13.1 min with KLU (27.7 min with Sparse 1.3)
+     - 7,567
+     - 12.1 min
      - 1
    * - wakeup
      - macro
      - about 5,200
-     - 3,083
-     - 5.1 min
+     - RETENTION-FILL
+     - RETENTION-FILL
      - 5
    * - retention
      - macro
      - about 5,200
-     - 114
-     - 30 s
+     - RETENTION-FILL
+     - RETENTION-FILL
      - 16
+   * - dmin
+     - element GDS
+     - 96
+     - none
+     - 1 s
+     - 1
 
-A run of the macro takes about 3.9 GB in ngspice (measured on the retention bench at ff), so
+The planted faults rerun their rows at every corner of the row: the write-driver fault reruns the
+write bench six times and the layout fault redraws the element and reruns dmin once.
+
+A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
-On the 8-core, 24 GB development machine that is five at a time, and the whole CI run
-(``bash .ci/run`` in a fresh clone with an empty HOME) took 1,932 s, of which ``signoff run`` spent
-1,910 s on the benches. The longest single run is the march at ss, about 14 CPU minutes.
+On the 8-core, 24 GB development machine that is five at a time. CI-FILL
 
 Power-down start
 ----------------
 
-The plan starts the wakeup and retention benches from the power-down operating point. For the
-whole macro, ngspice 45 did not reach that point. With the retained pattern held by ``.ic`` or
-``.nodeset`` on the cell nodes, the operating point ran for more than ten minutes at tt with
-Sparse 1.3 and with KLU, with the default gmin and with 1e-15, and with VDDP forced to ground.
-Without them it converges in 30 s, but every cell then sits at its metastable point (all four
-nodes at 0.32 V), which pulls VDDA to 0.55 V.
+RETENTION-FILL
 
-Both benches therefore start with ``uic`` from a state set by initial conditions. VDDP starts at
-ground, which is its real power-down level because the sleep header's discharge device holds it
-there. Every cell starts with its pattern at 0.4 VDD, and VDDA starts there too, below its
-retention level at every corner, so the array rail rises during the run. The retention bench
-reads the array and clamp current 20 to 40 ns into the run. While VDDA rises, the clamp current
-is larger than the array leakage, so the figure bounds the settled current from above, and the
-bench fails the figure when VDDA falls. The wake-up starts from a lower array rail than the real
-one, which makes the recovery harder, not easier. The data-retention limit, which needs a slow
-sweep of the array supply from the converged operating point, is not measured yet.
+Records outside CI
+------------------
 
-In the ``signoff sim`` run of the retention bench at ff, VDDA was 0.92 V at 40 ns and still rising
-(3.8 mV over the last 20 ns), and the current was 0.59 uA.
+Three make targets record figures that CI does not judge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Record
+     - Cost
+   * - ``make strike-pairs``
+     - the smallest charge that upsets a cell when two of its nodes are struck together, every
+       pair in both states, at tt on the extracted element (:doc:`strike_pairs`)
+     - 6.2 min, seven ngspice runs of twelve elements each
+   * - ``make crossings``
+     - each block's shortest bench at four crossings of process, temperature and supply
+       (:doc:`crossings`)
+     - CROSSINGS-FILL
+   * - ``make gmin-record``
+     - the retention bench at two gmin values (:doc:`gmin_record`)
+     - RETENTION-FILL
