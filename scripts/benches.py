@@ -457,44 +457,231 @@ def wakeup_bench():
                       options=[".option method=gear gmin=1e-15 klu"])
 
 
+# power-down start of the retention bench, as a share of the supply: a hand estimate of the settled
+# array rail from the corner's temperature, held a little low so the clamp pulls the rail up fast
+RETENTION_START = (0.55, -0.00104)
+RETENTION_FIRST_RUN = 8e-3
+SETTLE_TOLERANCE_MV = 5.0
+RETENTION_LEVELS = (0.6, 0.15, 0.025)
+RETENTION_RAMP = 20e-6
+RETENTION_DWELL = 2e-3
+RETENTION_RESTORE = 0.5e-3
+RETENTION_LEAD = 20e-6
+UNSET = -1e9
+
+
+def settling_checks(node, times, tolerance_mv, name):
+    """Control lines: from three equally spaced samples of an exponential approach, the final value of a node
+    (NAME_final), the distance still to go from the last sample (NAME_settle_mv) and NAME_settled (1 or 0)."""
+    early, middle, late = times
+    samples = [f"{name}_{index}" for index in range(3)]
+    lines = []
+    for sample, at in zip(samples, times):
+        lines += [f"let {sample} = {UNSET}", f"meas tran {sample} find {node} at={number(at)}"]
+    first, second, third = samples
+    lines += [
+        f"let {name}_final = {third}",
+        f"let {name}_settle_mv = 1000",
+        f"let first_step = {second} - {first}",
+        f"let last_step = {third} - {second}",
+        f"if ({first} < {UNSET / 10}) | ({second} < {UNSET / 10}) | ({third} < {UNSET / 10})",
+        f"  echo \"{node} was not sampled for its settling\"",
+        "else",
+        # steps this small are numerical noise, whose ratio means nothing
+        f"  if abs(first_step) + abs(last_step) < {tolerance_mv / 100 * 1e-3:g}",
+        f"    let {name}_settle_mv = (abs(first_step) + abs(last_step)) * 1e3",
+        "  else",
+        "    if first_step * last_step > 0",
+        "      let ratio = last_step / first_step",
+        "      if ratio < 1",
+        "        let still_to_go = last_step * ratio / (1 - ratio)",
+        f"        let {name}_final = {third} + still_to_go",
+        f"        let {name}_settle_mv = abs(still_to_go) * 1e3",
+        "      end",
+        "    end",
+        "  end",
+        "end",
+        f"let {name}_settled = 0",
+        f"if {name}_settle_mv < {tolerance_mv:g}",
+        f"  let {name}_settled = 1",
+        "end",
+    ]
+    return lines
+
+
+def lost_nodes(expected, rail, name):
+    """Control lines for a vector over time counting the storage nodes, given as (node, stored bit), that are
+    on the wrong side of half the rail."""
+    lines = [f"let {name}_half = {rail} / 2", f"let {name} = 0 * {name}_half"]
+    for node, stored in expected:
+        lines.append(f"let {name} = {name} + (v({node}) {'lt' if stored else 'gt'} {name}_half)")
+    return lines
+
+
+def retention_nodes(bench, expected):
+    return [(f"{cell_path('xdut', word, bit)}.{node}", expected(word, bit))
+            for word in range(WORDS) for bit in bench.bits for node in ("x0", "x2")]
+
+
+def retention_steps(top, bottom, step, lead, ramp, dwell, restore):
+    """Rail levels from top down to bottom, each with the end of its dwell and the read after the restore."""
+    count = int(round((top - bottom) / step)) + 1
+    steps, time = [], lead
+    for index in range(count):
+        level = top - index * step
+        low_end = time + ramp + dwell
+        read = low_end + ramp + restore
+        steps.append((level, low_end, read))
+        time = read
+    return steps
+
+
+def step_source(name, plus, steps, ramp, dwell, high):
+    """PWL source holding `high`, dipping to each level for its dwell and restoring before each read."""
+    points = [(0.0, high)]
+    for level, low_end, read in steps:
+        start = low_end - dwell - ramp
+        points += [(start, high), (start + ramp, number(level)), (low_end, number(level)),
+                   (low_end + ramp, high)]
+    text = " ".join(f"{number(t)} {v}" for t, v in points)
+    return wrap(f"{name} {plus} 0 pwl({text})")
+
+
+def limit_checks(steps, lost, rail):
+    """Control lines: the lowest rail held before the first read that lost a node (limit_v, UNSET if the
+    first level lost one), the level of that first loss and the nodes it lost."""
+    lines = ["let limit_v = -1", "let losing = 0", "let first_loss_v = 0", "let lost_at_first_loss = 0",
+             "let unread = 0"]
+    for index, (_, low_end, read) in enumerate(steps):
+        low, count = f"low{index}", f"lost{index}"
+        lines += [
+            f"let {low} = {UNSET}", f"meas tran {low} find {rail} at={number(low_end)}",
+            f"let {count} = {UNSET}", f"meas tran {count} find {lost} at={number(read)}",
+            f"if ({low} < {UNSET / 10}) | ({count} < {UNSET / 10})",
+            "  let unread = unread + 1",
+            "end",
+            "if losing < 1",
+            f"  if {count} > 0.5",
+            "    let losing = 1",
+            f"    let first_loss_v = {low}",
+            f"    let lost_at_first_loss = {count}",
+            "  else",
+            f"    let limit_v = {low}",
+            "  end",
+            "end",
+        ]
+    return lines
+
+
 def retention_bench():
-    """Power-down state with the retained pattern, then the array and clamp current once it has settled."""
+    """Power-down state with the retained pattern: the settled array and clamp current and array rail, then the
+    data-retention limit from a stepped array rail in a second transient from the same start."""
     bench = Bench(slice_top=False)
     bench.stimulus.start("pd", 1)
-    settle, stop = 20e-9, 40e-9
     pattern = checkerboard
+    stop = RETENTION_FIRST_RUN
+    spacing = stop / 5
+    samples = (stop - 2 * spacing, stop - spacing, stop)
+    top, bottom, step = RETENTION_LEVELS
+    steps = retention_steps(top, bottom, step, RETENTION_LEAD, RETENTION_RAMP, RETENTION_DWELL,
+                            RETENTION_RESTORE)
+    sweep_stop = steps[-1][2] + RETENTION_RAMP
+    offset, slope = RETENTION_START
+    rail = "v(xdut.vdda)"
+    nodes = retention_nodes(bench, pattern)
+
     control = [
-        f"tran 50p {number(stop)} 0 500p uic",
+        # the start level is set from the corner's temperature, which ngspice gives the control section alone
+        f"let start = {offset:g} + {slope:g} * $temp",
+        "alterparam retention_start = $&start",
+        "reset",
+        f"tran 1u {number(stop)} 0 {number(stop / 40)} uic",
         "let supply = v(vbench)[0]",
-        f"meas tran array_avg avg i(vsupa) from={number(settle)} to={number(stop)}",
-        f"meas tran periphery_avg avg i(vsup) from={number(settle)} to={number(stop)}",
-        f"meas tran vdda_v find v(xdut.vdda) at={number(stop)}",
-        f"meas tran vdda_settle find v(xdut.vdda) at={number(settle)}",
-        f"meas tran vddp_v find v(xdut.vddp) at={number(stop)}",
-        "let vdda_rise_mv = (vdda_v - vdda_settle) * 1e3",
-        "let current_ua = -array_avg * 1e6",
-        "if vdda_rise_mv <= 0",
-        "  echo \"the array rail fell, so the clamp current does not bound the settled current\"",
+        *settling_checks(rail, samples, SETTLE_TOLERANCE_MV, "vdda"),
+        f"let array_now = {UNSET}", f"meas tran array_now find i(vsupa) at={number(stop)}",
+        f"let periphery_now = {UNSET}", f"meas tran periphery_now find i(vsup) at={number(stop)}",
+        f"let vddp_v = {UNSET}", f"meas tran vddp_v find v(xdut.vddp) at={number(stop)}",
+        "let vdda_v = vdda_2",
+        "let current_ua = -array_now * 1e6",
+        "let periphery_ua = -periphery_now * 1e6",
+        *lost_nodes(nodes, rail, "held"),
+        "let last = length(held) - 1",
+        "let hold_errors = held[last]",
+        "if (array_now < -1e8) | (periphery_now < -1e8)",
+        "  echo \"the supply currents were not read\"",
         "  let current_ua = 1000",
         "end",
-        "let periphery_ua = -periphery_avg * 1e6",
-        "let hold_errors = 0",
-        *bench.state_checks(pattern, "hold_errors", level="vdda_v / 2"),
+        "if vdda_settled < 1",
+        f"  echo \"the array rail had not settled within {SETTLE_TOLERANCE_MV:g} mV\"",
+        "  let current_ua = 1000",
+        "end",
         "if hold_errors > 0",
         "  echo \"the power-down state did not hold the retained pattern\"",
         "  let current_ua = 1000",
         "end",
+        "let start_v = start * supply",
+        "echo \"start_v = $&start_v\"",
         "echo \"hold_errors = $&hold_errors\"",
         "echo \"vdda_v = $&vdda_v\"",
-        "echo \"vdda_rise_mv = $&vdda_rise_mv\"",
+        "echo \"vdda_final_v = $&vdda_final\"",
+        "echo \"vdda_settle_mv = $&vdda_settle_mv\"",
         "echo \"vddp_v = $&vddp_v\"",
         "echo \"periphery_ua = $&periphery_ua\"",
         "echo \"current_ua = $&current_ua\"",
+        "set first_vdda = \"$&vdda_v\"",
+        "let valid = vdda_settled",
+        "if hold_errors > 0",
+        "  let valid = 0",
+        "end",
+        "set first_valid = \"$&valid\"",
+
+        # second transient, the rail stepped down from a bench source
+        "alter rstep = 10",
+        f"tran 1u {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
+        *lost_nodes(nodes, rail, "lost"),
+        *limit_checks(steps, "lost", rail),
+        "let vdda_v = $first_vdda",
+        "let margin_v = vdda_v - limit_v",
+        "if limit_v < 0",
+        f"  echo \"cells were lost at the first level, {number(top)} V\"",
+        "  let margin_v = -1",
+        "end",
+        "if losing < 1",
+        f"  echo \"no cell was lost down to {number(bottom)} V, so the limit is a bound\"",
+        "end",
+        "if unread > 0",
+        "  echo \"some levels of the sweep were not read\"",
+        "  let margin_v = -1",
+        "end",
+        "if $first_valid < 1",
+        "  echo \"the first transient gave no settled retention state\"",
+        "  let margin_v = -1",
+        "end",
+        "echo \"limit_v = $&limit_v\"",
+        "echo \"first_loss_v = $&first_loss_v\"",
+        "echo \"lost_at_first_loss = $&lost_at_first_loss\"",
+        "echo \"margin_v = $&margin_v\"",
     ]
-    return bench.deck("Pegrise retention current, macro in power-down", stop,
-                      control="\n".join(control), separate_array_supply=True, retained=pattern, save_cells=True,
+    deck = bench.deck("Pegrise retention current and data-retention limit, macro in power-down", stop,
+                      control="\n".join(control), separate_array_supply=True, save_cells=True,
                       extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)"],
                       options=[".option method=gear gmin=1e-15 klu"])
+    high = "{vdd*retention_start}"
+    start = [
+        "", "* power-down start",
+        "* The run starts with uic from this state, because the operating point of the whole macro is out",
+        "* of reach. The periphery rail is at ground, where its discharge device holds it, and the array",
+        "* rail and every high cell node at a hand estimate of the settled rail, set in the control section.",
+        ".param retention_start=0.5",
+        f".ic v(xdut.vdda)={high} v(xdut.vddp)=0",
+        *bench.cell_conditions(".ic", pattern, high=high),
+        "", "* rail stepping source, held off at 1 Tohm in the first transient",
+        step_source("vstep", "step", steps, RETENTION_RAMP, RETENTION_DWELL, high),
+        "rstep step xdut.vdda 1e12",
+    ]
+    marker = "\n\n.save "
+    head, tail = deck.split(marker, 1)
+    return head + "\n".join(start) + marker + tail
 
 
 def main():
