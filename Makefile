@@ -41,6 +41,12 @@ sim: build
 clean:
 	rm -rf build
 
+# retention current at two gmin values, written to doc/gmin_record.rst; outside CI
+.PHONY: gmin-record
+
+gmin-record: build
+	python3 scripts/gmin_record.py
+
 # sequencer gate netlist
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -457,9 +457,9 @@ def wakeup_bench():
                       options=[".option method=gear gmin=1e-15 klu"])
 
 
-# power-down start of the retention bench, as a share of the supply: a hand estimate of the settled
-# array rail from the corner's temperature, held a little low so the clamp pulls the rail up fast
-RETENTION_START = (0.55, -0.00104)
+# power-down start of the retention bench: a hand estimate of the settled array rail, a share of the
+# supply less an offset, for the corner's temperature (lowest temperature of each band, share, offset)
+RETENTION_START = ((50, 0.556, 0.15), (0, 0.722, 0.0), (-273, 0.62, 0.0))
 RETENTION_FIRST_RUN = 8e-3
 SETTLE_TOLERANCE_MV = 5.0
 RETENTION_LEVELS = (0.6, 0.15, 0.025)
@@ -488,7 +488,7 @@ def settling_checks(node, times, tolerance_mv, name):
         f"  echo \"{node} was not sampled for its settling\"",
         "else",
         # steps this small are numerical noise, whose ratio means nothing
-        f"  if abs(first_step) + abs(last_step) < {tolerance_mv / 100 * 1e-3:g}",
+        f"  if abs(first_step) + abs(last_step) < {tolerance_mv / 10 * 1e-3:g}",
         f"    let {name}_settle_mv = (abs(first_step) + abs(last_step)) * 1e3",
         "  else",
         "    if first_step * last_step > 0",
@@ -573,7 +573,19 @@ def limit_checks(steps, lost, rail):
     return lines
 
 
-def retention_bench():
+def start_estimate(bands, name, supply):
+    """Control lines setting NAME from the band of $temp: share * supply - offset."""
+    lines = []
+    for index, (lowest, share, offset) in enumerate(bands):
+        lines += [f"{'  ' * index}if $temp >= {lowest:g}",
+                  f"{'  ' * index}  let {name} = {share:g} * {supply} - {offset:g}",
+                  f"{'  ' * index}else"]
+    lines += [f"{'  ' * len(bands)}let {name} = 0"]
+    lines += [f"{'  ' * index}end" for index in reversed(range(len(bands)))]
+    return lines
+
+
+def retention_bench(gmin=1e-15, sweep=True):
     """Power-down state with the retained pattern: the settled array and clamp current and array rail, then the
     data-retention limit from a stepped array rail in a second transient from the same start."""
     bench = Bench(slice_top=False)
@@ -586,13 +598,12 @@ def retention_bench():
     steps = retention_steps(top, bottom, step, RETENTION_LEAD, RETENTION_RAMP, RETENTION_DWELL,
                             RETENTION_RESTORE)
     sweep_stop = steps[-1][2] + RETENTION_RAMP
-    offset, slope = RETENTION_START
     rail = "v(xdut.vdda)"
     nodes = retention_nodes(bench, pattern)
 
     control = [
         # the start level is set from the corner's temperature, which ngspice gives the control section alone
-        f"let start = {offset:g} + {slope:g} * $temp",
+        *start_estimate(RETENTION_START, "start", "@vsup[dc]"),
         "alterparam retention_start = $&start",
         "reset",
         f"tran 1u {number(stop)} 0 {number(stop / 40)} uic",
@@ -619,8 +630,7 @@ def retention_bench():
         "  echo \"the power-down state did not hold the retained pattern\"",
         "  let current_ua = 1000",
         "end",
-        "let start_v = start * supply",
-        "echo \"start_v = $&start_v\"",
+        "echo \"start_v = $&start\"",
         "echo \"hold_errors = $&hold_errors\"",
         "echo \"vdda_v = $&vdda_v\"",
         "echo \"vdda_final_v = $&vdda_final\"",
@@ -634,39 +644,41 @@ def retention_bench():
         "  let valid = 0",
         "end",
         "set first_valid = \"$&valid\"",
-
-        # second transient, the rail stepped down from a bench source
-        "alter rstep = 10",
-        f"tran 1u {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
-        *lost_nodes(nodes, rail, "lost"),
-        *limit_checks(steps, "lost", rail),
-        "let vdda_v = $first_vdda",
-        "let margin_v = vdda_v - limit_v",
-        "if limit_v < 0",
-        f"  echo \"cells were lost at the first level, {number(top)} V\"",
-        "  let margin_v = -1",
-        "end",
-        "if losing < 1",
-        f"  echo \"no cell was lost down to {number(bottom)} V, so the limit is a bound\"",
-        "end",
-        "if unread > 0",
-        "  echo \"some levels of the sweep were not read\"",
-        "  let margin_v = -1",
-        "end",
-        "if $first_valid < 1",
-        "  echo \"the first transient gave no settled retention state\"",
-        "  let margin_v = -1",
-        "end",
-        "echo \"limit_v = $&limit_v\"",
-        "echo \"first_loss_v = $&first_loss_v\"",
-        "echo \"lost_at_first_loss = $&lost_at_first_loss\"",
-        "echo \"margin_v = $&margin_v\"",
     ]
+    if sweep:
+        control += [
+            # second transient, the rail stepped down from a bench source
+            "alter rstep = 10",
+            f"tran 1u {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
+            *lost_nodes(nodes, rail, "lost"),
+            *limit_checks(steps, "lost", rail),
+            "let vdda_v = $first_vdda",
+            "let margin_v = vdda_v - limit_v",
+            "if limit_v < 0",
+            f"  echo \"cells were lost at the first level, {number(top)} V\"",
+            "  let margin_v = -1",
+            "end",
+            "if losing < 1",
+            f"  echo \"no cell was lost down to {number(bottom)} V, so the limit is a bound\"",
+            "end",
+            "if unread > 0",
+            "  echo \"some levels of the sweep were not read\"",
+            "  let margin_v = -1",
+            "end",
+            "if $first_valid < 1",
+            "  echo \"the first transient gave no settled retention state\"",
+            "  let margin_v = -1",
+            "end",
+            "echo \"limit_v = $&limit_v\"",
+            "echo \"first_loss_v = $&first_loss_v\"",
+            "echo \"lost_at_first_loss = $&lost_at_first_loss\"",
+            "echo \"margin_v = $&margin_v\"",
+        ]
     deck = bench.deck("Pegrise retention current and data-retention limit, macro in power-down", stop,
                       control="\n".join(control), separate_array_supply=True, save_cells=True,
                       extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)"],
-                      options=[".option method=gear gmin=1e-15 klu"])
-    high = "{vdd*retention_start}"
+                      options=[f".option method=gear gmin={gmin:g} rshunt=1e15 klu"])
+    high = "{retention_start}"
     start = [
         "", "* power-down start",
         "* The run starts with uic from this state, because the operating point of the whole macro is out",

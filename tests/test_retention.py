@@ -55,6 +55,12 @@ def test_settling_fails_a_ramp_or_a_swing(tmp_path, source):
     assert settled == 0
 
 
+@pytest.mark.parametrize("swing, settled", [(0.1e-3, 1), (2e-3, 0)])
+def test_settling_passes_a_reversal_only_as_noise(tmp_path, swing, settled):
+    source = f"vrail rail 0 pwl(0 0.76 0.6m 0.76 0.8m {0.76 + swing:.6g} 1m 0.76)"
+    assert settle(tmp_path, source)[2] == settled
+
+
 @pytest.mark.parametrize("node, stop", [("v(nothing)", STOP), ("v(rail)", 0.7e-3)])
 def test_settling_fails_an_unread_rail(tmp_path, node, stop):
     _, to_go, settled = settle(tmp_path, "vrail rail 0 0.76", node=node, stop=stop)
@@ -130,3 +136,31 @@ def test_a_loss_at_the_first_level_gives_no_limit(tmp_path):
 def test_a_sweep_cut_short_is_counted_unread(tmp_path):
     found = limit(tmp_path, [HELD_ONE, HELD_ZERO], stop=STEPS[12][2])
     assert found["unread"] == 6
+
+
+def test_gmin_record_reads_its_figures(tmp_path):
+    import gmin_record
+    log = tmp_path / "run.log"
+    log.write_text("vdda_v = 1.25\ncurrent_ua = 0.18\nvdda_settle_mv = 0.002\nperiphery_ua = 1.58\n")
+    assert gmin_record.figures(log) == {"current_ua": 0.18, "vdda_v": 1.25, "vdda_settle_mv": 0.002,
+                                        "periphery_ua": 1.58}
+
+
+@pytest.mark.parametrize("text", ["", "vdda_v = 1.25\ncurrent_ua = 0.18\n",
+                                  "vdda_v = 1.25\ncurrent_ua = 1000\nvdda_settle_mv = 1000\nperiphery_ua = 1.6\n"])
+def test_gmin_record_refuses_a_run_without_its_figures(tmp_path, text):
+    import gmin_record
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit):
+        gmin_record.figures(log)
+    with pytest.raises(SystemExit):
+        gmin_record.figures(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("temp, expected", [(85, 0.556 * 1.62 - 0.15), (27, 0.722 * 1.62), (-40, 0.62 * 1.62)])
+def test_start_estimate_follows_the_temperature_band(tmp_path, temp, expected):
+    lines = ["start estimate", "vsup vdd 0 1.62", "rload vdd 0 1k", f".temp {temp}", ".control",
+             "set num_threads=1", "op", *benches.start_estimate(benches.RETENTION_START, "start", "@vsup[dc]"),
+             "echo \"start = $&start\"", ".endc", ".end"]
+    assert float(run_deck(tmp_path, lines)["start"]) == pytest.approx(expected, abs=1e-6)

@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {l 0.18 leaks 80x less than 0.15 when open, and 200 um drops about 45 mv in a 16-bit write at ff} 260 -480 0 0 0.25 0.25 {}
-T {two diodes in series drop 0.86 v at the array leakage of 160 na at ff 85 c} 260 -320 0 0 0.25 0.25 {}
-T {0.5 um sets vdda near 1.1 v at ff and keeps it above 1.1 v at ss -40 c} 260 -160 0 0 0.25 0.25 {}
+T {sized at fs 85 c 1.62 v, where vdda is lowest: 2 um holds it at 0.81 v, 0.43 v above the 0.375 v limit} 260 -320 0 0 0.25 0.25 {}
+T {each doubling of width lifts vdda only about 23 mv at fs; 2 um costs 0.18 ua at ff 85 c, vdda 1.25 v} 260 -160 0 0 0.25 0.25 {}
 T {trickle of 3% gives about 8 ma peak at ff into an empty vddp, settled in 3 ns} 1160 -480 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -320 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -160 0 0 0.25 0.25 {}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 180 -460 0 0 {name=l2 sig_type=std_logic lab=arr_b}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 220 -460 0 1 {name=l4 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MC1
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=MC2
-W=0.5
+W=2
 L=0.15
 nf=1
 mult=1
