@@ -87,14 +87,14 @@ drivers and loads included.
    * - wakeup
      - macro
      - about 5,200
-     - RETENTION-FILL
-     - RETENTION-FILL
+     - 3,061
+     - 5.1 min
      - 5
    * - retention
-     - macro
+     - macro in power-down, first transient only (the rail sweep is left out, see below)
      - about 5,200
-     - RETENTION-FILL
-     - RETENTION-FILL
+     - 282 (at ff)
+     - 33 s at ff
      - 16
    * - dmin
      - element GDS
@@ -113,12 +113,39 @@ On the 8-core, 24 GB development machine that is five at a time. CI-FILL
 Power-down start
 ----------------
 
-RETENTION-FILL
+The power-down operating point of the whole macro was out of reach in ngspice 45. With the
+retained pattern held by ``.ic`` or ``.nodeset`` on the cell nodes it ran for more than ten minutes,
+and without them every cell settled at its metastable point, which pulled VDDA to 0.55 V. The
+wakeup and retention benches therefore start with ``uic`` from a power-down state. VDDP starts at
+ground, which is its real power-down level because the sleep header's discharge device holds it
+there, and every cell starts with its pattern.
+
+The retention bench starts the array rail and every high cell node at a hand estimate of the
+settled rail for the corner's temperature: 0.556 VDD less 0.15 V from 50 C up, 0.722 VDD from 0 C
+and 0.62 VDD below. The hot corners start below their settled level, because a start at that level
+lost cells in the first time step at ff. After 8 ms the rail is sampled three times, 1.6 ms apart,
+and extrapolated as an exponential. The array and clamp current is read there, and the bench fails
+the current unless the rail is within 5 mV of its final value and every cell holds its pattern.
+The wakeup bench still starts VDDA and the high nodes at 0.4 VDD, below the retention level, which
+makes the recovery harder, not easier.
+
+The data-retention limit is found in a second transient from the same start, in which a bench
+source drives VDDA through 10 ohm (1 Tohm in the first transient) down from the settled rail in
+25 mV steps to 0.25 V under it. Each step dwells 0.5 ms, the rail is restored for 0.25 ms, and all
+256 cells are read after each restore. The limit is the lowest rail held before the first loss,
+and a sweep that loses nothing bounds the margin from below at 0.25 V. This sweep took 70 CPU
+seconds at tt but over 9 minutes at ff and over 6 minutes on the third mismatch sample at fs, so
+it runs only where the deck parameter ``sweep`` is 1, as in ``make retention-sweep``, and CI
+judges the retention current alone. In ``signoff sim`` runs with the sweep on the extracted
+element, tt and the first mismatch sample at fs held every cell down to 0.25 V under their settled
+rails of 1.249 and 0.701 V. At ss and sf (-40 C) the array and clamp current is about 1 pA and
+the rail still drifts about 1.2 mV/ms after 8 ms, so it never settles within 5 mV and no margin is
+measured there. The 2 ms dwell that -40 C needs is noted in the design failures.
 
 Records outside CI
 ------------------
 
-Three make targets record figures that CI does not judge:
+These make targets record figures that CI does not judge:
 
 .. list-table::
    :header-rows: 1
@@ -135,5 +162,8 @@ Three make targets record figures that CI does not judge:
        (:doc:`crossings`)
      - CROSSINGS-FILL
    * - ``make gmin-record``
-     - the retention bench at two gmin values (:doc:`gmin_record`)
-     - RETENTION-FILL
+     - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
+     - one run at tt with gmin 1e-12 ran past 9 minutes, so its table is not written yet
+   * - ``make retention-sweep``
+     - the retention bench with its rail sweep at tt, ff and fs
+     - 1 to over 10 CPU minutes a corner

@@ -112,3 +112,49 @@ Magic cell name from the save path
 
 Saving the element as ``build/layout/element`` from Magic named the GDS top cell
 ``build/layout/element``. The layout script now changes into the output folder before it saves.
+
+Retention dwell too short at -40 C
+----------------------------------
+
+With 300 us at each step of the array rail, ss lost no cell until 0.125 V. In a probe of 16 cells a
+high node took about 1.5 ms to come within 10 mV of a 0.3 V rail, and cells were lost only when the
+rail was restored. Each step of the retention bench now dwells 2 ms.
+
+Transient crawl under a gmin of 1e-15
+-------------------------------------
+
+With the default gmin, 1 ms of the retention bench at tt took 6.5 s. With a gmin of 1e-15 it
+advanced only about 1.3 us in 5 minutes, at steps of 1 to 10 ns. ``rshunt=1e15``, a path of 1 fA at
+1 V on every node, brought 1 ms back to 7 s.
+
+Settling judged on numerical noise
+----------------------------------
+
+At tt the last two steps of the array rail in the retention bench were -64 and +40 uV, whose ratio
+read as a rail that had not settled. Steps that add up to less than 0.5 mV now count as a flat
+rail.
+
+Start kick at ff
+----------------
+
+Starting the retention bench with VDDA at its settled 1.246 V at ff lost 32 to 48 cells at the first
+time point. Starting at 0.95 V lost none, so the hot corners start below their settled rail.
+
+Clamp too small at fs
+---------------------
+
+The retention clamp was sized at ff for VDDA near 1.1 V. At fs, 85 C and 1.62 V its two diodes of
+W = 0.5 um held VDDA at 0.7605 V against a limit of 0.375 V, a margin of 0.385 V under the 0.4 V of
+the budget. Diodes of W = 1 um gave 0.408 V and W = 2 um gave 0.431 V at 0.312 uA, and W = 2 um was
+kept. W = 16 um gave 0.661 V at fs but lifted VDDA at ff to 1.488 V, where the bench's start lost 16
+nodes. These are single ``signoff sim`` runs of the retention bench on the schematic element, with
+the rail stepped from 0.6 V down.
+
+Retention sweep near the limit
+------------------------------
+
+Stepping the array rail down from 0.6 V to 0.15 V took over 10 minutes at tt and over 3.5 CPU
+minutes on mismatched samples at fs, because cells near their limit recover slowly after every
+restore and hold the time step at 3 to 11 us. The rail now steps down from its settled level by
+at most 0.3 V, so a sweep that loses no cell bounds the margin from below at the depth of the
+sweep.

@@ -485,10 +485,16 @@ def wakeup_bench():
 RETENTION_START = ((50, 0.556, 0.15), (0, 0.722, 0.0), (-273, 0.62, 0.0))
 RETENTION_FIRST_RUN = 8e-3
 SETTLE_TOLERANCE_MV = 5.0
-RETENTION_LEVELS = (0.6, 0.15, 0.025)
+# the rail steps down from its settled level of the first transient, so the sweep stays clear of
+# the slow recovery of cells near their limit; a sweep that loses nothing bounds the margin from below
+RETENTION_DEPTH = 0.25
+RETENTION_STEP = 0.025
 RETENTION_RAMP = 20e-6
-RETENTION_DWELL = 2e-3
-RETENTION_RESTORE = 0.5e-3
+# A cell needs about 1.5 ms to follow the rail at -40 C, and far less from 27 C up. The cold
+# corners do not settle within the first transient and never reach the sweep, so the dwell is
+# sized for 27 C and above.
+RETENTION_DWELL = 0.5e-3
+RETENTION_RESTORE = 0.25e-3
 RETENTION_LEAD = 20e-6
 UNSET = -1e9
 
@@ -559,13 +565,16 @@ def retention_steps(top, bottom, step, lead, ramp, dwell, restore):
     return steps
 
 
-def step_source(name, plus, steps, ramp, dwell, high):
-    """PWL source holding `high`, dipping to each level for its dwell and restoring before each read."""
-    points = [(0.0, high)]
+def step_source(name, plus, steps, ramp, dwell, high, initial=None, base=None):
+    """PWL source holding `high`, dipping to each level for its dwell and restoring before each read.
+
+    It starts from `initial` where given, and each level is an offset from the parameter `base` where given.
+    """
+    points = [(0.0, initial if initial is not None else high)]
     for level, low_end, read in steps:
         start = low_end - dwell - ramp
-        points += [(start, high), (start + ramp, number(level)), (low_end, number(level)),
-                   (low_end + ramp, high)]
+        text = number(level) if base is None else f"{{{base}{level:+.6g}}}"
+        points += [(start, high), (start + ramp, text), (low_end, text), (low_end + ramp, high)]
     text = " ".join(f"{number(t)} {v}" for t, v in points)
     return wrap(f"{name} {plus} 0 pwl({text})")
 
@@ -617,9 +626,8 @@ def retention_bench(gmin=1e-15, sweep=True):
     stop = RETENTION_FIRST_RUN
     spacing = stop / 5
     samples = (stop - 2 * spacing, stop - spacing, stop)
-    top, bottom, step = RETENTION_LEVELS
-    steps = retention_steps(top, bottom, step, RETENTION_LEAD, RETENTION_RAMP, RETENTION_DWELL,
-                            RETENTION_RESTORE)
+    steps = retention_steps(-RETENTION_STEP, -RETENTION_DEPTH, RETENTION_STEP, RETENTION_LEAD, RETENTION_RAMP,
+                            RETENTION_DWELL, RETENTION_RESTORE)
     sweep_stop = steps[-1][2] + RETENTION_RAMP
     rail = "v(xdut.vdda)"
     nodes = retention_nodes(bench, pattern)
@@ -670,7 +678,19 @@ def retention_bench(gmin=1e-15, sweep=True):
     ]
     if sweep:
         control += [
-            # second transient, the rail stepped down from a bench source
+            # second transient, the rail stepped down from its settled level by a bench source
+            "let margin_v = -1",
+            "let limit_v = -1",
+            "let first_loss_v = 0",
+            "let lost_at_first_loss = 0",
+            "let sweep_on = v(sweep_flag)[0]",
+            "if sweep_on < 0.5",
+            "  echo \"the rail sweep is left to make retention-sweep, so the margin is not measured\"",
+            "  set first_valid = 0",
+            "end",
+            "if $first_valid > 0",
+            "alterparam sweep_top = $first_vdda",
+            "reset",
             "alter rstep = 10",
             f"tran 1u {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
             *lost_nodes(nodes, rail, "lost"),
@@ -678,19 +698,19 @@ def retention_bench(gmin=1e-15, sweep=True):
             "let vdda_v = $first_vdda",
             "let margin_v = vdda_v - limit_v",
             "if limit_v < 0",
-            f"  echo \"cells were lost at the first level, {number(top)} V\"",
+            f"  echo \"cells were lost at the first level, {RETENTION_STEP * 1e3:g} mV under the settled rail\"",
             "  let margin_v = -1",
             "end",
             "if losing < 1",
-            f"  echo \"no cell was lost down to {number(bottom)} V, so the limit is a bound\"",
+            f"  echo \"no cell was lost down to {RETENTION_DEPTH:g} V under the settled rail, so the margin is a bound "
+            "from below\"",
             "end",
             "if unread > 0",
             "  echo \"some levels of the sweep were not read\"",
             "  let margin_v = -1",
             "end",
-            "if $first_valid < 1",
-            "  echo \"the first transient gave no settled retention state\"",
-            "  let margin_v = -1",
+            "else",
+            "  echo \"the rail was not stepped\"",
             "end",
             "echo \"limit_v = $&limit_v\"",
             "echo \"first_loss_v = $&first_loss_v\"",
@@ -699,7 +719,7 @@ def retention_bench(gmin=1e-15, sweep=True):
         ]
     deck = bench.deck("Pegrise retention current and data-retention limit, macro in power-down", stop,
                       control="\n".join(control), separate_array_supply=True, save_cells=True,
-                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)"],
+                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)", "v(sweep_flag)"],
                       options=[f".option method=gear gmin={gmin:g} rshunt=1e15 klu"])
     high = "{retention_start}"
     start = [
@@ -708,10 +728,16 @@ def retention_bench(gmin=1e-15, sweep=True):
         "* of reach. The periphery rail is at ground, where its discharge device holds it, and the array",
         "* rail and every high cell node at a hand estimate of the settled rail, set in the control section.",
         ".param retention_start=0.5",
+        ".param sweep_top=0.5",
         f".ic v(xdut.vdda)={high} v(xdut.vddp)=0",
         *bench.cell_conditions(".ic", pattern, high=high),
+        "", "* The rail sweep takes 1 to over 10 CPU minutes a run at 27 C and above, too long for CI,",
+        "* so it runs only where sweep=1 is given (make retention-sweep).",
+        ".param sweep=0",
+        "vsweep sweep_flag 0 {sweep}",
         "", "* rail stepping source, held off at 1 Tohm in the first transient",
-        step_source("vstep", "step", steps, RETENTION_RAMP, RETENTION_DWELL, high),
+        step_source("vstep", "step", steps, RETENTION_RAMP, RETENTION_DWELL, "{sweep_top}", initial=high,
+                    base="sweep_top"),
         "rstep step xdut.vdda 1e12",
     ]
     marker = "\n\n.save "

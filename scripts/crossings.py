@@ -53,9 +53,13 @@ def run(bench, crossing, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}",
                "--samples", "0", "-j", "1", "--out", str(folder)]
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return parse_figures(done.stdout, bench), row_verdicts(done.stdout)
+    try:
+        figures = parse_figures(done.stdout, bench)
+    except ValueError as error:
+        raise RuntimeError(f"{' '.join(command)} gave no figures ({error}):\n{done.stdout[-2000:]}"
+                           f"{done.stderr[-2000:]}") from error
+    # a row missed at a crossing is a result to record, and signoff sim then exits 1
+    return figures, row_verdicts(done.stdout)
 
 
 def table(results):

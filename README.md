@@ -22,27 +22,34 @@ pfet_01v8 only.
 
 ## Results
 
-Figures from the schematic, from the benches named, run by `signoff sim` at the typical corner and
-by `signoff run` at the other corners. Every row is judged again at every corner of the specification by `signoff run`
-in CI, whose table in `build/signoff/pegrise/` is the record. No figure here comes from an extracted
-layout or from the model, neither of which exists yet.
+The macro's benches simulate the basic element as drawn and extracted by Magic (capacitance only,
+with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
+its schematic. The figures at tt come from single `signoff sim` runs, and those at the other corners
+from the `signoff run` of CI, whose table in `build/signoff/pegrise/` is the record. No figure
+comes from the model, which does not exist yet.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Upsets after a 150 fC strike on any storage node, both states | 0 | 0 at tt, ss, ff, sf and fs | strike |
-| Read access, clock edge to Q | 5 ns at ss and sf with mismatch | 2.53 ns, worst of ss and sf at -40 and 85 C with six mismatch samples (1.66 ns at tt) | access |
-| March C- read errors, slice | 0 | 0 at tt, ss, ff, sf and fs | march |
-| Whole-array checkerboard errors, reads and final cell states | 0 | 0 | array |
-| Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.32 mW | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101 to 102 ns at all five corners, peak supply current at most 9.3 mA and droop at most 40 mV (ff) | wakeup |
-| Bits lost across power-down and wake-up | 0 | 0 | wakeup |
-| Array and clamp current in retention | 5 uA at ff and 85 C | at most 0.59 uA at ff | retention |
-| Retention voltage above the data-retention limit | 0.2 V | not measured yet | retention |
-| DMIN | 5 um | not drawn yet | |
+| Upsets after a 150 fC strike on any storage node, both states | 0 | CI-STRIKE | strike |
+| Upsets on the extracted element alone, all its couplings kept | 0 | 0 at tt, ss and ff | element strike (`signoff run signoff/element.toml`) |
+| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | CI-ACCESS (1.66 ns at tt) | access |
+| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | CI-SPLIT (982 mV at tt) | access |
+| Wordline rise to cell flip as a share of the wordline pulse (own row) | at most 0.5 at sf and fs with mismatch | CI-WRITE (0.14 at tt) | write |
+| March C- read errors, slice | 0 | CI-MARCH | march |
+| Whole-array checkerboard errors, reads and final cell states | 0 | 0 at tt | array |
+| Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.41 mW at tt | array |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | CI-WAKE (101.3 ns at tt, peak supply current 9.8 mA, droop 24 mV) | wakeup |
+| Bits lost across power-down and wake-up | 0 | CI-WAKEDATA | wakeup |
+| Array and clamp current in retention | 5 uA at ff and 85 C | CI-CURRENT | retention |
+| Retention voltage above the data-retention limit | 0.2 V | not judged in CI; at least 0.25 V at tt and fs (first mismatch sample), not settled at -40 C | retention with its sweep (`signoff sim`) |
+| DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
+| Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
+
+The drawn element is 35.6 by 20.3 um (722 um2) for eight bits, so the array of 32 elements takes
+about 23,100 um2 without its periphery. The picture of the element is `doc/element_layout.png`.
 
 The wake-up and retention runs start from a power-down state set by initial conditions, not from
-the converged operating point, as described in the bench notes (Benches, Power-down start). The retention
-current is then a bound from above.
+the converged operating point, as the bench notes describe (Benches, Power-down start).
 
 ## Use
 
@@ -51,9 +58,15 @@ current is then a bound from above.
 | `make` | builds the netlists and runs the March C- bench on the slice at the typical corner |
 | `make test` | the CI check: builds everything from source, runs the project's tests, prints the open items and runs `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=access CORNER=ss` | one bench at one corner while designing |
+| `make layout` | draws the element with Magic into `build/layout/` (part of `make build`) |
+| `make layout-png` | renders the element's GDS to `doc/element_layout.png` |
+| `make strike-pairs` | records the two-node strike table in `doc/strike_pairs.rst`, outside CI |
+| `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`, outside CI |
+| `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
 
-The build needs xschem, ngspice, Yosys with read_slang, Icarus Verilog, Python 3 with pytest, the
-sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine.
+The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
+numpy and the klayout module, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command
+installed on the machine.
 `signoff run` judges every row of the specification over corners and mismatch, and its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
@@ -63,10 +76,11 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: dice_group, predecoder, row_driver, timing, precharge, write_driver, sense_amp, sleep_header |
+| `layout/` | the Magic Tcl script that draws the basic element |
 | `spice/` | hand-written levels above the leaves: dice_cell, element, column, array, decoder, macro, slice |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one for each bench of the specification |
-| `scripts/` | the sequencer's synthesis and SPICE writer, and the generator of the macro and slice benches |
+| `scripts/` | the sequencer's synthesis and SPICE writer, the generator of the macro and slice benches, the DMIN measurement, the extraction readers and the records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the project's own tests, planted faults and test inputs |
-| `doc/` | design review, design failures, bench costs |
+| `doc/` | design review, design failures, bench notes and costs, the records outside CI, the layout picture |
