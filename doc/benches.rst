@@ -159,11 +159,16 @@ These make targets record figures that CI does not judge:
      - 6.2 min, seven ngspice runs of twelve elements each
    * - ``make crossings``
      - each block's shortest bench at four crossings of process, temperature and supply
-       (:doc:`crossings`)
-     - CROSSINGS-FILL
+       (:doc:`crossings`), the retention bench with its first transient only
+     - 6.5 CPU minutes for 16 runs
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
      - one run at tt with gmin 1e-12 ran past 9 minutes, so its table is not written yet
    * - ``make retention-sweep``
      - the retention bench with its rail sweep at tt, ff and fs
      - 1 to over 10 CPU minutes a corner
+
+At the four crossings every strike, access and write figure held its row's limit (no upset, access
+at most 2.42 ns, smallest split 688 mV, flip at most 0.165 of the wordline pulse, no write error).
+At the two crossings at -40 C the retention bench's array rail did not settle within 5 mV in 8 ms,
+as at ss and sf, so no retention current was read there. This case is listed among the open items.

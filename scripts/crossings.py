@@ -29,16 +29,15 @@ BENCHES = [
 
 
 def parse_figures(text, bench):
-    """The figures of the bench's one result line, 'BENCH WHERE: name=value, name=value'."""
-    lines = [line for line in text.splitlines() if line.startswith(f"{bench} ") and ": " in line]
-    if len(lines) != 1:
-        raise ValueError(f"expected one result line of bench {bench}, found {len(lines)}")
+    """The figures a run of the bench printed in its log, one 'name = number' a line, the last of each name."""
     figures = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
-        name, equals, value = item.partition("=")
-        if not equals or not re.fullmatch(r"\w+", name):
-            raise ValueError(f"unreadable figure '{item}' in bench {bench}")
-        figures[name] = float(value)
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)\s*$", text):
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise ValueError(f"unreadable figure {name} = {value} in bench {bench}") from error
+    if not figures:
+        raise ValueError(f"bench {bench} printed no figures")
     return figures
 
 
@@ -53,13 +52,11 @@ def run(bench, crossing, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}",
                "--samples", "0", "-j", "1", "--out", str(folder)]
     done = subprocess.run(command, capture_output=True, text=True)
-    try:
-        figures = parse_figures(done.stdout, bench)
-    except ValueError as error:
-        raise RuntimeError(f"{' '.join(command)} gave no figures ({error}):\n{done.stdout[-2000:]}"
-                           f"{done.stderr[-2000:]}") from error
+    logs = list((folder / "spec" / bench).glob("*/run.log"))
+    if len(logs) != 1:
+        raise RuntimeError(f"{' '.join(command)} left {len(logs)} run logs:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     # a row missed at a crossing is a result to record, and signoff sim then exits 1
-    return figures, row_verdicts(done.stdout)
+    return parse_figures(logs[0].read_text(), bench), row_verdicts(done.stdout)
 
 
 def table(results):
