@@ -108,7 +108,13 @@ write bench six times and the layout fault redraws the element and reruns dmin o
 
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
-On the 8-core, 24 GB development machine that is five at a time. CI-FILL
+On the 8-core, 24 GB development machine that is five at a time. There the whole CI run
+(``bash .ci/run`` in a fresh clone with an empty HOME) took 1,748 s, of which ``signoff run``
+spent 1,677 s on the macro's benches. Summed from the run folders, those benches took about
+112 minutes of run time (access 15.5, array 13.4, march 43.0, retention 10.6 with one run at fs
+stopped by signoff's 10-minute time-out, strike 1.5, wakeup 27.0, write 1.3), to which the
+timed-out run adds up to 10, the planted faults about 2 and the element's configuration under 2,
+so the sign-off runs stay near 125 CPU minutes.
 
 Power-down start
 ----------------
@@ -140,7 +146,9 @@ judges the retention current alone. In ``signoff sim`` runs with the sweep on th
 element, tt and the first mismatch sample at fs held every cell down to 0.25 V under their settled
 rails of 1.249 and 0.701 V. At ss and sf (-40 C) the array and clamp current is about 1 pA and
 the rail still drifts about 1.2 mV/ms after 8 ms, so it never settles within 5 mV and no margin is
-measured there. The 2 ms dwell that -40 C needs is noted in the design failures.
+measured there. The 2 ms dwell that -40 C needs is noted in the design failures. In CI the third
+mismatch sample at fs did not finish even the first transient within signoff's 10-minute
+time-out, so the cause of that crawl is still open.
 
 Records outside CI
 ------------------

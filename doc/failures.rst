@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each failure met while the macro was designed, with its cause and the fix. Every figure here comes
-from the schematic. The sense amplifier, switch and strike figures come from block test decks run
-at one corner during design, which are not part of the project. The other figures come from the
-project's own benches, run by ``signoff sim`` at tt or by ``signoff run`` in CI, as each entry
-says.
+Each failure met while the macro was designed, with its cause and the fix. The figures come from
+the schematic, except those of the entries on the drawn element and on the benches run with it,
+which name the extracted element or its extraction. The sense amplifier, switch, strike and
+16-cell retention probe figures come from block test decks run at one corner during design, which
+are not part of the project. The other figures come from the project's own benches, run by
+``signoff sim`` at tt or by ``signoff run`` in CI, as each entry says.
 
 Strike swing off by up to 0.67 V
 --------------------------------
@@ -158,3 +159,20 @@ minutes on mismatched samples at fs, because cells near their limit recover slow
 restore and hold the time step at 3 to 11 us. The rail now steps down from its settled level by
 at most 0.3 V, so a sweep that loses no cell bounds the margin from below at the depth of the
 sweep.
+
+Cell probes lost in the extracted element
+-----------------------------------------
+
+The first run of the whole-array bench on the extracted element stopped at its first ``.ic`` line.
+The extracted element is one flat subcircuit whose storage nets are named ``xc3_x0`` and so on,
+and ``signoff`` renames a probe such as ``xe.xc3.x0`` only where the element is instantiated in
+the deck itself, not below the macro's levels. The benches of the macro now name the cell nodes
+in the flat form (``xdut.xarr.xcol0.xe0.xc3_x0``).
+
+Extracted element twice as slow
+-------------------------------
+
+With all 744 capacitors of Magic's extraction in each element, the slice's access run at tt took
+57 CPU seconds against 28 s on the schematic, at the same number of time points, because the
+couplings fill in the matrix. Grounding the couplings under 0.5 fF in the macro's benches brought
+the run back to 28 s with the figures within 0.2%.

@@ -24,23 +24,24 @@ pfet_01v8 only.
 
 The macro's benches simulate the basic element as drawn and extracted by Magic (capacitance only,
 with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
-its schematic. The figures at tt come from single `signoff sim` runs, and those at the other corners
-from the `signoff run` of CI, whose table in `build/signoff/pegrise/` is the record. No figure
+its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone, whose table in
+`build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
+which come from single `signoff sim` runs. No figure
 comes from the model, which does not exist yet.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Upsets after a 150 fC strike on any storage node, both states | 0 | CI-STRIKE | strike |
+| Upsets after a 150 fC strike on any storage node, both states | 0 | 0 at tt, ss, ff, sf and fs | strike |
 | Upsets on the extracted element alone, all its couplings kept | 0 | 0 at tt, ss and ff | element strike (`signoff run signoff/element.toml`) |
-| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | CI-ACCESS (1.66 ns at tt) | access |
-| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | CI-SPLIT (982 mV at tt) | access |
-| Wordline rise to cell flip as a share of the wordline pulse (own row) | at most 0.5 at sf and fs with mismatch | CI-WRITE (0.14 at tt) | write |
-| March C- read errors, slice | 0 | CI-MARCH | march |
+| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | 2.54 ns, worst of 24 runs at ss and sf, -40 and 85 C, six mismatch samples each (ss, -40 C, sample 2); 1.66 ns at tt | access |
+| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | 424 mV, worst of the same 24 runs (ss, -40 C, sample 6); 982 mV at tt | access |
+| Wordline rise to cell flip as a share of the wordline pulse (own row) | at most 0.5 at sf and fs with mismatch | 0.19, worst of 6 runs (fs, sample 2); 0.14 at tt | write |
+| March C- read errors, slice | 0 | 0 at tt, ss, ff, sf and fs | march |
 | Whole-array checkerboard errors, reads and final cell states | 0 | 0 at tt | array |
 | Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.41 mW at tt | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | CI-WAKE (101.3 ns at tt, peak supply current 9.8 mA, droop 24 mV) | wakeup |
-| Bits lost across power-down and wake-up | 0 | CI-WAKEDATA | wakeup |
-| Array and clamp current in retention | 5 uA at ff and 85 C | CI-CURRENT | retention |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101 to 102 ns at all five corners, peak supply current at most 12.9 mA and droop at most 44 mV (ff) | wakeup |
+| Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
+| Array and clamp current in retention | 5 uA at ff and 85 C | 0.18 uA at ff, VDDA settled at 1.247 V | retention |
 | Retention voltage above the data-retention limit | 0.2 V | not judged in CI; at least 0.25 V at tt and fs (first mismatch sample), not settled at -40 C | retention with its sweep (`signoff sim`) |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
