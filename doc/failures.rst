@@ -119,27 +119,31 @@ Retention dwell too short at -40 C
 
 With 300 us at each step of the array rail, ss lost no cell until 0.125 V. In a probe of 16 cells a
 high node took about 1.5 ms to come within 10 mV of a 0.3 V rail, and cells were lost only when the
-rail was restored. Each step of the retention bench now dwells 2 ms.
+rail was restored (a ``signoff sim`` run of the retention bench at ss and a block test deck, both on
+the schematic element). The cold corners need a dwell of 2 ms. They do not settle within the first
+transient and never reach the sweep, so the bench now dwells 0.5 ms, enough from 27 C up.
 
 Transient crawl under a gmin of 1e-15
 -------------------------------------
 
 With the default gmin, 1 ms of the retention bench at tt took 6.5 s. With a gmin of 1e-15 it
 advanced only about 1.3 us in 5 minutes, at steps of 1 to 10 ns. ``rshunt=1e15``, a path of 1 fA at
-1 V on every node, brought 1 ms back to 7 s.
+1 V on every node, brought 1 ms back to 7 s (``signoff sim`` runs of the retention bench at tt on
+the schematic element).
 
 Settling judged on numerical noise
 ----------------------------------
 
 At tt the last two steps of the array rail in the retention bench were -64 and +40 uV, whose ratio
-read as a rail that had not settled. Steps that add up to less than 0.5 mV now count as a flat
-rail.
+read as a rail that had not settled (``signoff sim`` at tt, schematic element). Steps that add up
+to less than 0.5 mV now count as a flat rail.
 
 Start kick at ff
 ----------------
 
 Starting the retention bench with VDDA at its settled 1.246 V at ff lost 32 to 48 cells at the first
-time point. Starting at 0.95 V lost none, so the hot corners start below their settled rail.
+time point. Starting at 0.95 V lost none, so the hot corners start below their settled rail
+(``signoff sim`` runs at ff, schematic element).
 
 Clamp too small at fs
 ---------------------
@@ -156,9 +160,10 @@ Retention sweep near the limit
 
 Stepping the array rail down from 0.6 V to 0.15 V took over 10 minutes at tt and over 3.5 CPU
 minutes on mismatched samples at fs, because cells near their limit recover slowly after every
-restore and hold the time step at 3 to 11 us. The rail now steps down from its settled level by
-at most 0.3 V, so a sweep that loses no cell bounds the margin from below at the depth of the
-sweep.
+restore and hold the time step at 3 to 11 us (``signoff sim`` runs on the schematic element). The
+rail now steps down from its settled level by at most 0.25 V, so a sweep that loses no cell bounds
+the margin from below at that depth. On the extracted element that sweep still took over 9 CPU
+minutes at ff, so CI leaves it out and the margin stays open.
 
 Cell probes lost in the extracted element
 -----------------------------------------
