@@ -77,12 +77,6 @@ crossings: build
 gmin-record: build
 	python3 scripts/gmin_record.py
 
-# the retention bench's rail sweep, which CI leaves out for its run time
-.PHONY: retention-sweep
-
-retention-sweep: build
-	for corner in tt ff fs; do signoff sim $(CONFIG) retention --corner $$corner --samples 0 --at sweep=1 -j 1 || exit 1; done
-
 # sequencer gate netlist
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

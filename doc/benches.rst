@@ -91,10 +91,10 @@ drivers and loads included.
      - 5.1 min
      - 5
    * - retention
-     - macro in power-down, first transient only (the rail sweep is left out, see below)
+     - macro in power-down, settling and the rail sweep
      - about 5,200
-     - 282 (at ff)
-     - 33 s at ff
+     - 130 and 368 in its two transients at ff
+     - 64 s at ff
      - 16
    * - dmin
      - element GDS
@@ -128,27 +128,29 @@ there, and every cell starts with its pattern.
 
 The retention bench starts the array rail and every high cell node at a hand estimate of the
 settled rail for the corner's temperature: 0.556 VDD less 0.15 V from 50 C up, 0.722 VDD from 0 C
-and 0.62 VDD below. The hot corners start below their settled level, because a start at that level
-lost cells in the first time step at ff. After 8 ms the rail is sampled three times, 1.6 ms apart,
-and extrapolated as an exponential. The array and clamp current is read there, and the bench fails
-the current unless the rail is within 5 mV of its final value and every cell holds its pattern.
-The wakeup bench still starts VDDA and the high nodes at 0.4 VDD, below the retention level, which
-makes the recovery harder, not easier.
+and 0.52 VDD below. The hot corners start below their settled level, because a start at that level
+lost cells in the first time step at ff. The first transient lasts 8 ms from 0 C up and 1.5 s below,
+where a few picoamperes charge the rail through the clamp with a time constant of 100 to 200 ms.
+The rail is then sampled at 60, 80 and 100% of the run and extrapolated as an exponential. The
+array and clamp current is read there, and the bench fails the current unless the rail is within
+5 mV of its final value and every cell holds its pattern. The wakeup bench still starts VDDA and the
+high nodes at 0.4 VDD, below the retention level, which makes the recovery harder, not easier.
 
 The data-retention limit is found in a second transient from the same start, in which a bench
 source drives VDDA through 10 ohm (1 Tohm in the first transient) down from the settled rail in
-25 mV steps to 0.25 V under it. Each step dwells 0.5 ms, the rail is restored for 0.25 ms, and all
-256 cells are read after each restore. The limit is the lowest rail held before the first loss,
-and a sweep that loses nothing bounds the margin from below at 0.25 V. This sweep took 70 CPU
-seconds at tt but over 9 minutes at ff and over 6 minutes on the third mismatch sample at fs, so
-it runs only where the deck parameter ``sweep`` is 1, as in ``make retention-sweep``, and CI
-judges the retention current alone. In ``signoff sim`` runs with the sweep on the extracted
-element, tt and the first mismatch sample at fs held every cell down to 0.25 V under their settled
-rails of 1.249 and 0.701 V. At ss and sf (-40 C) the array and clamp current is about 1 pA and
-the rail still drifts about 1.2 mV/ms after 8 ms, so it never settles within 5 mV and no margin is
-measured there. The 2 ms dwell that -40 C needs is noted in the design failures. In CI the third
-mismatch sample at fs did not finish even the first transient within signoff's 10-minute
-time-out, so the cause of that crawl is still open.
+25 mV steps to 0.25 V under it. Each step dwells 2 ms, the rail is restored for 2 ms, and all 256
+cells are read after each restore. The limit is the lowest rail held before the first loss, and a
+sweep that loses nothing bounds the margin from below at 0.25 V. Both transients use the default
+solver rather than KLU, and a print step of 1 ns, for the reasons given in the design failures.
+
+In ``signoff sim retention`` with its rows' corners and mismatch samples on the extracted element
+(16 runs, 824 CPU seconds in all, 32 to 62 s each), no cell was lost down to 0.25 V under the
+settled rail at tt, ff and fs, on every sample. The settled rails were 1.261 to 1.280 V at tt, 1.214
+to 1.247 V at ff and 0.775 to 0.793 V at fs, and the retention current at ff was 0.177 uA. At ss and
+sf (-40 C) the three samples of the rail moved by 1 to 6 mV with a reversal after 1.5 s, so none of
+those six runs settled and no margin was measured there. A ``signoff sim`` run of a copy of the
+bench with the sweep taken to 0.5 V under the rail first lost cells 0.45 V under the settled 0.806 V
+at fs without mismatch, which puts the limit at 0.381 V and the margin at 0.425 V.
 
 Records outside CI
 ------------------
@@ -171,12 +173,14 @@ These make targets record figures that CI does not judge:
      - 6.5 CPU minutes for 16 runs
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
-     - one run at tt with gmin 1e-12 ran past 9 minutes, so its table is not written yet
-   * - ``make retention-sweep``
-     - the retention bench with its rail sweep at tt, ff and fs
-     - 1 to over 10 CPU minutes a corner
+       (:doc:`gmin_record`)
+     - four runs of 30 to 60 CPU seconds
 
 At the four crossings every strike, access and write figure held its row's limit (no upset, access
 at most 2.42 ns, smallest split 688 mV, flip at most 0.165 of the wordline pulse, no write error).
 At the two crossings at -40 C the retention bench's array rail did not settle within 5 mV in 8 ms,
 as at ss and sf, so no retention current was read there. This case is listed among the open items.
+
+At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
+the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
+both moved by under 1%. The power-down benches therefore keep a gmin of 1e-15 S.

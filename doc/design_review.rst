@@ -140,8 +140,8 @@ No limit was eased.
      - serious
      - The clamp is sized at fs, 85 C, 1.62 V and its current checked at ff, 85 C. The retention
        bench runs until VDDA has settled within 5 mV and fails if it has not.
-     - retention bench at every corner, settled VDDA; the margin by the bench's rail sweep
-       (``make retention-sweep``), which CI leaves out for its run time (open item)
+     - retention bench at every corner, settled VDDA and its rail sweep in CI; settled at tt, ff
+       and fs, not within 5 mV at -40 C (open item)
    * - 14
      - Lowering VDDAR cannot find the retention limit, because the clamp and the open switch only
        source current into VDDA, which then falls by the array leakage alone, tens of
@@ -149,8 +149,9 @@ No limit was eased.
      - serious
      - A second transient drives VDDA from a bench source through a resistor, steps it down
        25 mV at a time, restores it and reads every cell.
-     - retention bench with its rail sweep, ``make retention-sweep``; the retention_margin row
-       stays open, because CI leaves the sweep out and -40 C does not settle
+     - retention bench with its rail sweep, retention_margin at every corner with three mismatch
+       samples; met as a bound of 0.25 V at tt, ff and fs, open at -40 C, where the rail does not
+       settle
    * - 15
      - Sensing is self-timed, so the access time is clock, replica, SAE chain, latch and output.
        A model that sums wordline and bitline delays comes out about 17% low.

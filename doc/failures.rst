@@ -120,8 +120,8 @@ Retention dwell too short at -40 C
 With 300 us at each step of the array rail, ss lost no cell until 0.125 V. In a probe of 16 cells a
 high node took about 1.5 ms to come within 10 mV of a 0.3 V rail, and cells were lost only when the
 rail was restored (a ``signoff sim`` run of the retention bench at ss and a block test deck, both on
-the schematic element). The cold corners need a dwell of 2 ms. They do not settle within the first
-transient and never reach the sweep, so the bench now dwells 0.5 ms, enough from 27 C up.
+the schematic element). Each step of the sweep now dwells 2 ms and the rail is restored for 2 ms
+before the cells are read.
 
 Transient crawl under a gmin of 1e-15
 -------------------------------------
@@ -159,11 +159,58 @@ Retention sweep near the limit
 ------------------------------
 
 Stepping the array rail down from 0.6 V to 0.15 V took over 10 minutes at tt and over 3.5 CPU
-minutes on mismatched samples at fs, because cells near their limit recover slowly after every
-restore and hold the time step at 3 to 11 us (``signoff sim`` runs on the schematic element). The
-rail now steps down from its settled level by at most 0.25 V, so a sweep that loses no cell bounds
-the margin from below at that depth. On the extracted element that sweep still took over 9 CPU
-minutes at ff, so CI leaves it out and the margin stays open.
+minutes on mismatched samples at fs (``signoff sim`` runs on the schematic element, with KLU). The
+rail now steps down from its settled level, and the sweep was cut to 0.25 V under it. On the
+extracted element that sweep still took over 9 CPU minutes at ff, which was KLU's noise (next
+entry). With the default solver, a sweep to 0.5 V under the settled rail took 80 s at fs without
+mismatch but about 6 CPU minutes on each of the first two mismatch samples there, because the cells
+lost near the bottom of the sweep resolve slowly after every restore. The bench in CI therefore
+stops 0.25 V under the settled rail, and its margin is a bound from below. These runs used a copy of
+the bench generator with the deeper sweep, on the extracted element, and a stale netlist of the
+sleep header whose clamp diodes were still 0.5 um wide, so their settled rails are not the design's.
+With the clamp as designed, the same deeper sweep first lost cells 0.45 V under the settled 0.806 V
+at fs without mismatch (limit 0.381 V, margin 0.425 V).
+
+KLU noise in the power-down benches
+-----------------------------------
+
+The retention bench's third mismatch sample at fs did not finish its first transient within
+signoff's 10-minute time-out in CI, and in a ``signoff sim`` run the rail sweep at ff stalled at its
+start. Both ran at time steps of 2 to 15 ns over a rail that moved by millivolts a millisecond.
+Saving every node of a copy of the fs deck showed the sequencer's synchronised reset and the
+internal nodes of its flip-flops jumping by up to 6 mV from one time point to the next while they
+were held low, which the step control took for fast signals. Tighter tolerances (vntol, abstol,
+itl4) and the trapezoidal method did not help, and the default solver (Sparse 1.3) did. The matrix
+of the macro in power-down has conductances from the 1e-15 S of gmin to the millisiemens of the
+switches, and KLU's solution of it carried the noise. The retention bench now uses the default
+solver, and its 16 runs in ``signoff sim`` took 32 to 62 CPU seconds each on the extracted element.
+
+Sweep start lost cells
+----------------------
+
+A sweep run whose only change was a longer second transient lost 210 storage nodes at ff, and one
+with a longer first transient 228 at tt, at their first time point with the rail at its settled
+level, while the same start with the shorter runs lost none. The transient's print step of 1 us
+made the first time step 0.1 us, long enough for the solver to settle cells of an inconsistent
+``uic`` start into either state. Both transients now use a print step of 1 ns, so the first step
+is 0.1 ns and the nodes leave their start as the circuit moves them. These were ``signoff sim``
+runs on the extracted element with the stale clamp netlist of the entry above.
+
+Array rail at -40 C
+-------------------
+
+At ss and sf a few picoamperes of leakage charge the array rail through the clamp with a time
+constant of 100 to 200 ms, so VDDA still drifted 1.2 mV/ms after the 8 ms first transient, and it
+was still moving by 6 to 25 mV in 50 ms after 250 ms. The first transient at -40 C now lasts 1.5 s,
+but the rail's three samples at 0.9, 1.2 and 1.5 s still moved by 1 to 6 mV, with a reversal, on
+every ss and sf run (``signoff sim retention`` with mismatch). The steps of the static rail are long
+there, and the charge error that each step allows (reltol of the rail's 17 pC) is about a
+millivolt. Samples at 0.9, 1.2 and 1.5 s of a 1.6 s run wobbled by 2 mV as well, so it is not the
+last time point. An abstol of 1e-15 A left the wander at up to 9 mV. A time-step limit of a tenth
+(3.75 ms) brought it to 0.3 mV but cost 2 CPU minutes for the first transient alone, still a
+reversal larger than the bench takes for noise. A reltol of 1e-4, or a trtol of 1, stopped the run
+at its first step with a time step too small on the sequencer's nodes. The margin at -40 C stays
+open. The runs with abstol, reltol, trtol and the tenth step limit used the stale clamp netlist.
 
 Cell probes lost in the extracted element
 -----------------------------------------

@@ -482,19 +482,20 @@ def wakeup_bench():
 
 # power-down start of the retention bench: a hand estimate of the settled array rail, a share of the
 # supply less an offset, for the corner's temperature (lowest temperature of each band, share, offset)
-RETENTION_START = ((50, 0.556, 0.15), (0, 0.722, 0.0), (-273, 0.62, 0.0))
-RETENTION_FIRST_RUN = 8e-3
+RETENTION_START = ((50, 0.556, 0.15), (0, 0.722, 0.0), (-273, 0.52, 0.0))
+# The array rail settles within microseconds at 85 C, but at -40 C a few picoamps charge about 20 pF
+# through the clamp with a time constant of 100 to 200 ms, so the cold band runs far longer (lowest
+# temperature of each band, length of the first transient). A static circuit takes long time steps,
+# so the long run costs few points.
+RETENTION_FIRST_RUN = ((0, 8e-3), (-273, 1.5))
 SETTLE_TOLERANCE_MV = 5.0
-# the rail steps down from its settled level of the first transient, so the sweep stays clear of
-# the slow recovery of cells near their limit; a sweep that loses nothing bounds the margin from below
+# the rail steps down from its settled level, so a sweep that loses no cell bounds the margin from below
 RETENTION_DEPTH = 0.25
 RETENTION_STEP = 0.025
 RETENTION_RAMP = 20e-6
-# A cell needs about 1.5 ms to follow the rail at -40 C, and far less from 27 C up. The cold
-# corners do not settle within the first transient and never reach the sweep, so the dwell is
-# sized for 27 C and above.
-RETENTION_DWELL = 0.5e-3
-RETENTION_RESTORE = 0.25e-3
+# a high node takes about 1.5 ms to follow the rail at -40 C
+RETENTION_DWELL = 2e-3
+RETENTION_RESTORE = 2e-3
 RETENTION_LEAD = 20e-6
 UNSET = -1e9
 
@@ -506,7 +507,7 @@ def settling_checks(node, times, tolerance_mv, name):
     samples = [f"{name}_{index}" for index in range(3)]
     lines = []
     for sample, at in zip(samples, times):
-        lines += [f"let {sample} = {UNSET}", f"meas tran {sample} find {node} at={number(at)}"]
+        lines += [f"let {sample} = {UNSET}", f"meas tran {sample} find {node} at={at if isinstance(at, str) else number(at)}"]
     first, second, third = samples
     lines += [
         f"let {name}_final = {third}",
@@ -605,16 +606,22 @@ def limit_checks(steps, lost, rail):
     return lines
 
 
-def start_estimate(bands, name, supply):
-    """Control lines setting NAME from the band of $temp: share * supply - offset."""
+def temperature_bands(bands, name, value):
+    """Control lines setting NAME from the band of $temp that holds it (bands from the warmest down, each
+    starting with its lowest temperature) to value(rest of the band)."""
     lines = []
-    for index, (lowest, share, offset) in enumerate(bands):
+    for index, (lowest, *rest) in enumerate(bands):
         lines += [f"{'  ' * index}if $temp >= {lowest:g}",
-                  f"{'  ' * index}  let {name} = {share:g} * {supply} - {offset:g}",
+                  f"{'  ' * index}  let {name} = {value(*rest)}",
                   f"{'  ' * index}else"]
     lines += [f"{'  ' * len(bands)}let {name} = 0"]
     lines += [f"{'  ' * index}end" for index in reversed(range(len(bands)))]
     return lines
+
+
+def start_estimate(bands, name, supply):
+    """Control lines setting NAME from the band of $temp: share * supply - offset."""
+    return temperature_bands(bands, name, lambda share, offset: f"{share:g} * {supply} - {offset:g}")
 
 
 def retention_bench(gmin=1e-15, sweep=True):
@@ -623,9 +630,8 @@ def retention_bench(gmin=1e-15, sweep=True):
     bench = Bench(slice_top=False)
     bench.stimulus.start("pd", 1)
     pattern = checkerboard
-    stop = RETENTION_FIRST_RUN
-    spacing = stop / 5
-    samples = (stop - 2 * spacing, stop - spacing, stop)
+    # the first run's length and its settling samples are set in the control section
+    samples = ("$&settle_0", "$&settle_1", "$&first_run")
     steps = retention_steps(-RETENTION_STEP, -RETENTION_DEPTH, RETENTION_STEP, RETENTION_LEAD, RETENTION_RAMP,
                             RETENTION_DWELL, RETENTION_RESTORE)
     sweep_stop = steps[-1][2] + RETENTION_RAMP
@@ -636,13 +642,17 @@ def retention_bench(gmin=1e-15, sweep=True):
         # the start level is set from the corner's temperature, which ngspice gives the control section alone
         *start_estimate(RETENTION_START, "start", "@vsup[dc]"),
         "alterparam retention_start = $&start",
+        *temperature_bands(RETENTION_FIRST_RUN, "first_run", lambda length: f"{length:g}"),
+        "let settle_0 = first_run * 0.6",
+        "let settle_1 = first_run * 0.8",
+        "let first_tmax = first_run / 40",
         "reset",
-        f"tran 1u {number(stop)} 0 {number(stop / 40)} uic",
+        "tran 1n $&first_run 0 $&first_tmax uic",
         "let supply = v(vbench)[0]",
         *settling_checks(rail, samples, SETTLE_TOLERANCE_MV, "vdda"),
-        f"let array_now = {UNSET}", f"meas tran array_now find i(vsupa) at={number(stop)}",
-        f"let periphery_now = {UNSET}", f"meas tran periphery_now find i(vsup) at={number(stop)}",
-        f"let vddp_v = {UNSET}", f"meas tran vddp_v find v(xdut.vddp) at={number(stop)}",
+        f"let array_now = {UNSET}", "meas tran array_now find i(vsupa) at=$&first_run",
+        f"let periphery_now = {UNSET}", "meas tran periphery_now find i(vsup) at=$&first_run",
+        f"let vddp_v = {UNSET}", "meas tran vddp_v find v(xdut.vddp) at=$&first_run",
         "let vdda_v = vdda_2",
         "let current_ua = -array_now * 1e6",
         "let periphery_ua = -periphery_now * 1e6",
@@ -683,16 +693,11 @@ def retention_bench(gmin=1e-15, sweep=True):
             "let limit_v = -1",
             "let first_loss_v = 0",
             "let lost_at_first_loss = 0",
-            "let sweep_on = v(sweep_flag)[0]",
-            "if sweep_on < 0.5",
-            "  echo \"the rail sweep is left to make retention-sweep, so the margin is not measured\"",
-            "  set first_valid = 0",
-            "end",
             "if $first_valid > 0",
             "alterparam sweep_top = $first_vdda",
             "reset",
             "alter rstep = 10",
-            f"tran 1u {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
+            f"tran 1n {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
             *lost_nodes(nodes, rail, "lost"),
             *limit_checks(steps, "lost", rail),
             "let vdda_v = $first_vdda",
@@ -717,10 +722,13 @@ def retention_bench(gmin=1e-15, sweep=True):
             "echo \"lost_at_first_loss = $&lost_at_first_loss\"",
             "echo \"margin_v = $&margin_v\"",
         ]
-    deck = bench.deck("Pegrise retention current and data-retention limit, macro in power-down", stop,
+    deck = bench.deck("Pegrise retention current and data-retention limit, macro in power-down",
+                      max(length for _, length in RETENTION_FIRST_RUN),
                       control="\n".join(control), separate_array_supply=True, save_cells=True,
-                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)", "v(sweep_flag)"],
-                      options=[f".option method=gear gmin={gmin:g} rshunt=1e15 klu"])
+                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)"],
+                      # KLU's solutions of this matrix, with conductances from 1e-15 S up, carried millivolt noise on
+                      # the sequencer's nodes that held some runs to nanosecond steps, so the default solver is used
+                      options=[f".option method=gear gmin={gmin:g} rshunt=1e15"])
     high = "{retention_start}"
     start = [
         "", "* power-down start",
@@ -731,10 +739,6 @@ def retention_bench(gmin=1e-15, sweep=True):
         ".param sweep_top=0.5",
         f".ic v(xdut.vdda)={high} v(xdut.vddp)=0",
         *bench.cell_conditions(".ic", pattern, high=high),
-        "", "* The rail sweep takes 1 to over 10 CPU minutes a run at 27 C and above, too long for CI,",
-        "* so it runs only where sweep=1 is given (make retention-sweep).",
-        ".param sweep=0",
-        "vsweep sweep_flag 0 {sweep}",
         "", "* rail stepping source, held off at 1 Tohm in the first transient",
         step_source("vstep", "step", steps, RETENTION_RAMP, RETENTION_DWELL, "{sweep_top}", initial=high,
                     base="sweep_top"),

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Record the retention current and array rail at tt and ff at two gmin values, from the schematic."""
+"""Record the retention current and array rail at tt and ff at two gmin values, on the extracted element."""
 
 import argparse
 import math
@@ -53,7 +53,7 @@ def table(results):
         "Retention current against gmin",
         "==============================",
         "",
-        "The retention bench's first transient was run on the schematic at two values of ngspice's gmin,",
+        "The retention bench's first transient was run on the extracted element at two values of ngspice's gmin,",
         f"with the rest of the bench unchanged, by ``{COMMAND}`` (``scripts/gmin_record.py``, which writes",
         "this file). The current is that of the array and clamp (VDDAR), and the periphery current is",
         "that of VDD through the open periphery switch.",
@@ -84,9 +84,9 @@ def main():
     config = write_inputs(work)
     runs = work / "signoff"
     names = [bench_name(gmin) for gmin in GMINS]
-    # one run at a time, because each takes about 4 GB
+    # two runs at a time, because each takes about 4 GB
     done = subprocess.run(["signoff", "sim", str(config), *names, "--corner", ",".join(CORNERS),
-                           "--samples", "0", "-j", "1", "--out", str(runs)])
+                           "--samples", "0", "-j", "2", "--out", str(runs)])
     if done.returncode != 0:
         return done.returncode
     results = {}

@@ -158,9 +158,25 @@ def test_gmin_record_refuses_a_run_without_its_figures(tmp_path, text):
         gmin_record.figures(tmp_path / "absent.log")
 
 
-@pytest.mark.parametrize("temp, expected", [(85, 0.556 * 1.62 - 0.15), (27, 0.722 * 1.62), (-40, 0.62 * 1.62)])
+@pytest.mark.parametrize("temp, expected", [(85, 0.556 * 1.62 - 0.15), (27, 0.722 * 1.62), (-40, 0.52 * 1.62)])
 def test_start_estimate_follows_the_temperature_band(tmp_path, temp, expected):
     lines = ["start estimate", "vsup vdd 0 1.62", "rload vdd 0 1k", f".temp {temp}", ".control",
              "set num_threads=1", "op", *benches.start_estimate(benches.RETENTION_START, "start", "@vsup[dc]"),
              "echo \"start = $&start\"", ".endc", ".end"]
     assert float(run_deck(tmp_path, lines)["start"]) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("temp, expected", [(85, 8e-3), (0, 8e-3), (-40, 1.5)])
+def test_first_run_is_longer_in_the_cold_band(tmp_path, temp, expected):
+    lines = ["first run", "vsup vdd 0 1.62", "rload vdd 0 1k", f".temp {temp}", ".control",
+             "set num_threads=1", "op",
+             *benches.temperature_bands(benches.RETENTION_FIRST_RUN, "first_run", lambda length: f"{length:g}"),
+             "echo \"first_run = $&first_run\"", ".endc", ".end"]
+    assert float(run_deck(tmp_path, lines)["first_run"]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_a_temperature_under_every_band_gives_zero(tmp_path):
+    lines = ["no band", "vsup vdd 0 1.62", "rload vdd 0 1k", ".temp -40", ".control", "set num_threads=1", "op",
+             *benches.temperature_bands(((0, 8e-3),), "first_run", lambda length: f"{length:g}"),
+             "echo \"first_run = $&first_run\"", ".endc", ".end"]
+    assert float(run_deck(tmp_path, lines)["first_run"]) == 0
