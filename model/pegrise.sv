@@ -1,0 +1,173 @@
+`timescale 1ns / 1ps
+
+module pegrise (
+  input  wire        clk,
+  input  wire [3:0]  a,
+  input  wire        we,
+  input  wire [15:0] d,
+  output wire [15:0] q,
+  input  wire        pd,
+  input  wire        rst_n,
+  output wire        ready,
+  inout  wire        vdd,
+  inout  wire        vddar,
+  inout  wire        vss
+);
+
+`ifndef PEGRISE_PARAMS
+`define PEGRISE_PARAMS "pegrise_params.svh"
+`endif
+`include `PEGRISE_PARAMS
+
+  // sense margin
+  parameter real offset_sigma_mv = 15.0;
+  parameter real offset_sigmas = 6.0;
+
+  // power-down
+  parameter real vdda_clamp_v = 1.25;
+  parameter real retention_limit_v = 0.45;
+  parameter real retention_current_ua = 0.2;
+  parameter real vdda_on_tau_ns = 1.0;
+  parameter real vdda_retention_tau_ns = 2000.0;
+  parameter real vddp_trickle_tau_ns = 5.0;
+  parameter real vddp_discharge_tau_ns = 1000.0;
+  parameter real vddp_ready_share = 0.95;
+  parameter real step_ns = 0.25;
+
+  real vdda;
+  real vddp;
+  real retention_ua;
+
+  real access_ns;
+  real split_mv;
+  logic read_error;
+
+  wire clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp;
+
+  sequencer u_sequencer (
+    .clk(clk), .pd(pd), .rst_n(rst_n), .ready(ready), .clki(clki), .arr_b(arr_b),
+    .per_b0(per_b0), .per_b1(per_b1), .per_b2(per_b2), .per_b3(per_b3), .wl_clamp(wl_clamp)
+  );
+
+  // read path
+  initial begin
+    access_ns = clock_gate_ns + clock_buffer_ns + wlen_ns + replica_ns + sae_chain_ns + latch_ns + output_ns;
+    split_mv = bitline_rate_mv_per_ns * (replica_ns + sae_chain_ns - wordline_ns);
+    if (split_mv > 1000.0 * vdd_v)
+      split_mv = 1000.0 * vdd_v;
+    if (split_mv < 0.0)
+      split_mv = 0.0;
+    read_error = split_mv < offset_sigmas * offset_sigma_mv;
+  end
+
+  // supply rails
+  wire powered = (vdd !== 1'b0) && (vss !== 1'b1);
+  wire array_fed = powered && (vddar !== 1'b0);
+
+  real periphery_width;
+  real target;
+  real tau;
+
+  initial begin
+    vdda = 0.0;
+    vddp = 0.0;
+    retention_ua = 0.0;
+    forever begin
+      #(step_ns);
+
+      // array switch and clamp
+      if (!array_fed) begin
+        target = 0.0;
+        tau = vdda_on_tau_ns;
+      end else if (arr_b === 1'b0) begin
+        target = vdd_v;
+        tau = vdda_on_tau_ns;
+      end else begin
+        target = vdda_clamp_v;
+        tau = vdda_retention_tau_ns;
+      end
+      vdda = target + (vdda - target) * $exp(-step_ns / tau);
+      retention_ua = (array_fed && arr_b === 1'b1) ? retention_current_ua : 0.0;
+
+      // periphery segments, 20 um of trickle and three of 200 um
+      periphery_width = 20.0 * (per_b0 === 1'b0) + 200.0 * (per_b1 === 1'b0)
+                      + 200.0 * (per_b2 === 1'b0) + 200.0 * (per_b3 === 1'b0);
+      if (!powered)
+        vddp = 0.0;
+      else if (periphery_width > 0.0)
+        vddp = vdd_v + (vddp - vdd_v) * $exp(-step_ns * periphery_width / (20.0 * vddp_trickle_tau_ns));
+      else
+        vddp = vddp * $exp(-step_ns / vddp_discharge_tau_ns);
+    end
+  end
+
+  // array
+  logic [15:0] words [0:15];
+  logic [15:0] q_held;
+  wire array_kept = vdda >= retention_limit_v;
+  wire periphery_up = vddp >= vddp_ready_share * vdd_v;
+
+  always @(negedge array_kept)
+    for (int word = 0; word < 16; word++)
+      words[word] = 'x;
+
+  // input latches, transparent while clk is low
+  logic [3:0] a_held;
+  logic we_held;
+  logic [15:0] d_held;
+
+  always_latch
+    if (!clk) begin
+      a_held = a;
+      we_held = we;
+      d_held = d;
+    end
+
+  // accesses on the internal clock
+  realtime edge_at;
+  logic [3:0] accessed;
+  logic accessing = 1'b0;
+
+  task automatic deliver(input logic [15:0] value);
+    fork
+      begin
+        #(access_ns);
+        if (ready === 1'b1)
+          q_held = value;
+      end
+    join_none
+  endtask
+
+  always @(posedge clki)
+    if (clki === 1'b1) begin
+      edge_at = $realtime;
+      accessed = a_held;
+      accessing = 1'b1;
+      if (!periphery_up || !array_kept || ^{a_held, we_held} === 1'bx) begin
+        if (we_held !== 1'b0)
+          words[a_held] = 'x;
+        if (we_held !== 1'b1)
+          deliver('x);
+      end else if (we_held)
+        words[a_held] = d_held;
+      else
+        deliver(read_error ? 'x : words[a_held]);
+    end
+
+  // a high phase shorter than the wordline pulse reopens the latches during the access
+  always @(negedge clk) begin
+    if (accessing && $realtime - edge_at < wlen_width_ns) begin
+      words[accessed] = 'x;
+      q_held = 'x;
+    end
+    accessing = 1'b0;
+  end
+
+  // set-reset latch cleared while ready is low
+  always @(ready)
+    if (ready !== 1'b1)
+      q_held = '0;
+
+  assign q = (ready === 1'b1) ? q_held : (ready === 1'b0) ? 16'h0000 : 'x;
+
+endmodule
