@@ -52,11 +52,11 @@ module pegrise (
   // read path
   initial begin
     access_ns = clock_gate_ns + clock_buffer_ns + wlen_ns + replica_ns + sae_chain_ns + latch_ns + output_ns;
-    split_mv = bitline_rate_mv_per_ns * (replica_ns + sae_chain_ns - wordline_ns);
-    if (split_mv > 1000.0 * vdd_v)
-      split_mv = 1000.0 * vdd_v;
+    split_mv = bitline_rate_mv_per_ns * (replica_ns + sae_chain_ns - wordline_ns - bitline_lag_ns);
     if (split_mv < 0.0)
       split_mv = 0.0;
+    if (split_mv > 1000.0 * vdd_v)
+      split_mv = 1000.0 * vdd_v;
     read_error = split_mv < offset_sigmas * offset_sigma_mv;
   end
 

@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+"""Fit the real-number model's read path from block runs at one corner and hold it to the slice read."""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import benches  # noqa: E402
+
+CELLS = ["sequencer", "timing", "row_driver", "precharge", "write_driver", "sense_amp", "element",
+         "predecoder", "sleep_header", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
+         "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_6"]
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+DRIVER = "sky130_fd_sc_hd__buf_2"
+TIMEOUT = 600
+
+# bitline window for the discharge rate, in mV below the precharged level
+RATE_FROM_MV = 200.0
+RATE_TO_MV = 800.0
+
+PARAMETERS = ["vdd_v", "clock_gate_ns", "clock_buffer_ns", "wlen_ns", "replica_ns", "sae_chain_ns",
+              "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# netlists
+
+def subckt_names(text):
+    return {match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def resolve(path, provided, seen=None):
+    """SPICE text of a file with its .include lines inlined, less the subcircuits that `provided` names."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return ""
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    lines, skipping = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and not skipping:
+            if len(words) != 2:
+                raise BenchError(f"unread include in {path}: {line}")
+            lines.append(resolve(path.parent / words[1].strip("\"'"), provided, seen))
+        elif keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"unnamed subcircuit in {path}")
+            skipping = words[1].lower() in provided
+            if not skipping:
+                lines.append(line)
+        elif keyword == ".ends":
+            if not skipping:
+                lines.append(line)
+            skipping = False
+        elif not skipping:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def levels(netlist):
+    """The slice's hand-written levels, less what the netlist already holds (the extracted element)."""
+    provided = subckt_names(pathlib.Path(netlist).read_text())
+    missing = {cell.lower() for cell in CELLS} - provided
+    if missing:
+        raise BenchError(f"the netlist lacks {', '.join(sorted(missing))}")
+    return resolve(ROOT / "spice" / "slice.spice", provided)
+
+
+# waveforms
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after `after` at which the waveform crosses `level` in the given direction."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise BenchError("a waveform needs equal time and value vectors of two points or more")
+    above = values >= level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    hits = hits[time[hits + 1] > after]
+    if hits.size == 0:
+        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g}")
+    index = hits[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, values, at):
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"time {at:.4g} lies outside the run")
+    return float(np.interp(at, time, values))
+
+
+def discharge(time, bitline, start, precharged):
+    """Straight-line fit of a falling bitline: its rate in mV/ns and the time at which the line leaves
+    the precharged level, from the two crossings of the fit window."""
+    early = crossing(time, bitline, precharged - RATE_FROM_MV / 1e3, False, start)
+    late = crossing(time, bitline, precharged - RATE_TO_MV / 1e3, False, start)
+    rate = (RATE_TO_MV - RATE_FROM_MV) / ((late - early) * 1e9)
+    return rate, early - RATE_FROM_MV / rate * 1e-9
+
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file (one scale, vector names on the first line)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"empty waveform file {path}")
+    header = lines[0].split()
+    if len(header) != len(names) + 1:
+        raise BenchError(f"{path} has {len(header)} columns, not {len(names) + 1}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"unread line in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path} holds no usable waveform")
+    waves = {"time": data[:, 0]}
+    waves.update({name: data[:, index + 1] for index, name in enumerate(names)})
+    return waves
+
+
+def figures(text, names):
+    """Values printed as 'name = number'; each name must appear exactly once with a number."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {word}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite: {word}")
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+# decks
+
+class Deck:
+    def __init__(self, title, header, netlist):
+        self.lines = [title, f".include {header}", f".include {netlist}", ""]
+        self.stimulus = benches.Stimulus()
+        self.pins = []
+
+    def add(self, *lines):
+        self.lines += list(lines)
+
+    def drive(self, pin, changes, start=0, cell=DRIVER):
+        """A bench pin from a PWL source through one of the kit's buffers."""
+        self.stimulus.start(pin, start)
+        for time, level in changes:
+            self.stimulus.set(pin, time, level)
+        self.pins.append((pin, cell))
+
+    def text(self, stop, saves, waves, ic=()):
+        lines = list(self.lines)
+        lines += ["", "* bench drivers, 100 ps edges through the kit's buffer", "vbench vbench 0 {vdd}"]
+        for pin, cell in self.pins:
+            lines.append(self.stimulus.pwl(pin))
+            lines.append(f"xdrv_{pin} {pin}_src 0 0 vbench vbench {pin} {cell}")
+        lines += list(ic)
+        lines += ["", ".option method=gear klu", benches.wrap(".save " + " ".join(saves)), "",
+                  ".control", "set num_threads=1", f"tran 10p {benches.number(stop)} 0 50p",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                  benches.wrap(f"wrdata {waves} " + " ".join(saves)), ".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+CLOCK_PERIOD = 10e-9
+CLOCK_EDGES = 8
+
+
+def clock_deck(header, netlist):
+    """The sequencer's clock gate, woken at 100 MHz, with the timing block's clock buffer as load."""
+    deck = Deck("Pegrise model bench, clock gate", header, netlist)
+    deck.add("vsup vdd 0 {vdd}",
+             "xseq clk pd rst_n ready clki arr_b per_b0 per_b1 per_b2 per_b3 wl_clamp vdd 0 sequencer",
+             "xtim clk clki we lat lat_b wlen pre_b we_i sae vdd 0 timing")
+    edges = [CLOCK_PERIOD * (index + 1) for index in range(CLOCK_EDGES)]
+    deck.drive("clk", [change for edge in edges for change in ((edge, 1), (edge + CLOCK_PERIOD / 2, 0))])
+    deck.drive("rst_n", [(CLOCK_PERIOD / 2, 1)])
+    deck.drive("pd", [])
+    deck.drive("we", [])
+    saves = ["v(clk)", "v(clki)"]
+    return deck.text(edges[-1] + CLOCK_PERIOD / 2, saves, "clock.txt"), edges
+
+
+def measure_clock(waves, edges, vdd):
+    """Clock pin to internal clock on the last edge; the gate must stay shut until READY is up."""
+    half = vdd / 2
+    first = crossing(waves["time"], waves["clki"], half, True)
+    if first < edges[5]:
+        raise BenchError(f"the internal clock ran at {first * 1e9:.2f} ns, before READY")
+    pin = crossing(waves["time"], waves["clk"], half, True, edges[-1] - 1e-9)
+    gated = crossing(waves["time"], waves["clki"], half, True, pin)
+    return {"clock_gate_ns": (gated - pin) * 1e9}
+
+
+TIMING_EDGES = (10e-9, 30e-9)
+
+
+def timing_deck(header, netlist):
+    """The timing block on a read, loaded by the sixteen row drivers and one column's periphery."""
+    deck = Deck("Pegrise model bench, timing", header, netlist)
+    deck.add(levels(netlist), "", "vsup vdd 0 {vdd}",
+             "xtim clk clki we lat lat_b wlen pre_b we_i sae vdd 0 timing", "",
+             "* the row drivers, none selected, on the decoder's wire")
+    deck.add(*[f"xrow{row} 0 0 wlen wl{row} 0 vdd 0 row_driver" for row in range(16)], "cwlen wlen 0 8f")
+    deck.add("", "* one column's periphery, the other fifteen columns and the control wires",
+             "xpre bl blb pre_b vdd precharge",
+             "xwrite 0 lat lat_b we_i bl blb vdd 0 write_driver",
+             "xsense bl blb sae ready q vdd vdd 0 sense_amp",
+             benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
+                          + " pre_b we_i sae lat lat_b ready vdd vdd vdd 0 column_loads"),
+             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "lat", "lat_b", "ready")],
+             "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
+    clock = [change for edge in TIMING_EDGES for change in ((edge, 1), (edge + 10e-9, 0))]
+    deck.drive("clk", clock)
+    deck.drive("clki", clock)
+    deck.drive("we", [])
+    deck.drive("ready", [], start=1)
+    saves = ["v(clki)", "v(xtim.ck)", "v(wlen)", "v(xtim.rep_wl)", "v(sae)", "v(pre_b)"]
+    return deck.text(TIMING_EDGES[-1] + 12e-9, saves, "timing.txt")
+
+
+def measure_timing(waves, vdd):
+    """Internal clock to SAE on the second read, stage by stage, and the pulse widths around it."""
+    half = vdd / 2
+    time = waves["time"]
+    start = TIMING_EDGES[-1] - 1e-9
+    clki = crossing(time, waves["clki"], half, True, start)
+    ck = crossing(time, waves["ck"], half, True, clki)
+    wlen = crossing(time, waves["wlen"], half, True, ck)
+    replica = crossing(time, waves["rep_wl"], half, True, wlen)
+    sae = crossing(time, waves["sae"], half, True, replica)
+    wlen_end = crossing(time, waves["wlen"], half, False, wlen)
+    sae_end = crossing(time, waves["sae"], half, False, sae)
+    pre_rise = crossing(time, waves["pre_b"], half, True, start)
+    pre_fall = crossing(time, waves["pre_b"], half, False, pre_rise)
+    return {
+        "clock_buffer_ns": (ck - clki) * 1e9,
+        "wlen_ns": (wlen - ck) * 1e9,
+        "replica_ns": (replica - wlen) * 1e9,
+        "sae_chain_ns": (sae - replica) * 1e9,
+        "wlen_width_ns": (wlen_end - wlen) * 1e9,
+        "sae_width_ns": (sae_end - sae) * 1e9,
+        "precharge_off_ns": (pre_rise - wlen) * 1e9,
+        "precharge_on_ns": (pre_fall - wlen_end) * 1e9,
+    }
+
+
+COLUMN_EDGES = (10e-9, 30e-9)
+
+# The timing block drives these lines through inverters of 5/2.5, 8/2.5 and 6/3 um, so the bench
+# buffers that stand in for it are the kit's of about that strength, not buf_2, whose edge on the
+# SAE line was four times slower and put the latch delay 0.4 ns high.
+WLEN_DRIVER = "sky130_fd_sc_hd__buf_4"
+PRECHARGE_DRIVER = "sky130_fd_sc_hd__buf_6"
+SAE_DRIVER = "sky130_fd_sc_hd__buf_6"
+READ_WORDS = (0, 1)
+
+
+def cell_ic(word, value):
+    element, cell = divmod(word, 8)
+    high, low = (("x0", "x2"), ("x1", "x3")) if value else (("x1", "x3"), ("x0", "x2"))
+    return " ".join([f"v(xcol.xe{element}.xc{cell}_{node})={{vdd}}" for node in high]
+                    + [f"v(xcol.xe{element}.xc{cell}_{node})=0" for node in low])
+
+
+def column_deck(header, netlist, timing, shift_ns=0.0):
+    """Row driver into its wordline and the column, reading a 1 from word 0 and a 0 from word 1.
+
+    WLEN, PRE_B and SAE come from bench buffers at the offsets that the timing run measured, so the
+    sense amplifier sees the split that the column develops by then. `shift_ns` moves SAE to make up
+    for the unequal delays of the buffers.
+    """
+    deck = Deck("Pegrise model bench, row driver and column", header, netlist)
+    deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "",
+             "* row drivers of words 0 and 1, the other fourteen unselected on the same wlen",
+             "xrow0 pl0 ph0 wlen wl0 0 vdd 0 row_driver",
+             "xrow1 pl1 ph0 wlen wl1 0 vdd 0 row_driver",
+             *[f"xrow{row} 0 0 wlen wl{row} 0 vdd 0 row_driver" for row in range(2, 16)],
+             "cwlen wlen 0 8f", "",
+             "* the full column and the other fifteen as loads",
+             benches.wrap("xcol " + " ".join(f"wl{row}" for row in range(16))
+                          + " pre_b we_i sae 0 vdd 0 q ready vdd vdd vdd 0 column"),
+             benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
+                          + " pre_b we_i sae 0 vdd ready vdd vdd vdd 0 column_loads"),
+             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "ready")],
+             "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
+    wlen, pre, sae = [], [], []
+    sae_at = timing["replica_ns"] + timing["sae_chain_ns"] + shift_ns
+    for edge in COLUMN_EDGES:
+        wlen += [(edge, 1), (edge + timing["wlen_width_ns"] * 1e-9, 0)]
+        pre += [(edge + timing["precharge_off_ns"] * 1e-9, 1),
+                (edge + (timing["wlen_width_ns"] + timing["precharge_on_ns"]) * 1e-9, 0)]
+        sae += [(edge + sae_at * 1e-9, 1), (edge + (sae_at + timing["sae_width_ns"]) * 1e-9, 0)]
+    deck.drive("wlen", wlen, cell=WLEN_DRIVER)
+    deck.drive("pre_b", pre, cell=PRECHARGE_DRIVER)
+    deck.drive("sae", sae, cell=SAE_DRIVER)
+    deck.drive("we_i", [])
+    deck.drive("ph0", [], start=1)
+    deck.drive("pl0", [(COLUMN_EDGES[0] + 8e-9, 0)], start=1)
+    deck.drive("pl1", [(COLUMN_EDGES[0] + 8e-9, 1)])
+    # the set-reset latch is cleared while READY is low, so q starts low for the read of a 1
+    deck.drive("ready", [(2e-9, 1)])
+    ic = ["", "* word 0 holds 1, every other word 0",
+          *[f".ic {cell_ic(word, word == 0)}" for word in range(16)]]
+    saves = ["v(wlen)", "v(wl0)", "v(wl1)", "v(xcol.bl)", "v(xcol.blb)", "v(sae)", "v(xcol.xsense.q_l)", "v(q)"]
+    return deck.text(COLUMN_EDGES[-1] + 12e-9, saves, "column.txt", ic)
+
+
+COLUMN_NODES = ["wlen", "wl0", "wl1", "bl", "blb", "sae", "q_l", "q"]
+SAE_ATTEMPTS = 3
+SAE_TOLERANCE_NS = 0.01
+
+
+def measure_column(waves, vdd):
+    """Wordline, bitline and sense path of both reads; the model takes the worse of each."""
+    half = vdd / 2
+    time = waves["time"]
+    reads = []
+    for edge, word, value in zip(COLUMN_EDGES, READ_WORDS, (1, 0)):
+        start = edge - 1e-9
+        wlen = crossing(time, waves["wlen"], half, True, start)
+        wordline = crossing(time, waves[f"wl{word}"], half, True, wlen)
+        falling = waves["blb"] if value else waves["bl"]
+        precharged = value_at(time, falling, wlen)
+        rate, leaves = discharge(time, falling, wlen, precharged)
+        sae = crossing(time, waves["sae"], half, True, wlen)
+        split = abs(value_at(time, waves["bl"], sae) - value_at(time, waves["blb"], sae)) * 1e3
+        latch = crossing(time, waves["q_l"], half, bool(value), sae)
+        out = crossing(time, waves["q"], half, bool(value), latch)
+        reads.append({"wordline_ns": (wordline - wlen) * 1e9, "bitline_lag_ns": (leaves - wordline) * 1e9,
+                      "bitline_rate_mv_per_ns": rate, "latch_ns": (latch - sae) * 1e9,
+                      "output_ns": (out - latch) * 1e9, "column_split_mv": split, "sae_ns": (sae - wlen) * 1e9})
+    return worst_read(reads)
+
+
+def worst_read(reads):
+    """Slowest wordline, latch and output, latest and slowest bitline and smallest split over the reads."""
+    if not reads:
+        raise BenchError("no read to fit")
+    return {
+        "wordline_ns": max(read["wordline_ns"] for read in reads),
+        "bitline_lag_ns": max(read["bitline_lag_ns"] for read in reads),
+        "sae_ns": sum(read["sae_ns"] for read in reads) / len(reads),
+        "bitline_rate_mv_per_ns": min(read["bitline_rate_mv_per_ns"] for read in reads),
+        "latch_ns": max(read["latch_ns"] for read in reads),
+        "output_ns": max(read["output_ns"] for read in reads),
+        "column_split_mv": min(read["column_split_mv"] for read in reads),
+    }
+
+
+def slice_deck(header, netlist):
+    """The access bench's slice read, with the project's levels inlined below the signoff netlist."""
+    text = benches.access_bench()
+    include = ".include ../spice/slice.spice"
+    if include not in text:
+        raise BenchError("the access deck no longer includes the slice")
+    title, rest = text.split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {netlist}", levels(netlist),
+                      rest.replace(include, "")])
+
+
+# model
+
+def params_text(parameters, corner):
+    lines = [f"// generated by scripts/model_bench.py from its block runs at {corner}, in the model bench's run folder"]
+    for name in PARAMETERS:
+        if name not in parameters:
+            raise BenchError(f"no fitted value of {name}")
+        lines.append(f"parameter real {name} = {parameters[name]:.6g};")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(params, workdir):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise BenchError("PDK_ROOT is not set")
+    verilog = pathlib.Path(kit) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    sources = [ROOT / "model/read_tb.sv", ROOT / "model/pegrise.sv", ROOT / "rtl/sequencer.sv",
+               verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v"]
+    for source in sources:
+        if not source.is_file():
+            raise BenchError(f"no file {source}")
+    image = pathlib.Path(workdir) / "read_tb.vvp"
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", f"-DPEGRISE_PARAMS=\"{params}\"",
+               "-I", str(ROOT / "model"), "-o", str(image), *map(str, sources)]
+    run(command, workdir, "iverilog")
+    output = run(["vvp", "-n", str(image)], workdir, "vvp")
+    return figures(output, ["model_access_ns", "model_split_mv", "model_read_errors"])
+
+
+CPU = {}
+
+
+def run(command, workdir, name):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise BenchError(f"{name} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran past {TIMEOUT} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    CPU[name] = CPU.get(name, 0.0) + spent
+    (pathlib.Path(workdir) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name} failed with exit code {result.returncode}: {result.stderr.strip()[-500:]}")
+    return result.stdout
+
+
+def spice(name, text, workdir):
+    """Run one deck in batch mode; an error in its log voids it."""
+    deck = pathlib.Path(workdir) / f"{name}.sp"
+    deck.write_text(text)
+    output = run(["ngspice", "-b", deck.name], workdir, f"{name}.ngspice")
+    log = (pathlib.Path(workdir) / f"{name}.ngspice.log").read_text()
+    for line in log.splitlines():
+        if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I):
+            raise BenchError(f"{name}: {line.strip()}")
+    return output
+
+
+def agreement(model_ns, transistor_ns):
+    if transistor_ns <= 0 or model_ns <= 0:
+        raise BenchError(f"access times must be positive (model {model_ns}, transistors {transistor_ns})")
+    return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+    except (KeyError, ValueError) as error:
+        print(f"model bench: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    try:
+        (workdir / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+        parameters = {"vdd_v": vdd}
+
+        text, edges = clock_deck(header, netlist)
+        spice("clock", text, workdir)
+        parameters.update(measure_clock(read_waves(workdir / "clock.txt", ["clk", "clki"]), edges, vdd))
+
+        spice("timing", timing_deck(header, netlist), workdir)
+        timing = measure_timing(read_waves(workdir / "timing.txt",
+                                           ["clki", "ck", "wlen", "rep_wl", "sae", "pre_b"]), vdd)
+        parameters.update(timing)
+
+        target = timing["replica_ns"] + timing["sae_chain_ns"]
+        shift = 0.0
+        for attempt in range(SAE_ATTEMPTS):
+            spice("column", column_deck(header, netlist, timing, shift), workdir)
+            column = measure_column(read_waves(workdir / "column.txt", COLUMN_NODES), vdd)
+            miss = target - column["sae_ns"]
+            if abs(miss) <= SAE_TOLERANCE_NS:
+                break
+            shift += miss
+        else:
+            raise BenchError(f"SAE in the column run stayed {miss:.3f} ns off the timing run's")
+        parameters.update(column)
+
+        params = workdir / "pegrise_params.svh"
+        params.write_text(params_text(parameters, corner))
+        model = run_model(params, workdir)
+
+        transistor = figures(spice("slice", slice_deck(header, netlist), workdir),
+                             ["access_ns", "split_min_mv", "read_errors"])
+        if transistor["read_errors"] != 0 or transistor["access_ns"] >= 1000:
+            raise BenchError(f"the slice read failed ({transistor['read_errors']:g} read errors)")
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    for name in PARAMETERS[1:] + ["column_split_mv"]:
+        print(f"{name} = {parameters[name]:.6g}")
+    print(f"model_access_ns = {model['model_access_ns']:.6g}")
+    print(f"model_split_mv = {model['model_split_mv']:.6g}")
+    print(f"model_read_errors = {model['model_read_errors']:g}")
+    print(f"transistor_access_ns = {transistor['access_ns']:.6g}")
+    print(f"transistor_split_mv = {transistor['split_min_mv']:.6g}")
+    print(f"error_pct = {agreement(model['model_access_ns'], transistor['access_ns']):.4g}")
+    print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.items()), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
