@@ -103,3 +103,10 @@ ELEMENT_GDS := build/layout/element.gds
 
 layout-png: $(ELEMENT_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(ELEMENT_GDS) doc/element_layout.png
+
+# the model's committed parameters, from the model bench at tt
+.PHONY: model-params
+
+model-params: build
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model
+	cp build/model/spec/model/tt/pegrise_params.svh model/pegrise_params.svh

@@ -32,6 +32,85 @@ extraction by a test), 10.0 to 11.6 fF an element, so a wordline of the slice ca
 174 fF of wire from the columns left out. The access bench prints the load on the two wordlines
 it reads.
 
+Model bench
+-----------
+
+The real-number model (``model/pegrise.sv``) sums the read path as the clock gate, the timing
+block's clock buffer, WLEN, the replica row, the SAE chain, the sense latch with its set-reset latch,
+and the output stage. The wordline and bitline give the split at SAE as a second output: the
+bitline falls at its fitted rate from the wordline's rise, less a fitted lag, until SAE fires, and a
+split under 90 mV (six offset sigmas of 15 mV) makes the read return X. READY, the switch gates and
+the internal clock come from ``rtl/sequencer.sv`` with the kit's Verilog model of the clock-gating
+cell, and VDDA and VDDP follow the switch states. The clamp level, retention current, retention
+limit and rail time constants are typed in the model from the retention bench's records and the
+budget, not fitted.
+
+The model bench (``scripts/model_bench.py``) is a command that writes its own decks in the run
+folder, includes signoff's header and netlist of the listed cells in each, and runs them in turn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Fitted
+     - CPU at tt
+   * - clock
+     - sequencer woken at 100 MHz, its internal clock into the timing block
+     - clock pin to internal clock
+     - 5.8 s
+   * - timing
+     - timing block on a read, loaded by sixteen row drivers, one column's periphery and the
+       fifteen load columns
+     - clock buffer, WLEN, replica row, SAE chain, WLEN and SAE widths
+     - 2.7 s
+   * - column
+     - two row drivers into the full column and the load columns, reading a 1 and a 0, with
+       WLEN, PRE_B and SAE from kit buffers of about the timing block's drive
+     - wordline, bitline rate and lag, latch, output stage
+     - 7.5 s
+   * - slice
+     - the access bench's slice read, in its own deck
+     - none (the transistors' access time and split)
+     - 21.4 s
+
+The column deck fires SAE at the timing deck's delay after WLEN and repeats once if the buffers
+put it more than 10 ps off. The bench then writes the parameters into an include file, runs the
+model's read testbench (``model/read_tb.sv``) in Icarus, and prints the model's access time and
+split beside the slice's and their error. The fitted values are the worse of the two reads. The
+committed ``model/pegrise_params.svh`` is the file of a run at tt, copied by ``make model-params``.
+
+The figures below come from one ``signoff sim`` run of the model bench at tt. The blocks are
+schematics and the element is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors (slice)
+   * - read access, clock pin to Q
+     - 1.667 ns
+     - 1.662 ns
+   * - error of the model's access
+     - 0.29%
+     -
+   * - bitline split at SAE
+     - 945 mV
+     - 982 mV
+
+The access is the sum of 0.102 ns of clock gate, 0.095 ns of clock buffer, 0.143 ns of WLEN,
+0.188 ns of replica row, 0.531 ns of SAE chain, 0.460 ns of latch and 0.148 ns of output stage. The
+wordline crosses half supply 0.406 ns after WLEN, the bitline leaves its precharge 0.045 ns later
+and falls at 3.53 V/ns. The whole bench took 55 CPU seconds under ``signoff sim``, of which 37 s
+were the four ngspice runs.
+
+With the planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um) the same bench on a
+patched copy gave a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
+a read error, against 75 mV in the slice. The access bench on a patched copy at ss gave a smallest
+split of 1.8 mV without mismatch, which fails the sense-split row. The fault's own rerun of that
+row (24 access runs) was not made here.
+
 Cost
 ----
 
@@ -102,9 +181,17 @@ drivers and loads included.
      - none
      - 1 s
      - 1
+   * - model
+     - block decks and the slice, model in Icarus
+     - not counted
+     - see its section
+     - 55 s
+     - 1
 
 The planted faults rerun their rows at every corner of the row: the write-driver fault reruns the
-write bench six times and the layout fault redraws the element and reruns dmin once.
+write bench six times, the layout fault redraws the element and reruns dmin once, and the
+row-driver fault renetlists the row driver and reruns the access bench 24 times (about 15 CPU
+minutes at the access bench's 28 to 37 s a run).
 
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.

@@ -181,3 +181,22 @@ With all 744 capacitors of Magic's extraction in each element, the slice's acces
 57 CPU seconds against 28 s on the schematic, at the same number of time points, because the
 couplings fill in the matrix. Grounding the couplings under 0.5 fF in the macro's benches brought
 the run back to 28 s with the figures within 0.2%.
+
+Model access 6.5% over the slice
+--------------------------------
+
+The model bench's first column deck drove SAE through the kit's buf_2, about a third of the drive
+of the timing block's 6/3 um inverter on that line. The slow edge put the sense latch 0.1 ns late
+(0.562 against 0.460 ns), and the model's access came out 1.770 ns against the slice's 1.662 ns at
+tt. WLEN, PRE_B and SAE are now driven by kit buffers of about the timing block's strength (buf_4
+and buf_6), which brought the error to 0.29%. Both figures come from ``signoff sim`` runs of the
+model bench at tt.
+
+Model split half the slice's
+----------------------------
+
+The first fit took the bitline's rate from its first 50 to 150 mV of fall and started it at the
+wordline's half-supply point. The bitline still accelerates there, because the wordline is rising,
+so the model's split at SAE came out 445 mV against the slice's 982 mV at tt. The rate is now fitted
+as a straight line between 200 and 800 mV of fall, with the line's start as a lag after the
+wordline, which gave 945 mV in the same ``signoff sim`` run at tt.

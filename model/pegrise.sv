@@ -24,9 +24,12 @@ module pegrise (
   parameter real offset_sigmas = 6.0;
 
   // power-down
-  parameter real vdda_clamp_v = 1.25;
-  parameter real retention_limit_v = 0.45;
-  parameter real retention_current_ua = 0.2;
+  // These are typed, not fitted: the clamp level is the retention bench's settled rail at tt, the
+  // current its figure at ff and 85 C, and the limit the sweep's at fs. The rail time constants are
+  // those of the budget.
+  parameter real vdda_clamp_v = 1.249;
+  parameter real retention_current_ua = 0.18;
+  parameter real retention_limit_v = 0.375;
   parameter real vdda_on_tau_ns = 1.0;
   parameter real vdda_retention_tau_ns = 2000.0;
   parameter real vddp_trickle_tau_ns = 5.0;
@@ -68,6 +71,8 @@ module pegrise (
   real target;
   real tau;
 
+  // The rails are stepped every step_ns for as long as the simulation runs, so a testbench must
+  // end with $finish.
   initial begin
     vdda = 0.0;
     vddp = 0.0;
@@ -143,9 +148,12 @@ module pegrise (
       edge_at = $realtime;
       accessed = a_held;
       accessing = 1'b1;
+      // reduction xor in place of $isunknown, which Icarus 13 gets wrong on a concatenation
       if (!periphery_up || !array_kept || ^{a_held, we_held} === 1'bx) begin
         if (we_held !== 1'b0)
-          words[a_held] = 'x;
+          for (int word = 0; word < 16; word++)
+            if (^a_held === 1'bx || word == a_held)
+              words[word] = 'x;
         if (we_held !== 1'b1)
           deliver('x);
       end else if (we_held)

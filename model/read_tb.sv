@@ -51,11 +51,14 @@ module read_tb;
       errors++;
   endtask
 
+  // the first write is set up before READY, so that no read of an unwritten word comes first
   initial begin
+    a = 4'd0;
+    we = 1'b1;
+    d = 16'hffff;
     #(period_ns * 1.25) rst_n = 1'b1;
     wait (ready === 1'b1);
 
-    access(1'b1, 4'd0, 16'hffff);
     access(1'b1, 4'd1, 16'h0000);
     access(1'b0, 4'd1, 'x);
     fork

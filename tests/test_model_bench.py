@@ -1,0 +1,272 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model_levels"
+VDD = 1.8
+STEP = 1e-12
+
+
+def grid(stop):
+    return np.arange(0.0, stop, STEP)
+
+
+def edges(time, changes, start=0.0, edge=100e-12):
+    """Piecewise-linear logic waveform: (time, level) changes with linear edges of `edge`."""
+    points = [(0.0, start)]
+    level = start
+    for at, new in sorted(changes):
+        points += [(at, level), (at + edge, new)]
+        level = new
+    points.append((time[-1], level))
+    return np.interp(time, [p[0] for p in points], [p[1] * VDD for p in points])
+
+
+def falling(time, at, rate_mv_ns, restore):
+    """Bitline at VDD that falls at a fixed rate from `at` to ground and is precharged at `restore`."""
+    value = VDD - np.clip(time - at, 0.0, None) * rate_mv_ns * 1e6
+    value = np.clip(value, 0.0, VDD)
+    value[time >= restore] = VDD
+    return value
+
+
+# crossings and fits
+
+def test_crossing_interpolates_both_directions():
+    time = grid(5e-9)
+    wave = edges(time, [(2e-9, 1), (4e-9, 0)], edge=1e-9)
+    assert model_bench.crossing(time, wave, 0.9, True) == pytest.approx(2.5e-9, abs=1e-15)
+    assert model_bench.crossing(time, wave, 0.9, False) == pytest.approx(4.5e-9, abs=1e-15)
+    assert model_bench.crossing(time, wave, 0.45, True) == pytest.approx(2.25e-9, abs=1e-15)
+
+
+def test_crossing_after_and_missing():
+    time = grid(30e-9)
+    wave = edges(time, [(5e-9, 1), (10e-9, 0), (20e-9, 1)])
+    assert model_bench.crossing(time, wave, 0.9, True, after=12e-9) == pytest.approx(20.05e-9, abs=1e-15)
+    with pytest.raises(BenchError):
+        model_bench.crossing(time, wave, 0.9, False, after=21e-9)
+    with pytest.raises(BenchError):
+        model_bench.crossing(time[:10], wave, 0.9, True)
+
+
+def test_discharge_rate_and_start():
+    time = grid(5e-9)
+    bitline = falling(time, 1e-9, 2000.0, 4.9e-9)
+    rate, leaves = model_bench.discharge(time, bitline, 0.5e-9, VDD)
+    assert rate == pytest.approx(2000.0, rel=1e-6)
+    assert leaves == pytest.approx(1e-9, abs=1e-14)
+
+
+def test_discharge_fails_on_a_bitline_that_stays_up():
+    time = grid(5e-9)
+    bitline = VDD - 0.3 * np.clip(time - 1e-9, 0, 1e-9) / 1e-9
+    with pytest.raises(BenchError):
+        model_bench.discharge(time, bitline, 0.5e-9, VDD)
+
+
+# block runs on made-up waveforms
+
+def test_measure_clock():
+    time = grid(85e-9)
+    clock = [(10e-9 * (k + 1), 1) for k in range(8)] + [(10e-9 * (k + 1) + 5e-9, 0) for k in range(8)]
+    gated = [(at + 0.1e-9, level) for at, level in clock if at >= 70e-9]
+    waves = {"time": time, "clk": edges(time, clock), "clki": edges(time, gated)}
+    fitted = model_bench.measure_clock(waves, [10e-9 * (k + 1) for k in range(8)], VDD)
+    assert fitted["clock_gate_ns"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_measure_clock_fails_when_the_gate_opens_before_ready():
+    time = grid(85e-9)
+    clock = [(10e-9 * (k + 1), 1) for k in range(8)] + [(10e-9 * (k + 1) + 5e-9, 0) for k in range(8)]
+    gated = [(at + 0.1e-9, level) for at, level in clock if at >= 30e-9]
+    waves = {"time": time, "clk": edges(time, clock), "clki": edges(time, gated)}
+    with pytest.raises(BenchError):
+        model_bench.measure_clock(waves, [10e-9 * (k + 1) for k in range(8)], VDD)
+
+
+def test_measure_timing():
+    time = grid(42e-9)
+    waves = {
+        "time": time,
+        "clki": edges(time, [(10e-9, 1), (20e-9, 0), (30e-9, 1), (40e-9, 0)]),
+        "ck": edges(time, [(10.1e-9, 1), (20.1e-9, 0), (30.1e-9, 1), (40.1e-9, 0)]),
+        "wlen": edges(time, [(10.25e-9, 1), (13e-9, 0), (30.25e-9, 1), (33e-9, 0)]),
+        "rep_wl": edges(time, [(10.45e-9, 1), (13.2e-9, 0), (30.45e-9, 1), (33.2e-9, 0)]),
+        "sae": edges(time, [(10.95e-9, 1), (13.5e-9, 0), (30.95e-9, 1), (33.5e-9, 0)]),
+        "pre_b": edges(time, [(10.2e-9, 1), (13.6e-9, 0), (30.2e-9, 1), (33.6e-9, 0)]),
+    }
+    fitted = model_bench.measure_timing(waves, VDD)
+    expected = {"clock_buffer_ns": 0.1, "wlen_ns": 0.15, "replica_ns": 0.2, "sae_chain_ns": 0.5,
+                "wlen_width_ns": 2.75, "sae_width_ns": 2.55, "precharge_off_ns": -0.05, "precharge_on_ns": 0.6}
+    for name, value in expected.items():
+        assert fitted[name] == pytest.approx(value, abs=1e-6), name
+
+
+def column_waves(first, second):
+    """Two reads as the column run makes them: a 1 from word 0 on BLB, then a 0 from word 1 on BL."""
+    time = grid(42e-9)
+    reads = (first, second)
+    starts = model_bench.COLUMN_EDGES
+    waves = {"time": time,
+             "wlen": edges(time, [c for s in starts for c in ((s, 1), (s + 3e-9, 0))]),
+             "sae": edges(time, [c for s in starts for c in ((s + 0.7e-9, 1), (s + 3.2e-9, 0))])}
+    for word, (start, read) in enumerate(zip(starts, reads)):
+        waves[f"wl{word}"] = edges(time, [(start + read["wordline"], 1), (start + 3.1e-9, 0)])
+    waves["blb"] = falling(time, starts[0] + first["wordline"] + 0.05e-9 + first["lag"], first["rate"], 16e-9)
+    waves["bl"] = falling(time, starts[1] + second["wordline"] + 0.05e-9 + second["lag"], second["rate"], 36e-9)
+    waves["q_l"] = edges(time, [(starts[0] + first["latch"], 1), (starts[1] + second["latch"], 0)])
+    waves["q"] = edges(time, [(starts[0] + first["latch"] + first["output"], 1),
+                              (starts[1] + second["latch"] + second["output"], 0)])
+    return waves
+
+
+SLOW = {"wordline": 0.4e-9, "lag": 0.1e-9, "rate": 2000.0, "latch": 1.2e-9, "output": 0.25e-9}
+FAST = {"wordline": 0.3e-9, "lag": 0.02e-9, "rate": 4000.0, "latch": 1.0e-9, "output": 0.15e-9}
+
+
+@pytest.mark.parametrize("first, second", [(SLOW, FAST), (FAST, SLOW)])
+def test_measure_column_takes_the_worse_read(first, second):
+    fitted = model_bench.measure_column(column_waves(first, second), VDD)
+    # wlen crosses half supply 50 ps after its start, as do the other edges
+    assert fitted["wordline_ns"] == pytest.approx(0.4, abs=1e-6)
+    assert fitted["bitline_lag_ns"] == pytest.approx(0.1, abs=1e-6)
+    assert fitted["bitline_rate_mv_per_ns"] == pytest.approx(2000.0, rel=1e-6)
+    assert fitted["latch_ns"] == pytest.approx(1.2 - 0.7, abs=1e-6)
+    assert fitted["output_ns"] == pytest.approx(0.25, abs=1e-6)
+    assert fitted["sae_ns"] == pytest.approx(0.7, abs=1e-6)
+    # at SAE the slow bitline has fallen for 0.7 - 0.4 - 0.1 ns at 2000 mV/ns
+    assert fitted["column_split_mv"] == pytest.approx(400.0, rel=1e-6)
+
+
+def test_worst_read_both_orders():
+    one = {"wordline_ns": 0.4, "bitline_lag_ns": 0.02, "sae_ns": 0.7, "bitline_rate_mv_per_ns": 3000.0,
+           "latch_ns": 0.5, "output_ns": 0.1, "column_split_mv": 900.0}
+    two = {"wordline_ns": 0.3, "bitline_lag_ns": 0.05, "sae_ns": 0.8, "bitline_rate_mv_per_ns": 2500.0,
+           "latch_ns": 0.6, "output_ns": 0.2, "column_split_mv": 950.0}
+    for reads in ([one, two], [two, one]):
+        worst = model_bench.worst_read(reads)
+        assert worst == {"wordline_ns": 0.4, "bitline_lag_ns": 0.05, "sae_ns": pytest.approx(0.75),
+                         "bitline_rate_mv_per_ns": 2500.0, "latch_ns": 0.6, "output_ns": 0.2,
+                         "column_split_mv": 900.0}
+    with pytest.raises(BenchError):
+        model_bench.worst_read([])
+
+
+# printed figures and files
+
+def test_figures_known_text():
+    text = "title\nmodel_access_ns = 1.667\n  split = 9.5e2\nnote: done\n"
+    assert model_bench.figures(text, ["model_access_ns", "split"]) == {"model_access_ns": 1.667, "split": 950.0}
+
+
+@pytest.mark.parametrize("text", ["a = 1\n", "a = 1\nb = fast\n", "a = 1\nb = 2\nb = 3\n", "a = 1\nb = nan\n", ""])
+def test_figures_missing_or_garbled(text):
+    with pytest.raises(BenchError):
+        model_bench.figures(text, ["a", "b"])
+
+
+def test_read_waves(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(a) v(b)\n 0 0 1.8\n 1e-9 1.8 0\n")
+    waves = model_bench.read_waves(path, ["a", "b"])
+    assert list(waves["time"]) == [0, 1e-9]
+    assert list(waves["b"]) == [1.8, 0]
+
+
+@pytest.mark.parametrize("text", [" time v(a)\n 0 0\n 1 1\n", " time v(a) v(b)\n 0 0 1\n 1 x 1\n",
+                                  " time v(a) v(b)\n 0 0 1\n", ""])
+def test_read_waves_garbled(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model_bench.read_waves(path, ["a", "b"])
+
+
+def test_read_waves_missing(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.read_waves(tmp_path / "absent.txt", ["a"])
+
+
+def test_resolve_inlines_and_drops_provided():
+    text = model_bench.resolve(CASES / "top.spice", {"leaf"})
+    assert model_bench.subckt_names(text) == {"inner", "top"}
+    assert "r1 a b 1k" in text
+    assert "2k" not in text and ".include" not in text
+    assert text.count(".ends") == 2
+
+
+def test_resolve_fails_on_a_missing_include():
+    with pytest.raises(BenchError):
+        model_bench.resolve(CASES / "broken.spice", set())
+
+
+def test_levels_need_every_listed_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt timing a b\n.ends\n")
+    with pytest.raises(BenchError):
+        model_bench.levels(netlist)
+
+
+def test_agreement():
+    assert model_bench.agreement(1.1, 1.0) == pytest.approx(10.0)
+    assert model_bench.agreement(0.95, 1.0) == pytest.approx(5.0)
+    with pytest.raises(BenchError):
+        model_bench.agreement(1.0, 0.0)
+
+
+def test_params_text_needs_every_parameter():
+    values = {name: 0.5 for name in model_bench.PARAMETERS}
+    text = model_bench.params_text(values, "tt")
+    assert text.startswith("// generated by scripts/model_bench.py")
+    assert all(f"parameter real {name} = 0.5;" in text for name in model_bench.PARAMETERS)
+    del values["latch_ns"]
+    with pytest.raises(BenchError):
+        model_bench.params_text(values, "tt")
+
+
+def test_committed_parameters_are_complete():
+    text = (ROOT / "model" / "pegrise_params.svh").read_text()
+    assert text.startswith("// generated by scripts/model_bench.py")
+    assert all(f"parameter real {name} = " in text for name in model_bench.PARAMETERS)
+
+
+def test_bench_fails_without_signoff_environment():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, ROOT / "scripts/model_bench.py"], env=env, capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+
+
+# the model in Icarus
+
+PARAMETERS = {"vdd_v": 1.8, "clock_gate_ns": 0.1, "clock_buffer_ns": 0.2, "wlen_ns": 0.15,
+              "replica_ns": 0.2, "sae_chain_ns": 0.5, "latch_ns": 0.45, "output_ns": 0.15,
+              "wordline_ns": 0.4, "bitline_lag_ns": 0.05, "bitline_rate_mv_per_ns": 3000.0,
+              "wlen_width_ns": 2.75}
+
+
+def test_model_access_is_the_sum_of_its_stages(tmp_path):
+    params = tmp_path / "params.svh"
+    params.write_text(model_bench.params_text(PARAMETERS, "test"))
+    model = model_bench.run_model(params, tmp_path)
+    assert model["model_access_ns"] == pytest.approx(1.75, abs=1e-3)
+    assert model["model_split_mv"] == pytest.approx(3000.0 * (0.7 - 0.45), abs=0.1)
+    assert model["model_read_errors"] == 0
+
+
+def test_model_flags_a_split_under_six_sigma(tmp_path):
+    params = tmp_path / "params.svh"
+    params.write_text(model_bench.params_text(dict(PARAMETERS, bitline_rate_mv_per_ns=300.0), "test"))
+    model = model_bench.run_model(params, tmp_path)
+    assert model["model_split_mv"] == pytest.approx(75.0, abs=0.1)
+    assert model["model_read_errors"] == 3

@@ -26,8 +26,8 @@ The macro's benches simulate the basic element as drawn and extracted by Magic (
 with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
 its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone, whose table in
 `build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
-which come from single `signoff sim` runs. No figure
-comes from the model, which does not exist yet.
+which come from single `signoff sim` runs. The model's figures come from the real-number model,
+fitted by its bench from block runs at the same corner (Benches, Model bench).
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -45,6 +45,7 @@ comes from the model, which does not exist yet.
 | Retention voltage above the data-retention limit | 0.2 V | not judged in CI; at least 0.25 V at tt and fs (first mismatch sample), not settled at -40 C | retention with its sweep (`signoff sim`) |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
+| Model access time against the slice's | 10% at tt | 0.29% at tt (model 1.667 ns, transistors 1.662 ns) | model (`signoff sim`) |
 
 The drawn element is 35.6 by 20.3 um (722 um2) for eight bits, so the array of 32 elements takes
 about 23,100 um2 without its periphery. The picture of the element is `doc/element_layout.png`.
@@ -63,6 +64,7 @@ the converged operating point, as the bench notes describe (Benches, Power-down 
 | `make layout-png` | renders the element's GDS to `doc/element_layout.png` |
 | `make strike-pairs` | records the two-node strike table in `doc/strike_pairs.rst`, outside CI |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`, outside CI |
+| `make model-params` | runs the model bench at tt and copies its fitted parameters to `model/pegrise_params.svh` |
 | `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
@@ -80,8 +82,9 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `layout/` | the Magic Tcl script that draws the basic element |
 | `spice/` | hand-written levels above the leaves: dice_cell, element, column, array, decoder, macro, slice |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the macro, its parameters at tt and its read testbench |
 | `benches/` | ngspice testbenches, one for each bench of the specification |
-| `scripts/` | the sequencer's synthesis and SPICE writer, the generator of the macro and slice benches, the DMIN measurement, the extraction readers and the records outside CI |
+| `scripts/` | the sequencer's synthesis and SPICE writer, the generator of the macro and slice benches, the model bench, the DMIN measurement, the extraction readers and the records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the project's own tests, planted faults and test inputs |
 | `doc/` | design review, design failures, bench notes and costs, the records outside CI, the layout picture |
