@@ -58,24 +58,24 @@ folder, includes signoff's header and netlist of the listed cells in each, and r
    * - clock
      - sequencer woken at 100 MHz, its internal clock into the timing block
      - clock pin to internal clock
-     - 5.8 s
+     - 5.7 s
    * - timing
      - timing block on a read, loaded by sixteen row drivers, one column's periphery and the
        fifteen load columns
      - clock buffer, WLEN, replica row, SAE chain, WLEN and SAE widths
-     - 2.7 s
+     - 2.6 s
    * - column
      - two row drivers into the full column and the load columns, reading a 1 and a 0, with
        WLEN, PRE_B and SAE from kit buffers of about the timing block's drive
      - wordline, bitline rate and lag, latch, output stage
-     - 7.5 s
+     - 7.2 s for two runs
    * - slice
      - the access bench's slice read, in its own deck
      - none (the transistors' access time and split)
-     - 21.4 s
+     - 20.3 s
 
 The column deck fires SAE at the timing deck's delay after WLEN and repeats once if the buffers
-put it more than 10 ps off. The bench then writes the parameters into an include file, runs the
+put it more than 10 ps off (at tt the buffers put SAE 0.21 ns late, so it ran twice). The bench then writes the parameters into an include file, runs the
 model's read testbench (``model/read_tb.sv``) in Icarus, and prints the model's access time and
 split beside the slice's and their error. The fitted values are the worse of the two reads. The
 committed ``model/pegrise_params.svh`` is the file of a run at tt, copied by ``make model-params``.
@@ -102,8 +102,8 @@ schematics and the element is extracted.
 The access is the sum of 0.102 ns of clock gate, 0.095 ns of clock buffer, 0.143 ns of WLEN,
 0.188 ns of replica row, 0.531 ns of SAE chain, 0.460 ns of latch and 0.148 ns of output stage. The
 wordline crosses half supply 0.406 ns after WLEN, the bitline leaves its precharge 0.045 ns later
-and falls at 3.53 V/ns. The whole bench took 55 CPU seconds under ``signoff sim``, of which 37 s
-were the four ngspice runs.
+and falls at 3.53 V/ns. The whole bench took 38 CPU seconds under ``signoff sim`` (user and
+system time), of which 36 s were the ngspice runs.
 
 With the planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um) the same bench on a
 patched copy gave a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
@@ -185,7 +185,7 @@ drivers and loads included.
      - block decks and the slice, model in Icarus
      - not counted
      - see its section
-     - 55 s
+     - 38 s
      - 1
 
 The planted faults rerun their rows at every corner of the row: the write-driver fault reruns the
