@@ -102,9 +102,22 @@ drivers and loads included.
      - none
      - 1 s
      - 1
+   * - sequencer
+     - the sequencer in Icarus, RTL and gate netlist, alone and inside the model
+     - none
+     - none
+     - 1 s
+     - 1
+   * - flow
+     - the sequencer through the OpenROAD flow
+     - none
+     - none
+     - 68 s
+     - 1
 
 The planted faults rerun their rows at every corner of the row: the write-driver fault reruns the
-write bench six times and the layout fault redraws the element and reruns dmin once.
+write bench six times, the layout fault redraws the element and reruns dmin once, and the
+sequencer fault resynthesises the gate netlist and reruns the sequencer bench once.
 
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
@@ -149,6 +162,115 @@ the rail still drifts about 1.2 mV/ms after 8 ms, so it never settles within 5 m
 measured there. The 2 ms dwell that -40 C needs is noted in the design failures. In CI the third
 mismatch sample at fs did not finish even the first transient within signoff's 10-minute
 time-out, so the cause of that crawl is still open.
+
+Sequencer
+---------
+
+The sequencer bench is one command, ``scripts/sequencer_bench.py``, which compiles two Icarus
+testbenches with the kit's functional cell models (``FUNCTIONAL``, one unit of delay a cell) and
+runs each on the RTL and on the gate netlist that Yosys writes (``build/sequencer/sequencer.v``).
+It prints ``unknown_outputs`` from the reset test and ``failures`` from the bench around the model,
+each summed over both views, with a line for every miss. It exits with 1, and prints no figure
+for that testbench, when Icarus fails to compile or run it, when it does not finish within 120 s,
+or when its count disagrees with the lines it printed.
+
+The bench around the model (``benches/sequencer_bench.sv``) instantiates the real-number macro
+model ``model/pegrise.sv`` with its budget parameters, clocks it at 50 MHz, changes the inputs
+8 ns after each rising edge and checks the switch gates inside the model's sequencer, READY, Q,
+the internal clock and the words read back. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checked
+   * - wake-up
+     - each of the four edges after PD falls closes the array switch and the trickle segment,
+       then one segment each, READY rises with the fourth, a write offered on the fourth edge
+       is not made, and the first read is made on the fifth
+   * - power-down
+     - the edge that samples PD opens every switch, drops READY and raises WL_CLAMP, and a write
+       offered on that edge is not made
+   * - PD during the wake-up
+     - PD after one, two or three steps returns the macro to power-down on the next edge
+   * - clock stopped
+     - the clock stops for 5 us one edge after PD, VDDP falls under half of VDD, VDDA stays between
+       the retention limit and VDD, and every word reads back after the next wake-up
+   * - RST_N in every state
+     - RST_N falls in power-down, at each wake-up step, when ready and 1 ns into a write. Within
+       3 ns READY is low, WL_CLAMP high, every switch open and Q low, no access is made while it
+       is low, and after its release the two synchronizer edges and the four steps follow. The
+       words not being written read back.
+
+The reset test (``benches/sequencer_reset.sv``) runs the sequencer alone at 100 MHz in two cases,
+with the clock stopped low or high at power-on. RST_N starts unknown and falls at 2 ns with the
+clock stopped, and every output must be known and at its reset value 3 ns later, so a
+synchronous reset fails. Note that the clock gate's latch is closed while CLK is high, so with
+the clock stopped high CLKI is judged only after CLK falls. RST_N is then released in the middle
+of the high phase in one case and of the low phase in the other, READY must rise on the sixth
+edge after the release and not before, and every output must stay known from the first check to
+the end. Each case then reaches the ready state, stops the clock at the other level, asserts
+RST_N again with the same checks (with the clock high CLKI must stay high until CLK falls and
+stay low on the next edge), and releases it at the other phase. ``unknown_outputs`` counts every
+output found unknown, or known but away from its reset value, at each check.
+
+Both figures were 0 in a ``signoff sim`` run at tt, on both views, with the model and its budget
+parameters. The two testbenches take about 1 CPU second in all (0.8 s user and 0.1 s system).
+
+Sequencer flow
+--------------
+
+``scripts/sequencer_flow.py`` takes the gate netlist through the OpenROAD flow (ORFS in
+``$FLOW_HOME``) on sky130hd, with ``flow/config.mk`` and ``flow/sequencer.sdc``, in
+``build/flow``. The synthesised netlist ties the synchronizer's first D input to a constant,
+which OpenROAD makes an unroutable power net, so the script first puts a conb_1 tie cell in its
+place with Yosys. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners together, with 0.1 ns setup and hold margins. The clock is 10 ns, the
+fastest clock of the benches, and the SDC sets 5% derates, early and late, on cells and nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - PD, RST_N input delay
+     - 3.0 ns max, 0.5 ns min, driven by sky130_fd_sc_hd__buf_2
+   * - READY, ARR_B, PER_B0 to PER_B3, WL_CLAMP output delay
+     - 3.0 ns max, 0 min
+   * - output load
+     - 22 fF (a buf_1 input and 20 fF)
+   * - clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+   * - CLKI
+     - a generated clock of CLK on its port
+   * - RST_N
+     - false path, because its assertion is asynchronous and its release passes the synchronizer
+
+The other clock gates are on the flow's don't-use list, so the resizer keeps the
+sky130_fd_sc_hd__dlclkp_1 of the RTL, and so are the lpflow cells, as in synthesis. The script
+fails unless the final netlist still holds that clock gate under its name and holds no lpflow
+cell. After routing and RCX extraction the flow's final report gives the worst setup and hold
+slack at each corner, recovery and removal of the synchronized reset and the clock gate's checks
+included. The script prints the worst of each over both corners and, as ``violations``, the
+detailed router's DRC count plus the nets that still break the antenna rule. The figures below
+come from one ``signoff sim`` run of the flow bench, whose routing gave no violation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack
+     - 4.236 ns
+     - 5.936 ns
+   * - worst hold slack
+     - 0.204 ns
+     - 0.132 ns (removal at the PER_B0 register)
+
+The run took 58 s user and 10 s system on one thread (67 s wall, 0.6 GB peak). The die is 50 by
+50 um and holds 34 cells after clock tree and repair, tap and filler cells aside. The flow's
+``make lvs`` is not run.
 
 Records outside CI
 ------------------

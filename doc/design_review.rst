@@ -45,21 +45,21 @@ that covers the finding, or the later part that will.
        lost.
      - minor
      - Clock enable is READY and not PD, so no access is made on that edge.
-     - sequencer RTL; sequencer bench case (not built yet)
+     - sequencer RTL; sequencer bench, a write offered on the edge that samples PD
    * - 5
      - Power-down entry took four edges after READY fell, so a chip that stops CLK once READY is
        low left the macro at full leakage.
      - minor
      - READY falls, WL_CLAMP rises and both switches open on the edge that samples PD.
-     - sequencer RTL; sequencer bench case stopping the clock one edge after PD (not built yet)
+     - sequencer RTL; sequencer bench, the clock stopped for 5 us one edge after PD
    * - 6
      - RST_N during a write leaves the word half written, and a release near an edge could skip
        a wake-up step.
      - minor
      - Two-register synchronizer on the release. The datasheet states that a reset during an
        access may corrupt the word accessed.
-     - sequencer reset test at both phases of CLK and the flow's recovery and removal checks
-       (not built yet)
+     - sequencer reset test releasing RST_N in both phases of CLK; recovery and removal in the
+       flow's timing
    * - 7
      - Counting the edge that samples PD, the first read came on edge 6, about 123 ns at tt, so
        the 120 ns stretch goal missed by design.
@@ -186,7 +186,7 @@ No limit was eased.
      - minor
      - RST_N falls with the clock stopped, and every output must be known and at its reset value
        within a few nanoseconds, with the release tried at both clock phases.
-     - sequencer reset test (not built yet)
+     - sequencer reset test
    * - 20
      - Once extracted, the eight cells differ in their crossing-wire tracks, and the strike bench
        strikes only one of them.

@@ -181,3 +181,14 @@ With all 744 capacitors of Magic's extraction in each element, the slice's acces
 57 CPU seconds against 28 s on the schematic, at the same number of time points, because the
 couplings fill in the matrix. Grounding the couplings under 0.5 fF in the macro's benches brought
 the run back to 28 s with the figures within 0.2%.
+
+Sequencer flow stopped at global routing
+----------------------------------------
+
+The first run of the sequencer through the OpenROAD flow, on the gate netlist as Yosys writes it,
+stopped at global routing with DRT-0305. The synchronizer's first register has its D input tied
+to ``1'h1``, which OpenROAD read as a net of type POWER that the router cannot route. The flow
+script now replaces the constant with a sky130_fd_sc_hd__conb_1 tie cell before the flow. A
+``set_dont_touch`` on the clock gate, tried so that the resizer would keep it, stopped clock tree
+synthesis with ODB-0370 because the tree could not connect the gate's clock pin. The other clock
+gates are now on the flow's don't-use list instead.

@@ -1,0 +1,161 @@
+`timescale 1ns / 1ps
+
+module reset_case #(
+  parameter string NAME = "",
+  parameter bit POWER_ON_CLOCK = 0,
+  parameter bit FIRST_RELEASE_HIGH = 1
+) (
+  output int misses,
+  output bit done
+);
+
+  localparam int HALF = 5;
+  localparam int SETTLE = 3;
+  localparam int SYNC_EDGES = 2;
+  localparam int STEPS = 4;
+  localparam logic [7:0] RESET_VALUE = 8'b0011_1111;
+
+  logic clk = POWER_ON_CLOCK;
+  logic pd = 0;
+  logic rst_n;
+  wire ready, clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp;
+  wire [7:0] outputs = {ready, clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp};
+  bit watching = 0;
+
+  sequencer dut (.*);
+
+  function automatic string output_name(int i);
+    case (i)
+      0: return "ready";
+      1: return "clki";
+      2: return "arr_b";
+      3: return "per_b0";
+      4: return "per_b1";
+      5: return "per_b2";
+      6: return "per_b3";
+      default: return "wl_clamp";
+    endcase
+  endfunction
+
+  // $isunknown reads 1 on a bit selected by a variable in Icarus 13
+  function automatic bit unknown(logic value);
+    return value !== 1'b0 && value !== 1'b1;
+  endfunction
+
+  function automatic void miss(string what);
+    misses++;
+    $display("miss %s at %0.1f ns: %s", NAME, $realtime, what);
+  endfunction
+
+  // every output at its reset value; clki only where the clock is low
+  task automatic check_reset(string when);
+    for (int i = 0; i < 8; i++) begin
+      if (output_name(i) == "clki" && clk !== 1'b0)
+        continue;
+      if (unknown(outputs[7 - i]))
+        miss($sformatf("%s unknown %s", output_name(i), when));
+      else if (outputs[7 - i] !== RESET_VALUE[7 - i])
+        miss($sformatf("%s = %b %s, reset value %b", output_name(i), outputs[7 - i], when,
+                       RESET_VALUE[7 - i]));
+    end
+  endtask
+
+  always @(outputs)
+    if (watching)
+      for (int i = 0; i < 8; i++)
+        if (unknown(outputs[7 - i]))
+          miss($sformatf("%s went unknown", output_name(i)));
+
+  task automatic cycle();
+    #HALF clk = 1;
+    #HALF clk = 0;
+  endtask
+
+  // release at mid-phase, then the synchronizer and the four steps
+  task automatic release_reset(bit clock_high, string when);
+    if (clock_high) begin
+      #HALF clk = 1;
+      #(HALF / 2.0) rst_n = 1;
+      #(HALF / 2.0) clk = 0;
+    end else begin
+      #(HALF / 2.0) rst_n = 1;
+      #(HALF / 2.0);
+    end
+
+    for (int edge_count = 1; edge_count <= SYNC_EDGES + STEPS; edge_count++) begin
+      #HALF clk = 1;
+      #2;
+      if (ready !== (edge_count == SYNC_EDGES + STEPS))
+        miss($sformatf("ready = %b on edge %0d after the release %s", ready, edge_count, when));
+      #(HALF - 2) clk = 0;
+    end
+    repeat (2) cycle();
+  endtask
+
+  initial begin
+    // power-on, clock stopped, RST_N falls from unknown
+    #2 rst_n = 0;
+    #SETTLE check_reset("after RST_N fell at power-on");
+    if (POWER_ON_CLOCK) begin
+      #10 clk = 0;
+      #SETTLE check_reset("after CLK fell");
+    end
+    watching = 1;
+
+    // reset held across running edges
+    repeat (3) begin
+      cycle();
+      check_reset("with RST_N held low");
+    end
+
+    release_reset(FIRST_RELEASE_HIGH, "at power-on");
+
+    // clock stopped in the ready state, RST_N falls
+    if (!POWER_ON_CLOCK) begin
+      #HALF clk = 1;
+      #1 rst_n = 0;
+      #SETTLE check_reset("after RST_N fell with the clock stopped high");
+      if (clki !== 1'b1)
+        miss($sformatf("clki = %b with the clock stopped high in an access", clki));
+      #10 clk = 0;
+      #SETTLE check_reset("after CLK fell");
+      #HALF clk = 1;
+      #2 if (clki !== 1'b0)
+        miss($sformatf("clki = %b on an edge with RST_N low", clki));
+      #(HALF - 2) clk = 0;
+    end else begin
+      #HALF rst_n = 0;
+      #SETTLE check_reset("after RST_N fell with the clock stopped low");
+    end
+    repeat (2) cycle();
+
+    release_reset(!FIRST_RELEASE_HIGH, "in operation");
+
+    watching = 0;
+    done = 1;
+  end
+
+endmodule
+
+module sequencer_reset;
+
+  int misses[2];
+  bit done[2];
+
+  reset_case #(.NAME("clock low at power-on"), .POWER_ON_CLOCK(0), .FIRST_RELEASE_HIGH(1))
+    clock_low (.misses(misses[0]), .done(done[0]));
+  reset_case #(.NAME("clock high at power-on"), .POWER_ON_CLOCK(1), .FIRST_RELEASE_HIGH(0))
+    clock_high (.misses(misses[1]), .done(done[1]));
+
+  initial begin
+    wait (done[0] && done[1]);
+    $display("reset test finished, %0d misses", misses[0] + misses[1]);
+    $finish;
+  end
+
+  initial begin
+    #10000 $display("reset test timed out");
+    $fatal(1);
+  end
+
+endmodule

@@ -1,0 +1,66 @@
+`timescale 1ns / 1ps
+
+// ideal rails and a plain store around the sequencer, for the bench's own tests
+module pegrise (
+  input  wire        clk,
+  input  wire [3:0]  a,
+  input  wire        we,
+  input  wire [15:0] d,
+  output wire [15:0] q,
+  input  wire        pd,
+  input  wire        rst_n,
+  output wire        ready,
+  inout  wire        vdd,
+  inout  wire        vddar,
+  inout  wire        vss
+);
+
+  parameter real vdd_v = 1.8;
+  parameter real retention_limit_v = 0.45;
+
+  wire clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp;
+
+  sequencer u_sequencer (
+    .clk(clk), .pd(pd), .rst_n(rst_n), .ready(ready), .clki(clki), .arr_b(arr_b),
+    .per_b0(per_b0), .per_b1(per_b1), .per_b2(per_b2), .per_b3(per_b3), .wl_clamp(wl_clamp)
+  );
+
+  real vdda;
+  real vddp;
+
+  always @* begin
+    vdda = (arr_b === 1'b0) ? vdd_v : 1.2;
+    vddp = (per_b3 === 1'b0) ? vdd_v : 0.0;
+  end
+
+  logic [15:0] words [0:15];
+  logic [15:0] q_held;
+  logic [3:0] a_held;
+  logic we_held;
+  logic [15:0] d_held;
+
+  always_latch
+    if (!clk) begin
+      a_held = a;
+      we_held = we;
+      d_held = d;
+    end
+
+  always @(posedge clki)
+    if (vddp < vdd_v) begin
+      if (we_held)
+        words[a_held] = 'x;
+      else
+        q_held = 'x;
+    end else if (we_held)
+      words[a_held] = d_held;
+    else
+      q_held = words[a_held];
+
+  always @(ready)
+    if (ready !== 1'b1)
+      q_held = '0;
+
+  assign q = (ready === 1'b1) ? q_held : 16'h0000;
+
+endmodule

@@ -27,7 +27,7 @@ with its couplings under 0.5 fF grounded, as the bench notes describe), and ever
 its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone, whose table in
 `build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
 which come from single `signoff sim` runs. No figure
-comes from the model, which does not exist yet.
+comes from the model except those of the sequencer bench, which checks the logic inside it.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -45,6 +45,10 @@ comes from the model, which does not exist yet.
 | Retention voltage above the data-retention limit | 0.2 V | not judged in CI; at least 0.25 V at tt and fs (first mismatch sample), not settled at -40 C | retention with its sweep (`signoff sim`) |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
+| Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer (`signoff sim`) |
+| Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model with its budget parameters | sequencer (`signoff sim`) |
+| Routing violations after the OpenROAD flow | 0 | 0 | flow (`signoff sim`) |
+| Worst setup and hold slack at 10 ns, slow and fast corners, 5% derate | at least 0 | 4.236 ns setup (slow), 0.132 ns hold (fast) | flow (`signoff sim`) |
 
 The drawn element is 35.6 by 20.3 um (722 um2) for eight bits, so the array of 32 elements takes
 about 23,100 um2 without its periphery. The picture of the element is `doc/element_layout.png`.
@@ -66,8 +70,8 @@ the converged operating point, as the bench notes describe (Benches, Power-down 
 | `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
-numpy and the klayout module, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-installed on the machine.
+numpy and the klayout module, the sky130A kit under `$PDK_ROOT`, OpenROAD with its flow scripts
+under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine.
 `signoff run` judges every row of the specification over corners and mismatch, and its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
@@ -80,8 +84,9 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `layout/` | the Magic Tcl script that draws the basic element |
 | `spice/` | hand-written levels above the leaves: dice_cell, element, column, array, decoder, macro, slice |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `benches/` | ngspice testbenches, one for each bench of the specification |
-| `scripts/` | the sequencer's synthesis and SPICE writer, the generator of the macro and slice benches, the DMIN measurement, the extraction readers and the records outside CI |
+| `benches/` | ngspice testbenches, one for each bench of the specification, and the sequencer's Icarus testbenches |
+| `flow/` | the sequencer's OpenROAD flow settings and timing constraints |
+| `scripts/` | the sequencer's synthesis, SPICE writer, bench and flow runners, the generator of the macro and slice benches, the DMIN measurement, the extraction readers and the records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the project's own tests, planted faults and test inputs |
 | `doc/` | design review, design failures, bench notes and costs, the records outside CI, the layout picture |
