@@ -247,3 +247,14 @@ wordline's half-supply point. The bitline still accelerates there, because the w
 so the model's split at SAE came out 445 mV against the slice's 982 mV at tt. The rate is now fitted
 as a straight line between 200 and 800 mV of fall, with the line's start as a lag after the
 wordline, which gave 945 mV in the same ``signoff sim`` run at tt.
+
+Sequencer flow stopped at global routing
+----------------------------------------
+
+The first run of the sequencer through the OpenROAD flow, on the gate netlist as Yosys writes it,
+stopped at global routing with DRT-0305. The synchronizer's first register has its D input tied
+to ``1'h1``, which OpenROAD read as a net of type POWER that the router cannot route. The flow
+script now replaces the constant with a sky130_fd_sc_hd__conb_1 tie cell before the flow. A
+``set_dont_touch`` on the clock gate, tried so that the resizer would keep it, stopped clock tree
+synthesis with ODB-0370 because the tree could not connect the gate's clock pin. The other clock
+gates are now on the flow's don't-use list instead.
