@@ -109,12 +109,11 @@ write bench six times and the layout fault redraws the element and reruns dmin o
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
 On the 8-core, 24 GB development machine that is five at a time. There the whole CI run
-(``bash .ci/run`` in a fresh clone with an empty HOME) took 1,748 s, of which ``signoff run``
-spent 1,677 s on the macro's benches. Summed from the run folders, those benches took about
-112 minutes of run time (access 15.5, array 13.4, march 43.0, retention 10.6 with one run at fs
-stopped by signoff's 10-minute time-out, strike 1.5, wakeup 27.0, write 1.3), to which the
-timed-out run adds up to 10, the planted faults about 2 and the element's configuration under 2,
-so the sign-off runs stay near 125 CPU minutes.
+(``bash .ci/run`` in a fresh clone with an empty HOME, with the retention bench's sweep in it)
+took 1,311 s. Summed from the run folders, the macro's benches took about 91 minutes of run time
+(access 13.9, array 10.9, march 27.4, retention 14.2, strike 1.3, wakeup 22.1, write 0.8), to which
+the planted faults add about half a minute and the element's configuration under a minute, so
+the sign-off runs stay near 93 CPU minutes.
 
 Power-down start
 ----------------

@@ -42,7 +42,7 @@ comes from the model, which does not exist yet.
 | Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101 to 102 ns at all five corners, peak supply current at most 12.9 mA and droop at most 44 mV (ff) | wakeup |
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
 | Array and clamp current in retention | 5 uA at ff and 85 C | 0.18 uA at ff, VDDA settled at 1.247 V | retention |
-| Retention voltage above the data-retention limit | 0.2 V | not judged in CI; at least 0.25 V at tt and fs (first mismatch sample), not settled at -40 C | retention with its sweep (`signoff sim`) |
+| Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at tt, ff and fs on every sample, the depth of the bench's sweep, with no cell lost; not measured at ss and sf, where the rail does not settle within 5 mV | retention |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
 
