@@ -25,11 +25,11 @@ module pegrise (
 
   // power-down
   // These are typed, not fitted: the clamp level is the retention bench's settled rail at tt, the
-  // current its figure at ff and 85 C, and the limit the sweep's at fs. The rail time constants are
-  // those of the budget.
-  parameter real vdda_clamp_v = 1.249;
-  parameter real retention_current_ua = 0.18;
-  parameter real retention_limit_v = 0.375;
+  // current its figure at ff and 85 C, and the limit that of a sweep to 0.5 V under the rail at fs.
+  // The rail time constants are those of the budget.
+  parameter real vdda_clamp_v = 1.304;
+  parameter real retention_current_ua = 0.177;
+  parameter real retention_limit_v = 0.381;
   parameter real vdda_on_tau_ns = 1.0;
   parameter real vdda_retention_tau_ns = 2000.0;
   parameter real vddp_trickle_tau_ns = 5.0;

@@ -1,0 +1,428 @@
+Pegrise datasheet
+=================
+
+Pegrise is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130 (sky130A, nfet_01v8 and
+pfet_01v8). It holds packet headers and configuration in a network switch chip. Every bit is a DICE
+cell, whose four storage nodes are held by two groups of transistors. Nodes that hold the same
+value lie in different groups, and the two groups of a cell are placed seven group widths apart
+in an interleaved element of eight cells, so a charge strike on any one storage node does not
+upset the bit. The array can be held at a retention voltage while the periphery is switched off,
+and a sequencer brings the periphery back in four clock edges.
+
+The macro runs from one supply of 1.62 to 1.98 V between -40 and 85 C. Reads are self-timed from a
+replica row, so the access time does not depend on the clock period.
+
+Every figure below names the run that made it and whether it comes from the transistor-level
+schematics with the extracted element (written "extracted element"), the schematics alone, or
+the real-number model. The drawn element is extracted by Magic with capacitance only. The other
+blocks have not been drawn.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - an access starts on the rising edge; the bitlines precharge while CLK is low
+   * - A[3:0]
+     - input
+     - word address, latched while CLK is high
+   * - WE
+     - input
+     - write when high, latched as A
+   * - D[15:0]
+     - input
+     - write data, latched as A
+   * - Q[15:0]
+     - output
+     - read data, valid at the access time and held until the next read; low while READY is low
+       and until the first read after READY rises
+   * - PD
+     - input
+     - power-down request, sampled on the rising edge of CLK, latched as A
+   * - RST_N
+     - input
+     - reset, asserted asynchronously and released through a two-register synchronizer; the
+       macro resets into power-down
+   * - READY
+     - output
+     - high while accesses are accepted
+   * - VDD
+     - supply
+     - periphery and always-on logic
+   * - VDDAR
+     - supply
+     - array, through the array switch and the retention clamp; tied to VDD at the chip level
+   * - VSS
+     - ground
+     -
+
+Operation
+---------
+
+A, WE, D and PD pass through latches that are transparent while CLK is low, so they must be set up
+before the rising edge and held after it (Timing). On the rising edge the internal clock starts a
+self-timed wordline pulse (WLEN), the precharge turns off and the addressed wordline rises. In a
+write, the write driver pulls one bitline of each pair low. In a read, the cell discharges one
+bitline through two access paths, and the sense-enable (SAE) fires a fixed delay after the replica
+row, so the split between the bitlines is the read margin. The StrongARM sense amplifier's result
+is held in a set-reset latch and drives Q. WLEN ends a fixed delay after SAE, and every wordline is
+low long before the latches reopen at the falling edge of CLK. The high phase of CLK must be longer
+than the WLEN pulse, 2.75 ns at tt (model bench).
+
+Power-down and wake-up
+^^^^^^^^^^^^^^^^^^^^^^
+
+PD is sampled on the rising edge of CLK. The clock enable of the periphery is READY and not PD, so
+no access is made on the edge that samples PD. On that edge READY falls, WL_CLAMP pulls every
+wordline low from VDD, and both the array switch and the periphery switch open. CLK may stop one
+edge after PD. The array rail (VDDA) then falls until the clamp of diode-connected PMOS carries
+the array's leakage, and the periphery rail (VDDP) falls to a few millivolts.
+
+On the first edge that samples PD low, the array switch and a trickle segment of the periphery
+switch close. The other three segments close on the next three edges, and READY rises with the
+last, so the first read is clocked on the fifth edge after the release. PD asserted during the
+wake-up returns the macro to power-down on the next edge.
+
+Reset
+^^^^^
+
+RST_N low forces READY and the clock enable low at once and opens both switches, with the clock
+running or stopped. Its release passes through two registers, so the wake-up starts on the edges
+after that.
+
+Timing
+------
+
+Setup and hold
+^^^^^^^^^^^^^^
+
+SETUP_HOLD
+
+Access and wake-up
+^^^^^^^^^^^^^^^^^^
+
+The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
+sky130_fd_sc_hd__buf_1 input and 20 fF. It is 1.66 ns at tt and at most 2.54 ns over ss and sf at
+-40 and 85 C with six mismatch samples each (access bench, extracted element). The real-number model
+gives 1.667 ns at tt against the slice's 1.662 ns, from its fitted stages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Delay at tt (ns)
+   * - clock gate
+     - 0.102
+   * - clock buffer
+     - 0.095
+   * - WLEN
+     - 0.143
+   * - replica row
+     - 0.188
+   * - SAE chain
+     - 0.531
+   * - sense latch
+     - 0.460
+   * - output stage
+     - 0.148
+
+The smallest bitline split at SAE is 424 mV over the same runs, against the 90 mV that six offset
+sigmas of the sense amplifier's budget need. The wake-up from the release of PD, 0.5 ns after a
+rising edge, to the first correct read is 101 to 102 ns at every corner with a 50 MHz clock
+(wakeup bench, extracted element), with a peak supply current of at most 12.9 mA and a droop of at
+most 44 mV through the bench's 1 ohm and 1 nH feed.
+
+.. figure:: plots/read_write_tt.png
+
+   A read and a write at tt (access and write benches, schematic blocks with the extracted
+   element).
+
+.. figure:: plots/wakeup_tt.png
+
+   Wake-up at tt from PD release to the first read (wakeup bench, schematic blocks with the
+   extracted element).
+
+Characteristics
+---------------
+
+The specification's rows and the project's own rows, as judged by ``signoff run`` in CI (runs
+named by their bench). Each row holds at every corner it lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Bench
+     - Source
+   * - Upsets after a 150 fC strike on any one storage node, both states
+     - 0
+     - 0
+     - tt, ss, ff, sf, fs
+     - strike
+     - extracted element
+   * - Upsets, extracted element alone with all its couplings
+     - 0
+     - 0
+     - tt, ss, ff
+     - element strike
+     - extracted element
+   * - Read access, CLK to valid Q, with mismatch
+     - at most 5 ns
+     - 2.54 ns
+     - ss, -40 C, sample 2 (worst of 24 runs at ss and sf, -40 and 85 C)
+     - access
+     - extracted element
+   * - Smallest bitline split at SAE, with mismatch (own row)
+     - at least 90 mV
+     - 424 mV
+     - ss, -40 C, sample 6 (same 24 runs)
+     - access
+     - extracted element
+   * - Wordline rise to cell flip as a share of the wordline pulse (own row)
+     - at most 0.5
+     - 0.19
+     - fs, sample 2 (worst of 6 runs at sf and fs)
+     - write
+     - extracted element
+   * - March C- read errors on the critical column
+     - 0
+     - 0
+     - tt, ss, ff, sf, fs
+     - march
+     - extracted element
+   * - Whole-array checkerboard read errors
+     - 0
+     - 0
+     - tt
+     - array
+     - extracted element
+   * - Supply power, 50 MHz, checkerboard write and read
+     - at most 0.8 mW
+     - 0.413 mW
+     - tt
+     - array
+     - extracted element
+   * - Wake-up, PD release to first correct read, 50 MHz
+     - at most 200 ns
+     - 102.3 ns
+     - ss (100.9 to 102.3 ns over the five corners)
+     - wakeup
+     - extracted element
+   * - Wake-up at typical (stretch)
+     - at most 120 ns
+     - 101.3 ns
+     - tt
+     - wakeup
+     - extracted element
+   * - Stored bits lost across power-down and wake-up
+     - 0
+     - 0
+     - tt, ss, ff, sf, fs
+     - wakeup
+     - extracted element
+   * - Array and clamp current in retention
+     - at most 5 uA
+     - 0.177 uA
+     - ff, 85 C
+     - retention
+     - extracted element
+   * - Retention voltage above the retention limit, with mismatch
+     - at least 0.2 V
+     - at least 0.25 V at tt, ff and fs; not measured at ss and sf
+     - three samples at each corner
+     - retention
+     - extracted element
+   * - DMIN, drain spacing of the off transistors of a cell's two groups
+     - at least 5 um
+     - 16.16 um
+     - none (layout)
+     - dmin
+     - drawn GDS
+   * - Model access time against the transistors
+     - at most 10%
+     - 0.29% (model 1.667 ns, slice 1.662 ns)
+     - tt
+     - model
+     - model and extracted element
+   * - Sequencer bench failures around the model
+     - 0
+     - 0
+     - none (logic)
+     - sequencer
+     - model
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     - none (logic)
+     - sequencer
+     - RTL and gate netlist
+   * - Routing violations after the OpenROAD flow
+     - 0
+     - 0
+     - slow and fast Liberty
+     - flow
+     - placed and routed sequencer
+   * - Worst setup slack at 10 ns, 5% derate
+     - at least 0
+     - 4.24 ns
+     - slow
+     - flow
+     - placed and routed sequencer
+   * - Worst hold slack, 5% derate
+     - at least 0
+     - 0.13 ns
+     - fast
+     - flow
+     - placed and routed sequencer
+
+Retention
+---------
+
+In power-down the array rail settles where the clamp carries the array's leakage. The retention
+bench starts the macro in its power-down state, lets the rail settle, reads the array and clamp
+current, and then drives the rail down from its settled level in 25 mV steps, restoring it after
+each and reading all 256 cells. The figures below come from ``signoff sim retention`` with three
+mismatch samples at each corner (extracted element), with ngspice's gmin at 1e-15 S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled VDDA (V)
+     - Array and clamp current
+     - Margin to the retention limit (V)
+   * - tt, 1.8 V, 27 C
+     - 1.261 to 1.280
+     - 0.72 nA
+     - at least 0.25
+   * - ff, 1.98 V, 85 C
+     - 1.214 to 1.247
+     - 0.177 to 0.186 uA
+     - at least 0.25
+   * - fs, 1.62 V, 85 C
+     - 0.775 to 0.793
+     - 0.32 uA
+     - at least 0.25
+   * - ss and sf, 1.62 V, -40 C
+     - about 0.82 to 0.90, not settled within 5 mV
+     - about 6 pA
+     - not measured
+
+No cell was lost down to 0.25 V under the settled rail, where the bench's sweep stops, so the margin
+is a bound from below and meets the specification's 0.2 V. A deeper sweep of one run at fs without
+mismatch first lost cells 0.45 V under its settled 0.806 V, which puts the retention limit at
+0.381 V there. At -40 C a few picoamperes charge the rail through the clamp with a time constant of
+100 to 200 ms, and the simulated rail still wanders by a few millivolts after 1.5 s, so the margin
+at ss and sf is not measured yet. At tt ngspice's default gmin of 1e-12 S would have pulled the
+settled rail from 1.304 to 1.155 V (``make gmin-record``).
+
+The wake-up from power-down to the first correct read is given under Timing. No stored bit was
+lost across power-down and wake-up at any corner.
+
+.. figure:: plots/retention_corners.png
+
+   Array and clamp current and settled array rail in retention at each corner (retention bench,
+   schematic blocks with the extracted element).
+
+Soft errors
+-----------
+
+A double-exponential current of 150 fC (10 ps rise, 200 ps fall) into any one storage node, pulling
+a high node down or a low node up, upset no cell in either state, with the wordline off and the
+supply at the corner's level. This holds at tt, ss, ff, sf and fs in the macro's strike bench (one
+element with its precharge and row drivers, extracted element) and at tt, ss and ff on the
+extracted element alone with all its couplings (element configuration).
+
+Two nodes struck together can upset a cell. The table gives the smallest charge on each node that
+upset it at 1.8 V and 27 C, found by bisection to 5 fC up to 320 fC (``make strike-pairs``,
+extracted element). State 1 holds X0 = X2 = 1. X0 and X1 are driven by group A and X2 and X3 by
+group B. The sensitive drains of the two groups of a cell lie at least 16.16 um apart (DMIN, read
+from the drawn GDS), so one particle track does not reach both groups. A pair within one group (X0
+with X1, or X2 with X3) upsets the cell at 25 fC in one state, so the off PMOS of one node and the
+off NMOS of the other are placed at opposite ends of the group, 1.34 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - State 1
+     - State 0
+   * - X0 and X1
+     - no upset at 320 fC
+     - 25 fC
+   * - X0 and X2
+     - 40 fC
+     - 105 fC
+   * - X0 and X3
+     - 25 fC
+     - no upset at 320 fC
+   * - X1 and X2
+     - 25 fC
+     - no upset at 320 fC
+   * - X1 and X3
+     - 100 fC
+     - 40 fC
+   * - X2 and X3
+     - no upset at 320 fC
+     - 25 fC
+
+.. figure:: plots/strike_tt.png
+
+   A 150 fC strike on one storage node at tt, with the other three nodes of the cell (strike bench,
+   extracted element).
+
+Misuse
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What the macro does
+     - Simulated
+   * - RST_N asserted during an access
+     - READY and the clock enable fall at once and both switches open, so the word being written
+       or read may be corrupted. The other words are kept.
+     - sequencer bench, around the model (RST_N 1 ns into a write)
+   * - PD asserted during an access
+     - PD is latched while CLK is low, so the access in progress completes. The next rising edge
+       samples PD and makes no access.
+     - sequencer bench, around the model (an access offered on the edge that samples PD)
+   * - CLK stopped after PD
+     - Allowed from one edge after the edge that samples PD. The array is held by the clamp.
+     - sequencer bench, around the model (the clock stopped for 5 us, every word read back)
+   * - PD asserted during the wake-up
+     - The macro returns to power-down on the next edge.
+     - sequencer bench, around the model
+   * - Inputs moving in power-down
+     - The input latches are on the switched-off VDDP and the inputs reach only their gates, so no
+       current flows into the off rail and no write can be made, because WL_CLAMP holds every
+       wordline low from VDD.
+     - not simulated
+
+Area
+----
+
+The drawn element of eight bits is 35.6 by 20.3 um (722 um2), so the array of 32 elements takes
+about 23,100 um2 without its periphery. The periphery has not been drawn, so the macro's area is
+not known yet.
+
+.. figure:: element_layout.png
+
+   The drawn element: the groups A0 to A7 of the eight cells, then B0 to B7 (``make layout-png``).
+
+Not built
+---------
+
+The 16-bit word with parity and the split of the array into two retention banks are later work.
+The periphery has no layout, so every block but the element is simulated from its schematic with
+the wire loads estimated there.
