@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 920 -150 0 1 {name=l21 sig_type=std_logic lab=sel_s2}
 C {devices/lab_pin.sym} 880 -120 0 0 {name=l22 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 920 -90 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {drive: 64 access gates and 56 fF of wire, wlen to wl 0.21 ns at tt} 1660 -140 0 0 0.25 0.25 {}
+T {drive: 64 access gates and about 170 fF of extracted wire, wlen to wl 0.41 ns at tt} 1660 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -120 0 0 {name=MPD
 W=4.0
 L=0.15
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1620 -150 0 1 {name=l25 sig_type=std_logic lab=vddp}
 C {devices/lab_pin.sym} 1580 -120 0 0 {name=l26 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 1620 -90 0 1 {name=l27 sig_type=std_logic lab=wl}
 C {devices/lab_pin.sym} 1620 -120 0 1 {name=l28 sig_type=std_logic lab=vddp}
-T {drive: 64 access gates and 56 fF of wire, wlen to wl 0.21 ns at tt} 2360 -140 0 0 0.25 0.25 {}
+T {drive: 64 access gates and about 170 fF of extracted wire, wlen to wl 0.41 ns at tt} 2360 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -120 0 0 {name=MND
 W=1.5
 L=0.15
