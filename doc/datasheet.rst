@@ -138,12 +138,15 @@ rising edge, to the first correct read is 101 to 102 ns at every corner with a 5
 (wakeup bench, extracted element), with a peak supply current of at most 12.9 mA and a droop of at
 most 44 mV through the bench's 1 ohm and 1 nH feed.
 
-.. figure:: plots/read_write_tt.png
+.. figure:: plots/read.png
 
-   A read and a write at tt (access and write benches, schematic blocks with the extracted
-   element).
+   A read of a 1 at tt (access bench, schematic blocks with the extracted element).
 
-.. figure:: plots/wakeup_tt.png
+.. figure:: plots/write.png
+
+   A write at tt (write bench, schematic blocks with the extracted element).
+
+.. figure:: plots/wakeup.png
 
    Wake-up at tt from PD release to the first read (wakeup bench, schematic blocks with the
    extracted element).
@@ -328,7 +331,7 @@ settled rail from 1.304 to 1.155 V (``make gmin-record``).
 The wake-up from power-down to the first correct read is given under Timing. No stored bit was
 lost across power-down and wake-up at any corner.
 
-.. figure:: plots/retention_corners.png
+.. figure:: plots/retention.png
 
    Array and clamp current and settled array rail in retention at each corner (retention bench,
    schematic blocks with the extracted element).
@@ -375,7 +378,7 @@ off NMOS of the other are placed at opposite ends of the group, 1.34 um apart.
      - no upset at 320 fC
      - 25 fC
 
-.. figure:: plots/strike_tt.png
+.. figure:: plots/strike.png
 
    A 150 fC strike on one storage node at tt, with the other three nodes of the cell (strike bench,
    extracted element).
