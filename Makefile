@@ -77,6 +77,12 @@ crossings: build
 gmin-record: build
 	python3 scripts/gmin_record.py
 
+# datasheet plots from bench runs, one at a time because the wakeup run takes about 4 GB; outside CI
+.PHONY: plots
+
+plots: build
+	python3 scripts/plots.py
+
 # sequencer gate netlist
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

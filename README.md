@@ -53,7 +53,8 @@ bench checks the logic inside that model.
 | Worst setup and hold slack at 10 ns, slow and fast corners, 5% derate | at least 0 | 4.236 ns setup (slow), 0.132 ns hold (fast) | flow (`signoff sim`) |
 
 The drawn element is 35.6 by 20.3 um (722 um2) for eight bits, so the array of 32 elements takes
-about 23,100 um2 without its periphery. The picture of the element is `doc/element_layout.png`.
+about 23,100 um2 without its periphery. The picture of the element is `doc/element_layout.png`, and
+the datasheet's waveform and retention plots are in `doc/plots/`.
 
 The wake-up and retention runs start from a power-down state set by initial conditions, not from
 the converged operating point, as the bench notes describe (Benches, Power-down start).
@@ -71,9 +72,10 @@ the converged operating point, as the bench notes describe (Benches, Power-down 
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`, outside CI |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to `model/pegrise_params.svh` |
 | `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
+| `make plots` | runs the access, write, strike and wakeup benches at tt and the retention bench at the five corners, and plots them into `doc/plots/`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
-numpy and the klayout module, the sky130A kit under `$PDK_ROOT`, OpenROAD with its flow scripts
+numpy, matplotlib and the klayout module, the sky130A kit under `$PDK_ROOT`, OpenROAD with its flow scripts
 under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine.
 `signoff run` judges every row of the specification over corners and mismatch, and its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -93,4 +95,4 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `scripts/` | the sequencer's synthesis, SPICE writer, bench and flow runners, the generator of the macro and slice benches, the model bench, the DMIN measurement, the extraction readers and the records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the project's own tests, planted faults and test inputs |
-| `doc/` | design review, design failures, bench notes and costs, the records outside CI, the layout picture |
+| `doc/` | design review, design failures, bench notes and costs, the records outside CI, the layout picture and the plots |
