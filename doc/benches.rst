@@ -380,6 +380,10 @@ These make targets record figures that CI does not judge:
      - each block's shortest bench at four crossings of process, temperature and supply
        (:doc:`crossings`), the retention bench with its first transient only
      - 6.5 CPU minutes for 16 runs
+   * - ``make plots``
+     - the datasheet's plots (``doc/plots/``): a read, a write and a strike at tt, the wake-up at tt
+       and the retention current and rail at the five corners, each from its bench's run
+     - about 11 CPU minutes (wakeup 278 s, retention 273 s for five runs)
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
