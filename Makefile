@@ -104,3 +104,15 @@ layout-png: $(ELEMENT_GDS)
 model-params: build
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model
 	cp build/model/spec/model/tt/pegrise_params.svh model/pegrise_params.svh
+
+# sense amplifier offset over mismatch samples, written to doc/sense_offset.rst; outside CI
+.PHONY: sense-offset
+
+sense-offset: build
+	python3 scripts/sense_offset.py -j $(JOBS)
+
+# setup and hold of A, WE, D and PD on the slice at ss and ff, written to doc/setup_hold.rst; outside CI
+.PHONY: setup-hold
+
+setup-hold: build
+	python3 scripts/setup_hold.py -j 2
