@@ -27,8 +27,8 @@ COMMON_MODE_DROP = 0.045
 SOURCE_OHMS = 10e3
 READY_AT = 1e-9
 SAE_AT = 2e-9
-DECIDED_AT = 3.8e-9
-STOP = 4e-9
+DECIDED_AT = 7.8e-9
+STOP = 8e-9
 SAE_DRIVER = "sky130_fd_sc_hd__buf_6"
 UNSET = -1e9
 
@@ -203,7 +203,8 @@ def table(results, samples=SAMPLES):
         "precharge and the write driver, with the other fifteen columns as loads on SAE and READY.",
         f"Each bitline is fed through {SOURCE_OHMS / 1e3:g} kohm about a common mode {COMMON_MODE_DROP * 1e3:g} mV "
         "under the supply,",
-        "SAE rises through a buf_6, and Q is read 1.8 ns later. The split (BL less BLB) at which Q changes",
+        f"SAE rises through a buf_6, and Q is read {(DECIDED_AT - SAE_AT) * 1e9:g} ns later. The split (BL less BLB) "
+        "at which Q changes",
         f"was bisected to {RESOLUTION * 1e3:g} mV from {BRACKET * 1e3:g} mV either way, inside one run, so the sample "
         "is kept.",
         "A positive offset needs BL higher than BLB by that much to read a 1. The sense amplifier and the",
