@@ -379,6 +379,14 @@ These make targets record figures that CI does not judge:
      - each block's shortest bench at four crossings of process, temperature and supply
        (:doc:`crossings`), the retention bench with its first transient only
      - 6.5 CPU minutes for 16 runs
+   * - ``make sense-offset``
+     - the sense amplifier's input offset by bisection for 30 fixed-seed mismatch samples at tt, ss
+       and sf (:doc:`sense_offset`): sigma 7.5, 6.7 and 6.9 mV against the budget's 15 mV
+     - 90 runs, about 6 minutes on four cores
+   * - ``make setup-hold``
+     - the setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
+       by bisection to 10 ps (:doc:`setup_hold`)
+     - SETUP_HOLD_COST
    * - ``make plots``
      - the datasheet's plots (``doc/plots/``): a read, a write and a strike at tt, the wake-up at tt
        and the retention current and rail at the five corners, each from its bench's run

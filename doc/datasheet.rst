@@ -133,7 +133,9 @@ gives 1.667 ns at tt against the slice's 1.662 ns, from its fitted stages:
      - 0.148
 
 The smallest bitline split at SAE is 424 mV over the same runs, against the 90 mV that six offset
-sigmas of the sense amplifier's budget need. The wake-up from the release of PD, 0.5 ns after a
+sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma itself is 7.5 mV at
+tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make sense-offset``, schematic
+sense amplifier in the column with the extracted element). The wake-up from the release of PD, 0.5 ns after a
 rising edge, to the first correct read is 101 to 102 ns at every corner with a 50 MHz clock
 (wakeup bench, extracted element), with a peak supply current of at most 12.9 mA and a droop of at
 most 44 mV through the bench's 1 ohm and 1 nH feed.

@@ -72,6 +72,8 @@ the converged operating point, as the bench notes describe (Benches, Power-down 
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`, outside CI |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to `model/pegrise_params.svh` |
 | `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
+| `make sense-offset` | finds the sense amplifier's input offset for 30 fixed-seed mismatch samples at tt, ss and sf and writes `doc/sense_offset.rst`, outside CI |
+| `make setup-hold` | bisects the setup and hold of A, WE, D and PD about CLK on the slice at ss and ff and writes `doc/setup_hold.rst`, outside CI |
 | `make plots` | runs the access, write, strike and wakeup benches at tt and the retention bench at the five corners, and plots them into `doc/plots/`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
