@@ -77,6 +77,12 @@ crossings: build
 gmin-record: build
 	python3 scripts/gmin_record.py
 
+# datasheet plots from bench runs, one at a time because the wakeup run takes about 4 GB; outside CI
+.PHONY: plots
+
+plots: build
+	python3 scripts/plots.py
+
 # sequencer gate netlist
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -97,3 +103,22 @@ ELEMENT_GDS := build/layout/element.gds
 
 layout-png: $(ELEMENT_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(ELEMENT_GDS) doc/element_layout.png
+
+# the model's committed parameters, from the model bench at tt
+.PHONY: model-params
+
+model-params: build
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model
+	cp build/model/spec/model/tt/pegrise_params.svh model/pegrise_params.svh
+
+# sense amplifier offset over mismatch samples, written to doc/sense_offset.rst; outside CI
+.PHONY: sense-offset
+
+sense-offset: build
+	python3 scripts/sense_offset.py -j $(JOBS)
+
+# setup and hold of A, WE, D and PD on the slice at ss and ff, written to doc/setup_hold.rst; outside CI
+.PHONY: setup-hold
+
+setup-hold: build
+	python3 scripts/setup_hold.py -j 2

@@ -32,6 +32,85 @@ extraction by a test), 10.0 to 11.6 fF an element, so a wordline of the slice ca
 174 fF of wire from the columns left out. The access bench prints the load on the two wordlines
 it reads.
 
+Model bench
+-----------
+
+The real-number model (``model/pegrise.sv``) sums the read path as the clock gate, the timing
+block's clock buffer, WLEN, the replica row, the SAE chain, the sense latch with its set-reset latch,
+and the output stage. The wordline and bitline give the split at SAE as a second output: the
+bitline falls at its fitted rate from the wordline's rise, less a fitted lag, until SAE fires, and a
+split under 90 mV (six offset sigmas of 15 mV) makes the read return X. READY, the switch gates and
+the internal clock come from ``rtl/sequencer.sv`` with the kit's Verilog model of the clock-gating
+cell, and VDDA and VDDP follow the switch states. The clamp level, retention current, retention
+limit and rail time constants are typed in the model from the retention bench's records and the
+budget, not fitted.
+
+The model bench (``scripts/model_bench.py``) is a command that writes its own decks in the run
+folder, includes signoff's header and netlist of the listed cells in each, and runs them in turn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Fitted
+     - CPU at tt
+   * - clock
+     - sequencer woken at 100 MHz, its internal clock into the timing block
+     - clock pin to internal clock
+     - 5.7 s
+   * - timing
+     - timing block on a read, loaded by sixteen row drivers, one column's periphery and the
+       fifteen load columns
+     - clock buffer, WLEN, replica row, SAE chain, WLEN and SAE widths
+     - 2.6 s
+   * - column
+     - two row drivers into the full column and the load columns, reading a 1 and a 0, with
+       WLEN, PRE_B and SAE from kit buffers of about the timing block's drive
+     - wordline, bitline rate and lag, latch, output stage
+     - 7.2 s for two runs
+   * - slice
+     - the access bench's slice read, in its own deck
+     - none (the transistors' access time and split)
+     - 20.3 s
+
+The column deck fires SAE at the timing deck's delay after WLEN and repeats once if the buffers
+put it more than 10 ps off (at tt the buffers put SAE 0.21 ns late, so it ran twice). The bench then writes the parameters into an include file, runs the
+model's read testbench (``model/read_tb.sv``) in Icarus, and prints the model's access time and
+split beside the slice's and their error. The fitted values are the worse of the two reads. The
+committed ``model/pegrise_params.svh`` is the file of a run at tt, copied by ``make model-params``.
+
+The figures below come from one ``signoff sim`` run of the model bench at tt. The blocks are
+schematics and the element is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors (slice)
+   * - read access, clock pin to Q
+     - 1.667 ns
+     - 1.662 ns
+   * - error of the model's access
+     - 0.29%
+     -
+   * - bitline split at SAE
+     - 945 mV
+     - 982 mV
+
+The access is the sum of 0.102 ns of clock gate, 0.095 ns of clock buffer, 0.143 ns of WLEN,
+0.188 ns of replica row, 0.531 ns of SAE chain, 0.460 ns of latch and 0.148 ns of output stage. The
+wordline crosses half supply 0.406 ns after WLEN, the bitline leaves its precharge 0.045 ns later
+and falls at 3.53 V/ns. The whole bench took 38 CPU seconds under ``signoff sim`` (user and
+system time), of which 36 s were the ngspice runs.
+
+With the planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um) the same bench on a
+patched copy gave a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
+a read error, against 75 mV in the slice. The access bench on a patched copy at ss gave a smallest
+split of 1.8 mV without mismatch, which fails the sense-split row. The fault's own rerun of that
+row (24 access runs) was not made here.
+
 Cost
 ----
 
@@ -102,9 +181,30 @@ drivers and loads included.
      - none
      - 1 s
      - 1
+   * - model
+     - block decks and the slice, model in Icarus
+     - not counted
+     - see its section
+     - 38 s
+     - 1
+   * - sequencer
+     - the sequencer in Icarus, RTL and gate netlist, alone and inside the model
+     - none
+     - none
+     - 1 s
+     - 1
+   * - flow
+     - the sequencer through the OpenROAD flow
+     - none
+     - none
+     - 68 s
+     - 1
 
 The planted faults rerun their rows at every corner of the row: the write-driver fault reruns the
-write bench six times and the layout fault redraws the element and reruns dmin once.
+write bench six times, the layout fault redraws the element and reruns dmin once, and the
+row-driver fault renetlists the row driver and reruns the access bench 24 times (about 15 CPU
+minutes at the access bench's 28 to 37 s a run), and the sequencer fault resynthesises the gate
+netlist and reruns the sequencer bench once.
 
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
@@ -151,6 +251,115 @@ those six runs settled and no margin was measured there. A ``signoff sim`` run o
 bench with the sweep taken to 0.5 V under the rail first lost cells 0.45 V under the settled 0.806 V
 at fs without mismatch, which puts the limit at 0.381 V and the margin at 0.425 V.
 
+Sequencer
+---------
+
+The sequencer bench is one command, ``scripts/sequencer_bench.py``, which compiles two Icarus
+testbenches with the kit's functional cell models (``FUNCTIONAL``, one unit of delay a cell) and
+runs each on the RTL and on the gate netlist that Yosys writes (``build/sequencer/sequencer.v``).
+It prints ``unknown_outputs`` from the reset test and ``failures`` from the bench around the model,
+each summed over both views, with a line for every miss. It exits with 1, and prints no figure
+for that testbench, when Icarus fails to compile or run it, when it does not finish within 120 s,
+or when its count disagrees with the lines it printed.
+
+The bench around the model (``benches/sequencer_bench.sv``) instantiates the real-number macro
+model ``model/pegrise.sv`` with its budget parameters, clocks it at 50 MHz, changes the inputs
+8 ns after each rising edge and checks the switch gates inside the model's sequencer, READY, Q,
+the internal clock and the words read back. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checked
+   * - wake-up
+     - each of the four edges after PD falls closes the array switch and the trickle segment,
+       then one segment each, READY rises with the fourth, a write offered on the fourth edge
+       is not made, and the first read is made on the fifth
+   * - power-down
+     - the edge that samples PD opens every switch, drops READY and raises WL_CLAMP, and a write
+       offered on that edge is not made
+   * - PD during the wake-up
+     - PD after one, two or three steps returns the macro to power-down on the next edge
+   * - clock stopped
+     - the clock stops for 5 us one edge after PD, VDDP falls under half of VDD, VDDA stays between
+       the retention limit and VDD, and every word reads back after the next wake-up
+   * - RST_N in every state
+     - RST_N falls in power-down, at each wake-up step, when ready and 1 ns into a write. Within
+       3 ns READY is low, WL_CLAMP high, every switch open and Q low, no access is made while it
+       is low, and after its release the two synchronizer edges and the four steps follow. The
+       words not being written read back.
+
+The reset test (``benches/sequencer_reset.sv``) runs the sequencer alone at 100 MHz in two cases,
+with the clock stopped low or high at power-on. RST_N starts unknown and falls at 2 ns with the
+clock stopped, and every output must be known and at its reset value 3 ns later, so a
+synchronous reset fails. Note that the clock gate's latch is closed while CLK is high, so with
+the clock stopped high CLKI is judged only after CLK falls. RST_N is then released in the middle
+of the high phase in one case and of the low phase in the other, READY must rise on the sixth
+edge after the release and not before, and every output must stay known from the first check to
+the end. Each case then reaches the ready state, stops the clock at the other level, asserts
+RST_N again with the same checks (with the clock high CLKI must stay high until CLK falls and
+stay low on the next edge), and releases it at the other phase. ``unknown_outputs`` counts every
+output found unknown, or known but away from its reset value, at each check.
+
+Both figures were 0 in a ``signoff sim`` run at tt, on both views, with the model and its budget
+parameters. The two testbenches take about 1 CPU second in all (0.8 s user and 0.1 s system).
+
+Sequencer flow
+--------------
+
+``scripts/sequencer_flow.py`` takes the gate netlist through the OpenROAD flow (ORFS in
+``$FLOW_HOME``) on sky130hd, with ``flow/config.mk`` and ``flow/sequencer.sdc``, in
+``build/flow``. The synthesised netlist ties the synchronizer's first D input to a constant,
+which OpenROAD makes an unroutable power net, so the script first puts a conb_1 tie cell in its
+place with Yosys. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners together, with 0.1 ns setup and hold margins. The clock is 10 ns, the
+fastest clock of the benches, and the SDC sets 5% derates, early and late, on cells and nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - PD, RST_N input delay
+     - 3.0 ns max, 0.5 ns min, driven by sky130_fd_sc_hd__buf_2
+   * - READY, ARR_B, PER_B0 to PER_B3, WL_CLAMP output delay
+     - 3.0 ns max, 0 min
+   * - output load
+     - 22 fF (a buf_1 input and 20 fF)
+   * - clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+   * - CLKI
+     - a generated clock of CLK on its port
+   * - RST_N
+     - false path, because its assertion is asynchronous and its release passes the synchronizer
+
+The other clock gates are on the flow's don't-use list, so the resizer keeps the
+sky130_fd_sc_hd__dlclkp_1 of the RTL, and so are the lpflow cells, as in synthesis. The script
+fails unless the final netlist still holds that clock gate under its name and holds no lpflow
+cell. After routing and RCX extraction the flow's final report gives the worst setup and hold
+slack at each corner, recovery and removal of the synchronized reset and the clock gate's checks
+included. The script prints the worst of each over both corners and, as ``violations``, the
+detailed router's DRC count plus the nets that still break the antenna rule. The figures below
+come from one ``signoff sim`` run of the flow bench, whose routing gave no violation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack
+     - 4.236 ns
+     - 5.936 ns
+   * - worst hold slack
+     - 0.204 ns
+     - 0.132 ns (removal at the PER_B0 register)
+
+The run took 58 s user and 10 s system on one thread (67 s wall, 0.6 GB peak). The die is 50 by
+50 um and holds 34 cells after clock tree and repair, tap and filler cells aside. The flow's
+``make lvs`` is not run.
+
 Records outside CI
 ------------------
 
@@ -170,6 +379,18 @@ These make targets record figures that CI does not judge:
      - each block's shortest bench at four crossings of process, temperature and supply
        (:doc:`crossings`), the retention bench with its first transient only
      - 6.5 CPU minutes for 16 runs
+   * - ``make sense-offset``
+     - the sense amplifier's input offset by bisection for 30 fixed-seed mismatch samples at tt, ss
+       and sf (:doc:`sense_offset`): sigma 7.5, 6.7 and 6.9 mV against the budget's 15 mV
+     - 90 runs, about 6 minutes on four cores
+   * - ``make setup-hold``
+     - the setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
+       by bisection to 10 ps (:doc:`setup_hold`)
+     - SETUP_HOLD_COST
+   * - ``make plots``
+     - the datasheet's plots (``doc/plots/``): a read, a write and a strike at tt, the wake-up at tt
+       and the retention current and rail at the five corners, each from its bench's run
+     - about 11 CPU minutes (wakeup 278 s, retention 273 s for five runs)
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
