@@ -1,0 +1,137 @@
+Setup and hold
+==============
+
+A, WE, D and PD pass through latches that are transparent while the buffered CLK pin is low, and
+PD also reaches the sequencer's state register and clock gate. Each must therefore be set up
+before the rising edge of CLK and held after it. The times below were found on the slice with the
+access bench's drivers (sky130_fd_sc_hd__buf_2 from PWL sources with 100 ps edges) and loads, by
+bisection to 10 ps between -1.5 and 1.5 ns on the time between the half-supply points of
+the input's source and the clock's source. Each figure is the shortest time that passed, the
+longer of the rising and falling input, and a negative time means that the input may change
+after the clock edge (setup) or before it (hold).
+
+A probe passes as follows:
+
+- A: all four bits move together between words 0 and 15, and the read returns the addressed
+  word on Q with a bitline split at SAE of at least 90 mV in the right direction, against
+  a pattern in which that word alone holds 1.
+- WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and
+  nothing is written when it is set up or held low, judged by the cell at the end of the run.
+- D: the written cell holds the value that D had at the edge.
+- PD: the edge that samples PD high drops READY before the next edge, and READY rises with the
+  fourth edge that samples it low, so a late request or release moves READY by one edge. These
+  probes run at 100 MHz, as the access bench's wake-up does.
+
+The figures come from ``make setup-hold`` (``scripts/setup_hold.py``, which writes this file), in which
+every probe deck was run by ``signoff sim`` with one ngspice thread. The blocks are schematics,
+the element is extracted, and no mismatch is applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setup (ns)
+     - Hold (ns)
+     - Corner
+     - Run
+   * - A
+     - 0.09 (fall)
+     - 0.16 (rise)
+     - ss
+     - ``make setup-hold``
+   * - WE
+     - 0.08 (fall)
+     - 0.17 (rise)
+     - ss
+     - ``make setup-hold``
+   * - D
+     - 0.02 (fall)
+     - 0.19 (rise)
+     - ss
+     - ``make setup-hold``
+   * - PD
+     - 0.11 (rise)
+     - -0.07 (fall)
+     - ss
+     - ``make setup-hold``
+   * - A
+     - 0.00 (fall)
+     - 0.09 (rise)
+     - ff
+     - ``make setup-hold``
+   * - WE
+     - -0.01 (fall)
+     - 0.09 (rise)
+     - ff
+     - ``make setup-hold``
+   * - D
+     - -0.03 (fall)
+     - 0.11 (rise)
+     - ff
+     - ``make setup-hold``
+   * - PD
+     - 0.04 (rise)
+     - -0.01 (fall)
+     - ff
+     - ``make setup-hold``
+
+The edge in parentheses is the direction of the input that set the figure. Both directions are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Corner
+     - Setup, rising (ns)
+     - Setup, falling (ns)
+     - Hold, rising (ns)
+     - Hold, falling (ns)
+   * - A
+     - ss
+     - -0.13
+     - 0.09
+     - 0.16
+     - -0.09
+   * - WE
+     - ss
+     - -0.16
+     - 0.08
+     - 0.17
+     - -0.08
+   * - D
+     - ss
+     - -0.19
+     - 0.02
+     - 0.19
+     - -0.02
+   * - PD
+     - ss
+     - 0.11
+     - 0.08
+     - -0.10
+     - -0.07
+   * - A
+     - ff
+     - -0.08
+     - 0.00
+     - 0.09
+     - 0.01
+   * - WE
+     - ff
+     - -0.08
+     - -0.01
+     - 0.09
+     - 0.01
+   * - D
+     - ff
+     - -0.11
+     - -0.03
+     - 0.11
+     - 0.04
+   * - PD
+     - ff
+     - 0.04
+     - 0.02
+     - -0.04
+     - -0.01
