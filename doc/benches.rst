@@ -381,9 +381,11 @@ These make targets record figures that CI does not judge:
        (:doc:`crossings`), the retention bench with its first transient only
      - 6.5 CPU minutes for 16 runs
    * - ``make plots``
-     - the datasheet's plots (``doc/plots/``): a read, a write and a strike at tt, the wake-up at tt
-       and the retention current and rail at the five corners, each from its bench's run
-     - about 11 CPU minutes (wakeup 278 s, retention 273 s for five runs)
+     - waveforms of a read and a write on the slice, a strike on one cell and the wake-up of the
+       macro at tt, and the retention current and settled array rail at the five corners, as PNG
+       files in ``doc/plots/``
+     - about 10 CPU minutes, one run at a time: access 24 s, write 8 s, strike 17 s, wakeup
+       278 s (3.9 GB), retention 273 to 277 s for its five runs
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
@@ -397,3 +399,42 @@ as at ss and sf, so no retention current was read there. This case is listed amo
 At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
 the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
 both moved by under 1%. The power-down benches therefore keep a gmin of 1e-15 S.
+
+The plots are drawn by ``scripts/plots.py``. For each waveform it writes the bench's deck into
+``build/plots/`` with a ``wrdata`` of the plotted vectors after the transient, together with a
+configuration that includes the macro's and adds these decks as benches of their own, runs each by
+``signoff sim`` at tt without mismatch, and reads the file from the run folder. The access and
+wakeup decks come from ``scripts/benches.py``, and the write and strike decks are the committed
+ones. The wordline (access), the bitlines (write) and PD (wakeup) are added to their saves. The
+retention plot reads the figures that the committed retention deck prints in one ``signoff sim``
+run at the five corners, and a corner whose array rail did not settle within 5 mV (the bench then
+prints ``current_ua = 1000``) is marked as not settled. Every plot comes from the schematic blocks
+with the extracted element, and no waveform data is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Bench and circuit
+     - Shown
+   * - ``read.png``
+     - access, slice
+     - CLK, WL0, BL, BLB, SAE and Q on the read of a 1 from word 0 after a read of 0. Q passes
+       half supply 1.62 ns after CLK, and the bench's slower read takes 1.66 ns.
+   * - ``write.png``
+     - write, the slice without its sequencer and sleep header
+     - CLK, WL15, BL, BLB and the four storage nodes of word 15 while a 1 is written over a 0
+   * - ``strike.png``
+     - strike, one element with its precharge and row drivers
+     - the four storage nodes of the struck cell on the 150 fC strike on X0 while it holds a 1
+   * - ``wakeup.png``
+     - wakeup, macro
+     - VDDA, VDDP, CLK, READY, Q0 and Q1 from PD release to the first read. Q1 passes half supply
+       101.2 ns after the release, and the bench's wake-up figure is 101.3 ns.
+   * - ``retention.png``
+     - retention, macro in power-down
+     - current and settled rail at tt (0.00064 uA, 1.304 V), ff (0.177 uA, 1.247 V) and fs
+       (0.312 uA, 0.806 V), and not settled at ss and sf
+
+The wakeup bench starts VDDA at 0.4 VDD, so the plot shows VDDA at 0.75 V at the release rather
+than at its retention level (Power-down start).

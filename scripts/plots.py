@@ -337,7 +337,7 @@ def draw_wakeup(plot, folders, path):
     for axis in axes:
         mark(axis, 0, None, 0)
         mark(axis, wakeup, None, 0)
-    mark(axes[0], wakeup, f"first read valid {wakeup:.1f} ns after PD release", 0.1, side="right")
+    mark(axes[0], wakeup, f"first Q at half supply {wakeup:.1f} ns after PD release", 0.1, side="right")
     finish(fig, axes, path, "time from PD release (ns)")
 
 
@@ -358,14 +358,15 @@ def draw_retention(plot, folders, path):
                        f"Retention bench, macro in power-down, no mismatch samples; {SOURCE}. "
                        f"One signoff sim run at the five corners ({COMMAND}).", 5.0)
     positions = np.arange(len(plot.corners))
-    for axis, index, label in ((axes[0], 0, "array and clamp\ncurrent (uA)"), (axes[1], 1, "settled VDDA (V)")):
+    for axis, index, label, style in ((axes[0], 0, "array and clamp\ncurrent (uA)", ".3g"),
+                                      (axes[1], 1, "settled VDDA (V)", ".3f")):
         settled = [(position, points[corner][index]) for position, corner in zip(positions, plot.corners)
                    if points[corner] is not None]
         if settled:
             x, y = zip(*settled)
             axis.plot(x, y, "o")
             for position, value in settled:
-                axis.annotate(f"{value:.3g}", (position, value), xytext=(6, 0), textcoords="offset points",
+                axis.annotate(f"{value:{style}}", (position, value), xytext=(6, 0), textcoords="offset points",
                               va="center", fontsize=7.5)
         for position, corner in zip(positions, plot.corners):
             if points[corner] is None:
