@@ -209,11 +209,16 @@ netlist and reruns the sequencer bench once.
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
 On the 8-core, 24 GB development machine that is five at a time. There the whole CI run
-(``bash .ci/run`` in a fresh clone with an empty HOME, with the retention bench's sweep in it)
-took 1,311 s. Summed from the run folders, the macro's benches took about 91 minutes of run time
-(access 13.9, array 10.9, march 27.4, retention 14.2, strike 1.3, wakeup 22.1, write 0.8), to which
-the planted faults add about half a minute and the element's configuration under a minute, so
-the sign-off runs stay near 93 CPU minutes.
+(``bash .ci/run`` in a fresh clone with an empty HOME) took 3,531 s. Summed from the run folders,
+the macro's deck benches took 84 minutes of run time (access 13.4, array 10.0, march 24.6,
+retention 13.1, strike 1.6, wakeup 20.7, write 0.8), the model, sequencer and flow benches about
+2 minutes and the element's configuration under a minute. The planted faults took 79 minutes, of
+which the row-driver fault's 24 access runs took 77: with the split at SAE near zero, two of them
+(sf at 85 C sample 1 and sf at -40 C sample 5) ran 29 minutes each while the sense amplifier
+resolved, against 21 to 96 s for the others. The sign-off runs therefore came to about 166 CPU
+minutes, within the 170 of the budget but with the CI run at 59 minutes on 8 cores against its
+aim of 30, and about 85 minutes of runs on a 2-core machine. A circuit fault for the model that
+is caught without a near-metastable read is the next change to the fault list.
 
 Power-down start
 ----------------
@@ -386,7 +391,7 @@ These make targets record figures that CI does not judge:
    * - ``make setup-hold``
      - the setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
        by bisection to 10 ps (:doc:`setup_hold`)
-     - SETUP_HOLD_COST
+     - 88 slice runs in 11 bisection steps a corner, about 20 minutes two at a time
    * - ``make plots``
      - waveforms of a read and a write on the slice, a strike on one cell and the wake-up of the
        macro at tt, and the retention current and settled array rail at the five corners, as PNG

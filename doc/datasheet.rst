@@ -102,7 +102,46 @@ Timing
 Setup and hold
 ^^^^^^^^^^^^^^
 
-SETUP_HOLD
+The times are measured between the half-supply points of the input and of CLK at the macro's
+pins, with the inputs driven through sky130_fd_sc_hd__buf_2 cells with 100 ps source edges. Each is
+the longer of the rising and falling input. A negative time means that the input may change after
+the clock edge (setup) or before it (hold). They come from bisection to 10 ps on the slice at ss and
+ff (``make setup-hold``, schematic blocks with the extracted element, no mismatch), where the
+criterion is the word read (A), the value written or not written (D, WE) and the edge on which
+READY falls or rises (PD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setup at ss (ns)
+     - Hold at ss (ns)
+     - Setup at ff (ns)
+     - Hold at ff (ns)
+   * - A[3:0]
+     - 0.09
+     - 0.16
+     - 0.00
+     - 0.09
+   * - WE
+     - 0.08
+     - 0.17
+     - -0.01
+     - 0.09
+   * - D[15:0]
+     - 0.02
+     - 0.19
+     - -0.03
+     - 0.11
+   * - PD
+     - 0.11
+     - -0.07
+     - 0.04
+     - -0.01
+
+A chip should allow margin on these for its own clock skew and for mismatch, which was not applied.
+The project's benches change the inputs 0.5 ns after the rising edge before the access and hold
+them through it.
 
 Access and wake-up
 ^^^^^^^^^^^^^^^^^^
@@ -156,8 +195,9 @@ most 44 mV through the bench's 1 ohm and 1 nH feed.
 Characteristics
 ---------------
 
-The specification's rows and the project's own rows, as judged by ``signoff run`` in CI (runs
-named by their bench). Each row holds at every corner it lists.
+The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
+by their bench. Each row holds at every corner it lists, except the retention margin, which is
+open at ss and sf (Retention).
 
 .. list-table::
    :header-rows: 1

@@ -258,3 +258,12 @@ script now replaces the constant with a sky130_fd_sc_hd__conb_1 tie cell before 
 ``set_dont_touch`` on the clock gate, tried so that the resizer would keep it, stopped clock tree
 synthesis with ODB-0370 because the tree could not connect the gate's clock pin. The other clock
 gates are now on the flow's don't-use list instead.
+
+Row-driver fault slow in CI
+---------------------------
+
+The planted row-driver fault (wordline PMOS at 2 um) is caught by the sense-split row, but with
+the split at SAE near zero two of its 24 access runs in CI (sf at 85 C sample 1 and sf at -40 C
+sample 5) took 29 minutes each while the sense amplifier resolved, so the faults took 79 of the
+run's 166 CPU minutes and the CI run 59 minutes on 8 cores. The fault stays in the list until a
+circuit slip that moves a model figure and is caught without a near-metastable read replaces it.

@@ -46,15 +46,16 @@ bench checks the logic inside that model.
 | Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at tt, ff and fs on every sample, the depth of the bench's sweep, with no cell lost; not measured at ss and sf, where the rail does not settle within 5 mV | retention |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
-| Model access time against the slice's | 10% at tt | 0.29% at tt (model 1.667 ns, transistors 1.662 ns) | model (`signoff sim`) |
-| Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer (`signoff sim`) |
-| Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model with its budget parameters | sequencer (`signoff sim`) |
-| Routing violations after the OpenROAD flow | 0 | 0 | flow (`signoff sim`) |
-| Worst setup and hold slack at 10 ns, slow and fast corners, 5% derate | at least 0 | 4.236 ns setup (slow), 0.132 ns hold (fast) | flow (`signoff sim`) |
+| Model access time against the slice's | 10% at tt | 0.29% at tt (model 1.667 ns, transistors 1.662 ns) | model |
+| Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer |
+| Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model | sequencer |
+| Routing violations after the OpenROAD flow | 0 | 0 | flow |
+| Worst setup and hold slack at 10 ns, slow and fast corners, 5% derate | at least 0 | 4.236 ns setup (slow), 0.132 ns hold (fast) | flow |
 
 The drawn element is 35.6 by 20.3 um (722 um2) for eight bits, so the array of 32 elements takes
 about 23,100 um2 without its periphery. The picture of the element is `doc/element_layout.png`, and
-the datasheet's waveform and retention plots are in `doc/plots/`.
+the datasheet's waveform and retention plots are in `doc/plots/`. The datasheet itself is
+`doc/datasheet.rst`.
 
 The wake-up and retention runs start from a power-down state set by initial conditions, not from
 the converged operating point, as the bench notes describe (Benches, Power-down start).
