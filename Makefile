@@ -115,4 +115,4 @@ sense-offset: build
 .PHONY: setup-hold
 
 setup-hold: build
-	python3 scripts/setup_hold.py -j 2
+	python3 scripts/setup_hold.py -j $(JOBS)

@@ -384,6 +384,14 @@ These make targets record figures that CI does not judge:
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
      - four runs of 30 to 60 CPU seconds
+   * - ``make setup-hold``
+     - setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
+       by bisection to 10 ps (:doc:`setup_hold`)
+     - 41 CPU minutes for 88 slice decks of four probes each, about 28 s a deck
+   * - ``make sense-offset``
+     - the sense amplifier's input offset in the column, 30 fixed-seed mismatch samples at tt, ss
+       and sf (:doc:`sense_offset`)
+     - 21 CPU minutes for 90 runs of 14 transients, about 14 s a run
 
 At the four crossings every strike, access and write figure held its row's limit (no upset, access
 at most 2.42 ns, smallest split 688 mV, flip at most 0.165 of the wordline pulse, no write error).
@@ -393,3 +401,8 @@ as at ss and sf, so no retention current was read there. This case is listed amo
 At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
 the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
 both moved by under 1%. The power-down benches therefore keep a gmin of 1e-15 S.
+
+The longest setup time is 0.11 ns (PD rising, ss) and the longest hold time 0.19 ns (D rising, ss),
+both well inside the 0.5 ns after the edge at which the benches launch their inputs. The sense
+amplifier's offset sigma is 6.7 to 7.5 mV at tt, ss and sf, under half the 15 mV of its budget,
+and the largest offset of the 90 samples is 13.7 mV.

@@ -258,3 +258,13 @@ script now replaces the constant with a sky130_fd_sc_hd__conb_1 tie cell before 
 ``set_dont_touch`` on the clock gate, tried so that the resizer would keep it, stopped clock tree
 synthesis with ODB-0370 because the tree could not connect the gate's clock pin. The other clock
 gates are now on the flow's don't-use list instead.
+
+Sense offset biased at ss
+-------------------------
+
+The first offset bench read Q 1.8 ns after SAE rose. At ss and -40 C a latch with about 10 mV
+across its inputs had not resolved by then, so each slow decision counted as a 0 and pushed the
+threshold up. Its 90 runs gave a mean of 9.80 mV at ss and 5.45 mV at sf against -0.27 mV at tt,
+and a ``signoff sim`` run at ss without mismatch gave 11.0 mV. With Q read 5.8 ns after SAE the same
+run gave 0.55 mV, and 13.8 ns gave 0.55 mV again, so the bench now reads Q 5.8 ns after SAE. In a read the
+split at SAE is at least 424 mV (access bench), where the latch resolves within its budget.

@@ -1,30 +1,35 @@
 Setup and hold
 ==============
 
-A, WE, D and PD pass through latches that are transparent while the buffered CLK pin is low, and
-PD also reaches the sequencer's state register and clock gate. Each must therefore be set up
-before the rising edge of CLK and held after it. The times below were found on the slice with the
-access bench's drivers (sky130_fd_sc_hd__buf_2 from PWL sources with 100 ps edges) and loads, by
-bisection to 10 ps between -1.5 and 1.5 ns on the time between the half-supply points of
-the input's source and the clock's source. Each figure is the shortest time that passed, the
-longer of the rising and falling input, and a negative time means that the input may change
-after the clock edge (setup) or before it (hold).
+A, WE, D and PD pass through latches that are transparent while the buffered CLK pin is low, and PD
+also reaches the sequencer's state register and clock gate, so each must be set up before the rising
+edge of CLK and held after it. The times below were found on the slice with the access bench's
+drivers (sky130_fd_sc_hd__buf_2 from PWL sources with 100 ps edges) and loads, by bisection to 10 ps
+between -1.5 and 1.5 ns on the time between the half-supply points of the input's source and the
+clock's source. Each figure is the shortest time that passed, for the worse of the rising and the
+falling input. A negative setup time means that the input may change after the clock edge, and a
+negative hold time that it may change before it.
+
+The corners are ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The blocks are schematics, the element is
+extracted, and no mismatch is applied. Every probe deck was run by ``signoff sim`` with one ngspice
+thread, in ``make setup-hold`` (``scripts/setup_hold.py``, which writes this file), in 41 CPU
+minutes.
 
 A probe passes as follows:
 
-- A: all four bits move together between words 0 and 15, and the read returns the addressed
-  word on Q with a bitline split at SAE of at least 90 mV in the right direction, against
-  a pattern in which that word alone holds 1.
-- WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and
-  nothing is written when it is set up or held low, judged by the cell at the end of the run.
+- A: all four bits move together between words 0 and 15, and the read returns the addressed word on
+  Q with a bitline split at SAE of at least 90 mV in its direction, from a pattern in which that
+  word alone holds 1. Without the split a read that selected no word could pass by chance.
+- WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and nothing is
+  written when it is set up or held low, judged by the cell at the end of the run.
 - D: the written cell holds the value that D had at the edge.
 - PD: the edge that samples PD high drops READY before the next edge, and READY rises with the
-  fourth edge that samples it low, so a late request or release moves READY by one edge. These
-  probes run at 100 MHz, as the access bench's wake-up does.
+  fourth edge that samples PD low, so a late request or release moves READY by one edge. These
+  probes run at 100 MHz, as the access bench's wake-up does, and the others at 50 MHz.
 
-The figures come from ``make setup-hold`` (``scripts/setup_hold.py``, which writes this file), in which
-every probe deck was run by ``signoff sim`` with one ngspice thread. The blocks are schematics,
-the element is extracted, and no mismatch is applied.
+Each deck holds the four probes of one input, in cycles that use their own words, after the access
+bench's reset and wake-up. A deck whose stored pattern or power-down sequence went wrong is void and
+stops the search.
 
 .. list-table::
    :header-rows: 1

@@ -5,9 +5,11 @@ import argparse
 import math
 import pathlib
 import re
+import resource
 import statistics
 import subprocess
 import sys
+import textwrap
 
 import benches
 
@@ -27,6 +29,8 @@ COMMON_MODE_DROP = 0.045
 SOURCE_OHMS = 10e3
 READY_AT = 1e-9
 SAE_AT = 2e-9
+# At ss and -40 C a split of about 10 mV takes the latch more than 1.8 ns to resolve, so Q is read
+# late to keep slow decisions from biasing the offset.
 DECIDED_AT = 7.8e-9
 STOP = 8e-9
 SAE_DRIVER = "sky130_fd_sc_hd__buf_6"
@@ -188,28 +192,26 @@ def summary(values):
     return statistics.mean(values), statistics.stdev(values)
 
 
-def table(results, samples=SAMPLES):
-    lines = [
-        "Sense amplifier offset",
-        "======================",
-        "",
-        "The sense amplifier is an untrimmed StrongARM latch, and its offset sigma is budgeted at 15 mV,",
-        "so the smallest bitline split at SAE must be at least 90 mV. Its input offset was found for",
-        f"{samples} fixed-seed mismatch samples at each corner (seeds 1 to {samples}), each sample one ngspice",
-        "run by ``signoff sim`` with the kit's mismatch models, by ``" + COMMAND + "`` (``scripts/sense_offset.py``,",
-        "which writes this file).",
-        "",
-        "The bench holds the sense amplifier in the column, between the two extracted elements, the",
-        "precharge and the write driver, with the other fifteen columns as loads on SAE and READY.",
-        f"Each bitline is fed through {SOURCE_OHMS / 1e3:g} kohm about a common mode {COMMON_MODE_DROP * 1e3:g} mV "
-        "under the supply,",
-        f"SAE rises through a buf_6, and Q is read {(DECIDED_AT - SAE_AT) * 1e9:g} ns later. The split (BL less BLB) "
-        "at which Q changes",
-        f"was bisected to {RESOLUTION * 1e3:g} mV from {BRACKET * 1e3:g} mV either way, inside one run, so the sample "
-        "is kept.",
-        "A positive offset needs BL higher than BLB by that much to read a 1. The sense amplifier and the",
-        "other blocks are schematics, and the element is extracted.",
-        "",
+def table(results, samples=SAMPLES, cpu_minutes=None):
+    paragraphs = [
+        "The sense amplifier is an untrimmed StrongARM latch whose offset sigma is budgeted at 15 mV, so the "
+        "smallest bitline split at SAE must be at least 90 mV. Its input offset was found for "
+        f"{samples} fixed-seed mismatch samples at each corner (seeds 1 to {samples}), each sample one ngspice "
+        f"run by ``signoff sim`` with the kit's mismatch models, in ``{COMMAND}`` (``scripts/sense_offset.py``, "
+        "which writes this file)" + (f", in {cpu_minutes:.0f} CPU minutes." if cpu_minutes is not None else "."),
+        "The bench holds the sense amplifier in the column, between the two extracted elements, the precharge "
+        "and the write driver, with the other fifteen columns as loads on SAE and READY. Each bitline is fed "
+        f"through {SOURCE_OHMS / 1e3:g} kohm about a common mode {COMMON_MODE_DROP * 1e3:g} mV under the supply, "
+        f"which is that of a 90 mV split with one bitline still precharged. SAE rises through a buf_6 at "
+        f"{SAE_AT * 1e9:g} ns and Q is read at {DECIDED_AT * 1e9:g} ns. The split (BL less BLB) at which Q "
+        f"changes was bisected to {RESOLUTION * 1e3:g} mV from {BRACKET * 1e3:g} mV either way, within one run, "
+        "so every step sees the same mismatch draw. A positive offset needs BL higher than BLB by that much to "
+        "read a 1. The blocks are schematics and the element is extracted.",
+    ]
+    lines = ["Sense amplifier offset", "======================", ""]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, 100) + [""]
+    lines += [
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -260,7 +262,8 @@ def main():
         results[corner] = corner_offsets(runs / "spec" / BENCH, corner, args.samples)
         mean, sigma = summary(results[corner])
         print(f"{corner}: mean {mean:.3f} mV, sigma {sigma:.3f} mV over {len(results[corner])} samples")
-    pathlib.Path(args.doc).write_text(table(results, args.samples))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    pathlib.Path(args.doc).write_text(table(results, args.samples, (used.ru_utime + used.ru_stime) / 60))
     return 0
 
 

@@ -5,8 +5,10 @@ import argparse
 import dataclasses
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import textwrap
 
 import benches
 
@@ -237,6 +239,15 @@ def address_deck(times):
     return deck.text("Pegrise address setup and hold probe, slice", 6, cells)
 
 
+def write_cycles(deck, pin, cycles):
+    """One access a cycle from edge 0, each to its own word: (probe, word, time the pin moves, its new
+    level, the value the word must hold at the end)."""
+    for index, (name, word, time, level, expected) in enumerate(cycles):
+        address(deck, launch(deck, index), word)
+        deck.set([pin], time, level)
+        deck.cell_check(name, word, expected)
+
+
 def write_enable_deck(times):
     """Writes of 1 into words that hold 0, with WE moving about the edge."""
     deck = Deck(PERIOD)
@@ -246,18 +257,12 @@ def write_enable_deck(times):
     deck.kept(0, 1)
     deck.kept(1, 0)
     deck.start(["d"], 1)
-    address(deck, launch(deck, 0), first)
-    deck.set(["we"], deck.edge(0) - times["setup_rise"], 1)
-    deck.cell_check("we_setup_rise", first, 1)
-    address(deck, launch(deck, 1), second)
-    deck.set(["we"], deck.edge(1) + times["hold_fall"], 0)
-    deck.cell_check("we_hold_fall", second, 1)
-    address(deck, launch(deck, 2), third)
-    deck.set(["we"], deck.edge(2) + times["hold_rise"], 1)
-    deck.cell_check("we_hold_rise", third, 0)
-    address(deck, launch(deck, 3), fourth)
-    deck.set(["we"], deck.edge(3) - times["setup_fall"], 0)
-    deck.cell_check("we_setup_fall", fourth, 0)
+    write_cycles(deck, "we", [
+        ("we_setup_rise", first, deck.edge(0) - times["setup_rise"], 1, 1),
+        ("we_hold_fall", second, deck.edge(1) + times["hold_fall"], 0, 1),
+        ("we_hold_rise", third, deck.edge(2) + times["hold_rise"], 1, 0),
+        ("we_setup_fall", fourth, deck.edge(3) - times["setup_fall"], 0, 0),
+    ])
     return deck.text("Pegrise write enable setup and hold probe, slice", 4, cells)
 
 
@@ -270,18 +275,12 @@ def data_deck(times):
     deck.kept(0, 1)
     deck.kept(1, 0)
     deck.set(["we"], launch(deck, 0), 1)
-    address(deck, launch(deck, 0), first)
-    deck.set(["d"], deck.edge(0) - times["setup_rise"], 1)
-    deck.cell_check("d_setup_rise", first, 1)
-    address(deck, launch(deck, 1), second)
-    deck.set(["d"], deck.edge(1) - times["setup_fall"], 0)
-    deck.cell_check("d_setup_fall", second, 0)
-    address(deck, launch(deck, 2), third)
-    deck.set(["d"], deck.edge(2) + times["hold_rise"], 1)
-    deck.cell_check("d_hold_rise", third, 0)
-    address(deck, launch(deck, 3), fourth)
-    deck.set(["d"], deck.edge(3) + times["hold_fall"], 0)
-    deck.cell_check("d_hold_fall", fourth, 1)
+    write_cycles(deck, "d", [
+        ("d_setup_rise", first, deck.edge(0) - times["setup_rise"], 1, 1),
+        ("d_setup_fall", second, deck.edge(1) - times["setup_fall"], 0, 0),
+        ("d_hold_rise", third, deck.edge(2) + times["hold_rise"], 1, 0),
+        ("d_hold_fall", fourth, deck.edge(3) + times["hold_fall"], 0, 1),
+    ])
     return deck.text("Pegrise write data setup and hold probe, slice", 4, cells)
 
 
@@ -360,36 +359,44 @@ class Runner:
         return verdicts
 
 
-def table(results):
-    lines = [
-        "Setup and hold",
-        "==============",
-        "",
-        "A, WE, D and PD pass through latches that are transparent while the buffered CLK pin is low, and",
-        "PD also reaches the sequencer's state register and clock gate. Each must therefore be set up",
-        "before the rising edge of CLK and held after it. The times below were found on the slice with the",
-        "access bench's drivers (sky130_fd_sc_hd__buf_2 from PWL sources with 100 ps edges) and loads, by",
-        f"bisection to {RESOLUTION * 1e12:.0f} ps between {LOWEST * 1e9:g} and {HIGHEST * 1e9:g} ns on the time "
-        "between the half-supply points of",
-        "the input's source and the clock's source. Each figure is the shortest time that passed, the",
-        "longer of the rising and falling input, and a negative time means that the input may change",
-        "after the clock edge (setup) or before it (hold).",
-        "",
+def table(results, cpu_minutes=None):
+    paragraphs = [
+        "A, WE, D and PD pass through latches that are transparent while the buffered CLK pin is low, and PD "
+        "also reaches the sequencer's state register and clock gate, so each must be set up before the "
+        "rising edge of CLK and held after it. The times below were found on the slice with the access "
+        "bench's drivers (sky130_fd_sc_hd__buf_2 from PWL sources with 100 ps edges) and loads, by bisection "
+        f"to {RESOLUTION * 1e12:.0f} ps between {LOWEST * 1e9:g} and {HIGHEST * 1e9:g} ns on the time between "
+        "the half-supply points of the input's source and the clock's source. Each figure is the shortest time "
+        "that passed, for the worse of the rising and the falling input. A negative setup time means that the "
+        "input may change after the clock edge, and a negative hold time that it may change before it.",
+        "The corners are ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The blocks are schematics, the element is "
+        "extracted, and no mismatch is applied. Every probe deck was run by ``signoff sim`` with one ngspice "
+        f"thread, in ``{COMMAND}`` (``scripts/setup_hold.py``, which writes this file)"
+        + (f", in {cpu_minutes:.0f} CPU minutes." if cpu_minutes is not None else "."),
         "A probe passes as follows:",
-        "",
-        "- A: all four bits move together between words 0 and 15, and the read returns the addressed",
-        f"  word on Q with a bitline split at SAE of at least {SPLIT_MV:g} mV in the right direction, against",
-        "  a pattern in which that word alone holds 1.",
-        "- WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and",
-        "  nothing is written when it is set up or held low, judged by the cell at the end of the run.",
-        "- D: the written cell holds the value that D had at the edge.",
-        "- PD: the edge that samples PD high drops READY before the next edge, and READY rises with the",
-        "  fourth edge that samples it low, so a late request or release moves READY by one edge. These",
-        "  probes run at 100 MHz, as the access bench's wake-up does.",
-        "",
-        f"The figures come from ``{COMMAND}`` (``scripts/setup_hold.py``, which writes this file), in which",
-        "every probe deck was run by ``signoff sim`` with one ngspice thread. The blocks are schematics,",
-        "the element is extracted, and no mismatch is applied.",
+    ]
+    lines = ["Setup and hold", "==============", ""]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, 100) + [""]
+    items = [
+        "A: all four bits move together between words 0 and 15, and the read returns the addressed word on Q "
+        f"with a bitline split at SAE of at least {SPLIT_MV:g} mV in its direction, from a pattern in which "
+        "that word alone holds 1. Without the split a read that selected no word could pass by chance.",
+        "WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and nothing is "
+        "written when it is set up or held low, judged by the cell at the end of the run.",
+        "D: the written cell holds the value that D had at the edge.",
+        "PD: the edge that samples PD high drops READY before the next edge, and READY rises with the fourth "
+        "edge that samples PD low, so a late request or release moves READY by one edge. These probes run at "
+        "100 MHz, as the access bench's wake-up does, and the others at 50 MHz.",
+    ]
+    for item in items:
+        wrapped = textwrap.wrap(item, 98)
+        lines += ["- " + wrapped[0], *("  " + line for line in wrapped[1:])]
+    lines += [""] + textwrap.wrap(
+        "Each deck holds the four probes of one input, in cycles that use their own words, after the access "
+        "bench's reset and wake-up. A deck whose stored pattern or power-down sequence went wrong is void and "
+        "stops the search.", 100)
+    lines += [
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -447,8 +454,9 @@ def main():
     for corner in args.corners.split(","):
         results[corner] = bisect(Runner(work, runs, corner, args.jobs), probes())
         for probe, seconds in results[corner].items():
-            print(f"{corner} {probe.name}_ns = {seconds * 1e9:.3f}")
-    pathlib.Path(args.doc).write_text(table(results))
+            print(f"{corner} {probe.name}_ns = {seconds * 1e9:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    pathlib.Path(args.doc).write_text(table(results, (used.ru_utime + used.ru_stime) / 60))
     return 0
 
 

@@ -44,6 +44,8 @@ bench checks the logic inside that model.
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
 | Array and clamp current in retention | 5 uA at ff and 85 C | 0.18 uA at ff, VDDA settled at 1.247 V | retention |
 | Retention voltage above the data-retention limit | 0.2 V | not judged in CI; at least 0.25 V at tt and fs (first mismatch sample), not settled at -40 C | retention with its sweep (`signoff sim`) |
+| Sense amplifier offset sigma (budget, datasheet) | 15 mV | 7.49 mV at tt, 6.72 mV at ss, 6.87 mV at sf, 30 mismatch samples each | sense offset (`make sense-offset`) |
+| Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup at most 0.11 ns (PD, ss), hold at most 0.19 ns (D, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
 | Model access time against the slice's | 10% at tt | 0.29% at tt (model 1.667 ns, transistors 1.662 ns) | model (`signoff sim`) |
@@ -71,6 +73,8 @@ the converged operating point, as the bench notes describe (Benches, Power-down 
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`, outside CI |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to `model/pegrise_params.svh` |
 | `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
+| `make setup-hold` | finds the setup and hold times of A, WE, D and PD on the slice at ss and ff for `doc/setup_hold.rst`, outside CI |
+| `make sense-offset` | finds the sense amplifier's offset over 30 mismatch samples at tt, ss and sf for `doc/sense_offset.rst`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
 numpy and the klayout module, the sky130A kit under `$PDK_ROOT`, OpenROAD with its flow scripts
