@@ -384,14 +384,6 @@ These make targets record figures that CI does not judge:
      - each block's shortest bench at four crossings of process, temperature and supply
        (:doc:`crossings`), the retention bench with its first transient only
      - 6.5 CPU minutes for 16 runs
-   * - ``make sense-offset``
-     - the sense amplifier's input offset by bisection for 30 fixed-seed mismatch samples at tt, ss
-       and sf (:doc:`sense_offset`): sigma 7.5, 6.7 and 6.9 mV against the budget's 15 mV
-     - 90 runs, about 6 minutes on four cores
-   * - ``make setup-hold``
-     - the setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
-       by bisection to 10 ps (:doc:`setup_hold`)
-     - 88 slice runs in 11 bisection steps a corner, about 20 minutes two at a time
    * - ``make plots``
      - waveforms of a read and a write on the slice, a strike on one cell and the wake-up of the
        macro at tt, and the retention current and settled array rail at the five corners, as PNG
@@ -402,6 +394,14 @@ These make targets record figures that CI does not judge:
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
      - four runs of 30 to 60 CPU seconds
+   * - ``make setup-hold``
+     - setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
+       by bisection to 10 ps (:doc:`setup_hold`)
+     - 41 CPU minutes for 88 slice decks of four probes each, about 28 s a deck
+   * - ``make sense-offset``
+     - the sense amplifier's input offset in the column, 30 fixed-seed mismatch samples at tt, ss
+       and sf (:doc:`sense_offset`)
+     - 21 CPU minutes for 90 runs of 14 transients, about 14 s a run
 
 At the four crossings every strike, access and write figure held its row's limit (no upset, access
 at most 2.42 ns, smallest split 688 mV, flip at most 0.165 of the wordline pulse, no write error).
@@ -450,3 +450,8 @@ with the extracted element, and no waveform data is committed.
 
 The wakeup bench starts VDDA at 0.4 VDD, so the plot shows VDDA at 0.75 V at the release rather
 than at its retention level (Power-down start).
+
+The longest setup time is 0.11 ns (PD rising, ss) and the longest hold time 0.19 ns (D rising, ss),
+both well inside the 0.5 ns after the edge at which the benches launch their inputs. The sense
+amplifier's offset sigma is 6.7 to 7.5 mV at tt, ss and sf, under half the 15 mV of its budget,
+and the largest offset of the 90 samples is 13.7 mV.

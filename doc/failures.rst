@@ -267,3 +267,13 @@ the split at SAE near zero two of its 24 access runs in CI (sf at 85 C sample 1 
 sample 5) took 29 minutes each while the sense amplifier resolved, so the faults took 79 of the
 run's 166 CPU minutes and the CI run 59 minutes on 8 cores. The fault stays in the list until a
 circuit slip that moves a model figure and is caught without a near-metastable read replaces it.
+
+Sense offset biased at ss
+-------------------------
+
+The first offset bench read Q 1.8 ns after SAE rose. At ss and -40 C a latch with about 10 mV
+across its inputs had not resolved by then, so each slow decision counted as a 0 and pushed the
+threshold up. Its 90 runs gave a mean of 9.80 mV at ss and 5.45 mV at sf against -0.27 mV at tt,
+and a ``signoff sim`` run at ss without mismatch gave 11.0 mV. With Q read 5.8 ns after SAE the same
+run gave 0.55 mV, and 13.8 ns gave 0.55 mV again, so the bench now reads Q 5.8 ns after SAE. In a read the
+split at SAE is at least 424 mV (access bench), where the latch resolves within its budget.

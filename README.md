@@ -44,6 +44,8 @@ bench checks the logic inside that model.
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
 | Array and clamp current in retention | 5 uA at ff and 85 C | 0.18 uA at ff, VDDA settled at 1.247 V | retention |
 | Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at tt, ff and fs on every sample, the depth of the bench's sweep, with no cell lost; not measured at ss and sf, where the rail does not settle within 5 mV | retention |
+| Sense amplifier offset sigma (budget, datasheet) | 15 mV | 7.49 mV at tt, 6.72 mV at ss, 6.87 mV at sf, 30 mismatch samples each | sense offset (`make sense-offset`) |
+| Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup at most 0.11 ns (PD, ss), hold at most 0.19 ns (D, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
 | Model access time against the slice's | 10% at tt | 0.29% at tt (model 1.667 ns, transistors 1.662 ns) | model |
