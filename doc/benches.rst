@@ -11,7 +11,11 @@ Inputs are driven through sky130_fd_sc_hd__buf_2 cells from PWL sources with 100
 every output is loaded with a sky130_fd_sc_hd__buf_1 input and 20 fF. The clock runs at 50 MHz,
 and the inputs of each access change 0.5 ns after the rising edge before it. The access bench
 clocks the reset and the four wake-up steps at 100 MHz and makes its first access on the sixth
-edge, which cut its run from 290 to 190 ns. Every deck uses KLU.
+edge, which cut its run from 290 to 190 ns. It powers the slice up from 0 V in 2 ns with RST_N
+low, so that its operating point is the unpowered circuit: from a powered start the operating
+point failed on some mismatch samples and ngspice's transient fallback ran for over 30 minutes
+(see the design failures). Every deck uses KLU except the retention bench's, for the reason given
+there.
 
 Extracted element
 -----------------
@@ -108,8 +112,16 @@ system time), of which 36 s were the ngspice runs.
 With the planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um) the same bench on a
 patched copy gave a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
 a read error, against 75 mV in the slice. The access bench on a patched copy at ss gave a smallest
-split of 1.8 mV without mismatch, which fails the sense-split row. The fault's own rerun of that
-row (24 access runs) was not made here.
+split of 1.8 mV without mismatch, which fails the sense-split row. In a ``signoff run --only
+faults`` on the development machine the fault's own rerun of that row (24 access runs at ss and sf,
+-40 and 85 C, six samples each) gave splits of 0.298 to 113.1 mV, 20 of them under 90 mV.
+
+With the planted fault ``pulse_delay_short_l`` (the four inverters of the delay from SAE to the
+pulse end at L = 0.15 um instead of 1.1 um) the model bench on a patched copy at tt fitted a WLEN
+width of 0.756 ns against 2.749 ns, and the model still agreed with the slice (0.72%). The write
+bench on a patched copy gave a flip fraction of 0.61 to 0.64 at fs and 0.48 to 0.54 at sf, three
+samples each, against the row's 0.5, and the fault's own rerun in the same ``signoff run`` failed
+the write-margin row with 5 of its 6 runs over 0.5.
 
 Cost
 ----
@@ -200,11 +212,13 @@ drivers and loads included.
      - 68 s
      - 1
 
-The planted faults rerun their rows at every corner of the row: the write-driver fault reruns the
-write bench six times, the layout fault redraws the element and reruns dmin once, and the
-row-driver fault renetlists the row driver and reruns the access bench 24 times (about 15 CPU
-minutes at the access bench's 28 to 37 s a run), and the sequencer fault resynthesises the gate
-netlist and reruns the sequencer bench once.
+The planted faults rerun their rows at every corner of the row: the write-driver fault and the
+pulse-delay fault rerun the write bench six times each, the layout fault redraws the element and
+reruns dmin once, the row-driver fault renetlists the row driver and reruns the access bench 24
+times, and the sequencer fault resynthesises the gate netlist and reruns the sequencer bench once.
+In the ``signoff run --only faults`` above, five runs at a time, the row-driver fault's 24 access
+runs took 25 to 105 s each, 1,493 s in all, the slowest being ss at -40 C sample 4; the runs at a
+split under 1 mV took no longer than the others.
 
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.

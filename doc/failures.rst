@@ -259,14 +259,28 @@ script now replaces the constant with a sky130_fd_sc_hd__conb_1 tie cell before 
 synthesis with ODB-0370 because the tree could not connect the gate's clock pin. The other clock
 gates are now on the flow's don't-use list instead.
 
-Row-driver fault slow in CI
----------------------------
+Access bench stuck in its operating point
+-----------------------------------------
 
-The planted row-driver fault (wordline PMOS at 2 um) is caught by the sense-split row, but with
-the split at SAE near zero two of its 24 access runs in CI (sf at 85 C sample 1 and sf at -40 C
-sample 5) took 29 minutes each while the sense amplifier resolved, so the faults took 79 of the
-run's 166 CPU minutes and the CI run 59 minutes on 8 cores. The fault stays in the list until a
-circuit slip that moves a model figure and is caught without a near-metastable read replaces it.
+With the planted row-driver fault (wordline PMOS at 2 um), two of the 24 access runs of a CI run
+(sf at 85 C sample 1 and sf at -40 C sample 5) took 29 minutes each, so the faults took 79 of the
+run's 166 CPU minutes, and in the next CI run sf at -40 C sample 5 passed signoff's 30-minute
+limit, which failed the fault and CI. The slow reads near a zero split were first taken as the
+cause. A rerun of that sample under ``signoff sim`` showed otherwise: its log stopped at "Transient
+op started" after dynamic gmin, true gmin and source stepping had all failed. The same deck run
+to 20, 70, 115, 135, 150, 175 and 190 ns without signoff's ngspice settings (no ``ngbehavior=hsa``)
+found its operating point by dynamic gmin stepping and finished in 34 to 51 s, reads included,
+and with signoff's settings and the default solver instead of KLU it finished in 53 s with a
+smallest split of 8.9 mV. Without KLU, three of the twelve runs at tt still fell back to the
+transient start, so the solver was not the whole cause. The operating point of the powered slice,
+with its bistable cells, latches and flip-flops, is the fragile part.
+
+The access bench now powers the slice up from 0 V in 2 ns with RST_N low, so its operating point
+is the unpowered circuit, and keeps KLU. In ``signoff sim access`` at tt, ss and sf with the row's
+temperatures and six mismatch samples no run fell back to the transient start, and the figures
+were unchanged (2.542 ns and 424.3 mV worst at ss, as before). The six runs of the patched copy
+at sf and -40 C took 41 s of wall time together, with splits of 6.5 to 22.2 mV, which fails the
+sense-split row as planted.
 
 Sense offset biased at ss
 -------------------------

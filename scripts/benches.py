@@ -123,18 +123,22 @@ class Bench:
             self.reads.append((edge, word, data))
 
     def deck(self, title, stop, options=(), supply_inductance=False, separate_array_supply=False,
-             preset=None, retained=None, save_cells=False, extra_saves=(), control=""):
+             preset=None, retained=None, save_cells=False, extra_saves=(), control="", power_up=None):
         top = "slice" if self.slice else "macro"
         lines = [title, GENERATED, f".include ../spice/{top}.spice", ""]
         lines += list(options)
 
         lines += ["", "* supplies"]
+        level = "{vdd}" if power_up is None else f"pwl(0 0 {number(power_up)} {{vdd}})"
+        if power_up is not None:
+            lines += [f"* powered up from 0 V in {number(power_up * 1e9)} ns with RST_N low, so the operating",
+                      "* point is the unpowered circuit"]
         if supply_inductance:
-            lines += ["vsup vdd_pin 0 {vdd}", "rsup vdd_pin vdd_mid 1", "lsup vdd_mid vdd 1n"]
+            lines += [f"vsup vdd_pin 0 {level}", "rsup vdd_pin vdd_mid 1", "lsup vdd_mid vdd 1n"]
         else:
-            lines += ["vsup vdd 0 {vdd}"]
-        lines += ["vsupa vddar 0 {vdd}" if separate_array_supply else "rarray vddar vdd 1m"]
-        lines += ["vbench vbench 0 {vdd}"]
+            lines += [f"vsup vdd 0 {level}"]
+        lines += [f"vsupa vddar 0 {level}" if separate_array_supply else "rarray vddar vdd 1m"]
+        lines += [f"vbench vbench 0 {level}"]
 
         lines += ["", "* macro"]
         if self.slice:
@@ -249,11 +253,13 @@ def wakeup_sequence(bench, first_edge=1):
     return first_edge + 7
 
 
-def opening(bench, stop, step_limit, first_access, uic=""):
+def opening(bench, stop, step_limit, first_access, uic="", powered_up=False):
     """Control lines that run the transient and read READY just before the first access."""
+    supply = (f"meas tran supply find v(vbench) at={number(bench.edge(0))}" if powered_up
+              else "let supply = v(vbench)[0]")
     return [
         f"tran 20p {number(stop)} 0 {step_limit}{uic}",
-        "let supply = v(vbench)[0]", "let half = supply / 2",
+        supply, "let half = supply / 2",
         f"meas tran ready_at_first find v(ready) at={number(bench.edge(first_access) - 1e-9)}",
     ]
 
@@ -261,6 +267,8 @@ def opening(bench, stop, step_limit, first_access, uic=""):
 # The access bench clocks its reset and wake-up at 100 MHz to save run time. The synchronizer
 # takes edges 0 and 1 and the four steps edges 2 to 5, so READY is up for the read on edge 6.
 ACCESS_PROLOGUE = 6
+# supply ramp of the access bench, well inside RST_N's low time
+ACCESS_POWER_UP = 2e-9
 
 
 def access_bench():
@@ -276,7 +284,7 @@ def access_bench():
     bench.clock(edges)
     stop = bench.edge(edges)
     control = "\n".join([
-        *opening(bench, stop, "100p", first),
+        *opening(bench, stop, "100p", first, powered_up=True),
         *bench.read_checks(),
         "let split_min = 1e6",
         *[line for index, (edge, _, _) in enumerate(bench.reads) for line in split_check(bench, index, edge)],
@@ -294,7 +302,10 @@ def access_bench():
         "echo \"split_min_mv = $&split_min\"",
         "echo \"read_errors = $&errors\"",
     ])
+    # Powered up from 0 V: from a powered start the operating point failed every homotopy on some
+    # mismatch samples, and ngspice's transient fallback ran for over 30 minutes (design failures).
     return bench.deck("Pegrise read access, slice, farthest cell", stop, control=control,
+                      power_up=ACCESS_POWER_UP,
                       extra_saves=["v(xdut.sae)", "v(xdut.xcol.bl)", "v(xdut.xcol.blb)"],
                       options=[".option method=gear klu", "", "* wire on the read wordlines over the fifteen load columns",
                                *[f".meas tran wordline_load_{word}_ff param='15*wordline_wire_{word}*1e15'"

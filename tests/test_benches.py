@@ -127,3 +127,23 @@ def test_state_check_reads_cells_against_the_given_level(tmp_path):
     found = run_deck(tmp_path, lines)
     assert float(found["low_rail"]) == 0
     assert float(found["full_rail"]) == 2 * len(stored_one)
+
+
+@pytest.mark.parametrize("powered_up, ramp, level", [(True, "0 0 2n 1.8", 1.8), (False, "0 1.2", 1.2)])
+def test_supply_is_read_after_the_power_up_ramp(tmp_path, powered_up, ramp, level):
+    """A powered-up bench reads its supply at the first clock edge, not at time zero (0 V)."""
+    bench = slice_reads([0])
+    lines = benches.opening(bench, 3e-8, "100p", 1, powered_up=powered_up)
+    deck = ["supply after power-up", f"vbench vbench 0 pwl({ramp})", "vready ready 0 0",
+            ".control", "set num_threads=1", *lines, "echo \"half = $&half\"", ".endc", ".end"]
+    found = run_deck(tmp_path, deck)
+    assert float(found["half"]) == pytest.approx(level / 2, abs=1e-3)
+
+
+def test_access_deck_powers_up_with_reset_low():
+    deck = benches.access_bench()
+    ramp = benches.number(benches.ACCESS_POWER_UP)
+    assert f"vsup vdd 0 pwl(0 0 {ramp} {{vdd}})" in deck
+    assert f"vbench vbench 0 pwl(0 0 {ramp} {{vdd}})" in deck
+    release = float(re.search(r"vrst_n_src rst_n_src 0 pwl\(0 0 (\S+) 0", deck).group(1))
+    assert release > benches.ACCESS_POWER_UP
