@@ -45,9 +45,9 @@ and the output stage. The wordline and bitline give the split at SAE as a second
 bitline falls at its fitted rate from the wordline's rise, less a fitted lag, until SAE fires, and a
 split under 90 mV (six offset sigmas of 15 mV) makes the read return X. READY, the switch gates and
 the internal clock come from ``rtl/sequencer.sv`` with the kit's Verilog model of the clock-gating
-cell, and VDDA and VDDP follow the switch states. The clamp level, retention current, retention
-limit and rail time constants are typed in the model from the retention bench's records and the
-budget, not fitted.
+cell, and VDDA and VDDP follow the switch states. In power-down VDDA settles at the fitted clamp
+level, the array and clamp draw the fitted retention current, and every word turns to X if VDDA falls
+under the fitted retention limit. The rail time constants are typed from the budget, not fitted.
 
 The model bench (``scripts/model_bench.py``) is a command that writes its own decks in the run
 folder, includes signoff's header and netlist of the listed cells in each, and runs them in turn:
@@ -62,27 +62,42 @@ folder, includes signoff's header and netlist of the listed cells in each, and r
    * - clock
      - sequencer woken at 100 MHz, its internal clock into the timing block
      - clock pin to internal clock
-     - 5.7 s
+     - 9.1 s
    * - timing
      - timing block on a read, loaded by sixteen row drivers, one column's periphery and the
        fifteen load columns
      - clock buffer, WLEN, replica row, SAE chain, WLEN and SAE widths
-     - 2.6 s
+     - 3.3 s
    * - column
      - two row drivers into the full column and the load columns, reading a 1 and a 0, with
        WLEN, PRE_B and SAE from kit buffers of about the timing block's drive
      - wordline, bitline rate and lag, latch, output stage
-     - 7.2 s for two runs
+     - 15.3 s for two runs
+   * - retention
+     - the sleep header in power-down and one column with the retained pattern, on a common array
+       rail forced from VDD down to 10 mV in 10 mV steps (a DC sweep, gmin 1e-15 S)
+     - clamp level, retention current, retention limit
+     - 21.5 s
    * - slice
      - the access bench's slice read, in its own deck
      - none (the transistors' access time and split)
-     - 20.3 s
+     - 45.8 s
 
 The column deck fires SAE at the timing deck's delay after WLEN and repeats once if the buffers
 put it more than 10 ps off (at tt the buffers put SAE 0.21 ns late, so it ran twice). The bench then writes the parameters into an include file, runs the
 model's read testbench (``model/read_tb.sv``) in Icarus, and prints the model's access time and
 split beside the slice's and their error. The fitted values are the worse of the two reads. The
 committed ``model/pegrise_params.svh`` is the file of a run at tt, copied by ``make model-params``.
+
+The retention deck splits the forced rail's current into the clamp's output and the column's
+leakage. The clamp gives more as the rail falls and the array leaks less, so the rail settles where
+the clamp's current equals sixteen times the column's, read by linear interpolation between sweep
+points; the retention current is the VDDAR supply's current there, and the retention limit is the
+lowest point of the sweep at which every cell still has half the rail across both of its node
+pairs. At tt it fitted a clamp level of 1.3047 V and a retention current of 0.636 nA, against 1.304 V
+and 0.64 nA of the whole macro in the retention bench at tt without mismatch (``make plots``), and a
+limit of 0.13 V. The limit is that of cells without mismatch at the corner of the fit; the retention
+bench's deeper sweep of the macro at fs, also without mismatch, lost cells from 0.381 V.
 
 The figures below come from one ``signoff sim`` run of the model bench at tt. The blocks are
 schematics and the element is extracted.
@@ -106,8 +121,8 @@ schematics and the element is extracted.
 The access is the sum of 0.102 ns of clock gate, 0.095 ns of clock buffer, 0.143 ns of WLEN,
 0.188 ns of replica row, 0.531 ns of SAE chain, 0.460 ns of latch and 0.148 ns of output stage. The
 wordline crosses half supply 0.406 ns after WLEN, the bitline leaves its precharge 0.045 ns later
-and falls at 3.53 V/ns. The whole bench took 38 CPU seconds under ``signoff sim`` (user and
-system time), of which 36 s were the ngspice runs.
+and falls at 3.53 V/ns. The whole bench took 97 CPU seconds under ``signoff sim`` (user and
+system time), of which 95 s were the ngspice runs.
 
 With the planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um) the same bench on a
 patched copy gave a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
@@ -197,7 +212,7 @@ drivers and loads included.
      - block decks and the slice, model in Icarus
      - not counted
      - see its section
-     - 38 s
+     - 97 s
      - 1
    * - sequencer
      - the sequencer in Icarus, RTL and gate netlist, alone and inside the model
@@ -223,16 +238,19 @@ split under 1 mV took no longer than the others.
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
 On the 8-core, 24 GB development machine that is five at a time. There the whole CI run
-(``bash .ci/run`` in a fresh clone with an empty HOME) took 3,531 s. Summed from the run folders,
-the macro's deck benches took 84 minutes of run time (access 13.4, array 10.0, march 24.6,
-retention 13.1, strike 1.6, wakeup 20.7, write 0.8), the model, sequencer and flow benches about
-2 minutes and the element's configuration under a minute. The planted faults took 79 minutes, of
-which the row-driver fault's 24 access runs took 77: with the split at SAE near zero, two of them
-(sf at 85 C sample 1 and sf at -40 C sample 5) ran 29 minutes each while the sense amplifier
-resolved, against 21 to 96 s for the others. The sign-off runs therefore came to about 166 CPU
-minutes, within the 170 of the budget but with the CI run at 59 minutes on 8 cores against its
-aim of 30, and about 85 minutes of runs on a 2-core machine. A circuit fault for the model that
-is caught without a near-metastable read is the next change to the fault list.
+(``bash .ci/run`` in a fresh clone of a8b3f76 with an empty HOME) took 3,020 s of wall time and
+161 CPU minutes (user and system time of the whole run, installs, builds and tests included), within
+the 170 of the budget. The wall times of the runs, summed from the run folders, were 17.0 minutes
+for access, 16.4 for array, 56.1 for march, 17.5 for retention, 1.6 for strike, 28.6 for wakeup and
+1.2 for write; with five macro runs side by side each run waits on memory, so these sums exceed
+the runs' CPU time. The faults took 990 s of wall time: the row-driver fault's 24 access runs
+32.3 minutes, the write-driver and pulse-delay faults 2.2 and 2.1, the layout and sequencer faults
+under a minute each. The CI run is still 50 minutes on 8 cores against its aim of 30; at 161 CPU
+minutes on two cores it comes to about 81 minutes of runs, under the 95 of the limit.
+
+In the CI run before it (on 1c16cd5) the row-driver fault failed: its access run at sf, -40 C,
+sample 5 passed signoff's 30-minute limit in the operating point, which the access bench's
+power-up start has since mended (design failures).
 
 Power-down start
 ----------------

@@ -368,7 +368,10 @@ mismatch first lost cells 0.45 V under its settled 0.806 V, which puts the reten
 0.381 V there. At -40 C a few picoamperes charge the rail through the clamp with a time constant of
 100 to 200 ms, and the simulated rail still wanders by a few millivolts after 1.5 s, so the margin
 at ss and sf is not measured yet. At tt ngspice's default gmin of 1e-12 S would have pulled the
-settled rail from 1.304 to 1.155 V (``make gmin-record``).
+settled rail from 1.304 to 1.155 V (``make gmin-record``). The real-number model settles VDDA at
+1.305 V with 0.636 nA and keeps its words down to 0.13 V, the figures that the model bench fitted at
+tt from the sleep header and one column in power-down (model bench, schematic blocks and extracted
+element).
 
 The wake-up from power-down to the first correct read is given under Timing. No stored bit was
 lost across power-down and wake-up at any corner.

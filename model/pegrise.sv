@@ -24,12 +24,9 @@ module pegrise (
   parameter real offset_sigmas = 6.0;
 
   // power-down
-  // These are typed, not fitted: the clamp level is the retention bench's settled rail at tt, the
-  // current its figure at ff and 85 C, and the limit that of a sweep to 0.5 V under the rail at fs.
-  // The rail time constants are those of the budget.
-  parameter real vdda_clamp_v = 1.304;
-  parameter real retention_current_ua = 0.177;
-  parameter real retention_limit_v = 0.381;
+  // The clamp level, the retention current and the retention limit are fitted with the read path
+  // (vdda_clamp_v, retention_current_ua, retention_limit_v in the parameter file). The rail time
+  // constants below are typed from the budget, not fitted.
   parameter real vdda_on_tau_ns = 1.0;
   parameter real vdda_retention_tau_ns = 2000.0;
   parameter real vddp_trickle_tau_ns = 5.0;

@@ -11,3 +11,6 @@ parameter real wordline_ns = 0.406257;
 parameter real bitline_lag_ns = 0.0450754;
 parameter real bitline_rate_mv_per_ns = 3530.58;
 parameter real wlen_width_ns = 2.74892;
+parameter real vdda_clamp_v = 1.30472;
+parameter real retention_current_ua = 0.000635821;
+parameter real retention_limit_v = 0.13;

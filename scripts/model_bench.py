@@ -27,7 +27,8 @@ RATE_FROM_MV = 200.0
 RATE_TO_MV = 800.0
 
 PARAMETERS = ["vdd_v", "clock_gate_ns", "clock_buffer_ns", "wlen_ns", "replica_ns", "sae_chain_ns",
-              "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns"]
+              "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns",
+              "vdda_clamp_v", "retention_current_ua", "retention_limit_v"]
 
 
 class BenchError(Exception):
@@ -137,6 +138,13 @@ def read_waves(path, names):
         raise BenchError(f"{path} holds no usable waveform")
     waves = {"time": data[:, 0]}
     waves.update({name: data[:, index + 1] for index, name in enumerate(names)})
+    return waves
+
+
+def rename(waves, scale):
+    """The sweep's scale under its own name (read_waves calls every scale time)."""
+    waves = dict(waves)
+    waves[scale] = waves.pop("time")
     return waves
 
 
@@ -381,6 +389,99 @@ def worst_read(reads):
     }
 
 
+# power-down: the array rail settles where the clamp's current equals the array's leakage
+ARRAY_COLUMNS = 16
+RETENTION_STEP_V = 0.01
+RETENTION_NODES = [f"xcol.xe{element}.xc{cell}_x{node}" for element in (0, 1) for cell in range(8)
+                   for node in range(4)]
+
+
+def retained(word):
+    """The retained pattern of the power-down deck: a checkerboard down the column."""
+    return word % 2
+
+
+def retention_deck(header, netlist, vdd):
+    """The sleep header in power-down and one column on a common forced array rail, swept down from VDD.
+
+    Zero-volt sources split the rail's current into the clamp's output and the column's leakage; the
+    column's periphery sits on a discharged VDDP with its control lines low, as in power-down, and
+    its cells start from the retained pattern, which the sweep carries down from point to point.
+    """
+    nodesets = []
+    for word in range(16):
+        element, cell = divmod(word, 8)
+        high, low = ((0, 2), (1, 3)) if retained(word) else ((1, 3), (0, 2))
+        nodesets.append(".nodeset " + " ".join(
+            [f"v(xcol.xe{element}.xc{cell}_x{node})={{vdd}}" for node in high]
+            + [f"v(xcol.xe{element}.xc{cell}_x{node})=0" for node in low]))
+    saves = ["i(vclamp)", "i(vcolumn)", "i(vsupa)"] + [f"v({node})" for node in RETENTION_NODES]
+    return "\n".join([
+        "Pegrise model bench, power-down rail", f".include {header}", f".include {netlist}",
+        levels(netlist), "",
+        "vsup vdd 0 {vdd}", "vsupa vddar 0 {vdd}",
+        "* the array rail, forced and swept; vclamp and vcolumn read the two currents",
+        "vrail rail 0 {vdd}", "vclamp rail vdda_hdr 0", "vcolumn rail vdda_col 0",
+        "* array switch and periphery segments off",
+        "xhdr vdd vddar vdda_hdr vddp vdd vdd vdd vdd vdd 0 sleep_header",
+        "* one column in power-down: wordlines clamped low, periphery rail discharged",
+        "vperiphery vddp_col 0 0",
+        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 0 vdda_col vddp_col vdd 0 column"),
+        "", "* the retained pattern", *nodesets, "",
+        "* gmin of 1e-12 S across the cells' junctions would outweigh their leakage (gmin record)",
+        ".option method=gear klu gmin=1e-15",
+        ".control", "set num_threads=1",
+        # down to one step above ground, where no pattern can be told apart
+        f"dc vrail {benches.number(vdd)} {benches.number(RETENTION_STEP_V)} {benches.number(-RETENTION_STEP_V)}",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        benches.wrap("wrdata retention.txt " + " ".join(saves)), ".endc", ".end", ""])
+
+
+def holds(waves, index):
+    """Whether every cell at sweep point `index` keeps its pattern with half the rail across each pair."""
+    rail = waves["rail"][index]
+    for word in range(16):
+        element, cell = divmod(word, 8)
+        node = [waves[f"xcol.xe{element}.xc{cell}_x{n}"][index] for n in range(4)]
+        sign = 1 if retained(word) else -1
+        if min(sign * (node[0] - node[1]), sign * (node[2] - node[3])) <= rail / 2:
+            return False
+    return True
+
+
+def measure_retention(waves, columns=ARRAY_COLUMNS):
+    """Settled rail, supply current there and retention limit from the power-down sweep.
+
+    The clamp's output current rises and the array's leakage (the column's times `columns`) falls as
+    the rail is lowered, so the rail settles at their crossing, read by linear interpolation between
+    the sweep points. The limit is the lowest point of the sweep from which every cell still holds.
+    """
+    rail = np.asarray(waves["rail"], dtype=float)
+    if rail.size < 3 or np.any(np.diff(rail) >= 0):
+        raise BenchError("the power-down sweep must fall through three points or more")
+    clamp = -np.asarray(waves["clamp"], dtype=float)
+    leakage = columns * np.asarray(waves["column"], dtype=float)
+    surplus = clamp - leakage
+    above = np.nonzero((surplus[:-1] < 0) & (surplus[1:] >= 0))[0]
+    if above.size == 0:
+        raise BenchError("the clamp's current never met the array's leakage in the sweep")
+    index = above[0]
+    share = -surplus[index] / (surplus[index + 1] - surplus[index])
+    settled = rail[index] + share * (rail[index + 1] - rail[index])
+    supply = -np.asarray(waves["supply"], dtype=float)
+    current = supply[index] + share * (supply[index + 1] - supply[index])
+    if not holds(waves, index) or not holds(waves, index + 1):
+        raise BenchError(f"the pattern is lost at the settled rail of {settled:.3f} V")
+    held = [point for point in range(rail.size) if holds(waves, point)]
+    lowest = held[-1]
+    if held != list(range(lowest + 1)):
+        raise BenchError("the pattern comes back lower in the sweep after it was lost")
+    if lowest == rail.size - 1:
+        raise BenchError("no cell was lost down to the end of the sweep, so no limit was found")
+    return {"vdda_clamp_v": float(settled), "retention_current_ua": float(current) * 1e6,
+            "retention_limit_v": float(rail[lowest])}
+
+
 def slice_deck(header, netlist):
     """The access bench's slice read, with the project's levels inlined below the signoff netlist."""
     text = benches.access_bench()
@@ -495,6 +596,10 @@ def main():
         else:
             raise BenchError(f"SAE in the column run stayed {miss:.3f} ns off the timing run's")
         parameters.update(column)
+
+        spice("retention", retention_deck(header, netlist, vdd), workdir)
+        names = ["clamp", "column", "supply"] + RETENTION_NODES
+        parameters.update(measure_retention(rename(read_waves(workdir / "retention.txt", names), "rail")))
 
         params = workdir / "pegrise_params.svh"
         params.write_text(params_text(parameters, corner))

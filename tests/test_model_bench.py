@@ -252,7 +252,8 @@ def test_bench_fails_without_signoff_environment():
 PARAMETERS = {"vdd_v": 1.8, "clock_gate_ns": 0.1, "clock_buffer_ns": 0.2, "wlen_ns": 0.15,
               "replica_ns": 0.2, "sae_chain_ns": 0.5, "latch_ns": 0.45, "output_ns": 0.15,
               "wordline_ns": 0.4, "bitline_lag_ns": 0.05, "bitline_rate_mv_per_ns": 3000.0,
-              "wlen_width_ns": 2.75}
+              "wlen_width_ns": 2.75, "vdda_clamp_v": 1.3, "retention_current_ua": 0.001,
+              "retention_limit_v": 0.2}
 
 
 def test_model_access_is_the_sum_of_its_stages(tmp_path):
@@ -270,3 +271,82 @@ def test_model_flags_a_split_under_six_sigma(tmp_path):
     model = model_bench.run_model(params, tmp_path)
     assert model["model_split_mv"] == pytest.approx(75.0, abs=0.1)
     assert model["model_read_errors"] == 3
+
+
+# power-down fit
+
+def retention_sweep(lost_below=None, clamp_sign=1.0, rail=None):
+    """A made-up sweep from 1.8 to 0 V in 0.1 V steps.
+
+    The clamp gives 10 nA a volt below 1.45 V and the column leaks 1/16 nA, so with 16 columns the
+    rail settles at 1.35 V, where the supply gives the clamp's 1 nA plus 0.5 nA of its own.
+    `lost_below` maps a word to the lowest rail at which it still holds; every other word holds
+    down to 0.1 V.
+    """
+    rail = np.round(np.arange(1.8, -0.05, -0.1), 6) if rail is None else np.asarray(rail)
+    clamp = 10e-9 * (1.45 - rail)
+    waves = {"rail": rail, "clamp": -clamp_sign * clamp, "column": np.full(rail.size, 1e-9 / 16),
+             "supply": -(clamp + 0.5e-9)}
+    lost_below = {} if lost_below is None else lost_below
+    for word in range(16):
+        element, cell = divmod(word, 8)
+        floor = lost_below.get(word, 0.1)
+        held = rail >= floor - 1e-9
+        high = np.where(held, rail, rail / 2)
+        low = np.where(held, 0.0, rail / 2)
+        first, second = (high, low) if model_bench.retained(word) else (low, high)
+        for node, value in zip(range(4), (first, second, first, second)):
+            waves[f"xcol.xe{element}.xc{cell}_x{node}"] = value
+    return waves
+
+
+def test_measure_retention_known_answer():
+    fit = model_bench.measure_retention(retention_sweep())
+    assert fit["vdda_clamp_v"] == pytest.approx(1.35, abs=1e-6)
+    assert fit["retention_current_ua"] == pytest.approx(1.5e-3, rel=1e-6)
+    assert fit["retention_limit_v"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_measure_retention_scales_the_leakage_by_the_columns():
+    # half the columns halve the leakage to 0.5 nA, met by the clamp at 1.40 V
+    fit = model_bench.measure_retention(retention_sweep(), columns=8)
+    assert fit["vdda_clamp_v"] == pytest.approx(1.40, abs=1e-6)
+
+
+@pytest.mark.parametrize("lost", [{0: 0.5, 5: 0.3}, {0: 0.3, 5: 0.5}])
+def test_measure_retention_limit_is_the_first_cell_lost_in_either_order(lost):
+    fit = model_bench.measure_retention(retention_sweep(lost))
+    assert fit["retention_limit_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_measure_retention_fails_on_a_swapped_clamp_current():
+    with pytest.raises(BenchError, match="never met"):
+        model_bench.measure_retention(retention_sweep(clamp_sign=-1.0))
+
+
+def test_measure_retention_fails_when_the_pattern_is_lost_at_the_rail():
+    with pytest.raises(BenchError, match="lost at the settled rail"):
+        model_bench.measure_retention(retention_sweep({3: 1.5}))
+
+
+def test_measure_retention_fails_without_a_loss():
+    waves = retention_sweep(rail=np.round(np.arange(1.8, 0.95, -0.1), 6))
+    with pytest.raises(BenchError, match="no cell was lost"):
+        model_bench.measure_retention(waves)
+
+
+def test_measure_retention_fails_on_a_rising_sweep():
+    waves = retention_sweep()
+    waves = {name: values[::-1] for name, values in waves.items()}
+    with pytest.raises(BenchError, match="must fall"):
+        model_bench.measure_retention(waves)
+
+
+def test_retention_deck_holds_the_pattern_it_checks(monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
+    deck = model_bench.retention_deck("header.spice", "netlist.spice", 1.8)
+    assert deck.count(".nodeset ") == 16
+    # word 1 is a retained 1: x0 and x2 high
+    assert ".nodeset v(xcol.xe0.xc1_x0)={vdd} v(xcol.xe0.xc1_x2)={vdd} v(xcol.xe0.xc1_x1)=0" in deck
+    assert "dc vrail 1.8 0.01 -0.01" in deck
+    assert "gmin=1e-15" in deck
