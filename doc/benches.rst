@@ -124,8 +124,8 @@ wordline crosses half supply 0.406 ns after WLEN, the bitline leaves its prechar
 and falls at 3.53 V/ns. The whole bench took 97 CPU seconds under ``signoff sim`` (user and
 system time), of which 95 s were the ngspice runs.
 
-With the planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um) the same bench on a
-patched copy gave a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
+A planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um), since dropped from the fault list
+for its cost (below), gave on the same bench on a patched copy a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
 a read error, against 75 mV in the slice. The access bench on a patched copy at ss gave a smallest
 split of 1.8 mV without mismatch, which fails the sense-split row. In a ``signoff run --only
 faults`` on the development machine the fault's own rerun of that row (24 access runs at ss and sf,
@@ -229,11 +229,10 @@ drivers and loads included.
 
 The planted faults rerun their rows at every corner of the row: the write-driver fault and the
 pulse-delay fault rerun the write bench six times each, the layout fault redraws the element and
-reruns dmin once, the row-driver fault renetlists the row driver and reruns the access bench 24
-times, and the sequencer fault resynthesises the gate netlist and reruns the sequencer bench once.
-In the ``signoff run --only faults`` above, five runs at a time, the row-driver fault's 24 access
-runs took 25 to 105 s each, 1,493 s in all, the slowest being ss at -40 C sample 4; the runs at a
-split under 1 mV took no longer than the others.
+reruns dmin once, and the sequencer fault resynthesises the gate netlist and reruns the sequencer
+bench once. The row-driver fault reran the access bench 24 times: in the ``signoff run --only
+faults`` above, five runs at a time, its runs took 25 to 105 s each, 1,493 s in all, and the run
+with the smallest split, 0.298 mV at ss and -40 C sample 6, took 67 s.
 
 A run of the macro takes about 3.9 GB in ngspice (3.93 GB in the array run at tt), so
 ``make test`` runs one bench at a time for each 4.8 GB of memory, and at most one for each core.
@@ -251,6 +250,23 @@ minutes on two cores it comes to about 81 minutes of runs, under the 95 of the l
 In the CI run before it (on 1c16cd5) the row-driver fault failed: its access run at sf, -40 C,
 sample 5 passed signoff's 30-minute limit in the operating point, which the access bench's
 power-up start has since mended (design failures).
+
+The next CI run, on c6c19d4, which added only the model bench's power-down deck (about 20 CPU
+seconds), was green but took 3,615 s of wall time and 195 CPU minutes, over the budget: each bench
+ran 10 to 33% slower than on a8b3f76 on the same machine (march 67.9 minutes of summed run time,
+wakeup 35.2, access 20.6, retention 23.4, array 18.5, the row-driver fault 35.5). The sign-off runs
+were therefore cut:
+
+- The row-driver fault is dropped from the fault list. It was caught in both green runs, but its
+  24 access runs were a sixth of the summed run time, and the pulse-delay fault, at 12 write runs,
+  now stands for a circuit slip that moves a figure of the model. The sense-split row has no
+  planted fault of its own.
+- The march and wakeup runs take a 1 ns step limit instead of 200 ps. In ``signoff sim`` at tt
+  against the unchanged bench, run side by side, the march went from 605 to 551 CPU seconds with
+  0 errors in both, and the wakeup from 381 to 339 s with the same figures (wake-up 101.336 ns,
+  peak supply current 9.663 against 9.666 mA, droop 24.27 mV, no data errors). A 500 ps limit on
+  the access bench saved 13% but moved the split at SAE of a sample by 19 mV, so the access bench
+  keeps 100 ps.
 
 Power-down start
 ----------------

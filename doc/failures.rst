@@ -282,6 +282,16 @@ were unchanged (2.542 ns and 424.3 mV worst at ss, as before). The six runs of t
 at sf and -40 C took 41 s of wall time together, with splits of 6.5 to 22.2 mV, which fails the
 sense-split row as planted.
 
+CI over the CPU budget
+----------------------
+
+The CI run on c6c19d4 was green but took 195 CPU minutes against the budget's 170, where the run on
+a8b3f76, on the same machine and with the same benches but for 20 CPU seconds
+of the model bench, had taken 161. Each bench's summed run time was 10 to 33% longer. A budget
+met with 5% to spare did not survive the machine's own spread. The row-driver fault, a sixth of
+the summed run time, is dropped from the fault list, and the march and wakeup benches step at up
+to 1 ns instead of 200 ps, with the figures at tt unchanged (the bench notes give both runs).
+
 Sense offset biased at ss
 -------------------------
 

@@ -344,6 +344,9 @@ def march_elements():
                 yield word, True, value[1]
 
 
+MARCH_STEP_LIMIT = "1n"
+
+
 def march_bench():
     bench = Bench(slice_top=True)
     first = wakeup_sequence(bench)
@@ -354,8 +357,10 @@ def march_bench():
     edges = edge + 1
     bench.clock(edges)
     stop = edge_time(edges)
+    # A 1 ns step limit: at 200 ps the limit alone forced 17,000 of the run's 32,000 time points
+    # through the idle parts of its 3.4 us, and every edge is still stepped by the error control.
     control = "\n".join([
-        *opening(bench, stop, "200p", first),
+        *opening(bench, stop, MARCH_STEP_LIMIT, first),
         *bench.read_checks(),
         "if ready_at_first < half",
         "  echo \"READY was low at the first access\"",
@@ -409,6 +414,10 @@ def array_bench():
                       extra_saves=["i(vsup)"], options=[".option method=gear klu"])
 
 
+# step limit of the wake-up run; the error control still steps every edge and the inrush
+WAKEUP_STEP_LIMIT = "1n"
+
+
 def wakeup_bench():
     """Power-down operating point, release 0.5 ns after an edge, first read, one write and read back."""
     bench = Bench(slice_top=False)
@@ -435,7 +444,7 @@ def wakeup_bench():
     first_bits = bench.reads[0][2]
     rising = [q for q, value in zip(bench.q_pins, first_bits) if value]
     control = [
-        f"tran 20p {number(stop)} 0 200p uic",
+        f"tran 20p {number(stop)} 0 {WAKEUP_STEP_LIMIT} uic",
         "let supply = v(vbench)[0]", "let half = supply / 2",
         f"meas tran vdda_release find v(xdut.vdda) at={number(release)}",
         "let release_errors = 0",
