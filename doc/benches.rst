@@ -268,6 +268,13 @@ were therefore cut:
   the access bench saved 13% but moved the split at SAE of a sample by 19 mV, so the access bench
   keeps 100 ps.
 
+With those cuts the CI run on 3156562 (fresh clone, empty HOME) was green in 2,120 s of wall time
+and 147 CPU minutes for the whole run, within the budget's 170. Its summed run times were 19.1
+minutes for access, 16.4 for array, 50.3 for march, 21.3 for retention, 1.8 for strike, 28.6 for
+wakeup and 1.6 for write, and the four faults took 73 s (the write-driver and pulse-delay faults'
+write runs 2.2 and 2.0 minutes of summed run time). On two cores 147 CPU minutes come to about 74
+minutes of runs, under the 95 of the limit; on 8 cores the run is 35 minutes against the aim of 30.
+
 Power-down start
 ----------------
 
