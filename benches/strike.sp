@@ -38,22 +38,22 @@ xdrv_clamp clamp_src 0 0 vdd vdd wl_clamp sky130_fd_sc_hd__buf_2
 xdrv_pre pre_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
 
 * stored pattern
-* checkerboard, the struck cell xc3 holding the stored state of the run
-.ic v(xe.xc0.x0)={(1-state)*vdd} v(xe.xc0.x1)={state*vdd} v(xe.xc0.x2)={(1-state)*vdd} v(xe.xc0.x3)={state*vdd}
-.ic v(xe.xc1.x0)={state*vdd} v(xe.xc1.x1)={(1-state)*vdd} v(xe.xc1.x2)={state*vdd} v(xe.xc1.x3)={(1-state)*vdd}
-.ic v(xe.xc2.x0)={(1-state)*vdd} v(xe.xc2.x1)={state*vdd} v(xe.xc2.x2)={(1-state)*vdd} v(xe.xc2.x3)={state*vdd}
-.ic v(xe.xc3.x0)={state*vdd} v(xe.xc3.x1)={(1-state)*vdd} v(xe.xc3.x2)={state*vdd} v(xe.xc3.x3)={(1-state)*vdd}
-.ic v(xe.xc4.x0)={(1-state)*vdd} v(xe.xc4.x1)={state*vdd} v(xe.xc4.x2)={(1-state)*vdd} v(xe.xc4.x3)={state*vdd}
-.ic v(xe.xc5.x0)={state*vdd} v(xe.xc5.x1)={(1-state)*vdd} v(xe.xc5.x2)={state*vdd} v(xe.xc5.x3)={(1-state)*vdd}
-.ic v(xe.xc6.x0)={(1-state)*vdd} v(xe.xc6.x1)={state*vdd} v(xe.xc6.x2)={(1-state)*vdd} v(xe.xc6.x3)={state*vdd}
-.ic v(xe.xc7.x0)={state*vdd} v(xe.xc7.x1)={(1-state)*vdd} v(xe.xc7.x2)={state*vdd} v(xe.xc7.x3)={(1-state)*vdd}
+* checkerboard, the struck cell xc4 holding the stored state of the run
+.ic v(xe.xc0.x0)={state*vdd} v(xe.xc0.x1)={(1-state)*vdd} v(xe.xc0.x2)={state*vdd} v(xe.xc0.x3)={(1-state)*vdd}
+.ic v(xe.xc1.x0)={(1-state)*vdd} v(xe.xc1.x1)={state*vdd} v(xe.xc1.x2)={(1-state)*vdd} v(xe.xc1.x3)={state*vdd}
+.ic v(xe.xc2.x0)={state*vdd} v(xe.xc2.x1)={(1-state)*vdd} v(xe.xc2.x2)={state*vdd} v(xe.xc2.x3)={(1-state)*vdd}
+.ic v(xe.xc3.x0)={(1-state)*vdd} v(xe.xc3.x1)={state*vdd} v(xe.xc3.x2)={(1-state)*vdd} v(xe.xc3.x3)={state*vdd}
+.ic v(xe.xc4.x0)={state*vdd} v(xe.xc4.x1)={(1-state)*vdd} v(xe.xc4.x2)={state*vdd} v(xe.xc4.x3)={(1-state)*vdd}
+.ic v(xe.xc5.x0)={(1-state)*vdd} v(xe.xc5.x1)={state*vdd} v(xe.xc5.x2)={(1-state)*vdd} v(xe.xc5.x3)={state*vdd}
+.ic v(xe.xc6.x0)={state*vdd} v(xe.xc6.x1)={(1-state)*vdd} v(xe.xc6.x2)={state*vdd} v(xe.xc6.x3)={(1-state)*vdd}
+.ic v(xe.xc7.x0)={(1-state)*vdd} v(xe.xc7.x1)={state*vdd} v(xe.xc7.x2)={(1-state)*vdd} v(xe.xc7.x3)={state*vdd}
 
-* strikes on xc3, one node every 25 ns
+* strikes on xc4, the cell with the least extracted storage-node capacitance, one node every 25 ns
 * each current pulls its node toward the other rail, 150 fC with 10 ps rise and 200 ps fall
-ix0 0 xe.xc3.x0 exp(0 {(1-2*state)*peak} 2n 10p 2n 200p)
-ix1 0 xe.xc3.x1 exp(0 {(2*state-1)*peak} 27n 10p 27n 200p)
-ix2 0 xe.xc3.x2 exp(0 {(1-2*state)*peak} 52n 10p 52n 200p)
-ix3 0 xe.xc3.x3 exp(0 {(2*state-1)*peak} 77n 10p 77n 200p)
+ix0 0 xe.xc4.x0 exp(0 {(1-2*state)*peak} 2n 10p 2n 200p)
+ix1 0 xe.xc4.x1 exp(0 {(2*state-1)*peak} 27n 10p 27n 200p)
+ix2 0 xe.xc4.x2 exp(0 {(1-2*state)*peak} 52n 10p 52n 200p)
+ix3 0 xe.xc4.x3 exp(0 {(2*state-1)*peak} 77n 10p 77n 200p)
 
 .control
 set num_threads=1
@@ -62,7 +62,7 @@ set upsets = 0
 foreach state 1 0
   alterparam state=$state
   reset
-  save v(vdd) v(xe.xc3.x0) v(xe.xc3.x1) v(xe.xc3.x2) v(xe.xc3.x3)
+  save v(vdd) v(xe.xc4.x0) v(xe.xc4.x1) v(xe.xc4.x2) v(xe.xc4.x3)
   tran 5p 100n 0 10p
 
   * windows are cut from the time vector because .meas prints every result as a figure
@@ -77,7 +77,7 @@ foreach state 1 0
     let settled = (time ge stop - 1n) * (time le stop)
 
     * struck node swing
-    let wave = v(xe.xc3.$node)
+    let wave = v(xe.xc4.$node)
     let top = vecmax(wave*window - 1e9*(1 - window))
     let bottom = -vecmax(-wave*window - 1e9*(1 - window))
     let swing = top - bottom
@@ -97,7 +97,7 @@ foreach state 1 0
     let j = 0
     let parity = $state
     foreach other x0 x1 x2 x3
-      let wave = v(xe.xc3.$other)
+      let wave = v(xe.xc4.$other)
       if j ne k
         let top = vecmax(wave*window - 1e9*(1 - window))
         let bottom = -vecmax(-wave*window - 1e9*(1 - window))

@@ -68,12 +68,13 @@ def test_empty_or_missing_netlist_fails(tmp_path):
     assert node_capacitance.main([str(tmp_path / "absent.spice")]) == 1
 
 
-def test_struck_cell_has_least_capacitance(tmp_path):
-    """The element's strike bench must strike the cell that the present layout loads least."""
+@pytest.mark.parametrize("deck", ["element_strike.sp", "strike.sp"])
+def test_struck_cell_has_least_capacitance(deck):
+    """Both strike benches must strike the cell that the present layout loads least."""
     subprocess.run(["signoff", "extract", "signoff/element.toml", "element"], cwd=ROOT, check=True)
     extracted = ROOT / "build/extracted/element.spice"
     cells = node_capacitance.cell_capacitance(node_capacitance.net_capacitance(extracted.read_text()))
-    bench = (ROOT / "benches/element_strike.sp").read_text()
+    bench = (ROOT / "benches" / deck).read_text()
     struck = set(re.findall(r"(?m)^i\w+\s+0\s+xe\.xc(\d+)\.x[0-3]\s", bench))
     assert len(re.findall(r"(?m)^i\w+\s+0\s+xe\.xc\d+\.x[0-3]\s", bench)) == 4
     assert struck == {str(node_capacitance.least(cells))}
