@@ -10,7 +10,6 @@ EDGE = 100e-12
 LAUNCH = 0.5e-9
 SAMPLE = 18e-9
 FIRST_EDGE = 10e-9
-RETENTION_GUESS = 0.4
 WORDS = 16
 BITS = 16
 
@@ -55,7 +54,7 @@ class Stimulus:
     def start(self, pin, level):
         self.changes[pin] = [(0.0, level)]
 
-    def pwl(self, pin):
+    def pwl(self, pin, delay=None):
         points = []
         level = None
         for time, new in sorted(self.changes[pin]):
@@ -65,7 +64,7 @@ class Stimulus:
                 points += [(time, level), (time + EDGE, new)]
             level = new
         text = " ".join(f"{number(t)} {'{vdd}' if v else 0}" for t, v in points)
-        return wrap(f"v{pin}_src {pin}_src 0 pwl({text})")
+        return wrap(f"v{pin}_src {pin}_src 0 pwl({text})" + (f" td={{{delay}}}" if delay else ""))
 
 
 def wrap(line, width=100):
@@ -149,8 +148,12 @@ class Bench:
         lines += [wrap(f"xdut {ports} {top}")]
 
         lines += ["", "* input drivers, 100 ps edges through the kit's buffer"]
+        delay = None
+        if retained is not None:
+            delay = "stimulus_delay"
+            lines += ["* the stimulus waits while the balance passes run", f".param {delay}=0"]
         for pin in self.pins:
-            lines.append(self.stimulus.pwl(pin))
+            lines.append(self.stimulus.pwl(pin, delay))
             lines.append(f"xdrv_{pin} {pin}_src 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2")
 
         lines += ["", "* output loads"]
@@ -166,12 +169,15 @@ class Bench:
         if retained is not None:
             lines += ["", "* retained data",
                       "* The run starts from this state with uic, the periphery rail at ground, where its discharge",
-                      "* device holds it, and the array rail below its retention level, so that the rail rises and",
-                      "* the clamp current read from it bounds the settled current from above. An operating point",
-                      "* with every cell held by .ic or .nodeset ran past ten minutes, and without them all 256",
-                      "* cells settle at their metastable point."]
-            lines += [f".ic v(xdut.vdda)={{vdd*{RETENTION_GUESS}}} v(xdut.vddp)=0"]
-            lines += self.cell_conditions(".ic", retained, high=f"{{vdd*{RETENTION_GUESS}}}")
+                      "* device holds it, and the array rail and every high cell node at the settled retention",
+                      "* level, which the balance passes find first on a forced rail. An operating point with every",
+                      "* cell held by .ic or .nodeset ran past ten minutes, and without them all 256 cells settle",
+                      "* at their metastable point.",
+                      ".param retention_start=0.5",
+                      ".ic v(xdut.vdda)={retention_start} v(xdut.vddp)=0",
+                      *self.cell_conditions(".ic", retained, high="{retention_start}"),
+                      "", "* rail forcing source for the balance, left at 1 Tohm in the wake-up",
+                      *balance_source("xdut.vdda")]
 
         saves = ["v(clk)", "v(ready)", "v(vbench)"] + [f"v({q})" for q in self.q_pins] + list(extra_saves)
         if save_cells:
@@ -444,6 +450,16 @@ def wakeup_bench():
     first_bits = bench.reads[0][2]
     rising = [q for q, value in zip(bench.q_pins, first_bits) if value]
     control = [
+        # retention level on a forced rail, with the stimulus held back
+        "alterparam stimulus_delay = 1",
+        *balance_checks(),
+        "set start_v = \"$&balance_v\"",
+        "echo \"retention_start_v = $start_v\"",
+        "if $start_v > 0",
+        "alterparam retention_start = $start_v",
+        "alterparam stimulus_delay = 0",
+        "reset",
+        f"alter rbalance = {RETENTION_OFF:g}",
         f"tran 20p {number(stop)} 0 {WAKEUP_STEP_LIMIT} uic",
         "let supply = v(vbench)[0]", "let half = supply / 2",
         f"meas tran vdda_release find v(xdut.vdda) at={number(release)}",
@@ -493,10 +509,15 @@ def wakeup_bench():
         "echo \"state_errors = $&state_errors\"",
         "echo \"data_errors = $&data_errors\"",
         "echo \"wakeup_ns = $&wakeup_ns\"",
+        "else",
+        "echo \"no retention level was found on the forced rail, so the wake-up was not run\"",
+        "echo \"data_errors = 1000\"",
+        f"echo \"wakeup_ns = {number((stop - release) * 1e9)}\"",
+        "end",
     ]
     return bench.deck("Pegrise wake-up from power-down, macro", stop, control="\n".join(control),
                       supply_inductance=True, retained=pattern, save_cells=True,
-                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "v(vdd)", "i(vsup)"],
+                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "v(vdd)", "i(vsup)", "i(vbalance)"],
                       options=[".option method=gear gmin=1e-15 klu"])
 
 
@@ -518,6 +539,8 @@ RETENTION_DWELL = 2e-3
 RETENTION_RESTORE = 2e-3
 RETENTION_LEAD = 20e-6
 UNSET = -1e9
+# a bench source's series resistance while it is left out
+RETENTION_OFF = 1e12
 
 
 def settling_checks(node, times, tolerance_mv, name):
@@ -644,21 +667,154 @@ def start_estimate(bands, name, supply):
     return temperature_bands(bands, name, lambda share, offset: f"{share:g} * {supply} - {offset:g}")
 
 
-def retention_bench(gmin=1e-15, sweep=True):
-    """Power-down state with the retained pattern: the settled array and clamp current and array rail, then the
-    data-retention limit from a stepped array rail in a second transient from the same start."""
-    bench = Bench(slice_top=False)
-    bench.stimulus.start("pd", 1)
-    pattern = checkerboard
-    # the first run's length and its settling samples are set in the control section
-    samples = ("$&settle_0", "$&settle_1", "$&first_run")
-    steps = retention_steps(-RETENTION_STEP, -RETENTION_DEPTH, RETENTION_STEP, RETENTION_LEAD, RETENTION_RAMP,
-                            RETENTION_DWELL, RETENTION_RESTORE)
-    sweep_stop = steps[-1][2] + RETENTION_RAMP
-    rail = "v(xdut.vdda)"
-    nodes = retention_nodes(bench, pattern)
+# Forced-rail balance of the power-down state. A bench source forces VDDA through 10 ohm in a
+# staircase of levels, and the current it delivers is read once the cells have followed each level.
+# Above the settled rail the array draws more than the clamp and the open switch give, below it
+# less, so the settled rail is where the delivered current crosses zero. The first pass finds the
+# bracketing pair of a coarse staircase, and the second spans that pair in eighths.
+BALANCE_COARSE = (1.45, 0.1)
+BALANCE_LEVELS = 9
+BALANCE_RAMP = 5e-6
+# the first level also carries the start from uic, so it is held longer
+BALANCE_FIRST_DWELL = 400e-6
+# at -40 C the delivered current still moves by about 1 pA 40 us into a level and by under 0.1 pA
+# between 100 and 150 us
+BALANCE_DWELL = 200e-6
+BALANCE_READS = (0.5, 0.75)
+# the two reads of a bracketing level must agree within this current and share of the clamp's
+BALANCE_SETTLE_A = 0.5e-12
+BALANCE_SETTLE_SHARE = 0.01
+BALANCE_RESISTANCE = 10
 
-    control = [
+
+def balance_times(levels=BALANCE_LEVELS):
+    """Start and end of each level of the staircase; level k is reached by a ramp that starts where k-1 ends."""
+    spans, start = [], 0.0
+    for index in range(levels):
+        end = start + (BALANCE_FIRST_DWELL if index == 0 else BALANCE_DWELL)
+        spans.append((start, end))
+        start = end + BALANCE_RAMP
+    return spans
+
+
+def balance_source(node, spans=None):
+    """Netlist lines of the forcing source: level k is {balance_top - k * balance_step}."""
+    spans = spans or balance_times()
+    text = " ".join(f"{number(time)} {{balance_top-{index}*balance_step}}"
+                    for index, span in enumerate(spans) for time in span)
+    return [f".param balance_top={BALANCE_COARSE[0]:g} balance_step={BALANCE_COARSE[1]:g}",
+            wrap(f"vbalance balance 0 pwl({text})"),
+            f"rbalance balance {node} {BALANCE_RESISTANCE}"]
+
+
+def balance_pass(name, top, step, spans, header=None, lost=None):
+    """Control lines of one pass: the staircase from `top` down by `step`, with the delivered current read
+    twice in every level into NAME_early and NAME_late, the header's supply current (a branch current
+    delivered into the header, or None) into NAME_header and the count of lost nodes into NAME_lost."""
+    early, late = ([start + share * (end - start) for start, end in spans] for share in BALANCE_READS)
+    stop = spans[-1][1]
+    lines = [
+        f"alterparam balance_top = {top}",
+        f"alterparam balance_step = {step}",
+        f"alterparam retention_start = {top}",
+        "reset",
+        f"tran 1n {number(stop)} 0 {number(BALANCE_DWELL / 10)} uic",
+        "compose balance_early values " + " ".join(number(time) for time in early),
+        "compose balance_late values " + " ".join(number(time) for time in late),
+        f"let {name}_early = vector({len(spans)})",
+        f"let {name}_late = vector({len(spans)})",
+        f"let {name}_header = vector({len(spans)})",
+        f"let {name}_lost = vector({len(spans)})",
+    ]
+    if lost is not None:
+        lines += lost
+    lines += [
+        "let k = 0",
+        f"while k < {len(spans)}",
+        "  let at = balance_early[k]",
+        f"  meas tran {name}_early$&k find i(vbalance) at=$&at",
+        f"  let {name}_early[k] = -{name}_early$&k",
+        "  let at = balance_late[k]",
+        f"  meas tran {name}_late$&k find i(vbalance) at=$&at",
+        f"  let {name}_late[k] = -{name}_late$&k",
+    ]
+    if header is not None:
+        lines += [f"  meas tran {name}_header$&k find {header} at=$&at",
+                  f"  let {name}_header[k] = -{name}_header$&k"]
+    if lost is not None:
+        lines += [f"  meas tran {name}_lost$&k find lost at=$&at",
+                  f"  let {name}_lost[k] = {name}_lost$&k"]
+    lines += ["  let k = k + 1", "end"]
+    return lines
+
+
+def balance_bracket(name, levels):
+    """Control lines setting NAME_at to the first level whose late current is positive while the next one's is
+    not, or -1."""
+    return [
+        f"let {name}_at = -1",
+        "let k = 0",
+        f"while k < {levels - 1}",
+        f"  if ({name}_at < 0) & ({name}_late[k] > 0) & ({name}_late[k + 1] <= 0)",
+        f"    let {name}_at = k",
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+
+
+def balance_checks(header=None, lost=None, levels=BALANCE_LEVELS):
+    """Control lines of both passes. They set balance_v to the settled rail (-1 where no crossing was found or
+    a bracketing level had not settled), balance_header to the header's supply current there, balance_lost to
+    the nodes lost at the bracketing levels and balance_settle_pa to the larger change between their reads.
+
+    Vectors made before a transient are left in its predecessor's plot, so what the second pass needs
+    is carried in shell variables."""
+    spans = balance_times(levels)
+    top, step = BALANCE_COARSE
+    fine = step / (levels - 1)
+    return [
+        *balance_pass("coarse", top, step, spans, header), *balance_bracket("coarse", levels),
+        f"let fine_top = {top} - coarse_at * {step}",
+        "if coarse_at < 0",
+        f"  echo \"the delivered current did not cross zero between {top:g} and "
+        f"{top - (levels - 1) * step:g} V\"",
+        "end",
+        "set coarse_at = \"$&coarse_at\"",
+        "set fine_top = \"$&fine_top\"",
+        "if $coarse_at >= 0",
+        *["  " + line for line in balance_pass("fine", "$fine_top", f"{fine:g}", spans, header, lost)],
+        *["  " + line for line in balance_bracket("fine", levels)],
+        "end",
+        "let balance_v = -1", "let balance_header = 0", "let balance_lost = 0", "let balance_settle_pa = 1e6",
+        "if $coarse_at >= 0",
+        "  if fine_at < 0",
+        "    echo \"the delivered current did not cross zero in the second pass\"",
+        "  else",
+        "    let upper = fine_late[fine_at]",
+        "    let lower = fine_late[fine_at + 1]",
+        "    let share = upper / (upper - lower)",
+        f"    let balance_v = $fine_top - (fine_at + share) * {fine:g}",
+        "    let balance_header = fine_header[fine_at] + share * (fine_header[fine_at + 1] - fine_header[fine_at])",
+        "    let balance_lost = fine_lost[fine_at] + fine_lost[fine_at + 1]",
+        "    let moved = max(abs(fine_late[fine_at] - fine_early[fine_at]), "
+        "abs(fine_late[fine_at + 1] - fine_early[fine_at + 1]))",
+        "    let balance_settle_pa = moved * 1e12",
+        f"    if moved > {BALANCE_SETTLE_A:g} + {BALANCE_SETTLE_SHARE:g} * abs(balance_header)",
+        "      echo \"the delivered current had not settled at the levels about the balance\"",
+        "      let balance_v = -1",
+        "    end",
+        "  end",
+        "end",
+    ]
+
+
+def free_rail_checks(rail, nodes):
+    """Control lines of the free-rail start: the rail left to the clamp from a hand estimate for the corner's
+    temperature, sampled late and extrapolated as an exponential. Kept for the record that compares it with
+    the balance."""
+    samples = ("$&settle_0", "$&settle_1", "$&first_run")
+    return [
         # the start level is set from the corner's temperature, which ngspice gives the control section alone
         *start_estimate(RETENTION_START, "start", "@vsup[dc]"),
         "alterparam retention_start = $&start",
@@ -667,8 +823,8 @@ def retention_bench(gmin=1e-15, sweep=True):
         "let settle_1 = first_run * 0.8",
         "let first_tmax = first_run / 40",
         "reset",
+        f"alter rbalance = {RETENTION_OFF:g}",
         "tran 1n $&first_run 0 $&first_tmax uic",
-        "let supply = v(vbench)[0]",
         *settling_checks(rail, samples, SETTLE_TOLERANCE_MV, "vdda"),
         f"let array_now = {UNSET}", "meas tran array_now find i(vsupa) at=$&first_run",
         f"let periphery_now = {UNSET}", "meas tran periphery_now find i(vsup) at=$&first_run",
@@ -687,36 +843,83 @@ def retention_bench(gmin=1e-15, sweep=True):
         f"  echo \"the array rail had not settled within {SETTLE_TOLERANCE_MV:g} mV\"",
         "  let current_ua = 1000",
         "end",
+        "let valid = vdda_settled",
+        "echo \"start_v = $&start\"",
+        "echo \"vdda_final_v = $&vdda_final\"",
+        "echo \"vdda_settle_mv = $&vdda_settle_mv\"",
+    ]
+
+
+def balance_rail_checks(rail, nodes):
+    """Control lines of the balance start: the settled rail, the array and clamp current and the periphery's
+    current read where the forced rail's delivered current crosses zero."""
+    return [
+        *balance_checks(header="i(vsupa)", lost=lost_nodes(nodes, rail, "lost")),
+        "let vdda_v = balance_v",
+        "let current_ua = balance_header * 1e6",
+        "let hold_errors = balance_lost",
+        "let periphery_ua = 1000",
+        f"let vddp_v = {UNSET}",
+        "let valid = 1",
+        "if balance_v < 0",
+        "  let current_ua = 1000",
+        "  let valid = 0",
+        "else",
+        "  let at = balance_late[fine_at]",
+        "  meas tran periphery_now find i(vsup) at=$&at",
+        "  meas tran vddp_v find v(xdut.vddp) at=$&at",
+        "  let periphery_ua = -periphery_now * 1e6",
+        "end",
+        "echo \"balance_settle_pa = $&balance_settle_pa\"",
+    ]
+
+
+def complement(word, bit):
+    return 1 - checkerboard(word, bit)
+
+
+def retention_bench(gmin=1e-15, sweep=True, rail_start="balance", pattern=checkerboard, depth=RETENTION_DEPTH):
+    """Power-down state with the retained pattern: the settled array rail with the array and clamp current
+    there, then the data-retention limit from a stepped array rail in a later transient from the same state,
+    down to `depth` under the settled rail. The settled rail is the balance on a forced rail, or with
+    rail_start="free" the free rail's approach."""
+    bench = Bench(slice_top=False)
+    bench.stimulus.start("pd", 1)
+    steps = retention_steps(-RETENTION_STEP, -depth, RETENTION_STEP, RETENTION_LEAD, RETENTION_RAMP,
+                            RETENTION_DWELL, RETENTION_RESTORE)
+    sweep_stop = steps[-1][2] + RETENTION_RAMP
+    rail = "v(xdut.vdda)"
+    nodes = retention_nodes(bench, pattern)
+    first = {"balance": balance_rail_checks, "free": free_rail_checks}[rail_start]
+
+    control = [
+        *first(rail, nodes),
         "if hold_errors > 0",
         "  echo \"the power-down state did not hold the retained pattern\"",
         "  let current_ua = 1000",
+        "  let valid = 0",
         "end",
-        "echo \"start_v = $&start\"",
         "echo \"hold_errors = $&hold_errors\"",
         "echo \"vdda_v = $&vdda_v\"",
-        "echo \"vdda_final_v = $&vdda_final\"",
-        "echo \"vdda_settle_mv = $&vdda_settle_mv\"",
         "echo \"vddp_v = $&vddp_v\"",
         "echo \"periphery_ua = $&periphery_ua\"",
         "echo \"current_ua = $&current_ua\"",
         "set first_vdda = \"$&vdda_v\"",
-        "let valid = vdda_settled",
-        "if hold_errors > 0",
-        "  let valid = 0",
-        "end",
         "set first_valid = \"$&valid\"",
     ]
     if sweep:
         control += [
-            # second transient, the rail stepped down from its settled level by a bench source
+            # the rail stepped down from its settled level by a bench source
             "let margin_v = -1",
             "let limit_v = -1",
             "let first_loss_v = 0",
             "let lost_at_first_loss = 0",
             "if $first_valid > 0",
             "alterparam sweep_top = $first_vdda",
+            "alterparam retention_start = $first_vdda",
             "reset",
-            "alter rstep = 10",
+            f"alter rbalance = {RETENTION_OFF:g}",
+            f"alter rstep = {BALANCE_RESISTANCE}",
             f"tran 1n {number(sweep_stop)} 0 {number(RETENTION_DWELL / 4)} uic",
             *lost_nodes(nodes, rail, "lost"),
             *limit_checks(steps, "lost", rail),
@@ -727,7 +930,7 @@ def retention_bench(gmin=1e-15, sweep=True):
             "  let margin_v = -1",
             "end",
             "if losing < 1",
-            f"  echo \"no cell was lost down to {RETENTION_DEPTH:g} V under the settled rail, so the margin is a bound "
+            f"  echo \"no cell was lost down to {depth:g} V under the settled rail, so the margin is a bound "
             "from below\"",
             "end",
             "if unread > 0",
@@ -745,7 +948,7 @@ def retention_bench(gmin=1e-15, sweep=True):
     deck = bench.deck("Pegrise retention current and data-retention limit, macro in power-down",
                       max(length for _, length in RETENTION_FIRST_RUN),
                       control="\n".join(control), separate_array_supply=True, save_cells=True,
-                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)"],
+                      extra_saves=["v(xdut.vdda)", "v(xdut.vddp)", "i(vsup)", "i(vsupa)", "i(vbalance)"],
                       # KLU's solutions of this matrix, with conductances from 1e-15 S up, carried millivolt noise on
                       # the sequencer's nodes that held some runs to nanosecond steps, so the default solver is used
                       options=[f".option method=gear gmin={gmin:g} rshunt=1e15"])
@@ -754,15 +957,17 @@ def retention_bench(gmin=1e-15, sweep=True):
         "", "* power-down start",
         "* The run starts with uic from this state, because the operating point of the whole macro is out",
         "* of reach. The periphery rail is at ground, where its discharge device holds it, and the array",
-        "* rail and every high cell node at a hand estimate of the settled rail, set in the control section.",
+        "* rail and every high cell node at the first level of the transient, set in the control section.",
         ".param retention_start=0.5",
         ".param sweep_top=0.5",
         f".ic v(xdut.vdda)={high} v(xdut.vddp)=0",
         *bench.cell_conditions(".ic", pattern, high=high),
-        "", "* rail stepping source, held off at 1 Tohm in the first transient",
+        "", "* rail forcing source for the balance",
+        *balance_source("xdut.vdda"),
+        "", "* rail stepping source for the retention limit, held off at 1 Tohm until the sweep",
         step_source("vstep", "step", steps, RETENTION_RAMP, RETENTION_DWELL, "{sweep_top}", initial=high,
                     base="sweep_top"),
-        "rstep step xdut.vdda 1e12",
+        f"rstep step xdut.vdda {RETENTION_OFF:g}",
     ]
     marker = "\n\n.save "
     head, tail = deck.split(marker, 1)
