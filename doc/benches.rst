@@ -47,7 +47,10 @@ split under 90 mV (six offset sigmas of 15 mV) makes the read return X. READY, t
 the internal clock come from ``rtl/sequencer.sv`` with the kit's Verilog model of the clock-gating
 cell, and VDDA and VDDP follow the switch states. In power-down VDDA settles at the fitted clamp
 level, the array and clamp draw the fitted retention current, and every word turns to X if VDDA falls
-under the fitted retention limit. The rail time constants are typed from the budget, not fitted.
+under the fitted retention limit. The rails move as exponentials with fitted time constants. VDDA
+closes onto VDD through the array switch with one and moves onto the clamp level in power-down with
+another. VDDP charges with the trickle segment's time constant scaled by 20 um over the closed width,
+and discharges through its discharge device once every segment is open.
 
 The model bench (``scripts/model_bench.py``) is a command that writes its own decks in the run
 folder, includes signoff's header and netlist of the listed cells in each, and runs them in turn:
@@ -62,26 +65,37 @@ folder, includes signoff's header and netlist of the listed cells in each, and r
    * - clock
      - sequencer woken at 100 MHz, its internal clock into the timing block
      - clock pin to internal clock
-     - 9.1 s
+     - 7.6 s
    * - timing
      - timing block on a read, loaded by sixteen row drivers, one column's periphery and the
        fifteen load columns
      - clock buffer, WLEN, replica row, SAE chain, WLEN and SAE widths
-     - 3.3 s
+     - 3.2 s
    * - column
      - two row drivers into the full column and the load columns, reading a 1 and a 0, with
        WLEN, PRE_B and SAE from kit buffers of about the timing block's drive
      - wordline, bitline rate and lag, latch, output stage
-     - 15.3 s for two runs
+     - 8.4 s for two runs
    * - retention
      - the sleep header in power-down and one column with the retained pattern, on a common array
        rail forced from VDD down to 10 mV in 10 mV steps (a DC sweep, gmin 1e-15 S)
      - clamp level, retention current, retention limit
-     - 21.5 s
+     - 15.5 s
+   * - rails
+     - the sleep header waking VDDA from the clamp level and VDDP from ground and powering both
+       down, with VDDA loaded by the array and VDDP by the timing block, the decoder and the
+       periphery of every column, the switch gates from the kit's buf_1
+     - VDDA on, VDDP trickle, VDDP discharge
+     - 4.7 s
+   * - clamp
+     - two copies of the sleep header with the array in power-down for 2 s, one opening the array
+       switch on a rail at VDD and one switching VDDAR on with the rail at ground (gmin 1e-15 S)
+     - VDDA in retention
+     - 5.3 s
    * - slice
      - the access bench's slice read, in its own deck
      - none (the transistors' access time and split)
-     - 45.8 s
+     - 30.3 s
 
 The column deck fires SAE at the timing deck's delay after WLEN and repeats once if the buffers
 put it more than 10 ps off (at tt the buffers put SAE 0.21 ns late, so it ran twice). The bench then writes the parameters into an include file, runs the
@@ -98,6 +112,47 @@ pairs. At tt it fitted a clamp level of 1.3047 V and a retention current of 0.63
 and 0.64 nA of the whole macro in the retention bench at tt without mismatch (``make plots``), and a
 limit of 0.13 V. The limit is that of cells without mismatch at the corner of the fit; the retention
 bench's deeper sweep of the macro at fs, also without mismatch, lost cells from 0.381 V.
+
+The rail decks load each rail with one column and draw that column's rail current fifteen more
+times through a current-controlled source, which stands for the other columns in the same state at
+the cost of one. The rails deck closes the array switch and the trickle segment together, the three
+200 um segments 40 ns apart, and opens all of them together, as the sequencer does. Each time
+constant is the time from the switching edge (the gate's half-supply crossing, or VDDAR's for the
+rise onto the clamp) until the rail has covered 63.2% of its step toward VDD, ground or the fitted
+clamp level. The rails are not exponentials. A switch in saturation charges its rail at a nearly
+constant current, and in retention the array's leakage lowers VDDA almost linearly until the clamp
+takes over, so the model's rails meet the circuit's at 63% of each step and differ elsewhere. The
+retention time constant is the slower of the fall from VDD and the rise from ground, because the
+model has one for both. The trickle must reach 63% before the first 200 um segment closes. A step
+under 50 mV, one that never reaches its level and one resolved by fewer than four time points all
+fail the bench.
+
+One ``signoff sim`` run of the model bench at each corner, on schematic blocks with the extracted
+element, fitted these time constants:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time constant
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, -40 C
+   * - VDDA on, clamp level to VDD
+     - 0.590 ns
+     - 1.04 ns
+   * - VDDA in retention, fall from VDD (rise from ground)
+     - 1.39 ms (0.043 ms)
+     - 49.6 ms (26.6 ms)
+   * - VDDP through the trickle alone
+     - 0.443 ns
+     - 0.635 ns
+   * - VDDP discharge
+     - 38.9 ns
+     - 39.9 ns
+
+At tt the array rail was still at 1.806 V 10 us after the switch opened, above VDD from the switch
+gate's coupling. With the fitted constants the model's VDDA is 1.798 V after the sequencer bench's
+5 us of stopped clock in power-down, so that case, which expects VDDA at least 0.1 V under VDD by
+then, fails.
 
 The figures below come from one ``signoff sim`` run of the model bench at tt. The blocks are
 schematics and the element is extracted.
@@ -121,8 +176,9 @@ schematics and the element is extracted.
 The access is the sum of 0.102 ns of clock gate, 0.095 ns of clock buffer, 0.143 ns of WLEN,
 0.188 ns of replica row, 0.531 ns of SAE chain, 0.460 ns of latch and 0.148 ns of output stage. The
 wordline crosses half supply 0.406 ns after WLEN, the bitline leaves its precharge 0.045 ns later
-and falls at 3.53 V/ns. The whole bench took 97 CPU seconds under ``signoff sim`` (user and
-system time), of which 95 s were the ngspice runs.
+and falls at 3.53 V/ns. The run of ``make model-params`` at tt took 77 CPU seconds under ``signoff
+sim`` (user and system time), of which 75 s were the ngspice runs, with the CPU times in the deck
+table above. The two rail decks took 10 s of it.
 
 A planted fault ``row_driver_narrow`` (the wordline PMOS at 2 um), since dropped from the fault list
 for its cost (below), gave on the same bench on a patched copy a wordline delay of 0.714 ns and a model split of 14 mV, which the model flags as
@@ -212,7 +268,7 @@ drivers and loads included.
      - block decks and the slice, model in Icarus
      - not counted
      - see its section
-     - 97 s
+     - 77 s
      - 1
    * - sequencer
      - the sequencer in Icarus, RTL and gate netlist, alone and inside the model

@@ -24,13 +24,10 @@ module pegrise (
   parameter real offset_sigmas = 6.0;
 
   // power-down
-  // The clamp level, the retention current and the retention limit are fitted with the read path
-  // (vdda_clamp_v, retention_current_ua, retention_limit_v in the parameter file). The rail time
-  // constants below are typed from the budget, not fitted.
-  parameter real vdda_on_tau_ns = 1.0;
-  parameter real vdda_retention_tau_ns = 2000.0;
-  parameter real vddp_trickle_tau_ns = 5.0;
-  parameter real vddp_discharge_tau_ns = 1000.0;
+  // The clamp level, retention current and limit and the rail time constants come from the parameter
+  // file. Each time constant is the circuit's time to 63% of its step, so the exponential rails below
+  // meet the circuit's there. In retention VDDA takes the slower of its fall from VDD and its rise
+  // from ground, which is milliseconds at tt.
   parameter real vddp_ready_share = 0.95;
   parameter real step_ns = 0.25;
 

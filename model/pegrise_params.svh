@@ -14,3 +14,7 @@ parameter real wlen_width_ns = 2.74892;
 parameter real vdda_clamp_v = 1.30472;
 parameter real retention_current_ua = 0.000635821;
 parameter real retention_limit_v = 0.13;
+parameter real vdda_on_tau_ns = 0.589583;
+parameter real vdda_retention_tau_ns = 1.39251e+06;
+parameter real vddp_trickle_tau_ns = 0.443016;
+parameter real vddp_discharge_tau_ns = 38.9398;

@@ -28,7 +28,8 @@ RATE_TO_MV = 800.0
 
 PARAMETERS = ["vdd_v", "clock_gate_ns", "clock_buffer_ns", "wlen_ns", "replica_ns", "sae_chain_ns",
               "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns",
-              "vdda_clamp_v", "retention_current_ua", "retention_limit_v"]
+              "vdda_clamp_v", "retention_current_ua", "retention_limit_v", "vdda_on_tau_ns", "vdda_retention_tau_ns",
+              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns"]
 
 
 class BenchError(Exception):
@@ -189,15 +190,16 @@ class Deck:
             self.stimulus.set(pin, time, level)
         self.pins.append((pin, cell))
 
-    def text(self, stop, saves, waves, ic=()):
+    def text(self, stop, saves, waves, ic=(), step_limit=50e-12, options="gear klu"):
         lines = list(self.lines)
         lines += ["", "* bench drivers, 100 ps edges through the kit's buffer", "vbench vbench 0 {vdd}"]
         for pin, cell in self.pins:
             lines.append(self.stimulus.pwl(pin))
             lines.append(f"xdrv_{pin} {pin}_src 0 0 vbench vbench {pin} {cell}")
         lines += list(ic)
-        lines += ["", ".option method=gear klu", benches.wrap(".save " + " ".join(saves)), "",
-                  ".control", "set num_threads=1", f"tran 10p {benches.number(stop)} 0 50p",
+        lines += ["", f".option method={options}", benches.wrap(".save " + " ".join(saves)), "",
+                  ".control", "set num_threads=1",
+                  f"tran 10p {benches.number(stop)} 0 {benches.number(step_limit)}",
                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                   benches.wrap(f"wrdata {waves} " + " ".join(saves)), ".endc", ".end", ""]
         return "\n".join(lines)
@@ -297,11 +299,11 @@ SAE_DRIVER = "sky130_fd_sc_hd__buf_6"
 READ_WORDS = (0, 1)
 
 
-def cell_ic(word, value):
+def cell_ic(word, value, column="xcol", level="{vdd}"):
     element, cell = divmod(word, 8)
     high, low = (("x0", "x2"), ("x1", "x3")) if value else (("x1", "x3"), ("x0", "x2"))
-    return " ".join([f"v(xcol.xe{element}.xc{cell}_{node})={{vdd}}" for node in high]
-                    + [f"v(xcol.xe{element}.xc{cell}_{node})=0" for node in low])
+    return " ".join([f"v({column}.xe{element}.xc{cell}_{node})={level}" for node in high]
+                    + [f"v({column}.xe{element}.xc{cell}_{node})=0" for node in low])
 
 
 def column_deck(header, netlist, timing, shift_ns=0.0):
@@ -482,6 +484,137 @@ def measure_retention(waves, columns=ARRAY_COLUMNS):
             "retention_limit_v": float(rail[lowest])}
 
 
+# rail time constants
+# Each is the time from its gate's edge until the rail has covered 1 - 1/e of its step, which is the
+# time constant of a true exponential. The rails are not exponential (a switch in saturation charges
+# its rail at a near-constant current), so the model meets the circuit at that point of the step.
+SETTLED_SHARE = 1.0 - math.exp(-1.0)
+MIN_STEP_V = 0.05
+MIN_STEP_POINTS = 4
+
+
+def time_constant(time, values, at, final, before=None):
+    """Time from `at` until the waveform has covered SETTLED_SHARE of its step toward `final`."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < MIN_STEP_POINTS:
+        raise BenchError(f"a step needs equal time and value vectors of {MIN_STEP_POINTS} points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
+        raise BenchError("the waveform holds unread values or a time that does not increase")
+    initial = value_at(time, values, at)
+    step = final - initial
+    if abs(step) < MIN_STEP_V:
+        raise BenchError(f"no step from {initial:.4g} V toward {final:.4g} V after {at:.4g} s")
+    reached = crossing(time, values, initial + SETTLED_SHARE * step, step > 0, at)
+    if before is not None and reached > before:
+        raise BenchError(f"the step from {at:.4g} s was cut off at {before:.4g} s before it settled")
+    points = np.count_nonzero((time > at) & (time <= reached))
+    if points < MIN_STEP_POINTS:
+        raise BenchError(f"the step from {at:.4g} s is resolved by only {points} points")
+    return reached - at
+
+
+def slowest(constants):
+    if not constants:
+        raise BenchError("no step to fit")
+    return max(constants)
+
+
+def column_copies(rail, column_rail, source):
+    """A column on `rail` through a zero-volt source, whose current an f source draws again for the
+    other fifteen columns, so sixteen columns load the rail at the cost of one."""
+    return [f"v{source} {rail} {column_rail} 0", f"f{source} {rail} 0 v{source} {ARRAY_COLUMNS - 1}"]
+
+
+# The sequencer drives the switch gates from size-1 flops, so buf_1 stands in for them.
+HEADER_DRIVER = "sky130_fd_sc_hd__buf_1"
+WAKE_AT = 2e-9
+SEGMENT_PERIOD = 40e-9
+POWER_DOWN_AT = WAKE_AT + 4 * SEGMENT_PERIOD
+RAILS_STOP = POWER_DOWN_AT + 2e-6
+RAILS_NODES = ["arr_b", "per_b0", "per_b1", "vdda", "vddp"]
+
+
+def rails_deck(header, netlist, clamp):
+    """The sleep header waking both rails and powering them down, loaded by the array and periphery.
+
+    VDDA starts at the clamp level with every cell at its retained pattern and VDDP starts
+    discharged. The array switch and the trickle close together, the other segments one period
+    apart, and all open together, as the sequencer switches them.
+    """
+    wordlines = " ".join(f"wl{row}" for row in range(16))
+    deck = Deck("Pegrise model bench, switched rails", header, netlist)
+    deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "vsupa vddar 0 {vdd}",
+             "xhdr vdd vddar vdda vddp arr_b per_b0 per_b1 per_b2 per_b3 0 sleep_header", "",
+             "* idle periphery with the wordlines clamped",
+             "xtim 0 0 0 lat lat_b wlen pre_b we_i sae vddp 0 timing",
+             benches.wrap(f"xdec 0 0 0 0 lat lat_b wlen wl_clamp {wordlines} vddp 0 decoder"), "",
+             "* the array and the periphery of sixteen columns",
+             *column_copies("vdda", "vdda_col", "column_a"), *column_copies("vddp", "vddp_col", "column_p"),
+             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q 0 vdda_col vddp_col vdd 0 column"),
+             benches.wrap(f"xloads {wordlines} pre_b we_i sae lat lat_b 0 vdda vddp vdd 0 column_loads"),
+             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "lat", "lat_b")])
+    deck.drive("arr_b", [(WAKE_AT, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
+    for segment in range(4):
+        closes = WAKE_AT + segment * SEGMENT_PERIOD
+        deck.drive(f"per_b{segment}", [(closes, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
+    deck.drive("wl_clamp", [], start=1)
+    level = benches.number(clamp)
+    ic = ["", "* the retained pattern on the clamped array rail", f".ic v(vdda)={level}",
+          *[f".ic {cell_ic(word, retained(word), level=level)}" for word in range(16)]]
+    saves = [f"v({node})" for node in RAILS_NODES]
+    return deck.text(RAILS_STOP, saves, "rails.txt", ic, step_limit=5e-9)
+
+
+def measure_rails(waves, vdd):
+    """VDDA through the array switch, VDDP through the trickle alone, and VDDP through the discharge device."""
+    half = vdd / 2
+    time = waves["time"]
+    closed = crossing(time, waves["arr_b"], half, False)
+    trickle = crossing(time, waves["per_b0"], half, False)
+    segment = crossing(time, waves["per_b1"], half, False, trickle)
+    opened = crossing(time, waves["per_b0"], half, True, trickle)
+    return {"vdda_on_tau_ns": time_constant(time, waves["vdda"], closed, vdd) * 1e9,
+            "vddp_trickle_tau_ns": time_constant(time, waves["vddp"], trickle, vdd, before=segment) * 1e9,
+            "vddp_discharge_tau_ns": time_constant(time, waves["vddp"], opened, 0.0) * 1e9}
+
+
+CLAMP_STOP = 2.0
+CLAMP_NODES = ["arr_b", "vddar_rise", "vdda_fall", "vdda_rise"]
+
+
+def clamp_deck(header, netlist):
+    """VDDA settling onto the clamp in two copies of the sleep header with the array: in one the
+    switch opens on a rail at VDD, in the other VDDAR is switched on with the switch open and the
+    array discharged."""
+    deck = Deck("Pegrise model bench, array rail in power-down", header, netlist)
+    deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "vsupa_fall vddar_fall 0 {vdd}",
+             f"vsupa_rise vddar_rise 0 pwl(0 0 {benches.number(WAKE_AT)} 0 "
+             f"{benches.number(WAKE_AT + benches.EDGE)} {{vdd}})")
+    for copy, switch in (("fall", "arr_b"), ("rise", "vdd")):
+        deck.add("", f"* {copy}ing rail, the periphery discharged",
+                 f"xhdr_{copy} vdd vddar_{copy} vdda_{copy} vddp_{copy} {switch} vdd vdd vdd vdd 0 sleep_header",
+                 *column_copies(f"vdda_{copy}", f"vdda_col_{copy}", f"column_{copy}"),
+                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 24) + f" vdda_col_{copy} 0 vdd 0 column"))
+    deck.drive("arr_b", [(WAKE_AT, 1)], cell=HEADER_DRIVER)
+    ic = ["", "* the retained pattern on the falling rail",
+          *[f".ic {cell_ic(word, retained(word), 'xcol_fall')}" for word in range(16)]]
+    saves = [f"v({node})" for node in CLAMP_NODES]
+    # gmin of 1e-12 S across the cells' junctions would outweigh their leakage (gmin record)
+    return deck.text(CLAMP_STOP, saves, "clamp.txt", ic, step_limit=CLAMP_STOP / 200,
+                     options="gear klu gmin=1e-15")
+
+
+def measure_clamp(waves, vdd, clamp):
+    """The slower of VDDA falling from VDD onto the clamp level and rising onto it from ground."""
+    half = vdd / 2
+    time = waves["time"]
+    opened = crossing(time, waves["arr_b"], half, True)
+    powered = crossing(time, waves["vddar_rise"], half, True)
+    return {"vdda_retention_tau_ns": 1e9 * slowest([time_constant(time, waves["vdda_fall"], opened, clamp),
+                                                    time_constant(time, waves["vdda_rise"], powered, clamp)])}
+
+
 def slice_deck(header, netlist):
     """The access bench's slice read, with the project's levels inlined below the signoff netlist."""
     text = benches.access_bench()
@@ -600,6 +733,13 @@ def main():
         spice("retention", retention_deck(header, netlist, vdd), workdir)
         names = ["clamp", "column", "supply"] + RETENTION_NODES
         parameters.update(measure_retention(rename(read_waves(workdir / "retention.txt", names), "rail")))
+
+        spice("rails", rails_deck(header, netlist, parameters["vdda_clamp_v"]), workdir)
+        parameters.update(measure_rails(read_waves(workdir / "rails.txt", RAILS_NODES), vdd))
+
+        spice("clamp", clamp_deck(header, netlist), workdir)
+        parameters.update(measure_clamp(read_waves(workdir / "clamp.txt", CLAMP_NODES), vdd,
+                                        parameters["vdda_clamp_v"]))
 
         params = workdir / "pegrise_params.svh"
         params.write_text(params_text(parameters, corner))

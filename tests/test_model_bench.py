@@ -253,7 +253,8 @@ PARAMETERS = {"vdd_v": 1.8, "clock_gate_ns": 0.1, "clock_buffer_ns": 0.2, "wlen_
               "replica_ns": 0.2, "sae_chain_ns": 0.5, "latch_ns": 0.45, "output_ns": 0.15,
               "wordline_ns": 0.4, "bitline_lag_ns": 0.05, "bitline_rate_mv_per_ns": 3000.0,
               "wlen_width_ns": 2.75, "vdda_clamp_v": 1.3, "retention_current_ua": 0.001,
-              "retention_limit_v": 0.2}
+              "retention_limit_v": 0.2, "vdda_on_tau_ns": 1.0, "vdda_retention_tau_ns": 2000.0,
+              "vddp_trickle_tau_ns": 5.0, "vddp_discharge_tau_ns": 1000.0}
 
 
 def test_model_access_is_the_sum_of_its_stages(tmp_path):
@@ -350,3 +351,110 @@ def test_retention_deck_holds_the_pattern_it_checks(monkeypatch):
     assert ".nodeset v(xcol.xe0.xc1_x0)={vdd} v(xcol.xe0.xc1_x2)={vdd} v(xcol.xe0.xc1_x1)=0" in deck
     assert "dc vrail 1.8 0.01 -0.01" in deck
     assert "gmin=1e-15" in deck
+
+
+# rail time constants
+
+def exponential(time, at, initial, final, tau):
+    return final + (initial - final) * np.exp(-np.clip(time - at, 0.0, None) / tau)
+
+
+@pytest.mark.parametrize("initial, final", [(0.0, VDD), (VDD, 0.0), (VDD, 1.3), (0.0, 1.3)])
+def test_time_constant_of_an_exponential(initial, final):
+    time = np.linspace(0.0, 20e-9, 2001)
+    wave = exponential(time, 1e-9, initial, final, 2e-9)
+    assert model_bench.time_constant(time, wave, 1e-9, final) == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_time_constant_of_a_ramp_is_its_time_to_63_percent():
+    time = np.linspace(0.0, 10e-9, 1001)
+    wave = np.clip(time - 1e-9, 0.0, 4e-9) / 4e-9 * VDD
+    assert model_bench.time_constant(time, wave, 1e-9, VDD) == pytest.approx(4e-9 * (1 - np.exp(-1)), rel=1e-3)
+
+
+def garbled_steps():
+    time = np.linspace(0.0, 20e-9, 201)
+    wave = exponential(time, 1e-9, 0.0, VDD, 2e-9)
+    nan = wave.copy()
+    nan[50] = np.nan
+    return [
+        (time[:3], wave[:3], {}),
+        (time, np.full(time.size, VDD), {}),
+        (time, 0.5 * wave, {}),
+        (time, nan, {}),
+        (time[::-1], wave, {}),
+        (time, wave[:100], {}),
+        (time, wave, {"before": 2e-9}),
+        (np.array([0.0, 1e-9, 1.01e-9, 20e-9]), np.array([0.0, 0.0, VDD, VDD]), {}),
+    ]
+
+
+@pytest.mark.parametrize("time, wave, options", garbled_steps())
+def test_time_constant_fails_on_a_missing_or_garbled_step(time, wave, options):
+    with pytest.raises(BenchError):
+        model_bench.time_constant(time, wave, 1e-9, VDD, **options)
+
+
+def test_slowest_in_both_orders():
+    assert model_bench.slowest([1e-3, 2e-5]) == 1e-3
+    assert model_bench.slowest([2e-5, 1e-3]) == 1e-3
+    with pytest.raises(BenchError):
+        model_bench.slowest([])
+
+
+def rails_waves(on=0.6e-9, trickle=0.5e-9, discharge=40e-9):
+    time = np.concatenate([np.linspace(0.0, 200e-9, 20001), np.linspace(201e-9, 2e-6, 1800)])
+    wake, down = model_bench.WAKE_AT, model_bench.POWER_DOWN_AT
+    segment = wake + model_bench.SEGMENT_PERIOD
+    # the gates cross half supply 50 ps after their source's change
+    closed, opened = wake + 50e-12, down + 50e-12
+    vdda = np.where(time < opened, exponential(time, closed, 1.3, VDD, on), VDD)
+    vddp = np.where(time < opened, exponential(time, closed, 0.0, VDD, trickle),
+                    exponential(time, opened, VDD, 0.0, discharge))
+    return {"time": time, "arr_b": edges(time, [(wake, 0), (down, 1)], start=1),
+            "per_b0": edges(time, [(wake, 0), (down, 1)], start=1),
+            "per_b1": edges(time, [(segment, 0), (down, 1)], start=1), "vdda": vdda, "vddp": vddp}
+
+
+def test_measure_rails_known_answer():
+    fit = model_bench.measure_rails(rails_waves(), VDD)
+    assert fit["vdda_on_tau_ns"] == pytest.approx(0.6, rel=0.02)
+    assert fit["vddp_trickle_tau_ns"] == pytest.approx(0.5, rel=0.02)
+    assert fit["vddp_discharge_tau_ns"] == pytest.approx(40.0, rel=0.02)
+
+
+def test_measure_rails_fails_when_the_trickle_is_cut_off():
+    with pytest.raises(BenchError, match="cut off"):
+        model_bench.measure_rails(rails_waves(trickle=50e-9), VDD)
+
+
+def clamp_waves(fall, rise, clamp=1.3):
+    time = np.concatenate([np.linspace(0.0, 10e-9, 1001), np.geomspace(11e-9, 2.0, 2000)])
+    at = model_bench.WAKE_AT + 50e-12
+    return {"time": time, "arr_b": edges(time, [(model_bench.WAKE_AT, 1)]),
+            "vddar_rise": edges(time, [(model_bench.WAKE_AT, 1)]),
+            "vdda_fall": exponential(time, at, VDD, clamp, fall),
+            "vdda_rise": exponential(time, at, 0.0, clamp, rise)}
+
+
+@pytest.mark.parametrize("fall, rise", [(1e-3, 5e-5), (5e-5, 1e-3)])
+def test_measure_clamp_takes_the_slower_step(fall, rise):
+    fit = model_bench.measure_clamp(clamp_waves(fall, rise), VDD, 1.3)
+    assert fit["vdda_retention_tau_ns"] == pytest.approx(1e6, rel=0.01)
+
+
+def test_measure_clamp_fails_on_a_rail_that_never_reaches_the_clamp():
+    with pytest.raises(BenchError):
+        model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, clamp=1.3), VDD, 0.9)
+
+
+def test_rail_decks_load_the_rails_with_sixteen_columns(monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
+    rails = model_bench.rails_deck("header.spice", "netlist.spice", 1.3)
+    assert "fcolumn_a vdda 0 vcolumn_a 15" in rails and "fcolumn_p vddp 0 vcolumn_p 15" in rails
+    assert ".ic v(vdda)=1.3" in rails
+    assert rails.count(".ic v(xcol.") == 16
+    clamp = model_bench.clamp_deck("header.spice", "netlist.spice")
+    assert "fcolumn_fall vdda_fall 0 vcolumn_fall 15" in clamp and "fcolumn_rise vdda_rise 0 vcolumn_rise 15" in clamp
+    assert clamp.count(".ic v(xcol_fall.") == 16
+    assert "gmin=1e-15" in clamp
