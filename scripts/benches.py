@@ -676,10 +676,10 @@ BALANCE_COARSE = (1.45, 0.1)
 BALANCE_LEVELS = 9
 BALANCE_RAMP = 5e-6
 # the first level also carries the start from uic, so it is held longer
-BALANCE_FIRST_DWELL = 400e-6
-# at -40 C the delivered current still moves by about 1 pA 40 us into a level and by under 0.1 pA
-# between 100 and 150 us
-BALANCE_DWELL = 200e-6
+BALANCE_FIRST_DWELL = 2e-3
+# at -40 C the delivered current still moves by about 1 pA 40 us into a level, and by 0.02 pA between
+# half and three quarters of a 1 ms level
+BALANCE_DWELL = 1e-3
 BALANCE_READS = (0.5, 0.75)
 # the two reads of a bracketing level must agree within this current and share of the clamp's
 BALANCE_SETTLE_A = 0.5e-12
@@ -791,18 +791,30 @@ def balance_checks(header=None, lost=None, levels=BALANCE_LEVELS):
         "  if fine_at < 0",
         "    echo \"the delivered current did not cross zero in the second pass\"",
         "  else",
-        "    let upper = fine_late[fine_at]",
-        "    let lower = fine_late[fine_at + 1]",
-        "    let share = upper / (upper - lower)",
-        f"    let balance_v = $fine_top - (fine_at + share) * {fine:g}",
-        "    let balance_header = fine_header[fine_at] + share * (fine_header[fine_at + 1] - fine_header[fine_at])",
-        "    let balance_lost = fine_lost[fine_at] + fine_lost[fine_at + 1]",
-        "    let moved = max(abs(fine_late[fine_at] - fine_early[fine_at]), "
-        "abs(fine_late[fine_at + 1] - fine_early[fine_at + 1]))",
-        "    let balance_settle_pa = moved * 1e12",
-        f"    if moved > {BALANCE_SETTLE_A:g} + {BALANCE_SETTLE_SHARE:g} * abs(balance_header)",
-        "      echo \"the delivered current had not settled at the levels about the balance\"",
-        "      let balance_v = -1",
+        # a straight line through the four levels about the crossing, two on each side, averages the
+        # solver's picoampere scatter from level to level at -40 C
+        f"    let first = min(max(fine_at - 1, 0), {levels - 4})",
+        "    let fit = fine_late[first, first + 3]",
+        "    let moved = vecmax(abs(fit - fine_early[first, first + 3]))",
+        "    let slope = (-1.5 * fit[0] - 0.5 * fit[1] + 0.5 * fit[2] + 1.5 * fit[3]) / 5",
+        "    let crossing = -1",
+        "    if slope < 0",
+        "      let crossing = first + 1.5 - mean(fit) / slope",
+        "    end",
+        f"    if (crossing < 0) | (crossing > {levels - 1})",
+        "      echo \"the line through the levels about the crossing does not cross zero among them\"",
+        "    else",
+        f"      let lower = min(floor(crossing), {levels - 2})",
+        "      let share = crossing - lower",
+        f"      let balance_v = $fine_top - crossing * {fine:g}",
+        "      let balance_header = fine_header[lower] + share * (fine_header[lower + 1] - fine_header[lower])",
+        "      let balance_lost = fine_lost[lower] + fine_lost[lower + 1]",
+        "      let balance_at = lower",
+        "      let balance_settle_pa = moved * 1e12",
+        f"      if moved > {BALANCE_SETTLE_A:g} + {BALANCE_SETTLE_SHARE:g} * abs(balance_header)",
+        "        echo \"the delivered current had not settled at the levels about the balance\"",
+        "        let balance_v = -1",
+        "      end",
         "    end",
         "  end",
         "end",
@@ -865,7 +877,7 @@ def balance_rail_checks(rail, nodes):
         "  let current_ua = 1000",
         "  let valid = 0",
         "else",
-        "  let at = balance_late[fine_at]",
+        "  let at = balance_late[balance_at]",
         "  meas tran periphery_now find i(vsup) at=$&at",
         "  meas tran vddp_v find v(xdut.vddp) at=$&at",
         "  let periphery_ua = -periphery_now * 1e6",

@@ -180,3 +180,51 @@ def test_a_temperature_under_every_band_gives_zero(tmp_path):
              *benches.temperature_bands(((0, 8e-3),), "first_run", lambda length: f"{length:g}"),
              "echo \"first_run = $&first_run\"", ".endc", ".end"]
     assert float(run_deck(tmp_path, lines)["first_run"]) == 0
+
+
+# forced-rail balance
+
+def balance(tmp_path, load, header="3e-9 * v(rail)"):
+    """Run both balance passes on a made-up rail that draws `load` (A, an expression of v(rail) and time)
+    while a header supplies `header` through vhead, and return the figures."""
+    lines = ["balance on a known load", ".param retention_start=1", *benches.balance_source("rail"),
+             "bload rail 0 i = " + load, "vhead head 0 0", "bhead head 0 i = " + header,
+             ".control", "set num_threads=1",
+             *benches.balance_checks(header="i(vhead)"),
+             "echo \"balance_v = $&balance_v\"", "echo \"balance_header = $&balance_header\"",
+             "echo \"balance_settle_pa = $&balance_settle_pa\"", ".endc", ".end"]
+    found = run_deck(tmp_path, lines)
+    return float(found["balance_v"]), float(found["balance_header"])
+
+
+def test_balance_finds_a_straight_crossing(tmp_path):
+    # 2 pA a step of 12.5 mV, zero at 0.9137 V
+    rail, header = balance(tmp_path, "2e-12 * (v(rail) - 0.9137) / 0.0125")
+    assert rail == pytest.approx(0.9137, abs=1e-4)
+    assert header == pytest.approx(3e-9 * 0.9137, rel=1e-3)
+
+
+@pytest.mark.parametrize("crossing", [0.7831, 1.2467])
+def test_balance_finds_a_clamp_against_a_flat_leakage(tmp_path, crossing):
+    # a clamp current that doubles every 40 mV down against 8 pA of leakage; the line through four
+    # levels 37.5 mV apart misses the curve's crossing by under 2 mV
+    load = f"8e-12 - 8e-12 * exp(({crossing} - v(rail)) * 0.6931 / 0.04)"
+    rail, _ = balance(tmp_path, load)
+    assert rail == pytest.approx(crossing, abs=2e-3)
+
+
+@pytest.mark.parametrize("load", [
+    "2e-12 * (v(rail) - 0.5) / 0.0125",
+    "-2e-12 * (v(rail) - 0.9137) / 0.0125",
+    "1e-12",
+])
+def test_balance_fails_without_a_crossing(tmp_path, load):
+    # a crossing under the lowest level, a swapped sign, and a load that never crosses
+    rail, _ = balance(tmp_path, load)
+    assert rail == -1
+
+
+def test_balance_fails_a_current_still_moving(tmp_path):
+    # a drift of 4 pA a millisecond moves the current by 1 pA between the two reads of a level
+    rail, _ = balance(tmp_path, "2e-12 * (v(rail) - 0.9137) / 0.0125 + 4e-12 * time / 1m")
+    assert rail == -1
