@@ -301,3 +301,149 @@ threshold up. Its 90 runs gave a mean of 9.80 mV at ss and 5.45 mV at sf against
 and a ``signoff sim`` run at ss without mismatch gave 11.0 mV. With Q read 5.8 ns after SAE the same
 run gave 0.55 mV, and 13.8 ns gave 0.55 mV again, so the bench now reads Q 5.8 ns after SAE. In a read the
 split at SAE is at least 424 mV (access bench), where the latch resolves within its budget.
+
+Solver current on the array rail at -40 C
+-----------------------------------------
+
+At sf, -40 C, mismatch sample 1, the whole macro in power-down on a forced array rail balanced near
+0.81 V, while sixteen times one column with the sleep header (the model bench's power-down deck)
+balanced near 0.91 V. A copy of the retention bench with the rail forced through 1 ohm (seven levels
+of 100 us from 1.00 to 0.76 V, TMAX 2 us, the bench's options) and a zero-volt source on the
+header's output and on each column's VDDA was run by ``signoff sim`` at sf and ss on the extracted
+element. The forcing source's current was the columns' draw less the header's output, so nothing
+else carries current on VDDA. At 1.0 V (sf, sample 1) the sixteen columns drew 11.4 pA,
+0.63 to 0.93 pA each, the header delivered 0.9 pA, and the rail balanced at 0.815 V. An earlier run
+of the same staircase had read -17.1 pA at 1.0 V. This copy read -10.4 pA there, and the two agree
+within 0.5 pA near the balance.
+
+Most of the current is the bench's ``rshunt=1e15``, 1e-15 S from every node to ground, internal
+device nodes included. A lone pfet_01v8 with every terminal at 1 V (a test deck outside the project)
+drew 6 fA through it, so each PMOS of the cells puts five internal nodes at VDDA, and the array has
+about 6,000 nodes near VDDA drawing about 6 pA per volt. Without rshunt the staircase read 4.8 pA
+for the columns at 1.0 V and balanced at 0.871 V, and ``rshunt=1e17`` gave the same within 1 mV. In
+the column deck rshunt added 0.38 pA a column at 1.0 V. Without mismatch the macro balanced at
+0.856 V with rshunt and 0.934 V without, against 0.857 and 0.933 V for sixteen columns and the
+header in the column deck with the same options, so nothing else draws from VDDA. With mismatch the
+two decks hold different draws. At sf, sample 1, the column deck (run by ``signoff sim`` as a
+command bench) balanced at 0.928 V. The macro's clamp delivered 6.1 pA at 0.84 V against the deck's
+10.8 pA, and its columns drew 0.22 to 0.52 pA each at 1.0 V against the deck's 0.21 pA. The deck's
+clamp against the macro's columns balances at 0.908 V, and the macro's clamp against sixteen of the
+deck's column at 0.895 V, so both draws lower the macro's balance.
+
+gmin is the second term. It sits across every junction, and a cell's reverse-biased junctions draw
+about 6 fA at 1 V with gmin at 1e-15 S. In the column deck without mismatch at sf, a column drew
+0.167 pA at 1.0 V with gmin at 1e-15, 0.075 pA at 1e-16 and 0.070 pA at 1e-17, and the balance rose
+from 0.933 V to 0.982 V at both lower values. In the macro at sf, sample 1, without rshunt and with
+400 us at each level, gmin at 1e-16 raised the balance from 0.869 to 0.891 V.
+
+The floating bitlines and the clamp's middle node add little. Both start at 0 V under ``uic``. The
+bitlines stayed between 0.2 and 41 mV against about 30 mV in DC, and the column deck's column drew
+0.220 pA in a staircase against 0.209 pA in DC (sf, sample 1, without rshunt). The clamp node
+overshoots and is still falling after 100 us at 1.0 V, where the clamp carries about 1 pA, but near
+the balance it settles within 40 us. An abstol of 1e-15 moved no level of the column's staircase by
+more than 0.01 pA.
+
+The table gives the share of each term in the array's current at the rail where the bench's options
+(gmin 1e-15, rshunt 1e15) balance it, from sixteen times the column deck without mismatch in DC on
+the extracted element. The gmin share is extrapolated to zero gmin from 1e-15 and 1e-16 S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Balance, bench options (V)
+     - Without rshunt (V)
+     - Without rshunt, gmin 1e-16 (V)
+     - Array current there (pA)
+     - rshunt share (%)
+     - gmin share (%)
+   * - tt, 27 C
+     - 1.3035
+     - 1.3047
+     - 1.3050
+     - 643
+     - 1.2
+     - 0.3
+   * - ss, -40 C
+     - 0.901
+     - 0.988
+     - 1.040
+     - 7.0
+     - 79
+     - 20
+   * - ff, 85 C
+     - 1.2472
+     - 1.2472
+     - 1.2472
+     - 176,600
+     - 0.004
+     - 0.001
+   * - sf, -40 C
+     - 0.857
+     - 0.933
+     - 0.982
+     - 7.5
+     - 70
+     - 18
+   * - fs, 85 C
+     - 0.8064
+     - 0.8064
+     - 0.8064
+     - 312,200
+     - 0.002
+     - 0.0004
+
+At tt the table's 643 pA at 1.3035 V agrees with the retention bench's 0.642 nA at 1.3036 V in the
+gmin record. At 27 and 85 C the solver's current is under 2% of the retention current and moves the
+rail by about 1 mV, so the retention current row at ff stands. At ss and sf it is nearly all of the
+current on the array rail, and the rail reads 0.12 to 0.14 V low, which understates the retention
+margin there.
+
+A forced rail needs neither term, and its balance is quick to read. The runs below are copies of the
+bench on a forced rail without rshunt, with gmin at 1e-16, KLU and TMAX 2 us, and with the clamp
+node started 20 to 30 mV above the midpoint of VDD and the first level. Each took 3.9 GB, and
+loading the macro with its first 10 us took 28 CPU seconds with the default solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Levels (V)
+     - Dwell a level (us)
+     - Balance (V)
+     - CPU (s)
+   * - sf, sample 1
+     - 0.92, 0.90, 0.88
+     - 50
+     - 0.8900
+     - 30
+   * - sf, sample 1
+     - 0.92, 0.90, 0.88
+     - 400
+     - 0.8909
+     - 60
+   * - ss, sample 1
+     - 1.05, 1.03, 1.01
+     - 150
+     - 1.0296
+     - 34
+   * - ss, sample 1
+     - 1.05, 1.03, 1.01
+     - 250
+     - 1.0274
+     - 40
+   * - ss, sample 1
+     - 1.06, 1.04, 1.02, 1.00
+     - 400
+     - 1.0300
+     - 56
+
+After a step of 20 to 40 mV the columns settle within 20 us, and the clamp node is the slowest node.
+At sf the clamp carries about 3 pA at the balance and its node settles within 40 us, but at ss it
+carries about 0.6 pA and still moved after 150 us. With 50 us a level the ss readings from
+1.06 to 1.00 V were all of one sign and gave no balance. At gmin 1e-15, on levels of 0.90, 0.87 and
+0.84 V at sf, the default solver read 0.8682 V in 36 s and KLU 0.8685 V in 25 s, against 0.8688 V
+with 400 us a level, so KLU does not carry the noise here that it does in the free-rail transient.
+The seven-level staircase, whose levels are 40 mV apart and start 0.1 V above the balance, read
+0.871 and 0.886 V at the two gmin values, 2 mV over and 5 mV under the readings with 400 us a level.
+The levels must bracket the balance. The DC operating point of the whole macro was not tried again.
