@@ -188,20 +188,20 @@ def strike_time(time, wave, stop):
     return time[inside][np.argmax(departure)]
 
 
-def retention_point(figures, tolerance_mv=benches.SETTLE_TOLERANCE_MV):
-    """(current in uA, settled array rail in V) of one retention run, or None where the rail did not settle."""
-    needed = ("current_ua", "vdda_v", "vdda_settle_mv", "hold_errors")
+def retention_point(figures):
+    """(current in uA, settled array rail in V) of one retention run, or None where no balance was found."""
+    needed = ("current_ua", "vdda_v", "hold_errors")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ValueError(f"the retention run printed no {', '.join(missing)}")
     if figures["current_ua"] < NOT_READ_UA:
-        if figures["vdda_settle_mv"] >= tolerance_mv or figures["hold_errors"] > 0:
-            raise ValueError(f"current_ua = {figures['current_ua']:g} from a run that did not settle or hold")
+        if figures["vdda_v"] <= 0 or figures["hold_errors"] > 0:
+            raise ValueError(f"current_ua = {figures['current_ua']:g} from a run that found no balance or lost cells")
         return figures["current_ua"], figures["vdda_v"]
-    if figures["vdda_settle_mv"] >= tolerance_mv:
+    if figures["vdda_v"] < 0:
         return None
-    raise ValueError(f"current_ua = {figures['current_ua']:g} with the rail settled "
-                     f"({figures['vdda_settle_mv']:g} mV to go) and {figures['hold_errors']:g} nodes lost")
+    raise ValueError(f"current_ua = {figures['current_ua']:g} with a balance at {figures['vdda_v']:g} V "
+                     f"and {figures['hold_errors']:g} nodes lost")
 
 
 def printed_figures(log):
@@ -370,7 +370,7 @@ def draw_retention(plot, folders, path):
                               va="center", fontsize=7.5)
         for position, corner in zip(positions, plot.corners):
             if points[corner] is None:
-                axis.text(position, 0.5, "not settled\nwithin 5 mV", ha="center", va="center", fontsize=7.5,
+                axis.text(position, 0.5, "no balance\nfound", ha="center", va="center", fontsize=7.5,
                           color="firebrick", transform=axis.get_xaxis_transform())
         axis.set_ylabel(label)
     axes[0].set_yscale("log")

@@ -137,7 +137,7 @@ def test_strike_time_fails_an_empty_slot():
         plots.strike_time(np.array([30e-9, 31e-9]), np.array([1.8, 0.0]), 25e-9)
 
 
-SETTLED = {"current_ua": 0.177, "vdda_v": 1.2471, "vdda_settle_mv": 0.05, "hold_errors": 0}
+SETTLED = {"current_ua": 0.177, "vdda_v": 1.2471, "hold_errors": 0}
 
 
 def test_retention_point_of_a_settled_run():
@@ -145,15 +145,16 @@ def test_retention_point_of_a_settled_run():
     assert plots.retention_point(figures) == pytest.approx((0.177, 1.2471))
 
 
-def test_retention_point_marks_a_rail_that_did_not_settle():
-    assert plots.retention_point({**SETTLED, "current_ua": 1000, "vdda_settle_mv": 5.2}) is None
+def test_retention_point_marks_a_run_without_a_balance():
+    assert plots.retention_point({**SETTLED, "current_ua": 1000, "vdda_v": -1}) is None
 
 
 @pytest.mark.parametrize("figures", [
     {**SETTLED, "current_ua": 1000},
     {**SETTLED, "current_ua": 1000, "hold_errors": 4},
-    {**SETTLED, "vdda_settle_mv": 6},
-    {key: value for key, value in SETTLED.items() if key != "vdda_settle_mv"},
+    {**SETTLED, "hold_errors": 2},
+    {**SETTLED, "vdda_v": -1},
+    {key: value for key, value in SETTLED.items() if key != "vdda_v"},
 ])
 def test_retention_point_fails_any_other_case(figures):
     with pytest.raises(ValueError):
@@ -206,15 +207,14 @@ def test_bench_entry_keeps_the_source_bench_settings():
         plots.bench_entry("plot_nothing", "x.sp", "nothing")
 
 
-def test_retention_plot_marks_the_corner_that_did_not_settle(tmp_path):
+def test_retention_plot_marks_the_corner_without_a_balance(tmp_path):
     folders = {}
     for corner, current in zip(plots.CORNERS, (0.0006, 1000, 0.177, 1000, 0.05)):
         folder = tmp_path / corner
         folder.mkdir()
         (folder / "run.sp").write_text(f"* run at {corner}, 1.62 V, 85 C\n")
-        settle = 0.1 if current < 1000 else 6.0
-        (folder / "run.log").write_text(
-            f"hold_errors = 0\nvdda_v = 1.1\nvdda_settle_mv = {settle}\ncurrent_ua = {current}\n")
+        rail = 1.1 if current < 1000 else -1
+        (folder / "run.log").write_text(f"hold_errors = 0\nvdda_v = {rail}\ncurrent_ua = {current}\n")
         folders[corner] = folder
     path = tmp_path / "retention.png"
     plots.draw_retention(plots.PLOTS["retention"], folders, path)
