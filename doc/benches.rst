@@ -339,33 +339,53 @@ retained pattern held by ``.ic`` or ``.nodeset`` on the cell nodes it ran for mo
 and without them every cell settled at its metastable point, which pulled VDDA to 0.55 V. The
 wakeup and retention benches therefore start with ``uic`` from a power-down state. VDDP starts at
 ground, which is its real power-down level because the sleep header's discharge device holds it
-there, and every cell starts with its pattern.
+there, every cell starts with its pattern, the clamp's middle node starts halfway between VDD and
+the array rail, and the array rail and every high cell node start at the level of the run.
 
-The retention bench starts the array rail and every high cell node at a hand estimate of the
-settled rail for the corner's temperature: 0.556 VDD less 0.15 V from 50 C up, 0.722 VDD from 0 C
-and 0.52 VDD below. The hot corners start below their settled level, because a start at that level
-lost cells in the first time step at ff. The first transient lasts 8 ms from 0 C up and 1.5 s below,
-where a few picoamperes charge the rail through the clamp with a time constant of 100 to 200 ms.
-The rail is then sampled at 60, 80 and 100% of the run and extrapolated as an exponential. The
-array and clamp current is read there, and the bench fails the current unless the rail is within
-5 mV of its final value and every cell holds its pattern. The wakeup bench still starts VDDA and the
-high nodes at 0.4 VDD, below the retention level, which makes the recovery harder, not easier.
+The settled array rail is found as a balance on a forced rail, in each bench's own deck before its
+main transient. A bench source (``vbalance``) forces VDDA through 10 ohm in a staircase of nine
+levels, and the current that it delivers is read at 70 and 90% of each level. Above the settled rail
+the array draws more than the clamp and the open array switch give, and below it less, so the
+delivered current falls through zero at the settled rail. The first pass steps from 1.45 to 0.65 V
+in 0.1 V and finds the first pair of levels between which the current changes sign. The second
+pass starts again from that pair's upper level and spans the pair in steps of 12.5 mV. The
+settled rail is the zero of a straight line fitted through the four levels about the crossing,
+two on each side, and the retention current is the VDDAR supply's current interpolated there. Each
+level lasts 1 ms (the first 2 ms) with a time-step limit of 100 us. The bench fails the current
+and skips its sweep when either pass finds no crossing, when the line does not cross zero among
+its four levels, when the two reads of any of those levels differ by more than 0.5 pA and 1% of the
+clamp's current, or when a cell has lost its pattern at the two levels about the crossing.
 
-The data-retention limit is found in a second transient from the same start, in which a bench
-source drives VDDA through 10 ohm (1 Tohm in the first transient) down from the settled rail in
+The current tolerance is set by what the transient resolves at -40 C, where the array and clamp
+carry a few picoamperes. Within a level the two reads agree within 0.05 pA on every run, but the
+settled current scatters by about 2 pA from one level to the next, and for about 0.3 ms after each
+breakpoint of the source it jitters by up to 5 pA (design failures, picoampere scatter). The reads
+therefore come late in each level, the line through four levels averages the scatter, and the
+solver's shunt of 1e15 ohm on every node is kept. That shunt draws most of the rail's current at
+-40 C, so the settled rail at ss and sf is 0.12 to 0.14 V lower than without it, which understates
+the margin (design failures, solver current on the array rail). At 27 and 85 C its share is under
+2% and moves the rail by about 1 mV.
+
+The data-retention limit is found in a later transient from the same start at the settled rail, in
+which a second bench source (``vstep``) drives VDDA through 10 ohm down from the settled rail in
 25 mV steps to 0.25 V under it. Each step dwells 2 ms, the rail is restored for 2 ms, and all 256
 cells are read after each restore. The limit is the lowest rail held before the first loss, and a
-sweep that loses nothing bounds the margin from below at 0.25 V. Both transients use the default
-solver rather than KLU, and a print step of 1 ns, for the reasons given in the design failures.
+sweep that loses nothing bounds the margin from below at 0.25 V. An idle bench source is left out
+through 1e18 ohm. Every transient uses the default solver rather than KLU, and a print step of
+1 ns, for the reasons given in the design failures. ``make retention-limit`` sweeps on to the first
+loss for the datasheet (:doc:`retention_limit`), and ``make balance-record`` compares the balance
+with the older free-rail transient (:doc:`balance_record`).
 
 In ``signoff sim retention`` with its rows' corners and mismatch samples on the extracted element
-(16 runs, 824 CPU seconds in all, 32 to 62 s each), no cell was lost down to 0.25 V under the
-settled rail at tt, ff and fs, on every sample. The settled rails were 1.261 to 1.280 V at tt, 1.214
-to 1.247 V at ff and 0.775 to 0.793 V at fs, and the retention current at ff was 0.177 uA. At ss and
-sf (-40 C) the three samples of the rail moved by 1 to 6 mV with a reversal after 1.5 s, so none of
-those six runs settled and no margin was measured there. A ``signoff sim`` run of a copy of the
-bench with the sweep taken to 0.5 V under the rail first lost cells 0.45 V under the settled 0.806 V
-at fs without mismatch, which puts the limit at 0.381 V and the margin at 0.425 V.
+(16 runs on the development machine, three at a time, 27 CPU minutes in all), every run found its
+balance and no cell was lost down to 0.25 V under the settled rail. The settled rails were 1.261
+to 1.281 V at tt, 1.215 to 1.247 V at ff, 0.776 to 0.794 V at fs, 0.859 to 0.880 V at ss and
+0.855 to 0.867 V at sf, and the retention current at ff was 0.177 uA without mismatch and 0.183
+to 0.185 uA with it.
+
+The wakeup bench runs the same two balance passes with its stimulus held back (a ``td`` on every
+input source), then starts the wake-up from the settled rail with the forcing source left out.
+The passes cost WAKEUP_BALANCE_CPU of each run. WAKEUP_COMPARISON
 
 Sequencer
 ---------

@@ -140,8 +140,8 @@ No limit was eased.
      - serious
      - The clamp is sized at fs, 85 C, 1.62 V and its current checked at ff, 85 C. The retention
        bench runs until VDDA has settled within 5 mV and fails if it has not.
-     - retention bench at every corner, settled VDDA and its rail sweep in CI; settled at tt, ff
-       and fs, not within 5 mV at -40 C (open item)
+     - retention bench at every corner, settled VDDA and its rail sweep in CI; the settled rail
+       is now the balance of a forced rail (finding 22)
    * - 14
      - Lowering VDDAR cannot find the retention limit, because the clamp and the open switch only
        source current into VDDA, which then falls by the array leakage alone, tens of
@@ -205,3 +205,64 @@ No limit was eased.
        the layout places them at opposite ends of the group, and the DMIN measurement reports
        their distance. A make target records the smallest upsetting charge of every node pair.
      - DMIN measurement (ingroup_um) and the two-node strike table in :doc:`strike_pairs`
+
+Review of the landed design
+---------------------------
+
+The design as signed off in CI, its run folders and runs on copies of its decks were read once
+more. Each case below was checked against the benches, and the fix is in the design or the benches
+named. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At ss and sf (-40 C) the free-rail retention transient read 0.8228, 0.8227 and 0.8286 V at
+       0.9, 1.2 and 1.5 s. A few picoamperes through a clamp of tens of gigaohms give a time
+       constant of hundreds of milliseconds, and the error of each step wanders by millivolts, so
+       the retention margin was not measured at two corners.
+     - serious
+     - The settled rail is the balance of a forced rail: a bench source forces VDDA in a staircase
+       of levels, the current it delivers is read at each, and the rail is where that current
+       crosses zero. The method is checked against the free-rail transient at tt, ff and fs.
+     - retention bench at every corner with its mismatch samples; :doc:`balance_record`
+   * - 23
+     - At sf, -40 C the whole macro on a forced rail drew 17 pA at 1.0 V and balanced near 0.81 V,
+       while sixteen times one column with the header drew 4.5 pA and balanced at 0.908 V.
+     - serious
+     - Nothing else draws from VDDA. The solver's shunt of 1e15 ohm on every node and gmin draw
+       most of the rail's current at -40 C, the mismatch draws of the macro's clamp and columns
+       differ from the column deck's, and an idle bench source drew 0.5 pA. The shares are
+       tabulated at every corner, the idle source now sits behind 1e18 ohm, and the shunt is kept
+       because it lifts the draw above the transient's scatter, which understates the margin.
+     - design failures (solver current on the array rail, idle stepping source, picoampere
+       scatter); retention bench
+   * - 24
+     - At ff and 85 C the whole macro draws 1.76 uA in power-down, of which 1.58 uA is the open
+       periphery switch held at full drain voltage by the device that grounds VDDP, so retention
+       saves far less than the array's 0.18 uA suggests.
+     - serious
+     - Not fixed yet. VDDP floats, or the main segments get a longer channel, or both, chosen from
+       runs, with an own row on the whole macro's standby current.
+     - the retention banks and standby current of the later work; the retention bench prints the
+       periphery current (periphery_ua) today
+   * - 25
+     - The macro's strike bench struck xc3, while the element's configuration struck xc4, the cell
+       with the least extracted storage-node capacitance.
+     - minor
+     - Both strike benches strike xc4, and one test checks both against the extraction.
+     - strike benches; the node capacitance test
+   * - 26
+     - The retention limit was known only as a bound, 0.25 V under the settled rail, so the
+       datasheet gave no retention limit.
+     - minor
+     - A make target sweeps from the settled rail to the first loss at every corner, in the
+       pattern and its complement.
+     - :doc:`retention_limit`, in the datasheet
+

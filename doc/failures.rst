@@ -209,8 +209,10 @@ millivolt. Samples at 0.9, 1.2 and 1.5 s of a 1.6 s run wobbled by 2 mV as well,
 last time point. An abstol of 1e-15 A left the wander at up to 9 mV. A time-step limit of a tenth
 (3.75 ms) brought it to 0.3 mV but cost 2 CPU minutes for the first transient alone, still a
 reversal larger than the bench takes for noise. A reltol of 1e-4, or a trtol of 1, stopped the run
-at its first step with a time step too small on the sequencer's nodes. The margin at -40 C stays
-open. The runs with abstol, reltol, trtol and the tenth step limit used the stale clamp netlist.
+at its first step with a time step too small on the sequencer's nodes. The runs with abstol, reltol,
+trtol and the tenth step limit used the stale clamp netlist. The retention and wakeup benches now
+find the settled rail as the balance of a forced rail instead (Benches, Power-down start), which
+needs no long transient.
 
 Cell probes lost in the extracted element
 -----------------------------------------
@@ -447,3 +449,67 @@ with 400 us a level, so KLU does not carry the noise here that it does in the fr
 The seven-level staircase, whose levels are 40 mV apart and start 0.1 V above the balance, read
 0.871 and 0.886 V at the two gmin values, 2 mV over and 5 mV under the readings with 400 us a level.
 The levels must bracket the balance. The DC operating point of the whole macro was not tried again.
+
+Idle stepping source on the array rail
+--------------------------------------
+
+The bench source that steps the array rail for the retention limit was left out of the first
+transient through 1 Tohm, while its own level sat at the sweep's default of 0.5 V. With the rail
+near 1.0 V it drew 0.5 pA from VDDA, as much as the array's own draw at -40 C. Saving every node of
+a copy of the retention deck at ss, held at 1.0 V for 4 ms (a ``signoff sim`` run on the extracted
+element), showed it. An idle bench source now sits behind 1e18 ohm, which draws under 1 fA.
+
+Picoampere scatter of the forced rail's current
+-----------------------------------------------
+
+On a forced array rail the current delivered by the bench source should sit still within a level,
+but at -40 C it did not. In the copy of the retention deck above, held at 0.95 V at sf, the current
+jittered between -5.4 and +5.0 pA for about 0.3 ms after each breakpoint of the source, while the
+time steps grew from nanoseconds back to the 100 us limit, and then settled within 0.3 pA at
+3.6 to 3.9 pA. The last time point of the run read -0.4 pA. In the staircase, where the levels are
+12.5 mV apart, the settled currents still scattered by about 2 pA from level to level, against a
+draw of the array and clamp of 1 to 8 pA. A time-step limit of 2 us (the default solver and KLU) and
+of 10 us gave no steadier readings at ss, and at 10 us the array seemed to give current back. An
+abstol of 1e-14 nearly doubled the time points at one level and left the same readings, and at
+1e-14 and 1e-15 a whole balance pass ran past 5 CPU minutes. With the shunt of 1e17 ohm in place of 1e15 (previous entry's
+findings) the array's draw at sf fell below the scatter, and the crossing came out at 1.084 V
+against 0.933 V in the DC column deck. The benches keep the shunt of 1e15 ohm, read each level at 70
+and 90% of its 1 ms, run the transient on past the last read, and take the balance from a straight
+line through the four levels about the crossing. The settled rail at ss and sf is therefore low by
+the shunt's 0.12 to 0.14 V and carries about 30 mV of scatter. Both understate the retention margin,
+which still passes there. These were ``signoff sim`` runs of copies of the retention deck without
+mismatch, on the extracted element.
+
+KLU on the balance passes
+-------------------------
+
+The wakeup bench first ran its balance passes with KLU, as it ran the wake-up. The first pass at tt
+was still running after 7 CPU minutes, at nanosecond steps, as the free-rail transient had once
+been with KLU (KLU noise in the power-down benches, above). ngspice fixes the solver when it reads
+the deck, so a ``reset`` in the control section cannot change it between the passes and the
+wake-up. The wakeup deck now uses the default solver throughout, and at tt the whole run took 332
+CPU seconds, balance included, against 339 s for the wake-up alone with KLU. The wake-up figures
+did not change (101.336 ns, no data errors).
+
+Array rail check of the sequencer bench
+---------------------------------------
+
+Once the model's rail time constants were fitted, the sequencer bench failed its clock-stopped
+case twice (RTL and gate views), with VDDA at 1.798 V 5 us into power-down against a check that it
+had fallen 0.1 V under VDD. The check had been written for the time constant typed from the budget
+(2 us). The fitted fall to the clamp level takes 1.39 ms at tt, and the circuit itself was still at
+1.806 V 10 us after the switch opened (model bench, rails and clamp decks). The case now checks
+that VDDA lies between the retention limit and VDD, as the bench notes describe it.
+
+
+Wake-up start lifted by the switch gates
+----------------------------------------
+
+Started from the settled rail, the wakeup bench read VDDA 0.25 V above it at the release at tt
+(1.557 against 1.305 V) and 0.39 V above it at ff (1.632 against 1.247 V). Under ``uic`` the supply
+node behind the bench's 1 ohm and 1 nH and the sequencer's switch gates started at ground, so the
+array switch conducted for about a nanosecond while the gates charged, and VDDA followed VDD
+(a copy of the wakeup deck at tt, printing VDDA, VDD and ARR_B over the first 70 ns). The gates of
+the switches and WL_CLAMP now start at VDD, where the sequencer holds them in power-down, and the
+supply nodes at VDD. At tt VDDA then read 1.329 V at the release, 24 mV over its start, from the
+supply's own first time point.

@@ -55,15 +55,17 @@ class Plot:
 
 def add_vectors(deck, data, vectors, saves=(), depth=len(WORK.parts)):
     """The deck moved to the plots folder, with more saves and a wrdata of the vectors (name, expression) after
-    its one transient."""
+    its last transient, which is the bench's own where balance passes come first."""
     lines = deck.split("\n")
     includes = [index for index, line in enumerate(lines) if line.startswith(".include ../spice/")]
     controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     transients = [index for index, line in enumerate(lines) if re.match(r"\s*tran\s", line)]
-    for found, what in ((includes, "include of spice/"), (controls, ".control line"), (transients, "tran line")):
+    for found, what in ((includes, "include of spice/"), (controls, ".control line")):
         if len(found) != 1:
             raise ValueError(f"the deck has {len(found)} {what}s, where one is expected")
-    (include,), (control,), (transient,) = includes, controls, transients
+    if not transients:
+        raise ValueError("the deck has no tran line")
+    (include,), (control,), transient = includes, controls, transients[-1]
     if not control < transient:
         raise ValueError("the deck's tran line is outside its control section")
 

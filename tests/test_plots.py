@@ -189,13 +189,21 @@ def test_vectors_are_written_after_the_one_transient_of_the_access_deck():
         "wrdata read.txt plot_clk plot_wl plot_bl plot_blb plot_sae plot_q plot_supply")
 
 
+def test_vectors_are_written_after_the_last_transient_of_the_wakeup_deck():
+    deck = plots.add_vectors(benches.wakeup_bench(), "wakeup.txt", plots.WAKEUP_VECTORS).split("\n")
+    transients = [index for index, line in enumerate(deck) if line.lstrip().startswith("tran ")]
+    assert len(transients) == 3
+    assert deck[transients[-1] + 1].strip().startswith("let plot_")
+    assert not deck[transients[0] + 1].strip().startswith("let plot_")
+
+
 @pytest.mark.parametrize("deck", [
-    RAMP_DECK.replace("echo", "tran 10p 1n\necho"),
+    RAMP_DECK.replace("tran 10p 2n 0 10p\n", ""),
     RAMP_DECK.replace(".include ../spice/ramp.spice\n", ""),
     RAMP_DECK.replace(".control\n", ""),
 ])
-def test_a_deck_without_one_transient_include_and_control_section_fails(deck):
-    with pytest.raises(ValueError, match="where one is expected|outside its control"):
+def test_a_deck_without_a_transient_one_include_and_control_section_fails(deck):
+    with pytest.raises(ValueError, match="where one is expected|no tran line|outside its control"):
         plots.add_vectors(deck, "out.txt", [("a", "v(a)")])
 
 
