@@ -77,6 +77,20 @@ crossings: build
 gmin-record: build
 	python3 scripts/gmin_record.py
 
+# settled array rail by the balance and by the free rail at the five corners, written to
+# doc/balance_record.rst; outside CI, two runs at a time because each takes about 4 GB
+.PHONY: balance-record
+
+balance-record: build
+	python3 scripts/balance_record.py -j 2
+
+# first loss of the stepped array rail at every corner in both patterns, written to
+# doc/retention_limit.rst; outside CI, SAMPLES=3 adds the fixed-seed mismatch samples
+.PHONY: retention-limit
+
+retention-limit: build
+	python3 scripts/retention_limit.py -j 2 $(if $(SAMPLES),--samples $(SAMPLES))
+
 # datasheet plots from bench runs, one at a time because the wakeup run takes about 4 GB; outside CI
 .PHONY: plots
 

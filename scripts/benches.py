@@ -878,15 +878,24 @@ def complement(word, bit):
     return 1 - checkerboard(word, bit)
 
 
-def retention_bench(gmin=1e-15, sweep=True, rail_start="balance", pattern=checkerboard, depth=RETENTION_DEPTH):
+def retention_bench(gmin=1e-15, sweep=True, rail_start="balance", pattern=checkerboard, depth=RETENTION_DEPTH,
+                    sweep_from=RETENTION_STEP):
     """Power-down state with the retained pattern: the settled array rail with the array and clamp current
     there, then the data-retention limit from a stepped array rail in a later transient from the same state,
     down to `depth` under the settled rail. The settled rail is the balance on a forced rail, or with
-    rail_start="free" the free rail's approach."""
+    rail_start="free" the free rail's approach. A sweep_from deeper than one step continues a sweep: the
+    first level is one step under the rail and the next is sweep_from under it."""
     bench = Bench(slice_top=False)
     bench.stimulus.start("pd", 1)
-    steps = retention_steps(-RETENTION_STEP, -depth, RETENTION_STEP, RETENTION_LEAD, RETENTION_RAMP,
-                            RETENTION_DWELL, RETENTION_RESTORE)
+    continued = sweep_from > RETENTION_STEP
+    steps = retention_steps(-RETENTION_STEP, -(RETENTION_STEP if continued else depth), RETENTION_STEP,
+                            RETENTION_LEAD, RETENTION_RAMP, RETENTION_DWELL, RETENTION_RESTORE)
+    if continued:
+        # The step source still loads the rail through its 1 Tohm while the settled rail is found, a
+        # fraction of a picoampere that moves the balance at -40 C by millivolts, so a continued sweep keeps
+        # the source at the first level of the whole sweep until then.
+        steps += retention_steps(-sweep_from, -depth, RETENTION_STEP, steps[-1][2], RETENTION_RAMP,
+                                 RETENTION_DWELL, RETENTION_RESTORE)
     sweep_stop = steps[-1][2] + RETENTION_RAMP
     rail = "v(xdut.vdda)"
     nodes = retention_nodes(bench, pattern)

@@ -5,10 +5,10 @@ import argparse
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import benches
+import records
 
 GMINS = (1e-15, 1e-12)
 CORNERS = ("tt", "ff")
@@ -21,18 +21,10 @@ def bench_name(gmin):
 
 
 def write_inputs(folder):
-    """Decks of the retention bench's first transient at each gmin, and a configuration that runs them."""
-    folder.mkdir(parents=True, exist_ok=True)
-    config = ['include = "signoff/pegrise.toml"', ""]
-    for gmin in GMINS:
-        name = bench_name(gmin)
-        deck = benches.retention_bench(gmin=gmin, sweep=False)
-        deck = deck.replace(".include ../spice/", f".include {'../' * len(folder.parts)}spice/", 1)
-        (folder / f"{name}.sp").write_text(deck)
-        config += ["[[bench]]", f'name = "{name}"', f'deck = "{folder / name}.sp"', "minutes = 10", ""]
-    path = folder / "gmin.toml"
-    path.write_text("\n".join(config))
-    return path
+    """Decks of the retention bench's first transient with the free rail at each gmin, and a configuration that
+    runs them. The free rail is kept because this record reads how far it still had to settle."""
+    decks = {bench_name(gmin): benches.retention_bench(gmin=gmin, sweep=False, rail_start="free") for gmin in GMINS}
+    return records.write_benches(folder, "gmin", decks)
 
 
 def figures(log):
@@ -53,10 +45,10 @@ def table(results):
         "Retention current against gmin",
         "==============================",
         "",
-        "The retention bench's first transient was run on the extracted element at two values of ngspice's gmin,",
-        f"with the rest of the bench unchanged, by ``{COMMAND}`` (``scripts/gmin_record.py``, which writes",
-        "this file). The current is that of the array and clamp (VDDAR), and the periphery current is",
-        "that of VDD through the open periphery switch.",
+        "The retention bench's first transient with the free rail was run on the extracted element at two",
+        f"values of ngspice's gmin, with the rest of the bench unchanged, by ``{COMMAND}``",
+        "(``scripts/gmin_record.py``, which writes this file). The current is that of the array and clamp",
+        "(VDDAR), and the periphery current is that of VDD through the open periphery switch.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -85,10 +77,7 @@ def main():
     runs = work / "signoff"
     names = [bench_name(gmin) for gmin in GMINS]
     # two runs at a time, because each takes about 4 GB
-    done = subprocess.run(["signoff", "sim", str(config), *names, "--corner", ",".join(CORNERS),
-                           "--samples", "0", "-j", "2", "--out", str(runs)])
-    if done.returncode != 0:
-        return done.returncode
+    records.simulate(config, names, CORNERS, runs, jobs=2)
     results = {}
     for corner in CORNERS:
         for gmin in GMINS:

@@ -4,17 +4,17 @@
 import argparse
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 import tomllib
 
 import numpy as np
 
 import benches
+import records
+from records import printed_figures, run_conditions
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONFIG = "signoff/pegrise.toml"
+ROOT = records.ROOT
+CONFIG = records.CONFIG
 WORK = pathlib.Path("build/plots")
 SOURCE = "schematic blocks with the extracted element"
 COMMAND = "make plots"
@@ -204,49 +204,10 @@ def retention_point(figures, tolerance_mv=benches.SETTLE_TOLERANCE_MV):
                      f"({figures['vdda_settle_mv']:g} mV to go) and {figures['hold_errors']:g} nodes lost")
 
 
-def printed_figures(log):
-    """The 'name = number' lines of a run log, the last of each name."""
-    log = pathlib.Path(log)
-    if not log.is_file():
-        raise ValueError(f"no run log {log}")
-    figures = {}
-    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log.read_text()):
-        try:
-            figures[name] = float(value)
-        except ValueError as error:
-            raise ValueError(f"{log}: unreadable figure {name} = {value}") from error
-    return figures
-
-
-def run_conditions(folder):
-    """Corner, supply and temperature from the first line of the deck signoff ran."""
-    deck = pathlib.Path(folder) / "run.sp"
-    first = deck.read_text().split("\n", 1)[0] if deck.is_file() else ""
-    found = re.match(r"\* run at (\w+), ([-\d.]+) V, ([-\d.]+) C", first)
-    if not found:
-        raise ValueError(f"no corner on the first line of {deck}")
-    corner, vdd, temp = found.groups()
-    return f"{corner}, {float(vdd):g} V, {float(temp):g} C"
-
-
 def simulate(config, bench, corners, out, jobs=1):
     """Run one bench by signoff sim at the corners and return each corner's run folder."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    command = ["signoff", "sim", str(config), bench, "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(jobs), "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    print(f"{bench} at {', '.join(corners)}: {cpu:.0f} CPU s, peak {after.ru_maxrss / 1e6:.2f} GB")
-    if done.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} exited with {done.returncode}:\n{done.stdout[-3000:]}{done.stderr[-3000:]}")
-    folders = {}
-    for corner in corners:
-        folder = ROOT / out / "spec" / bench / corner
-        if not (folder / "run.log").is_file():
-            raise RuntimeError(f"{' '.join(command)} left no run log in {folder}")
-        folders[corner] = folder
-    return folders
+    records.simulate(config, [bench], corners, out, jobs)
+    return {corner: ROOT / out / "spec" / bench / corner for corner in corners}
 
 
 def figure(rows, title, caption, height):

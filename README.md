@@ -75,6 +75,8 @@ the converged operating point, as the bench notes describe (Benches, Power-down 
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/crossings.rst`, outside CI |
 | `make model-params` | runs the model bench at tt and copies its fitted parameters to `model/pegrise_params.svh` |
 | `make gmin-record` | runs the retention bench's first transient at two gmin values for `doc/gmin_record.rst`, outside CI |
+| `make balance-record` | finds the settled array rail by the balance and by the free rail at the five corners and writes `doc/balance_record.rst`, outside CI |
+| `make retention-limit` | steps the array rail down from its settled level to the first loss at the five corners in both patterns and writes `doc/retention_limit.rst`, outside CI; `SAMPLES=3` adds fixed-seed mismatch samples |
 | `make sense-offset` | finds the sense amplifier's input offset for 30 fixed-seed mismatch samples at tt, ss and sf and writes `doc/sense_offset.rst`, outside CI |
 | `make setup-hold` | bisects the setup and hold of A, WE, D and PD about CLK on the slice at ss and ff and writes `doc/setup_hold.rst`, outside CI |
 | `make plots` | runs the access, write, strike and wakeup benches at tt and the retention bench at the five corners, and plots them into `doc/plots/`, outside CI |
