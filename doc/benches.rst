@@ -449,6 +449,14 @@ These make targets record figures that CI does not judge:
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
      - four runs of 30 to 60 CPU seconds
+   * - ``make balance-record``
+     - the settled array rail and retention current by the balance and by the free rail at the five
+       corners without mismatch (:doc:`balance_record`)
+     - 9.0 CPU minutes for 10 runs, two at a time in 4.6 minutes
+   * - ``make retention-limit``
+     - the first loss of the array rail stepped down from its settled level, at the five corners in
+       the checkerboard and its complement (:doc:`retention_limit`)
+     - 93 CPU minutes for 16 runs (41 at ss), two at a time in 47 minutes
    * - ``make setup-hold``
      - setup and hold of A, WE, D and PD about the rising edge of CLK on the slice at ss and ff,
        by bisection to 10 ps (:doc:`setup_hold`)
@@ -466,6 +474,18 @@ as at ss and sf, so no retention current was read there. This case is listed amo
 At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
 the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
 both moved by under 1%. The power-down benches therefore keep a gmin of 1e-15 S.
+
+In the runs of ``make balance-record`` (schematic blocks with the extracted element, no mismatch),
+the balance and the free rail gave the same settled rail within 0.2 mV at tt, ff and fs, and the same
+current within 0.1%. At ss and sf the free rail's three samples after 1.5 s were not an exponential
+approach, and the last of them was 30 mV (ss) and 13 mV (sf) under the balance.
+
+In the runs of ``make retention-limit`` on the same circuit without mismatch, the stepped rail first
+lost cells at the two hot corners only, at the same level in both patterns: at fs at 0.356 V (limit
+0.381 V, margin 0.425 V), where 256 of the 512 storage nodes read were lost at once, and at ff at
+0.173 V (limit 0.198 V). At tt, ss and sf no cell was lost down to the lowest levels swept, 0.05 to
+0.06 V, so those margins are bounds from below. At -40 C a level under 0.35 V took 0.5 to 1.2 CPU
+minutes. The record runs mismatch samples only when asked (``SAMPLES=3``), and none has been run.
 
 The plots are drawn by ``scripts/plots.py``. For each waveform it writes the bench's deck into
 ``build/plots/`` with a ``wrdata`` of the plotted vectors after the transient, together with a

@@ -60,11 +60,6 @@ def verdict(balance, free, tolerance_mv=AGREEMENT_MV):
     return difference, "agree" if abs(difference) <= tolerance_mv else "disagree"
 
 
-def listed(names):
-    names = list(names)
-    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
-
-
 def table(results, cpu_minutes):
     (edge, warm), (_, cold) = benches.RETENTION_FIRST_RUN
     text = (
@@ -92,10 +87,10 @@ def table(results, cpu_minutes):
     unsettled = [corner for corner, (_, free) in results.items() if free["current"] is None]
     closing = ""
     if checked:
-        closing += (f"The method check is the agreement at {listed(checked)}, where the free rail settles, and "
+        closing += (f"The method check is the agreement at {records.listed(checked)}, where the free rail settles, and "
                  f"{len(agreed)} of {len(checked)} corners agree within {AGREEMENT_MV:g} mV. ")
     if unsettled:
-        closing += (f"At {listed(unsettled)} the free rail had not settled within {AGREEMENT_MV:g} mV at the end of "
+        closing += (f"At {records.listed(unsettled)} the free rail had not settled within {AGREEMENT_MV:g} mV at the end of "
                  "its run, which is why the bench uses the balance. ")
     summary = f"The {2 * len(results)} runs took {cpu_minutes:.1f} CPU minutes."
     return records.document("Settled array rail by balance and free rail", [text], header, rows,

@@ -36,6 +36,12 @@ def document(title, paragraphs, header, rows, closing=()):
     return "\n".join(lines) + "\n"
 
 
+def listed(names):
+    """Names joined by commas, the last by "and"."""
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
 def moved_deck(deck, folder):
     """A deck written for benches/, with its include of spice/ made to reach it from folder."""
     depth = len(pathlib.Path(folder).parts)

@@ -12,9 +12,10 @@ import records
 COMMAND = "make retention-limit"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 PATTERNS = {"checkerboard": benches.checkerboard, "complement": benches.complement}
-# Depth of each corner's first sweep under the settled rail. Without mismatch the macro held down to
-# 0.36 V at ss, 0.30 V at sf and 0.23 V at tt, and first lost cells at 0.36 V at fs and 0.17 V at ff,
-# from settled rails of 1.30 V at tt, 0.94 V at ss, 1.25 V at ff, 0.88 V at sf and 0.81 V at fs.
+# Depth of each corner's first sweep under the settled rail (1.30 V at tt, 0.94 V at ss, 1.25 V at
+# ff, 0.88 V at sf and 0.81 V at fs). Without mismatch the macro first lost cells at 0.36 V at fs and
+# 0.17 V at ff, and held every cell down to 0.23 V at tt, 0.36 V at ss and 0.30 V at sf in shallower
+# sweeps. At -40 C each level under 0.35 V takes 0.5 to 1.2 CPU minutes.
 DEPTHS = {"tt": 1.2, "ss": 0.825, "ff": 1.1, "sf": 0.775, "fs": 0.5}
 # A sweep that lost nothing is continued below its lowest level, at most twice, by this much more depth
 # and never under the lowest level below. Each level is independent of those above it, because the rail
@@ -142,9 +143,9 @@ def table(rows, cpu, samples=0, missing=()):
         f"{benches.WORDS * benches.BITS} cells after every restore. "
         "The limit is the lowest level held before the first level that lost a cell, and the margin is the "
         "settled rail less the limit. The sweep stops at a depth set for each corner. A sweep that lost no "
-        f"cell is continued below its lowest level, at most {CONTINUATIONS} times and {EXTENSION:g} V deeper "
-        "each time, in a run of the bench that starts its steps there, and a sweep that still lost nothing "
-        "gives no limit, only a bound on the margin from below."
+        f"cell is continued below its lowest level in at most {CONTINUATIONS} further runs of the bench, each "
+        f"{EXTENSION:g} V deeper and never under {LOWEST_LEVEL:g} V, and a sweep that still lost nothing gives "
+        "no limit, only a bound on the margin from below."
     )
     command = f"{COMMAND}{f' SAMPLES={samples}' if samples else ''}"
     how = (
@@ -160,8 +161,8 @@ def table(rows, cpu, samples=0, missing=()):
     table_rows = [[corner, pattern, *cells(rows[(corner, pattern)]), f"{rows[(corner, pattern)]['depth']:g}"]
                      for corner, pattern in keys]
     done = [corner for corner in CORNERS if corner in cpu]
-    text = "The runs of both patterns took " + ", ".join(f"{cpu[corner] / 60:.1f} CPU minutes at {corner}"
-                                                         for corner in done) + "."
+    text = (f"The runs of both patterns took {sum(cpu.values()) / 60:.1f} CPU minutes in all: "
+            + records.listed(f"{cpu[corner] / 60:.1f} at {corner}" for corner in done) + ".")
     if missing:
         text += f" No run was made at {', '.join(missing)}."
     return records.document("Data-retention limit", [about, how], header, table_rows, [text])

@@ -116,7 +116,7 @@ def test_table_names_its_command_source_and_what_was_not_run():
     prose = " ".join(text.split())
     assert "No run was made at tt, ss." in prose
     assert "``make retention-limit``" in prose and "extracted element" in prose
-    assert "5.0 CPU minutes at fs" in prose
+    assert "5.0 CPU minutes in all: 5.0 at fs." in prose
     assert "``make retention-limit SAMPLES=3``" in " ".join(retention_limit.table(rows, {"fs": 300}, samples=3).split())
 
 
