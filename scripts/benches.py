@@ -926,9 +926,7 @@ def retention_bench(gmin=1e-15, sweep=True, rail_start="balance", pattern=checke
     steps = retention_steps(-RETENTION_STEP, -(RETENTION_STEP if continued else depth), RETENTION_STEP,
                             RETENTION_LEAD, RETENTION_RAMP, RETENTION_DWELL, RETENTION_RESTORE)
     if continued:
-        # The step source still loads the rail through its 1 Tohm while the settled rail is found, a
-        # fraction of a picoampere that moves the balance at -40 C by millivolts, so a continued sweep keeps
-        # the source at the first level of the whole sweep until then.
+        # the first level stays, so the source starts where the whole sweep's does
         steps += retention_steps(-sweep_from, -depth, RETENTION_STEP, steps[-1][2], RETENTION_RAMP,
                                  RETENTION_DWELL, RETENTION_RESTORE)
     sweep_stop = steps[-1][2] + RETENTION_RAMP
