@@ -23,46 +23,46 @@ extrapolated value, or less its last sample where the three samples were not an 
      - Difference (mV)
      - Within 5 mV
    * - tt
-     - 1.3036
-     - 0.000642
-     - 1.3034
-     - 0.000642
-     - 0.0669
-     - +0.2
+     - 1.3046
+     - 0.000637
+     - 1.3039
+     - 0.00064
+     - 0.041
+     - +0.7
      - agree
    * - ss
-     - 0.9386
-     - 4.06e-06
-     - 0.9084
+     - 0.8907
+     - 8.1e-06
+     - 0.9177
      - not settled
      - not an approach
-     - +30.2
+     - -27.0
      - free rail not settled
    * - ff
-     - 1.2473
+     - 1.2470
      - 0.177
      - 1.2472
      - 0.177
      - 0.003
-     - +0.1
+     - -0.2
      - agree
    * - sf
-     - 0.8770
-     - 5.65e-06
-     - 0.8638
+     - 0.8933
+     - 4.46e-06
+     - 0.8691
      - not settled
      - not an approach
-     - +13.2
+     - +24.2
      - free rail not settled
    * - fs
-     - 0.8064
-     - 0.312
+     - 0.8069
+     - 0.311
      - 0.8063
      - 0.312
-     - 0.0045
-     - +0.1
+     - 0.0036
+     - +0.6
      - agree
 
 The method check is the agreement at tt, ff and fs, where the free rail settles, and 3 of 3 corners
 agree within 5 mV. At ss and sf the free rail had not settled within 5 mV at the end of its run, which
-is why the bench uses the balance. The 10 runs took 9.0 CPU minutes.
+is why the bench uses the balance. The 10 runs took 9.7 CPU minutes.

@@ -108,8 +108,8 @@ leakage. The clamp gives more as the rail falls and the array leaks less, so the
 the clamp's current equals sixteen times the column's, read by linear interpolation between sweep
 points; the retention current is the VDDAR supply's current there, and the retention limit is the
 lowest point of the sweep at which every cell still has half the rail across both of its node
-pairs. At tt it fitted a clamp level of 1.3047 V and a retention current of 0.636 nA, against 1.304 V
-and 0.64 nA of the whole macro in the retention bench at tt without mismatch (``make plots``), and a
+pairs. At tt it fitted a clamp level of 1.3047 V and a retention current of 0.636 nA, against 1.305 V
+and 0.64 nA of the whole macro in the retention bench's balance at tt without mismatch (``make plots``), and a
 limit of 0.13 V. The limit is that of cells without mismatch at the corner of the fit; the retention
 bench's deeper sweep of the macro at fs, also without mismatch, lost cells from 0.381 V.
 
@@ -247,16 +247,16 @@ drivers and loads included.
      - 12.1 min
      - 1
    * - wakeup
-     - macro
+     - macro, two balance passes and the wake-up
      - about 5,200
-     - 3,061
-     - 5.1 min
+     - 360, 358 and 2,419
+     - 5.5 min
      - 5
    * - retention
-     - macro in power-down, settling and the rail sweep
+     - macro in power-down, two balance passes and the rail sweep
      - about 5,200
-     - 130 and 368 in its two transients at ff
-     - 64 s at ff
+     - 304, 305 and 477
+     - 101 s
      - 16
    * - dmin
      - element GDS
@@ -384,8 +384,74 @@ to 1.281 V at tt, 1.215 to 1.247 V at ff, 0.776 to 0.794 V at fs, 0.859 to 0.880
 to 0.185 uA with it.
 
 The wakeup bench runs the same two balance passes with its stimulus held back (a ``td`` on every
-input source), then starts the wake-up from the settled rail with the forcing source left out.
-The passes cost WAKEUP_BALANCE_CPU of each run. WAKEUP_COMPARISON
+input source), then starts the wake-up from the settled rail with the forcing source left out. The
+switch gates and WL_CLAMP start at VDD and the supply nodes at VDD, as the sequencer and the bench
+hold them in power-down. The whole deck uses the default solver, because KLU held the static
+balance passes to nanosecond steps (design failures). The table compares ``signoff sim wakeup`` at
+the five corners without mismatch with the same runs of the earlier deck, which started VDDA and
+the high cell nodes at 0.4 VDD and used KLU (both on the extracted element).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled rail (V)
+     - VDDA at release (V), 0.4 VDD start
+     - VDDA at release (V), settled start
+     - Wake-up (ns), 0.4 VDD start
+     - Wake-up (ns), settled start
+     - Peak supply current (mA), 0.4 VDD start
+     - Peak supply current (mA), settled start
+   * - tt
+     - 1.305
+     - 0.753
+     - 1.329
+     - 101.336
+     - 101.336
+     - 9.66
+     - 6.01
+   * - ss
+     - 0.888
+     - 0.699
+     - 0.912
+     - 102.242
+     - 102.250
+     - 5.80
+     - 5.49
+   * - ff
+     - 1.247
+     - 0.867
+     - 1.272
+     - 100.947
+     - 100.947
+     - 12.87
+     - 9.82
+   * - sf
+     - 0.893
+     - 0.725
+     - 0.918
+     - 101.868
+     - 101.868
+     - 5.58
+     - 5.48
+   * - fs
+     - 0.807
+     - 0.683
+     - 0.827
+     - 101.749
+     - 101.749
+     - 7.28
+     - 6.49
+
+The true start moved the wake-up by 8 ps at ss and not at all elsewhere, because the first read
+waits for the fourth edge after the release and the array switch closes on the first. No bit was
+lost from either start. The peak supply current fell by up to 3.6 mA (tt and ff), because the array
+switch now closes onto a rail within 0.5 V of VDD instead of about 1 V under it, and the droop
+moved by under 1 mV. VDDA reads 20 to 25 mV over the settled rail at the release, from the
+supply's first time point under ``uic``. The earlier deck took 4.0 CPU minutes a run at these
+corners (20.1 minutes for the five) and the present one about 5.8, for its balance passes and the
+default solver in place of KLU (about 29 minutes for the five, read from a run of the five wakeup
+and sixteen retention runs together, less the retention runs' own time).
 
 Sequencer
 ---------
@@ -513,14 +579,14 @@ These make targets record figures that CI does not judge:
      - 6.2 min, seven ngspice runs of twelve elements each
    * - ``make crossings``
      - each block's shortest bench at four crossings of process, temperature and supply
-       (:doc:`crossings`), the retention bench with its first transient only
-     - 6.5 CPU minutes for 16 runs
+       (:doc:`crossings`), the retention bench with its balance and sweep
+     - 11.4 CPU minutes for 16 runs, five at a time in 2.6 minutes
    * - ``make plots``
      - waveforms of a read and a write on the slice, a strike on one cell and the wake-up of the
        macro at tt, and the retention current and settled array rail at the five corners, as PNG
        files in ``doc/plots/``
-     - about 10 CPU minutes, one run at a time: access 24 s, write 8 s, strike 17 s, wakeup
-       278 s (3.9 GB), retention 273 to 277 s for its five runs
+     - about 14 CPU minutes: access 24 s and write 8 s in an earlier run, strike 17 s, wakeup
+       323 s (3.9 GB) and 460 s for the five retention runs, three at a time, in the latest
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
@@ -528,7 +594,7 @@ These make targets record figures that CI does not judge:
    * - ``make balance-record``
      - the settled array rail and retention current by the balance and by the free rail at the five
        corners without mismatch (:doc:`balance_record`)
-     - 9.0 CPU minutes for 10 runs, two at a time in 4.6 minutes
+     - 9.7 CPU minutes for 10 runs, two at a time in 5.0 minutes
    * - ``make retention-limit``
      - the first loss of the array rail stepped down from its settled level, at the five corners in
        the checkerboard and its complement (:doc:`retention_limit`)
@@ -544,17 +610,17 @@ These make targets record figures that CI does not judge:
 
 At the four crossings every strike, access and write figure held its row's limit (no upset, access
 at most 2.42 ns, smallest split 688 mV, flip at most 0.165 of the wordline pulse, no write error).
-At the two crossings at -40 C the retention bench's array rail did not settle within 5 mV in 8 ms,
-as at ss and sf, so no retention current was read there. This case is listed among the open items.
+The retention bench found its balance at all four crossings and lost no cell down to 0.25 V under
+the settled rail, with rails of 0.934 to 1.392 V and at most 0.131 uA (fast and hot at low supply).
 
 At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
 the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
 both moved by under 1%. The power-down benches therefore keep a gmin of 1e-15 S.
 
 In the runs of ``make balance-record`` (schematic blocks with the extracted element, no mismatch),
-the balance and the free rail gave the same settled rail within 0.2 mV at tt, ff and fs, and the same
-current within 0.1%. At ss and sf the free rail's three samples after 1.5 s were not an exponential
-approach, and the last of them was 30 mV (ss) and 13 mV (sf) under the balance.
+the balance and the free rail gave the same settled rail within 0.7 mV at tt, ff and fs, and the same
+current within 1%. At ss and sf the free rail's three samples after 1.5 s were not an exponential
+approach, and the last of them was 27 mV over the balance at ss and 24 mV under it at sf.
 
 In the runs of ``make retention-limit`` on the same circuit without mismatch, the stepped rail first
 lost cells at the two hot corners only, at the same level in both patterns: at fs at 0.356 V (limit
@@ -562,16 +628,22 @@ lost cells at the two hot corners only, at the same level in both patterns: at f
 0.173 V (limit 0.198 V). At tt, ss and sf no cell was lost down to the lowest levels swept, 0.05 to
 0.06 V, so those margins are bounds from below. At -40 C a level under 0.35 V took 0.5 to 1.2 CPU
 minutes. The record runs mismatch samples only when asked (``SAMPLES=3``), and none has been run.
+The record was run before the idle stepping source was moved from 1 Tohm to 1e18 ohm and the
+balance levels from 200 us to 1 ms. Its settled rails at tt, ff and fs are those of the present
+bench within 1 mV, while at ss and sf the present bench settles 48 mV lower and 16 mV higher
+(0.891 and 0.893 V against 0.939 and 0.877 V). The levels stepped at those two corners are
+therefore not the present bench's, and the finding there, no loss down to about 0.05 V, does not
+depend on them.
 
 The plots are drawn by ``scripts/plots.py``. For each waveform it writes the bench's deck into
-``build/plots/`` with a ``wrdata`` of the plotted vectors after the transient, together with a
+``build/plots/`` with a ``wrdata`` of the plotted vectors after its last transient, together with a
 configuration that includes the macro's and adds these decks as benches of their own, runs each by
 ``signoff sim`` at tt without mismatch, and reads the file from the run folder. The access and
 wakeup decks come from ``scripts/benches.py``, and the write and strike decks are the committed
 ones. The wordline (access), the bitlines (write) and PD (wakeup) are added to their saves. The
 retention plot reads the figures that the committed retention deck prints in one ``signoff sim``
-run at the five corners, and a corner whose array rail did not settle within 5 mV (the bench then
-prints ``current_ua = 1000``) is marked as not settled. Every plot comes from the schematic blocks
+run at the five corners, and a corner where the bench found no balance (it then prints
+``current_ua = 1000`` and ``vdda_v = -1``) would be marked so. Every plot comes from the schematic blocks
 with the extracted element, and no waveform data is committed.
 
 .. list-table::
@@ -589,18 +661,19 @@ with the extracted element, and no waveform data is committed.
      - CLK, WL15, BL, BLB and the four storage nodes of word 15 while a 1 is written over a 0
    * - ``strike.png``
      - strike, one element with its precharge and row drivers
-     - the four storage nodes of the struck cell on the 150 fC strike on X0 while it holds a 1
+     - the four storage nodes of the struck cell (xc4) on the 150 fC strike on X0 while it holds a 1
    * - ``wakeup.png``
      - wakeup, macro
      - VDDA, VDDP, CLK, READY, Q0 and Q1 from PD release to the first read. Q1 passes half supply
        101.2 ns after the release, and the bench's wake-up figure is 101.3 ns.
    * - ``retention.png``
      - retention, macro in power-down
-     - current and settled rail at tt (0.00064 uA, 1.304 V), ff (0.177 uA, 1.247 V) and fs
-       (0.312 uA, 0.806 V), and not settled at ss and sf
+     - current and settled rail at tt (0.00064 uA, 1.305 V), ss (8.1 pA, 0.891 V), ff (0.177 uA,
+       1.247 V), sf (4.5 pA, 0.893 V) and fs (0.311 uA, 0.807 V), the -40 C currents being mostly the
+       solver's shunt (Power-down start)
 
-The wakeup bench starts VDDA at 0.4 VDD, so the plot shows VDDA at 0.75 V at the release rather
-than at its retention level (Power-down start).
+The wakeup bench starts VDDA at its settled level, so the plot shows VDDA at 1.33 V at the release,
+24 mV over the balance of 1.305 V (Power-down start).
 
 The longest setup time is 0.11 ns (PD rising, ss) and the longest hold time 0.19 ns (D rising, ss),
 both well inside the 0.5 ns after the edge at which the benches launch their inputs. The sense

@@ -63,17 +63,17 @@ without mismatch. The table was written by ``scripts/crossings.py`` (``make cros
      - none at this corner
    * - retention (sleep header and clamp)
      - ss, -40 C, 1.98 V (slow and cold at high supply)
-     - current_ua = 1000, vdda_v = 1.265, limit_v = -1, margin_v = -1
-     - row retention_current, missed on the schematic: 1000 uA (at most 5) at ss temp=-40.0 vdd=1.98
+     - current_ua = 1.643e-05, vdda_v = 1.198, limit_v = 0.9478, margin_v = 0.25
+     - row retention_current, met on the schematic: 1.64303e-05 uA (at most 5) at ss temp=-40.0 vdd=1.98
    * - retention (sleep header and clamp)
      - ss, 85 C, 1.62 V (slow and hot at low supply)
-     - current_ua = 0.006437, vdda_v = 0.9408, limit_v = -1, margin_v = -1
-     - row retention_current, met on the schematic: 0.00643658 uA (at most 5) at ss temp=85.0 vdd=1.62
+     - current_ua = 0.006935, vdda_v = 1.065, limit_v = 0.8155, margin_v = 0.25
+     - row retention_current, met on the schematic: 0.00693464 uA (at most 5) at ss temp=85.0 vdd=1.62
    * - retention (sleep header and clamp)
      - ff, 85 C, 1.62 V (fast and hot at low supply)
-     - current_ua = 0.1164, vdda_v = 0.8129, limit_v = -1, margin_v = -1
-     - row retention_current, met on the schematic: 0.116432 uA (at most 5) at ff temp=85.0 vdd=1.62
+     - current_ua = 0.1307, vdda_v = 0.9338, limit_v = 0.6838, margin_v = 0.25
+     - row retention_current, met on the schematic: 0.130722 uA (at most 5) at ff temp=85.0 vdd=1.62
    * - retention (sleep header and clamp)
      - ff, -40 C, 1.98 V (fast and cold at high supply)
-     - current_ua = 1000, vdda_v = 1.373, limit_v = -1, margin_v = -1
-     - row retention_current, missed on the schematic: 1000 uA (at most 5) at ff temp=-40.0 vdd=1.98
+     - current_ua = 4.97e-05, vdda_v = 1.392, limit_v = 1.142, margin_v = 0.25
+     - row retention_current, met on the schematic: 4.97012e-05 uA (at most 5) at ff temp=-40.0 vdd=1.98

@@ -175,9 +175,9 @@ The smallest bitline split at SAE is 424 mV over the same runs, against the 90 m
 sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma itself is 7.5 mV at
 tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make sense-offset``, schematic
 sense amplifier in the column with the extracted element). The wake-up from the release of PD, 0.5 ns after a
-rising edge, to the first correct read is 101 to 102 ns at every corner with a 50 MHz clock
-(wakeup bench, extracted element), with a peak supply current of at most 12.9 mA and a droop of at
-most 44 mV through the bench's 1 ohm and 1 nH feed.
+rising edge, to the first correct read is 100.9 to 102.3 ns at every corner with a 50 MHz clock,
+from the array rail's settled retention level (wakeup bench, extracted element), with a peak supply
+current of at most 9.8 mA and a droop of at most 44 mV through the bench's 1 ohm and 1 nH feed.
 
 .. figure:: plots/read.png
 
@@ -196,8 +196,7 @@ Characteristics
 ---------------
 
 The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
-by their bench. Each row holds at every corner it lists, except the retention margin, which is
-open at ss and sf (Retention).
+by their bench. Each row holds at every corner it lists.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +281,7 @@ open at ss and sf (Retention).
      - extracted element
    * - Retention voltage above the retention limit, with mismatch
      - at least 0.2 V
-     - at least 0.25 V at tt, ff and fs; not measured at ss and sf
+     - at least 0.25 V, the depth of the bench's sweep, at every corner
      - three samples at each corner
      - retention
      - extracted element
@@ -332,11 +331,14 @@ open at ss and sf (Retention).
 Retention
 ---------
 
-In power-down the array rail settles where the clamp carries the array's leakage. The retention
-bench starts the macro in its power-down state, lets the rail settle, reads the array and clamp
-current, and then drives the rail down from its settled level in 25 mV steps, restoring it after
-each and reading all 256 cells. The figures below come from ``signoff sim retention`` with three
-mismatch samples at each corner (extracted element), with ngspice's gmin at 1e-15 S.
+In power-down the array rail settles where the clamp and the open array switch carry the array's
+leakage. The retention bench finds that level as a balance: a bench source forces the rail in a
+staircase, and the settled rail is where the current it delivers crosses zero. The array and clamp
+current is read there, and the rail is then driven down from its settled level in 25 mV steps of
+2 ms, restored for 2 ms after each, with all 256 cells read after every restore. The figures below
+come from ``signoff sim retention`` with three mismatch samples at each corner and the nominal run
+at ff (extracted element, ngspice's gmin at 1e-15 S), and the retention limit from ``make
+retention-limit`` without mismatch, in the checkerboard and its complement (:doc:`retention_limit`).
 
 .. list-table::
    :header-rows: 1
@@ -344,34 +346,50 @@ mismatch samples at each corner (extracted element), with ngspice's gmin at 1e-1
    * - Corner
      - Settled VDDA (V)
      - Array and clamp current
-     - Margin to the retention limit (V)
+     - Retention limit (V)
+     - Margin to the limit (V)
    * - tt, 1.8 V, 27 C
-     - 1.261 to 1.280
-     - 0.72 nA
-     - at least 0.25
+     - 1.261 to 1.281
+     - 0.71 to 0.72 nA
+     - under 0.054
+     - at least 1.21
+   * - ss, 1.62 V, -40 C
+     - 0.859 to 0.880
+     - about 8 pA
+     - under 0.064
+     - at least 0.79
    * - ff, 1.98 V, 85 C
-     - 1.214 to 1.247
-     - 0.177 to 0.186 uA
-     - at least 0.25
+     - 1.215 to 1.247
+     - 0.177 to 0.185 uA
+     - 0.198
+     - 1.02 to 1.05
+   * - sf, 1.62 V, -40 C
+     - 0.855 to 0.867
+     - about 5 to 6 pA
+     - under 0.052
+     - at least 0.80
    * - fs, 1.62 V, 85 C
-     - 0.775 to 0.793
-     - 0.32 uA
-     - at least 0.25
-   * - ss and sf, 1.62 V, -40 C
-     - about 0.82 to 0.90, not settled within 5 mV
-     - about 6 pA
-     - not measured
+     - 0.776 to 0.794
+     - 0.316 to 0.320 uA
+     - 0.381
+     - 0.39 to 0.41
 
-No cell was lost down to 0.25 V under the settled rail, where the bench's sweep stops, so the margin
-is a bound from below and meets the specification's 0.2 V. A deeper sweep of one run at fs without
-mismatch first lost cells 0.45 V under its settled 0.806 V, which puts the retention limit at
-0.381 V there. At -40 C a few picoamperes charge the rail through the clamp with a time constant of
-100 to 200 ms, and the simulated rail still wanders by a few millivolts after 1.5 s, so the margin
-at ss and sf is not measured yet. At tt ngspice's default gmin of 1e-12 S would have pulled the
-settled rail from 1.304 to 1.155 V (``make gmin-record``). The real-number model settles VDDA at
-1.305 V with 0.636 nA and keeps its words down to 0.13 V, the figures that the model bench fitted at
-tt from the sleep header and one column in power-down (model bench, schematic blocks and extracted
-element).
+The retention limit is the lowest level held before the first level that lost a cell. It was
+found at ff (0.198 V, 320 of 512 storage nodes lost at 0.173 V) and fs (0.381 V, 256 lost at
+0.356 V), the same in both patterns. At tt, ss and sf no cell was lost down to the lowest level
+swept, so the limit is given as a bound. At -40 C the leakage that would discharge a high node at
+such a rail is so small that a cell is not lost within the 2 ms of a step, so that bound belongs to
+the 2 ms step and is no static limit. The margin is the settled rail of each mismatch sample less the
+limit found without mismatch. In CI the sweep stops 0.25 V under the settled rail and no cell was lost there on
+any run, which meets the specification's 0.2 V at every corner.
+
+At ss and sf ngspice's shunt of 1e15 ohm on every node, which the power-down benches need, carries
+most of the current shown, so the settled rail there is 0.12 to 0.14 V lower than without it and
+the margin is understated (design failures, solver current on the array rail). At 27 and 85 C the
+shunt's share is under 2%. At tt the default gmin of 1e-12 S would have pulled the settled rail from
+1.304 to 1.155 V (``make gmin-record``). The real-number model settles VDDA at 1.305 V with 0.636 nA
+and keeps its words down to 0.13 V, the figures that the model bench fitted at tt from the sleep
+header and one column in power-down (model bench, schematic blocks and extracted element).
 
 The wake-up from power-down to the first correct read is given under Timing. No stored bit was
 lost across power-down and wake-up at any corner.
@@ -388,7 +406,8 @@ A double-exponential current of 150 fC (10 ps rise, 200 ps fall) into any one st
 a high node down or a low node up, upset no cell in either state, with the wordline off and the
 supply at the corner's level. This holds at tt, ss, ff, sf and fs in the macro's strike bench (one
 element with its precharge and row drivers, extracted element) and at tt, ss and ff on the
-extracted element alone with all its couplings (element configuration).
+extracted element alone with all its couplings (element configuration). Both benches strike cell
+xc4 of the element, whose storage nodes carry the least extracted capacitance.
 
 Two nodes struck together can upset a cell. The table gives the smallest charge on each node that
 upset it at 1.8 V and 27 C, found by bisection to 5 fC up to 320 fC (``make strike-pairs``,

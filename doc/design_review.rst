@@ -38,8 +38,9 @@ that covers the finding, or the later part that will.
      - The wakeup and retention benches start from the power-down operating point and check
        that it converged to the retained pattern.
      - wakeup bench (release_errors, VDDA and VDDP at release) and retention bench (hold_errors).
-       Both start from a power-down state set by initial conditions, because ngspice did not reach
-       the operating point of the whole macro (open item retention_operating_point)
+       Both start from a power-down state set by initial conditions at the settled rail, which
+       each finds first as the balance of a forced rail, because ngspice did not reach the
+       operating point of the whole macro
    * - 4
      - A read on the edge that samples PD ran, then READY fell and masked Q, so the data were
        lost.
@@ -90,7 +91,7 @@ that covers the finding, or the later part that will.
        leakage at ss, pulling VDDA low and the reported current up.
      - minor
      - gmin of 1e-15 in the retention and wakeup benches.
-     - retention run at two gmin values (open item gmin_record)
+     - retention run at two gmin values (:doc:`gmin_record`)
 
 Second review
 -------------

@@ -31,7 +31,7 @@ WRITE_VECTORS = [("clk", "v(clk)"), ("wl", "v(wl15)"), ("bl", "v(xcol.bl)"), ("b
                  *[(node, f"v({WRITE_CELL}_{node})") for node in ("x0", "x1", "x2", "x3")], ("supply", "v(vbench)")]
 WAKEUP_VECTORS = [("pd", "v(pd)"), ("clk", "v(clk)"), ("vdda", "v(xdut.vdda)"), ("vddp", "v(xdut.vddp)"),
                   ("ready", "v(ready)"), ("q0", "v(q0)"), ("q1", "v(q1)"), ("supply", "v(vbench)")]
-STRIKE_VECTORS = [(node, f"v(xe.xc3.{node})") for node in ("x0", "x1", "x2", "x3")] + [("supply", "v(vdd)")]
+STRIKE_VECTORS = [(node, f"v(xe.xc4.{node})") for node in ("x0", "x1", "x2", "x3")] + [("supply", "v(vdd)")]
 # the first strike of the state-1 transient, on x0 while it is high
 STRIKE_STATE = 1
 STRIKE_SLOT = 25e-9

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -241,3 +242,10 @@ def test_first_rise_fails_when_no_output_rises_after_the_release():
     data = {"time": time, "q0": np.zeros_like(time), "q1": np.where(time > 50e-9, 1.8, 0.0)}
     with pytest.raises(ValueError, match="none of Q0, Q1 rises"):
         plots.first_rise(data, ("q0", "q1"), 0.9, 70e-9)
+
+
+def test_strike_plot_follows_the_struck_cell():
+    deck = (ROOT / "benches/strike.sp").read_text()
+    struck = set(re.findall(r"(?m)^i\w+\s+0\s+(xe\.xc\d+)\.x[0-3]\s", deck))
+    plotted = {expression[2:].rsplit(".", 1)[0] for name, expression in plots.STRIKE_VECTORS if name != "supply"}
+    assert len(struck) == 1 and plotted == struck

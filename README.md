@@ -40,10 +40,11 @@ bench checks the logic inside that model.
 | March C- read errors, slice | 0 | 0 at tt, ss, ff, sf and fs | march |
 | Whole-array checkerboard errors, reads and final cell states | 0 | 0 at tt | array |
 | Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.41 mW at tt | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101 to 102 ns at all five corners, peak supply current at most 12.9 mA and droop at most 44 mV (ff) | wakeup |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 100.9 to 102.3 ns at all five corners from the settled retention rail, peak supply current at most 9.8 mA and droop at most 44 mV (ff) | wakeup |
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
-| Array and clamp current in retention | 5 uA at ff and 85 C | 0.18 uA at ff, VDDA settled at 1.247 V | retention |
-| Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at tt, ff and fs on every sample, the depth of the bench's sweep, with no cell lost; not measured at ss and sf, where the rail does not settle within 5 mV | retention |
+| Array and clamp current in retention | 5 uA at ff and 85 C | 0.177 uA at ff, VDDA settled at 1.247 V (the balance of a forced rail) | retention |
+| Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at every corner on every sample, the depth of the bench's sweep, with no cell lost | retention |
+| Data-retention limit, no mismatch, both patterns (datasheet) | | 0.381 V at fs, 0.198 V at ff, no loss down to 0.05 to 0.06 V at tt, ss and sf; margin at least 0.39 V | `make retention-limit` |
 | Sense amplifier offset sigma (budget, datasheet) | 15 mV | 7.49 mV at tt, 6.72 mV at ss, 6.87 mV at sf, 30 mismatch samples each | sense offset (`make sense-offset`) |
 | Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup at most 0.11 ns (PD, ss), hold at most 0.19 ns (D, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
@@ -60,7 +61,10 @@ the datasheet's waveform and retention plots are in `doc/plots/`. The datasheet 
 `doc/datasheet.rst`.
 
 The wake-up and retention runs start from a power-down state set by initial conditions, not from
-the converged operating point, as the bench notes describe (Benches, Power-down start).
+the converged operating point. Each finds the settled array rail in its own deck first, as the
+balance of a forced rail, and starts from it, as the bench notes describe (Benches, Power-down
+start). At ss and sf the solver's shunt on every node lowers that rail by 0.12 to 0.14 V, which
+understates the retention margin there.
 
 ## Use
 
