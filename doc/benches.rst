@@ -331,6 +331,15 @@ wakeup and 1.6 for write, and the four faults took 73 s (the write-driver and pu
 write runs 2.2 and 2.0 minutes of summed run time). On two cores 147 CPU minutes come to about 74
 minutes of runs, under the 95 of the limit; on 8 cores the run is 35 minutes against the aim of 30.
 
+The retention and wakeup benches then gained their balance passes, and the wakeup deck the default
+solver in place of KLU. The CI run on 6761ae1 (fresh clone, empty HOME, nothing else running) was
+green in 1,490 s of wall time and 107 CPU minutes for the whole run, with both configurations
+signed off. Its summed run times, read from the run folders, were 10.5 minutes for access, 10.7
+for array, 25.3 for march, 24.3 for retention, 1.4 for strike, 28.3 for wakeup and 0.8 for write,
+and the four faults took 54 s. The march and array runs took half their time of the run on
+3156562 on an idler machine, so the spread between runs of the same benches remains large. On two
+cores 107 CPU minutes come to about 54 minutes of runs.
+
 Power-down start
 ----------------
 
