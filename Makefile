@@ -6,11 +6,11 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all build netlists layout extraction march sim test clean strike-pairs crossings
+.PHONY: all build netlists layout extraction states march sim test clean strike-pairs crossings
 
 all: march
 
-build: netlists sequencer layout extraction
+build: netlists sequencer layout extraction states
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,18 @@ sim: build
 
 clean:
 	rm -rf build
+
+# stored patterns of the macro decks, as initial conditions of every storage node
+STATES := build/states/checkerboard.spice build/states/complement.spice \
+  build/states/checkerboard_retained.spice build/states/complement_retained.spice
+
+states: $(STATES)
+
+build/states/%_retained.spice: scripts/cell_states.py
+	python3 scripts/cell_states.py $* $@ --high '{retention_start}'
+
+build/states/%.spice: scripts/cell_states.py
+	python3 scripts/cell_states.py $* $@
 
 # drawn element
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
