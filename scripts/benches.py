@@ -151,10 +151,10 @@ class Bench:
 
         lines += ["", "* macro"]
         if self.slice:
-            ports = "clk a0 a1 a2 a3 we d q pd rst_n ready vdd vddar 0"
+            ports = "clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar 0"
         else:
             ports = ("clk a0 a1 a2 a3 we " + " ".join(self.data_pins) + " " + " ".join(self.q_pins)
-                     + " pd rst_n ready vdd vddar 0")
+                     + " perr pd rst_n ready vdd vddar 0")
         lines += [wrap(f"xdut {ports} {top}")]
 
         lines += ["", "* input drivers, 100 ps edges through the kit's buffer"]
@@ -167,7 +167,7 @@ class Bench:
             lines.append(f"xdrv_{pin} {pin}_src 0 0 vbench vbench {pin} sky130_fd_sc_hd__buf_2")
 
         lines += ["", "* output loads"]
-        for pin in self.q_pins + ["ready"]:
+        for pin in self.q_pins + ["perr", "ready"]:
             lines.append(f"xload_{pin} {pin} 0 0 vbench vbench {pin}_out sky130_fd_sc_hd__buf_1")
             lines.append(f"cload_{pin} {pin} 0 20f")
 
@@ -190,7 +190,7 @@ class Bench:
                       "", "* rail forcing source for the balance, left out through 1e18 ohm in the wake-up",
                       *balance_source("xdut.vdda")]
 
-        saves = ["v(clk)", "v(ready)", "v(vbench)"] + [f"v({q})" for q in self.q_pins] + list(extra_saves)
+        saves = ["v(clk)", "v(ready)", "v(vbench)", "v(perr)"] + [f"v({q})" for q in self.q_pins] + list(extra_saves)
         if save_cells:
             saves += [f"v({cell_node('xdut', w, b, node)})" for w in range(WORDS) for b in self.bits
                       for node in ("x0", "x2")]
@@ -209,24 +209,25 @@ class Bench:
                 entries += [f"v({cell_node('xdut', word, bit, node)})={low}" for node in zeros if low is not None]
         return [f"{card} " + " ".join(entries[i:i + 4]) for i in range(0, len(entries), 4)]
 
-    def read_checks(self, errors="errors", access=True):
+    def read_checks(self, errors="errors", access=True, pins=None, worst="worst", moves="moves"):
         """Control lines: sample q late in every read cycle, count wrong bits, time every read whose q moved."""
-        lines = [f"let {errors} = 0", "let worst = 0", "let moves = 0"]
-        previous = {q: None for q in self.q_pins}
+        pins = pins or self.q_pins
+        lines = [f"let {errors} = 0", f"let {worst} = 0", f"let {moves} = 0"]
+        previous = {q: None for q in pins}
         for index, (edge, word, data) in enumerate(self.reads):
             at = self.edge(edge) + SAMPLE
-            for q, value in zip(self.q_pins, data):
+            for q, value in zip(pins, data):
                 name = f"r{index}_{q}"
                 lines.append(f"meas tran {name} find v({q}) at={number(at)}")
                 lines.append(f"if {name} {'<' if value else '>'} half")
                 lines.append(f"  let {errors} = {errors} + 1")
                 lines.append("end")
                 if access and previous[q] is not None and value != previous[q]:
-                    lines += self.access_time(index, q, edge, value)
+                    lines += self.access_time(index, q, edge, value, worst, moves)
                 previous[q] = value
         return lines
 
-    def access_time(self, index, q, edge, value):
+    def access_time(self, index, q, edge, value, worst="worst", moves="moves"):
         """Clock pin at half supply to q at half supply, measured only where q reached its new value."""
         name = f"t{index}_{q}"
         start = self.edge(edge)
@@ -238,10 +239,10 @@ class Bench:
             f"targ v({q}) val=$&half {'rise' if value else 'fall'}=1 td={number(start)}",
             f"  let ns_{index}_{q} = {name} * 1e9",
             f"  echo \"access_{index}_{q}_ns = $&ns_{index}_{q}\"",
-            f"  if {name} > worst",
-            f"    let worst = {name}",
+            f"  if {name} > {worst}",
+            f"    let {worst} = {name}",
             "  end",
-            "  let moves = moves + 1",
+            f"  let {moves} = {moves} + 1",
             "end",
         ]
 
@@ -315,17 +316,26 @@ def access_bench():
         "  let access_ns = 1000",
         "  let split_min = 0",
         "end",
+        # the read tree's other inputs are held low, so PERR follows the full column's bit
+        *bench.read_checks(errors="perr_errors", pins=["perr"], worst="perr_worst", moves="perr_moves"),
+        "let perr_ns = perr_worst * 1e9",
+        "if (perr_moves < 2) | (ready_at_first < half)",
+        "  echo \"a read did not move perr, so its delay was not timed\"",
+        "  let perr_ns = 1000",
+        "end",
         "echo \"access_ns = $&access_ns\"",
+        "echo \"perr_ns = $&perr_ns\"",
         "echo \"split_min_mv = $&split_min\"",
         "echo \"read_errors = $&errors\"",
+        "echo \"perr_errors = $&perr_errors\"",
     ])
     # Powered up from 0 V: from a powered start the operating point failed every homotopy on some
     # mismatch samples, and ngspice's transient fallback ran for over 30 minutes (design failures).
     return bench.deck("Pegrise read access, slice, farthest cell", stop, control=control,
                       power_up=ACCESS_POWER_UP,
                       extra_saves=["v(xdut.sae)", "v(xdut.xcol.bl)", "v(xdut.xcol.blb)"],
-                      options=[".option method=gear klu", "", "* wire on the read wordlines over the fifteen load columns",
-                               *[f".meas tran wordline_load_{word}_ff param='15*wordline_wire_{word}*1e15'"
+                      options=[".option method=gear klu", "", "* wire on the read wordlines over the sixteen load columns",
+                               *[f".meas tran wordline_load_{word}_ff param='16*wordline_wire_{word}*1e15'"
                                  for word in (0, 1)]])
 
 

@@ -121,7 +121,7 @@ def circuit():
         benches.wrap("xe1 bl blb " + " ".join(wordlines[8:]) + " vdd 0 element"),
         "xpre bl blb pre_b vdd precharge",
         "xwrite 0 vdd 0 0 bl blb vdd 0 write_driver",
-        "xsense bl blb sae ready q vdd vdd 0 sense_amp",
+        "xsense bl blb sae ready q q_l vdd vdd 0 sense_amp",
         benches.wrap("xloads " + " ".join(wordlines) + " pre_b 0 sae vdd 0 ready vdd vdd vdd 0 column_loads"),
         *[f"c{net} {net} 0 18f" for net in ("pre_b", "sae", "ready")],
         *[f"v{line} {line} 0 0" for line in wordlines],

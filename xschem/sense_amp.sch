@@ -10,6 +10,7 @@ C {devices/iopin.sym} -100 -480 0 1 {name=p2 lab=blb}
 C {devices/iopin.sym} -100 -440 0 1 {name=p3 lab=sae}
 C {devices/iopin.sym} -100 -400 0 1 {name=p4 lab=ready}
 C {devices/iopin.sym} -100 -360 0 1 {name=p5 lab=q}
+C {devices/iopin.sym} -100 -200 0 1 {name=p9 lab=q_l}
 C {devices/iopin.sym} -100 -320 0 1 {name=p6 lab=vddp}
 C {devices/iopin.sym} -100 -280 0 1 {name=p7 lab=vdd}
 C {devices/iopin.sym} -100 -240 0 1 {name=p8 lab=vss}
