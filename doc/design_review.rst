@@ -267,3 +267,56 @@ named. No limit was eased.
        pattern and its complement.
      - :doc:`retention_limit`, in the datasheet
 
+
+Review of the parity word
+-------------------------
+
+The specification's later work was added to the plan (a parity bit on every word, two retention
+banks and the macro's standby current) and read by a reviewer who saw the specification and the
+revised plan. The cases below name the parity word. The standby current and the banks come with
+their own part. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - PERR from a tree of the kit's xor2_1 cells takes five levels of 0.5 to 0.6 ns at ss, -40 C
+       and 1.60 V (the kit's Liberty), which puts CLK to PERR near 5.5 ns against 5 ns. The kit's
+       XOR cells also use high-threshold PMOS, outside the specification's devices, and the
+       sequencer is the only logic the specification allows on standard cells.
+     - serious
+     - Both trees are built from one transistor-level leaf, xor2, a transmission-gate XOR with
+       input inverters in nfet_01v8 and pfet_01v8. The read tree is on VDDP and its result passes
+       a READY gate on VDD, as Q does.
+     - access bench, row parity_time at ss and sf, both temperatures, six mismatch samples each
+   * - 28
+     - Every new case at every corner would add about 30 CPU minutes to a CI run that had spent 100
+       to 147 of its 170.
+     - serious
+     - The two-node strike with PERR is a short bench of one column with the timing block, its row
+       drivers and the read tree, not a macro run. PERR is judged on the runs that the access and
+       whole-array benches make anyway, and the CPU time of every bench is kept in the bench
+       notes.
+     - bench notes; the CI run
+   * - 29
+     - The write tree's four XOR levels lengthen the setup time of D, while the pin table gave D
+       the setup time of A. A user who met A's setup would store the previous word's parity bit,
+       and the next read of that word would raise PERR.
+     - minor
+     - The slice writes its full column through the write tree, so the setup and hold record
+       measures D through it, and D has its own setup time in the datasheet.
+     - :doc:`setup_hold`; the datasheet's timing table
+   * - 30
+     - A read tree on VDD would sit in power-down with every input low and leak about 45 nA at ff
+       and 85 C, a tenth of the standby bound.
+     - minor
+     - The read tree is on VDDP, which the periphery switch turns off in power-down, and PERR
+       passes the READY gate on VDD, which holds it low.
+     - wakeup bench (PERR at the first read after release); the standby rows of the retention
+       banks

@@ -513,3 +513,16 @@ array switch conducted for about a nanosecond while the gates charged, and VDDA 
 the switches and WL_CLAMP now start at VDD, where the sequencer holds them in power-down, and the
 supply nodes at VDD. At tt VDDA then read 1.329 V at the release, 24 mV over its start, from the
 supply's own first time point.
+
+Read tree of 3 ns
+-----------------
+
+The first xor2 had inverters of 0.84/0.42 um and transmission gates of 1.26/0.84 um. Through the
+five levels of the read tree, with the wire each level carries at the drawn bit pitch (4 to 35 fF),
+a rising input took 3.0 ns to reach PERR at ss, -40 C and 1.62 V, and the level joining the two
+halves took 0.86 ns alone (a block test deck of the read tree and write tree driven by a kit buffer,
+not part of the project). CLK to PERR would have come near 5.5 ns. The rising edge passes the
+rebuffer's PMOS and the gate's PMOS in series into that wire, so the leaf was widened about three
+times, with the rebuffer twice the input inverter. A smaller input inverter (1.0/0.5 um) made it
+slower, at 2.0 ns, because it then drove the rebuffer too slowly. The chosen leaf takes 1.57 ns
+rising and 1.30 ns falling through the tree and the READY gate at ss, -40 C, and 0.79 ns at tt.

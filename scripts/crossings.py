@@ -22,7 +22,8 @@ CROSSINGS = [
 BENCHES = [
     ("strike", "DICE array", ["upsets"]),
     ("access", "decoder, timing, precharge, sense amplifier, sequencer and header wake-up",
-     ["access_ns", "split_min_mv", "read_errors"]),
+     ["access_ns", "perr_ns", "split_min_mv", "read_errors"]),
+    ("parity_strike", "xor2, read tree and READY gate", ["upset", "perr_detected"]),
     ("write", "write driver", ["flip_fraction", "margin_ns", "write_errors"]),
     ("retention", "sleep header and clamp", ["current_ua", "vdda_v", "limit_v", "margin_v"]),
 ]
