@@ -16,6 +16,7 @@ module sequencer_bench;
   logic pd = 1'b1;
   logic rst_n;
   wire [15:0] q;
+  wire perr;
   wire ready;
   wire vdd = 1'b1;
   wire vddar = 1'b1;
@@ -102,6 +103,8 @@ module sequencer_bench;
       fail($sformatf("no access for the read of word %0d %s", word, when));
     else if (!$isunknown(expected) && q !== expected)
       fail($sformatf("word %0d reads %h %s, %h stored", word, q, when, stored[word]));
+    else if (!$isunknown(expected) && perr !== 1'b0)
+      fail($sformatf("word %0d reads with perr = %b %s", word, perr, when));
   endtask
 
   task automatic read_all(string when);
@@ -125,8 +128,8 @@ module sequencer_bench;
       if (accessed)
         fail($sformatf("access on wake-up edge %0d %s", step, when));
     end
-    if (q !== '0)
-      fail($sformatf("q = %h with ready just risen %s", q, when));
+    if (q !== '0 || perr !== 1'b0)
+      fail($sformatf("q = %h, perr = %b with ready just risen %s", q, perr, when));
     read(word, $sformatf("on wake-up edge 5 %s", when));
   endtask
 
@@ -141,8 +144,8 @@ module sequencer_bench;
     expect_step(0, $sformatf("on the edge that samples PD %s", when));
     if (accessed)
       fail($sformatf("access on the edge that samples PD %s", when));
-    if (q !== '0)
-      fail($sformatf("q = %h in power-down %s", q, when));
+    if (q !== '0 || perr !== 1'b0)
+      fail($sformatf("q = %h, perr = %b in power-down %s", q, perr, when));
     we = 1'b0;
   endtask
 
@@ -153,8 +156,8 @@ module sequencer_bench;
                      ready, wl_clamp, arr_b, per_b, when));
     if (clk === 1'b0 && clki !== 1'b0)
       fail($sformatf("clki = %b with the clock low after RST_N fell %s", clki, when));
-    if (q !== '0)
-      fail($sformatf("q = %h after RST_N fell %s", q, when));
+    if (q !== '0 || perr !== 1'b0)
+      fail($sformatf("q = %h, perr = %b after RST_N fell %s", q, perr, when));
   endtask
 
   // RST_N falls in the low phase before the next edge, or just after it during an access

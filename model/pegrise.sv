@@ -6,6 +6,7 @@ module pegrise (
   input  wire        we,
   input  wire [15:0] d,
   output wire [15:0] q,
+  output wire        perr,
   input  wire        pd,
   input  wire        rst_n,
   output wire        ready,
@@ -36,6 +37,7 @@ module pegrise (
   real retention_ua;
 
   real access_ns;
+  real perr_ns;
   real split_mv;
   logic read_error;
 
@@ -49,6 +51,7 @@ module pegrise (
   // read path
   initial begin
     access_ns = clock_gate_ns + clock_buffer_ns + wlen_ns + replica_ns + sae_chain_ns + latch_ns + output_ns;
+    perr_ns = access_ns - output_ns + read_tree_ns;
     split_mv = bitline_rate_mv_per_ns * (replica_ns + sae_chain_ns - wordline_ns - bitline_lag_ns);
     if (split_mv < 0.0)
       split_mv = 0.0;
@@ -100,9 +103,10 @@ module pegrise (
     end
   end
 
-  // array
-  logic [15:0] words [0:15];
+  // array, bit 16 the even parity of the data bits
+  logic [16:0] words [0:15];
   logic [15:0] q_held;
+  logic perr_held;
   wire array_kept = vdda >= retention_limit_v;
   wire periphery_up = vddp >= vddp_ready_share * vdd_v;
 
@@ -127,12 +131,18 @@ module pegrise (
   logic [3:0] accessed;
   logic accessing = 1'b0;
 
-  task automatic deliver(input logic [15:0] value);
+  // the read tree takes the sense latches' outputs, so PERR follows them and not Q
+  task automatic deliver(input logic [16:0] value);
     fork
       begin
         #(access_ns);
         if (ready === 1'b1)
-          q_held = value;
+          q_held = value[15:0];
+      end
+      begin
+        #(perr_ns);
+        if (ready === 1'b1)
+          perr_held = ^value;
       end
     join_none
   endtask
@@ -151,7 +161,7 @@ module pegrise (
         if (we_held !== 1'b1)
           deliver('x);
       end else if (we_held)
-        words[a_held] = d_held;
+        words[a_held] = {^d_held, d_held};
       else
         deliver(read_error ? 'x : words[a_held]);
     end
@@ -161,15 +171,19 @@ module pegrise (
     if (accessing && $realtime - edge_at < wlen_width_ns) begin
       words[accessed] = 'x;
       q_held = 'x;
+      perr_held = 1'bx;
     end
     accessing = 1'b0;
   end
 
   // set-reset latch cleared while ready is low
   always @(ready)
-    if (ready !== 1'b1)
+    if (ready !== 1'b1) begin
       q_held = '0;
+      perr_held = 1'b0;
+    end
 
   assign q = (ready === 1'b1) ? q_held : (ready === 1'b0) ? 16'h0000 : 'x;
+  assign perr = (ready === 1'b1) ? perr_held : (ready === 1'b0) ? 1'b0 : 1'bx;
 
 endmodule

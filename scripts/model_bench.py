@@ -29,7 +29,7 @@ RATE_TO_MV = 800.0
 PARAMETERS = ["vdd_v", "clock_gate_ns", "clock_buffer_ns", "wlen_ns", "replica_ns", "sae_chain_ns",
               "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns",
               "vdda_clamp_v", "retention_current_ua", "retention_limit_v", "vdda_on_tau_ns", "vdda_retention_tau_ns",
-              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns"]
+              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns", "read_tree_ns"]
 
 
 class BenchError(Exception):
@@ -120,14 +120,19 @@ def discharge(time, bitline, start, precharged):
     return rate, early - RATE_FROM_MV / rate * 1e-9
 
 
-def read_waves(path, names):
-    """Columns of an ngspice wrdata file (one scale, vector names on the first line)."""
+def text_lines(path, kind):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
+        raise BenchError(f"no {kind} {path}")
     lines = path.read_text().splitlines()
     if not lines:
-        raise BenchError(f"empty waveform file {path}")
+        raise BenchError(f"empty {kind} {path}")
+    return lines
+
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file (one scale, vector names on the first line)."""
+    lines = text_lines(path, "waveform file")
     header = lines[0].split()
     if len(header) != len(names) + 1:
         raise BenchError(f"{path} has {len(header)} columns, not {len(names) + 1}")
@@ -615,15 +620,83 @@ def measure_clamp(waves, vdd, clamp):
                                                     time_constant(time, waves["vdda_rise"], powered, clamp)])}
 
 
-def slice_deck(header, netlist):
-    """The access bench's slice read, with the project's levels inlined below the signoff netlist."""
-    text = benches.access_bench()
-    include = ".include ../spice/slice.spice"
-    if include not in text:
-        raise BenchError("the access deck no longer includes the slice")
-    title, rest = text.split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", levels(netlist),
-                      rest.replace(include, "")])
+# read tree
+TREE_INPUTS = 17
+TREE_EDGES = ((5e-9, 1), (15e-9, 0), (25e-9, 1), (35e-9, 0))
+TREE_STOP = 45e-9
+TREE_NODES = ["in0", "perr"]
+
+
+def read_tree_deck(header, netlist):
+    """The read tree from its first input to PERR through the READY gate, loaded as the access bench loads it."""
+    text = levels(netlist)
+    if "read_tree" not in subckt_names(text):
+        raise BenchError("the slice's levels hold no read_tree")
+    held = " ".join(["0"] * (TREE_INPUTS - 1))
+    deck = Deck("Pegrise model bench, read tree", header, netlist)
+    deck.add(text, "", "vsup vdd 0 {vdd}",
+             f"xtree in0 {held} ready perr vdd vdd 0 read_tree",
+             "xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1", "cload_perr perr 0 20f")
+    deck.drive("in0", list(TREE_EDGES))
+    deck.drive("ready", [], start=1)
+    saves = [f"v({node})" for node in TREE_NODES]
+    return deck.text(TREE_STOP, saves, "read_tree.txt")
+
+
+def measure_read_tree(waves, vdd):
+    """Input 0 to PERR on the second rise and fall, each before the next input edge; the model takes
+    the slower."""
+    half = vdd / 2
+    time = waves["time"]
+    delays = []
+    for (at, level), following in zip(TREE_EDGES[2:], list(TREE_EDGES[3:]) + [(TREE_STOP, None)]):
+        start = crossing(time, waves["in0"], half, bool(level), at - 1e-9)
+        out = crossing(time, waves["perr"], half, bool(level), start)
+        if out > following[0]:
+            raise BenchError(f"PERR did not follow input 0 before {following[0]:.4g} s")
+        delays.append((out - start) * 1e9)
+    return {"read_tree_ns": slowest(delays)}
+
+
+def slice_deck(header, netlist, deck=ROOT / "benches" / "access.sp"):
+    """The committed access deck, with the slice replaced by the project's levels below the signoff
+    netlist and its other includes inlined, so that it runs from the bench's own folder."""
+    deck = pathlib.Path(deck)
+    lines = text_lines(deck, "access deck")
+    provided = subckt_names(pathlib.Path(netlist).read_text())
+    slice_level = (ROOT / "spice" / "slice.spice").resolve()
+    out, found = [lines[0], f".include {header}", f".include {netlist}"], False
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            out.append(line)
+            continue
+        if len(words) != 2:
+            raise BenchError(f"unread include in {deck}: {line}")
+        path = (deck.parent / words[1].strip("\"'")).resolve()
+        if path == slice_level:
+            out.append(levels(netlist))
+            found = True
+        else:
+            out.append(resolve(path, provided))
+    if not found:
+        raise BenchError("the access deck does not include the slice")
+    return "\n".join(out) + "\n"
+
+
+SLICE_FIGURES = ["access_ns", "split_min_mv", "read_errors", "perr_ns"]
+FAILED_NS = 1000.0
+
+
+def slice_figures(output):
+    """The slice read's printed figures; a read error or a time the deck could not take voids the run."""
+    found = figures(output, SLICE_FIGURES)
+    if found["read_errors"] != 0:
+        raise BenchError(f"the slice read failed ({found['read_errors']:g} read errors)")
+    for name in ("access_ns", "perr_ns"):
+        if found[name] >= FAILED_NS or found[name] <= 0:
+            raise BenchError(f"the slice read gave no time for {name} ({found[name]:g})")
+    return found
 
 
 # model
@@ -638,12 +711,15 @@ def params_text(parameters, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(params, workdir):
+MODEL_FIGURES = ["model_access_ns", "model_perr_ns", "model_split_mv", "model_read_errors", "model_perr_errors"]
+
+
+def run_model(params, workdir, model=ROOT / "model" / "pegrise.sv"):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise BenchError("PDK_ROOT is not set")
     verilog = pathlib.Path(kit) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    sources = [ROOT / "model/read_tb.sv", ROOT / "model/pegrise.sv", ROOT / "rtl/sequencer.sv",
+    sources = [ROOT / "model/read_tb.sv", pathlib.Path(model), ROOT / "rtl/sequencer.sv",
                verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v"]
     for source in sources:
         if not source.is_file():
@@ -653,7 +729,7 @@ def run_model(params, workdir):
                "-I", str(ROOT / "model"), "-o", str(image), *map(str, sources)]
     run(command, workdir, "iverilog")
     output = run(["vvp", "-n", str(image)], workdir, "vvp")
-    return figures(output, ["model_access_ns", "model_split_mv", "model_read_errors"])
+    return figures(output, MODEL_FIGURES)
 
 
 CPU = {}
@@ -690,7 +766,7 @@ def spice(name, text, workdir):
 
 def agreement(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
-        raise BenchError(f"access times must be positive (model {model_ns}, transistors {transistor_ns})")
+        raise BenchError(f"times must be positive (model {model_ns}, transistors {transistor_ns})")
     return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
 
 
@@ -741,14 +817,16 @@ def main():
         parameters.update(measure_clamp(read_waves(workdir / "clamp.txt", CLAMP_NODES), vdd,
                                         parameters["vdda_clamp_v"]))
 
+        spice("read_tree", read_tree_deck(header, netlist), workdir)
+        parameters.update(measure_read_tree(read_waves(workdir / "read_tree.txt", TREE_NODES), vdd))
+
         params = workdir / "pegrise_params.svh"
         params.write_text(params_text(parameters, corner))
         model = run_model(params, workdir)
 
-        transistor = figures(spice("slice", slice_deck(header, netlist), workdir),
-                             ["access_ns", "split_min_mv", "read_errors"])
-        if transistor["read_errors"] != 0 or transistor["access_ns"] >= 1000:
-            raise BenchError(f"the slice read failed ({transistor['read_errors']:g} read errors)")
+        transistor = slice_figures(spice("slice", slice_deck(header, netlist), workdir))
+        access_error = agreement(model["model_access_ns"], transistor["access_ns"])
+        perr_error = agreement(model["model_perr_ns"], transistor["perr_ns"])
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -758,9 +836,13 @@ def main():
     print(f"model_access_ns = {model['model_access_ns']:.6g}")
     print(f"model_split_mv = {model['model_split_mv']:.6g}")
     print(f"model_read_errors = {model['model_read_errors']:g}")
+    print(f"model_perr_ns = {model['model_perr_ns']:.6g}")
+    print(f"model_perr_errors = {model['model_perr_errors']:g}")
     print(f"transistor_access_ns = {transistor['access_ns']:.6g}")
     print(f"transistor_split_mv = {transistor['split_min_mv']:.6g}")
-    print(f"error_pct = {agreement(model['model_access_ns'], transistor['access_ns']):.4g}")
+    print(f"transistor_perr_ns = {transistor['perr_ns']:.6g}")
+    print(f"error_pct = {access_error:.4g}")
+    print(f"perr_error_pct = {perr_error:.4g}")
     print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.items()), file=sys.stderr)
     return 0
 

@@ -12,6 +12,7 @@ import model_bench  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model_levels"
+ACCESS = ROOT / "tests" / "cases" / "model_access"
 VDD = 1.8
 STEP = 1e-12
 
@@ -224,6 +225,15 @@ def test_agreement():
         model_bench.agreement(1.0, 0.0)
 
 
+def test_agreement_of_perr_in_both_orders():
+    # relative to the slice, so a model that is late by 0.5 ns and one early by 0.5 ns differ
+    assert model_bench.agreement(2.5, 2.0) == pytest.approx(25.0)
+    assert model_bench.agreement(2.0, 2.5) == pytest.approx(20.0)
+    for model, transistor in ((0.0, 2.0), (2.0, 0.0), (-2.0, 2.0)):
+        with pytest.raises(BenchError):
+            model_bench.agreement(model, transistor)
+
+
 def test_params_text_needs_every_parameter():
     values = {name: 0.5 for name in model_bench.PARAMETERS}
     text = model_bench.params_text(values, "tt")
@@ -254,7 +264,7 @@ PARAMETERS = {"vdd_v": 1.8, "clock_gate_ns": 0.1, "clock_buffer_ns": 0.2, "wlen_
               "wordline_ns": 0.4, "bitline_lag_ns": 0.05, "bitline_rate_mv_per_ns": 3000.0,
               "wlen_width_ns": 2.75, "vdda_clamp_v": 1.3, "retention_current_ua": 0.001,
               "retention_limit_v": 0.2, "vdda_on_tau_ns": 1.0, "vdda_retention_tau_ns": 2000.0,
-              "vddp_trickle_tau_ns": 5.0, "vddp_discharge_tau_ns": 1000.0}
+              "vddp_trickle_tau_ns": 5.0, "vddp_discharge_tau_ns": 1000.0, "read_tree_ns": 0.9}
 
 
 def test_model_access_is_the_sum_of_its_stages(tmp_path):
@@ -264,6 +274,35 @@ def test_model_access_is_the_sum_of_its_stages(tmp_path):
     assert model["model_access_ns"] == pytest.approx(1.75, abs=1e-3)
     assert model["model_split_mv"] == pytest.approx(3000.0 * (0.7 - 0.45), abs=0.1)
     assert model["model_read_errors"] == 0
+    # PERR follows the sense latch, so the output stage gives way to the read tree
+    assert model["model_perr_ns"] == pytest.approx(1.75 - 0.15 + 0.9, abs=1e-3)
+    assert model["model_perr_errors"] == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("words[a_held] = {^d_held, d_held};", "words[a_held] = {1'b0, d_held};"),
+    ("words[a_held] = {^d_held, d_held};", "words[a_held] = {~^d_held, d_held};"),
+    ("perr_held = ^value;", "perr_held = ^value[15:0];"),
+])
+def test_model_testbench_catches_a_wrong_parity(tmp_path, old, new):
+    text = (ROOT / "model" / "pegrise.sv").read_text()
+    assert old in text
+    model = tmp_path / "pegrise.sv"
+    model.write_text(text.replace(old, new))
+    params = tmp_path / "params.svh"
+    params.write_text(model_bench.params_text(PARAMETERS, "test"))
+    assert model_bench.run_model(params, tmp_path, model)["model_perr_errors"] > 0
+
+
+def test_model_perr_is_untimed_when_it_never_moves(tmp_path):
+    text = (ROOT / "model" / "pegrise.sv").read_text()
+    model = tmp_path / "pegrise.sv"
+    model.write_text(text.replace("perr_held = ^value;", "perr_held = 1'b0;"))
+    params = tmp_path / "params.svh"
+    params.write_text(model_bench.params_text(PARAMETERS, "test"))
+    figures = model_bench.run_model(params, tmp_path, model)
+    with pytest.raises(BenchError):
+        model_bench.agreement(figures["model_perr_ns"], 2.0)
 
 
 def test_model_flags_a_split_under_six_sigma(tmp_path):
@@ -271,7 +310,8 @@ def test_model_flags_a_split_under_six_sigma(tmp_path):
     params.write_text(model_bench.params_text(dict(PARAMETERS, bitline_rate_mv_per_ns=300.0), "test"))
     model = model_bench.run_model(params, tmp_path)
     assert model["model_split_mv"] == pytest.approx(75.0, abs=0.1)
-    assert model["model_read_errors"] == 3
+    assert model["model_read_errors"] == 5
+    assert model["model_perr_errors"] == 5
 
 
 # power-down fit
@@ -458,3 +498,97 @@ def test_rail_decks_load_the_rails_with_sixteen_columns(monkeypatch):
     assert "fcolumn_fall vdda_fall 0 vcolumn_fall 15" in clamp and "fcolumn_rise vdda_rise 0 vcolumn_rise 15" in clamp
     assert clamp.count(".ic v(xcol_fall.") == 16
     assert "gmin=1e-15" in clamp
+
+
+# read tree
+
+def tree_waves(rise, fall, inverted=False):
+    """Input 0 through the bench buffer, and PERR after it by `rise` and `fall` seconds."""
+    time = grid(model_bench.TREE_STOP)
+    changes = list(model_bench.TREE_EDGES)
+    later = [(at + (rise if level else fall), 1 - level if inverted else level) for at, level in changes]
+    return {"time": time, "in0": edges(time, changes), "perr": edges(time, later, start=1 if inverted else 0)}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.6e-9, 0.8e-9), (0.8e-9, 0.6e-9)])
+def test_measure_read_tree_takes_the_slower_edge(rise, fall):
+    fit = model_bench.measure_read_tree(tree_waves(rise, fall), VDD)
+    assert fit["read_tree_ns"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_measure_read_tree_fails_on_an_inverted_output():
+    with pytest.raises(BenchError):
+        model_bench.measure_read_tree(tree_waves(0.6e-9, 0.8e-9, inverted=True), VDD)
+
+
+def test_measure_read_tree_fails_when_perr_lags_past_the_next_edge():
+    with pytest.raises(BenchError, match="did not follow"):
+        model_bench.measure_read_tree(tree_waves(12e-9, 0.6e-9), VDD)
+
+
+def test_measure_read_tree_fails_on_a_stuck_output():
+    waves = tree_waves(0.6e-9, 0.8e-9)
+    waves["perr"] = np.zeros_like(waves["time"])
+    with pytest.raises(BenchError):
+        model_bench.measure_read_tree(waves, VDD)
+
+
+def test_read_tree_deck(monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: ".subckt read_tree a b\n.ends")
+    deck = model_bench.read_tree_deck("header.spice", "netlist.spice")
+    assert "xtree in0 " + " ".join(["0"] * 16) + " ready perr vdd vdd 0 read_tree" in deck
+    assert "xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1" in deck
+    assert "cload_perr perr 0 20f" in deck
+    assert "xdrv_in0 in0_src 0 0 vbench vbench in0 sky130_fd_sc_hd__buf_2" in deck
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: ".subckt column a b\n.ends")
+    with pytest.raises(BenchError, match="no read_tree"):
+        model_bench.read_tree_deck("header.spice", "netlist.spice")
+
+
+# the slice read from the committed access deck
+
+def test_slice_figures_known_run():
+    found = model_bench.slice_figures((ACCESS / "slice_run.log").read_text())
+    assert found["access_ns"] == pytest.approx(1.662)
+    assert found["perr_ns"] == pytest.approx(2.531)
+
+
+@pytest.mark.parametrize("old, new", [("perr_ns = 2.531", ""), ("perr_ns = 2.531", "perr_ns = 1000"),
+                                      ("perr_ns = 2.531", "perr_ns = no"), ("access_ns = 1.662", ""),
+                                      ("access_ns = 1.662", "access_ns = 1000"),
+                                      ("read_errors = 0", "read_errors = 2")])
+def test_slice_figures_missing_or_failed(old, new):
+    text = (ACCESS / "slice_run.log").read_text()
+    assert old in text
+    with pytest.raises(BenchError):
+        model_bench.slice_figures(text.replace(old, new))
+
+
+def netlist_file(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt timing a b\n.ends\n")
+    return netlist
+
+
+def test_slice_deck_inlines_the_access_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: "* the slice's levels")
+    deck = model_bench.slice_deck("header.spice", netlist_file(tmp_path), ACCESS / "access.sp")
+    lines = deck.splitlines()
+    assert lines[:4] == ["Slice read with its own stored pattern", ".include header.spice",
+                         f".include {netlist_file(tmp_path)}", "* the slice's levels"]
+    assert ".ic v(xdut.xarr.xcol0.xe0.xc0_x0)={vdd}" in deck
+    assert deck.count(".include") == 2
+
+
+def test_slice_deck_fails_without_the_slice(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
+    with pytest.raises(BenchError, match="does not include the slice"):
+        model_bench.slice_deck("header.spice", netlist_file(tmp_path), ACCESS / "no_slice.sp")
+    with pytest.raises(BenchError, match="no access deck"):
+        model_bench.slice_deck("header.spice", netlist_file(tmp_path), ACCESS / "absent.sp")
+
+
+def test_committed_access_deck_times_perr(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
+    deck = model_bench.slice_deck("header.spice", netlist_file(tmp_path))
+    assert "access_ns" in deck and "perr_ns" in deck

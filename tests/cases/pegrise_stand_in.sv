@@ -7,6 +7,7 @@ module pegrise (
   input  wire        we,
   input  wire [15:0] d,
   output wire [15:0] q,
+  output wire        perr,
   input  wire        pd,
   input  wire        rst_n,
   output wire        ready,
@@ -33,8 +34,8 @@ module pegrise (
     vddp = (per_b3 === 1'b0) ? vdd_v : 0.0;
   end
 
-  logic [15:0] words [0:15];
-  logic [15:0] q_held;
+  logic [16:0] words [0:15];
+  logic [16:0] q_held;
   logic [3:0] a_held;
   logic we_held;
   logic [15:0] d_held;
@@ -53,7 +54,7 @@ module pegrise (
       else
         q_held = 'x;
     end else if (we_held)
-      words[a_held] = d_held;
+      words[a_held] = {^d_held, d_held};
     else
       q_held = words[a_held];
 
@@ -61,6 +62,7 @@ module pegrise (
     if (ready !== 1'b1)
       q_held = '0;
 
-  assign q = (ready === 1'b1) ? q_held : 16'h0000;
+  assign q = (ready === 1'b1) ? q_held[15:0] : 16'h0000;
+  assign perr = (ready === 1'b1) ? ^q_held : 1'b0;
 
 endmodule

@@ -1,0 +1,3 @@
+Slice read that lost its slice
+.include "pattern.spice"
+.end
