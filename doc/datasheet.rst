@@ -1,13 +1,14 @@
 Pegrise datasheet
 =================
 
-Pegrise is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130 (sky130A, nfet_01v8 and
-pfet_01v8). It holds packet headers and configuration in a network switch chip. Every bit is a DICE
-cell, whose four storage nodes are held by two groups of transistors. Nodes that hold the same
-value lie in different groups, and the two groups of a cell are placed seven group widths apart
-in an interleaved element of eight cells, so a charge strike on any one storage node does not
-upset the bit. The array can be held at a retention voltage while the periphery is switched off,
-and a sequencer brings the periphery back in four clock edges.
+Pegrise is a 256-bit SRAM hard macro, 16 words of 16 bits with a parity bit each, on SKY130
+(sky130A, nfet_01v8 and pfet_01v8). It holds packet headers and configuration in a network switch
+chip. Every bit is a DICE cell, whose four storage nodes are held by two groups of transistors.
+Nodes that hold the same value lie in different groups, and the two groups of a cell are placed
+seven group widths apart in an interleaved element of eight cells, so a charge strike on any one
+storage node does not upset the bit. The parity bit flags a word that an upset of one of its cells
+has changed. The array can be held at a retention voltage while the periphery is switched off, and a
+sequencer brings the periphery back in four clock edges.
 
 The macro runs from one supply of 1.62 to 1.98 V between -40 and 85 C. Reads are self-timed from a
 replica row, so the access time does not depend on the clock period.
@@ -37,11 +38,16 @@ Pins
      - write when high, latched as A
    * - D[15:0]
      - input
-     - write data, latched as A
+     - write data, latched as A; its parity passes the write tree first, so D has its own setup time
    * - Q[15:0]
      - output
      - read data, valid at the access time and held until the next read; low while READY is low
        and until the first read after READY rises
+   * - PERR
+     - output
+     - parity error, high when the word read has odd parity over its 17 bits; valid the read
+       tree's delay after the read data and held until the next read; low while READY is low and
+       until the first read after READY rises
    * - PD
      - input
      - power-down request, sampled on the rising edge of CLK, latched as A
@@ -74,6 +80,21 @@ row, so the split between the bitlines is the read margin. The StrongARM sense a
 is held in a set-reset latch and drives Q. WLEN ends a fixed delay after SAE, and every wordline is
 low long before the latches reopen at the falling edge of CLK. The high phase of CLK must be longer
 than the WLEN pulse, 2.75 ns at tt (model bench).
+
+Parity
+^^^^^^
+
+The array has a seventeenth column that holds the even parity of D[15:0] for every word. On a
+write, the write tree (a 16-input XOR of the D pins in four levels on VDDP) drives the parity
+column's write driver, whose data latch is the same as every other column's. On a read, the read
+tree (a 17-input XOR of the sense amplifiers' latch outputs in five levels on VDDP) drives PERR
+through a READY gate on VDD, as Q is driven. PERR is therefore high when the word read has odd
+parity over its 17 bits, which a single upset cell in that word always causes. The parity bit is
+neither readable nor writable on its own.
+
+Both trees are built from one transmission-gate XOR leaf of nfet_01v8 and pfet_01v8 with its input
+inverter. The kit's XOR cells use high-threshold PMOS and are too slow for the read path. The trees
+are on VDDP, so they draw nothing in power-down.
 
 Power-down and wake-up
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -140,6 +161,11 @@ READY falls or rises (PD).
      - -0.01
 
 A chip should allow margin on these for its own clock skew and for mismatch, which was not applied.
+
+D also feeds the write tree, whose four XOR levels lie between the D pins and the parity column's
+data latch, so D must be set up longer than the table's D row, which was measured on the 16-column
+macro without the tree. D's setup time with the write tree is to be measured by ``make
+setup-hold``, which has not been run on the 17-column macro, so no figure is given for it yet.
 The project's benches change the inputs 0.5 ns after the rising edge before the access and hold
 them through it.
 
@@ -171,13 +197,19 @@ gives 1.667 ns at tt against the slice's 1.662 ns, from its fitted stages:
    * - output stage
      - 0.148
 
+CLK to PERR is the time to the sense latch plus the read tree's delay, because the read tree
+takes the latch outputs and not Q, with PERR loaded as Q is. The model bench fits the read tree's
+delay on the tree alone, from its first input to PERR through the READY gate, and compares the
+model's CLK-to-PERR time with the slice's at tt. Neither has been run on the 17-column macro yet.
+
 The smallest bitline split at SAE is 424 mV over the same runs, against the 90 mV that six offset
 sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma itself is 7.5 mV at
 tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make sense-offset``, schematic
-sense amplifier in the column with the extracted element). The wake-up from the release of PD, 0.5 ns after a
-rising edge, to the first correct read is 100.9 to 102.3 ns at every corner with a 50 MHz clock,
-from the array rail's settled retention level (wakeup bench, extracted element), with a peak supply
-current of at most 9.8 mA and a droop of at most 44 mV through the bench's 1 ohm and 1 nH feed.
+sense amplifier in the column with the extracted element). The wake-up from the release of PD, 0.5
+ns after a rising edge, to the first correct read is 100.9 to 102.3 ns at every corner with a 50 MHz
+clock, from the array rail's settled retention level (wakeup bench, extracted element), with a peak
+supply current of at most 9.8 mA and a droop of at most 44 mV through the bench's 1 ohm and 1 nH
+feed.
 
 .. figure:: plots/read.png
 
@@ -297,6 +329,30 @@ by their bench. Each row holds at every corner it lists.
      - tt
      - model
      - model and extracted element
+   * - CLK to PERR, with mismatch (own row)
+     - at most 5 ns
+     - not run yet
+     - ss and sf, -40 and 85 C, six samples each
+     - access
+     - extracted element
+   * - Reads of correctly stored words with PERR high (own row)
+     - 0
+     - not run yet
+     - tt
+     - array
+     - extracted element
+   * - PERR on the read of a word stored with a wrong parity bit (own row)
+     - 1
+     - not run yet
+     - tt
+     - array
+     - extracted element
+   * - PERR on the read of a word after a two-node strike within one group (own row)
+     - 1
+     - not run yet
+     - tt, ss, ff, sf, fs
+     - parity strike
+     - extracted element
    * - Sequencer bench failures around the model
      - 0
      - 0
@@ -374,13 +430,13 @@ retention-limit`` without mismatch, in the checkerboard and its complement (:doc
      - 0.381
      - 0.39 to 0.41
 
-The retention limit is the lowest level held before the first level that lost a cell. It was
-found at ff (0.198 V, 320 of 512 storage nodes lost at 0.173 V) and fs (0.381 V, 256 lost at
-0.356 V), the same in both patterns. At tt, ss and sf no cell was lost down to the lowest level
-swept, so the limit is given as a bound. At -40 C the leakage that would discharge a high node at
-such a rail is so small that a cell is not lost within the 2 ms of a step, so that bound belongs to
-the 2 ms step and is no static limit. The margin is the settled rail of each mismatch sample less the
-limit found without mismatch. In CI the sweep stops 0.25 V under the settled rail and no cell was lost there on
+The retention limit is the lowest level held before the first level that lost a cell. It was found
+at ff (0.198 V, 320 of 512 storage nodes lost at 0.173 V) and fs (0.381 V, 256 lost at 0.356 V), the
+same in both patterns. At tt, ss and sf no cell was lost down to the lowest level swept, so the
+limit is given as a bound. At -40 C the leakage that would discharge a high node at such a rail is
+so small that a cell is not lost within the 2 ms of a step, so that bound belongs to the 2 ms step
+and is no static limit. The margin is the settled rail of each mismatch sample less the limit found
+without mismatch. In CI the sweep stops 0.25 V under the settled rail and no cell was lost there on
 any run, which meets the specification's 0.2 V at every corner.
 
 At ss and sf ngspice's shunt of 1e15 ohm on every node, which the power-down benches need, carries
@@ -416,6 +472,12 @@ group B. The sensitive drains of the two groups of a cell lie at least 16.16 um 
 from the drawn GDS), so one particle track does not reach both groups. A pair within one group (X0
 with X1, or X2 with X3) upsets the cell at 25 fC in one state, so the off PMOS of one node and the
 off NMOS of the other are placed at opposite ends of the group, 1.34 um apart.
+
+Parity detects any single-bit upset in a word, so every two-node upset in the table, which flips
+one cell, raises PERR on the next read of that word. This covers the pairs within one group, which
+no spacing of the groups can keep apart. Parity does not correct the word, and it does not detect
+two upset cells in one word. The parity strike bench strikes the two nodes of one group of a cell in
+the state that they upset, then reads the word and requires PERR high.
 
 .. list-table::
    :header-rows: 1
@@ -479,9 +541,9 @@ Misuse
 Area
 ----
 
-The drawn element of eight bits is 35.6 by 20.3 um (722 um2), so the array of 32 elements takes
-about 23,100 um2 without its periphery. The periphery has not been drawn, so the macro's area is
-not known yet.
+The drawn element of eight bits is 35.6 by 20.3 um (722 um2), so the array of 34 elements (17
+columns of two) takes about 24,500 um2 without its periphery. The periphery has not been drawn, so
+the macro's area is not known yet.
 
 .. figure:: element_layout.png
 
@@ -490,6 +552,6 @@ not known yet.
 Not built
 ---------
 
-The 16-bit word with parity and the split of the array into two retention banks are later work.
+The split of the array into two retention banks is later work.
 The periphery has no layout, so every block but the element is simulated from its schematic with
 the wire loads estimated there.
