@@ -16,11 +16,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import benches  # noqa: E402
 
 CELLS = ["sequencer", "timing", "row_driver", "precharge", "write_driver", "sense_amp", "element",
-         "predecoder", "sleep_header", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
+         "predecoder", "sleep_header", "xor2", "ready_gate", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
          "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_6"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 DRIVER = "sky130_fd_sc_hd__buf_2"
 TIMEOUT = 600
+TREE_INPUTS = 17
+# control-line wire across the seventeen columns, as in the slice
+CONTROL_WIRE = "19f"
 
 # bitline window for the discharge rate, in mV below the precharged level
 RATE_FROM_MV = 200.0
@@ -250,13 +253,13 @@ def timing_deck(header, netlist):
              "xtim clk clki we lat lat_b wlen pre_b we_i sae vdd 0 timing", "",
              "* the row drivers, none selected, on the decoder's wire")
     deck.add(*[f"xrow{row} 0 0 wlen wl{row} 0 vdd 0 row_driver" for row in range(16)], "cwlen wlen 0 8f")
-    deck.add("", "* one column's periphery, the other fifteen columns and the control wires",
+    deck.add("", "* one column's periphery, the other sixteen columns and the control wires",
              "xpre bl blb pre_b vdd precharge",
              "xwrite 0 lat lat_b we_i bl blb vdd 0 write_driver",
-             "xsense bl blb sae ready q vdd vdd 0 sense_amp",
+             "xsense bl blb sae ready q q_l vdd vdd 0 sense_amp",
              benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
                           + " pre_b we_i sae lat lat_b ready vdd vdd vdd 0 column_loads"),
-             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "lat", "lat_b", "ready")],
+             *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "lat", "lat_b", "ready")],
              "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
     clock = [change for edge in TIMING_EDGES for change in ((edge, 1), (edge + 10e-9, 0))]
     deck.drive("clk", clock)
@@ -325,13 +328,15 @@ def column_deck(header, netlist, timing, shift_ns=0.0):
              "xrow1 pl1 ph0 wlen wl1 0 vdd 0 row_driver",
              *[f"xrow{row} 0 0 wlen wl{row} 0 vdd 0 row_driver" for row in range(2, 16)],
              "cwlen wlen 0 8f", "",
-             "* the full column and the other fifteen as loads",
+             "* the full column on the read tree's first input, and the other sixteen as loads",
              benches.wrap("xcol " + " ".join(f"wl{row}" for row in range(16))
-                          + " pre_b we_i sae 0 vdd 0 q ready vdd vdd vdd 0 column"),
+                          + " pre_b we_i sae 0 vdd 0 q q_l ready vdd vdd vdd 0 column"),
              benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
                           + " pre_b we_i sae 0 vdd ready vdd vdd vdd 0 column_loads"),
-             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "ready")],
-             "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
+             benches.wrap("xtree q_l " + " ".join(["0"] * (TREE_INPUTS - 1)) + " ready perr vdd vdd 0 read_tree"),
+             *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "ready")],
+             "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f",
+             "xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1", "cload_perr perr 0 20f")
     wlen, pre, sae = [], [], []
     sae_at = timing["replica_ns"] + timing["sae_chain_ns"] + shift_ns
     for edge in COLUMN_EDGES:
@@ -350,7 +355,7 @@ def column_deck(header, netlist, timing, shift_ns=0.0):
     deck.drive("ready", [(2e-9, 1)])
     ic = ["", "* word 0 holds 1, every other word 0",
           *[f".ic {cell_ic(word, word == 0)}" for word in range(16)]]
-    saves = ["v(wlen)", "v(wl0)", "v(wl1)", "v(xcol.bl)", "v(xcol.blb)", "v(sae)", "v(xcol.xsense.q_l)", "v(q)"]
+    saves = ["v(wlen)", "v(wl0)", "v(wl1)", "v(xcol.bl)", "v(xcol.blb)", "v(sae)", "v(q_l)", "v(q)"]
     return deck.text(COLUMN_EDGES[-1] + 12e-9, saves, "column.txt", ic)
 
 
@@ -397,7 +402,7 @@ def worst_read(reads):
 
 
 # power-down: the array rail settles where the clamp's current equals the array's leakage
-ARRAY_COLUMNS = 16
+ARRAY_COLUMNS = 17
 RETENTION_STEP_V = 0.01
 RETENTION_NODES = [f"xcol.xe{element}.xc{cell}_x{node}" for element in (0, 1) for cell in range(8)
                    for node in range(4)]
@@ -433,7 +438,7 @@ def retention_deck(header, netlist, vdd):
         "xhdr vdd vddar vdda_hdr vddp vdd vdd vdd vdd vdd 0 sleep_header",
         "* one column in power-down: wordlines clamped low, periphery rail discharged",
         "vperiphery vddp_col 0 0",
-        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 0 vdda_col vddp_col vdd 0 column"),
+        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 q_l 0 vdda_col vddp_col vdd 0 column"),
         "", "* the retained pattern", *nodesets, "",
         "* gmin of 1e-12 S across the cells' junctions would outweigh their leakage (gmin record)",
         ".option method=gear klu gmin=1e-15",
@@ -527,7 +532,7 @@ def slowest(constants):
 
 def column_copies(rail, column_rail, source):
     """A column on `rail` through a zero-volt source, whose current an f source draws again for the
-    other fifteen columns, so sixteen columns load the rail at the cost of one."""
+    other columns, so the whole array loads the rail at the cost of one."""
     return [f"v{source} {rail} {column_rail} 0", f"f{source} {rail} 0 v{source} {ARRAY_COLUMNS - 1}"]
 
 
@@ -554,11 +559,13 @@ def rails_deck(header, netlist, clamp):
              "* idle periphery with the wordlines clamped",
              "xtim 0 0 0 lat lat_b wlen pre_b we_i sae vddp 0 timing",
              benches.wrap(f"xdec 0 0 0 0 lat lat_b wlen wl_clamp {wordlines} vddp 0 decoder"), "",
-             "* the array and the periphery of sixteen columns",
+             "* the array and the periphery of every column, and the parity trees",
              *column_copies("vdda", "vdda_col", "column_a"), *column_copies("vddp", "vddp_col", "column_p"),
-             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q 0 vdda_col vddp_col vdd 0 column"),
+             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q q_l 0 vdda_col vddp_col vdd 0 column"),
              benches.wrap(f"xloads {wordlines} pre_b we_i sae lat lat_b 0 vdda vddp vdd 0 column_loads"),
-             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "lat", "lat_b")])
+             *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "lat", "lat_b")],
+             benches.wrap("xwtree " + " ".join(["0"] * (TREE_INPUTS - 1)) + " parity vddp 0 write_tree"),
+             benches.wrap("xrtree " + " ".join(["0"] * TREE_INPUTS) + " 0 perr vddp vdd 0 read_tree"))
     deck.drive("arr_b", [(WAKE_AT, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
     for segment in range(4):
         closes = WAKE_AT + segment * SEGMENT_PERIOD
@@ -600,7 +607,7 @@ def clamp_deck(header, netlist):
         deck.add("", f"* {copy}ing rail, the periphery discharged",
                  f"xhdr_{copy} vdd vddar_{copy} vdda_{copy} vddp_{copy} {switch} vdd vdd vdd vdd 0 sleep_header",
                  *column_copies(f"vdda_{copy}", f"vdda_col_{copy}", f"column_{copy}"),
-                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 24) + f" vdda_col_{copy} 0 vdd 0 column"))
+                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 25) + f" vdda_col_{copy} 0 vdd 0 column"))
     deck.drive("arr_b", [(WAKE_AT, 1)], cell=HEADER_DRIVER)
     ic = ["", "* the retained pattern on the falling rail",
           *[f".ic {cell_ic(word, retained(word), 'xcol_fall')}" for word in range(16)]]
@@ -621,7 +628,6 @@ def measure_clamp(waves, vdd, clamp):
 
 
 # read tree
-TREE_INPUTS = 17
 TREE_EDGES = ((5e-9, 1), (15e-9, 0), (25e-9, 1), (35e-9, 0))
 TREE_STOP = 45e-9
 TREE_NODES = ["in0", "perr"]
@@ -684,15 +690,16 @@ def slice_deck(header, netlist, deck=ROOT / "benches" / "access.sp"):
     return "\n".join(out) + "\n"
 
 
-SLICE_FIGURES = ["access_ns", "split_min_mv", "read_errors", "perr_ns"]
+SLICE_FIGURES = ["access_ns", "split_min_mv", "read_errors", "perr_ns", "perr_errors"]
 FAILED_NS = 1000.0
 
 
 def slice_figures(output):
     """The slice read's printed figures; a read error or a time the deck could not take voids the run."""
     found = figures(output, SLICE_FIGURES)
-    if found["read_errors"] != 0:
-        raise BenchError(f"the slice read failed ({found['read_errors']:g} read errors)")
+    for name in ("read_errors", "perr_errors"):
+        if found[name] != 0:
+            raise BenchError(f"the slice read failed ({name} = {found[name]:g})")
     for name in ("access_ns", "perr_ns"):
         if found[name] >= FAILED_NS or found[name] <= 0:
             raise BenchError(f"the slice read gave no time for {name} ({found[name]:g})")

@@ -342,7 +342,7 @@ def retention_sweep(lost_below=None, clamp_sign=1.0, rail=None):
 
 
 def test_measure_retention_known_answer():
-    fit = model_bench.measure_retention(retention_sweep())
+    fit = model_bench.measure_retention(retention_sweep(), columns=16)
     assert fit["vdda_clamp_v"] == pytest.approx(1.35, abs=1e-6)
     assert fit["retention_current_ua"] == pytest.approx(1.5e-3, rel=1e-6)
     assert fit["retention_limit_v"] == pytest.approx(0.1, abs=1e-6)
@@ -488,14 +488,14 @@ def test_measure_clamp_fails_on_a_rail_that_never_reaches_the_clamp():
         model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, clamp=1.3), VDD, 0.9)
 
 
-def test_rail_decks_load_the_rails_with_sixteen_columns(monkeypatch):
+def test_rail_decks_load_the_rails_with_seventeen_columns(monkeypatch):
     monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
     rails = model_bench.rails_deck("header.spice", "netlist.spice", 1.3)
-    assert "fcolumn_a vdda 0 vcolumn_a 15" in rails and "fcolumn_p vddp 0 vcolumn_p 15" in rails
+    assert "fcolumn_a vdda 0 vcolumn_a 16" in rails and "fcolumn_p vddp 0 vcolumn_p 16" in rails
     assert ".ic v(vdda)=1.3" in rails
     assert rails.count(".ic v(xcol.") == 16
     clamp = model_bench.clamp_deck("header.spice", "netlist.spice")
-    assert "fcolumn_fall vdda_fall 0 vcolumn_fall 15" in clamp and "fcolumn_rise vdda_rise 0 vcolumn_rise 15" in clamp
+    assert "fcolumn_fall vdda_fall 0 vcolumn_fall 16" in clamp and "fcolumn_rise vdda_rise 0 vcolumn_rise 16" in clamp
     assert clamp.count(".ic v(xcol_fall.") == 16
     assert "gmin=1e-15" in clamp
 
