@@ -46,8 +46,8 @@ Pins
    * - PERR
      - output
      - parity error, high when the word read has odd parity over its 17 bits; valid the read
-       tree's delay after the read data and held until the next read; low while READY is low and
-       until the first read after READY rises
+       tree's delay after the sense latch, 0.76 ns after Q at tt, and held until the next read; low
+       while READY is low and until the first read after READY rises
    * - PD
      - input
      - power-down request, sampled on the rising edge of CLK, latched as A
@@ -174,8 +174,10 @@ Access and wake-up
 
 The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
 sky130_fd_sc_hd__buf_1 input and 20 fF. It is 1.66 ns at tt and at most 2.54 ns over ss and sf at
--40 and 85 C with six mismatch samples each (access bench, extracted element). The real-number model
-gives 1.667 ns at tt against the slice's 1.662 ns, from its fitted stages:
+-40 and 85 C with six mismatch samples each (access bench, extracted element, run on the macro of 16
+columns before the parity column was added). With the parity column and the read tree the slice
+reads in 1.711 ns at tt, and the real-number model gives 1.719 ns from its fitted stages (model
+bench at tt on commit 9a45653, no mismatch, schematic blocks with the extracted element):
 
 .. list-table::
    :header-rows: 1
@@ -189,27 +191,30 @@ gives 1.667 ns at tt against the slice's 1.662 ns, from its fitted stages:
    * - WLEN
      - 0.143
    * - replica row
-     - 0.188
+     - 0.187
    * - SAE chain
-     - 0.531
+     - 0.544
    * - sense latch
-     - 0.460
+     - 0.491
    * - output stage
-     - 0.148
+     - 0.157
+   * - read tree, sense latch to PERR
+     - 0.903
 
 CLK to PERR is the time to the sense latch plus the read tree's delay, because the read tree
-takes the latch outputs and not Q, with PERR loaded as Q is. The model bench fits the read tree's
-delay on the tree alone, from its first input to PERR through the READY gate, and compares the
-model's CLK-to-PERR time with the slice's at tt. Neither has been run on the 17-column macro yet.
+takes the latch outputs and not Q. PERR is loaded as Q is. The model bench fits the read tree's
+delay on the tree alone, from its first input to PERR through the READY gate, so the model gives
+2.465 ns from CLK to PERR against the slice's 2.467 ns at tt, an error of 0.08% (same run). CLK to
+PERR at ss and sf with mismatch has not been run yet.
 
-The smallest bitline split at SAE is 424 mV over the same runs, against the 90 mV that six offset
-sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma itself is 7.5 mV at
-tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make sense-offset``, schematic
-sense amplifier in the column with the extracted element). The wake-up from the release of PD, 0.5
-ns after a rising edge, to the first correct read is 100.9 to 102.3 ns at every corner with a 50 MHz
-clock, from the array rail's settled retention level (wakeup bench, extracted element), with a peak
-supply current of at most 9.8 mA and a droop of at most 44 mV through the bench's 1 ohm and 1 nH
-feed.
+The smallest bitline split at SAE is 424 mV over the access bench's runs above, against the 90 mV
+that six offset sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma
+itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make
+sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
+from the release of PD, 0.5 ns after a rising edge, to the first correct read is 100.9 to 102.3 ns
+at every corner with a 50 MHz clock, from the array rail's settled retention level (wakeup bench,
+extracted element), with a peak supply current of at most 9.8 mA and a droop of at most 44 mV
+through the bench's 1 ohm and 1 nH feed.
 
 .. figure:: plots/read.png
 
@@ -325,7 +330,7 @@ by their bench. Each row holds at every corner it lists.
      - drawn GDS
    * - Model access time against the transistors
      - at most 10%
-     - 0.29% (model 1.667 ns, slice 1.662 ns)
+     - 0.49% (model 1.719 ns, slice 1.711 ns, on commit 9a45653)
      - tt
      - model
      - model and extracted element
@@ -443,9 +448,10 @@ At ss and sf ngspice's shunt of 1e15 ohm on every node, which the power-down ben
 most of the current shown, so the settled rail there is 0.12 to 0.14 V lower than without it and
 the margin is understated (design failures, solver current on the array rail). At 27 and 85 C the
 shunt's share is under 2%. At tt the default gmin of 1e-12 S would have pulled the settled rail from
-1.304 to 1.155 V (``make gmin-record``). The real-number model settles VDDA at 1.305 V with 0.636 nA
+1.304 to 1.155 V (``make gmin-record``). The real-number model settles VDDA at 1.299 V with 0.670 nA
 and keeps its words down to 0.13 V, the figures that the model bench fitted at tt from the sleep
-header and one column in power-down (model bench, schematic blocks and extracted element).
+header and one column in power-down, scaled to 17 columns (model bench at tt on commit 9a45653,
+schematic blocks and extracted element).
 
 The wake-up from power-down to the first correct read is given under Timing. No stored bit was
 lost across power-down and wake-up at any corner.
