@@ -20,6 +20,7 @@ CELLS = ["sequencer", "timing", "row_driver", "precharge", "write_driver", "sens
          "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_6"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 DRIVER = "sky130_fd_sc_hd__buf_2"
+EDGE = 100e-12
 TIMEOUT = 600
 TREE_INPUTS = 17
 # control-line wire across the seventeen columns, as in the slice
@@ -602,7 +603,7 @@ def clamp_deck(header, netlist):
     deck = Deck("Pegrise model bench, array rail in power-down", header, netlist)
     deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "vsupa_fall vddar_fall 0 {vdd}",
              f"vsupa_rise vddar_rise 0 pwl(0 0 {benches.number(WAKE_AT)} 0 "
-             f"{benches.number(WAKE_AT + benches.EDGE)} {{vdd}})")
+             f"{benches.number(WAKE_AT + EDGE)} {{vdd}})")
     for copy, switch in (("fall", "arr_b"), ("rise", "vdd")):
         deck.add("", f"* {copy}ing rail, the periphery discharged",
                  f"xhdr_{copy} vdd vddar_{copy} vdda_{copy} vddp_{copy} {switch} vdd vdd vdd vdd 0 sleep_header",
