@@ -3,8 +3,10 @@
 Pegrise is a 256-bit (16 words by 16 bits) SRAM hard macro on SKY130 for the packet-header and
 configuration buffers of a network switch chip. Every bit is a DICE (dual interlocked storage
 cell) whose two transistor groups are placed far apart, so a charge strike on any one storage node
-cannot upset the bit. A sleep header keeps the array at a retention voltage while the periphery is
-switched off, and a small sequencer brings the periphery back in four clocked steps.
+cannot upset the bit. Each word also stores its even parity, and PERR flags a word read with odd
+parity, which catches the upset of a cell by a strike on two nodes of one group. A sleep header
+keeps the array at a retention voltage while the periphery is switched off, and a small sequencer
+brings the periphery back in four clocked steps.
 
 The macro runs from one supply of 1.62 to 1.98 V between -40 and 85 C, with nfet_01v8 and
 pfet_01v8 only.
@@ -13,11 +15,13 @@ pfet_01v8 only.
   A[3:0] -> input latches -> predecode -> 16 row drivers -> WL[15:0] (+ clamps)
   CLK -> clock gate (sequencer) -> timing -> WLEN pulse, PRE_B, WE_I, SAE
                                               |
-   VDDAR -> array switch || clamp -> VDDA -> array: 16 bits x 2 elements of 8 cells
+   VDDAR -> array switch || clamp -> VDDA -> array: 17 bits x 2 elements of 8 cells
    VDD ---> periphery switch (4 segments) -> VDDP -> decoder, timing, precharge,
-                                                    write drivers, sense amplifiers
+                                                    write drivers, sense amplifiers, XOR trees
    PD, RST_N -> sequencer (VDD) -> switch gates, WL_CLAMP, clock enable, READY
                                     D[15:0] -> write drivers ; sense amplifiers -> Q[15:0]
+                                    D[15:0] -> write tree -> parity column's write driver
+                                    17 sense latches -> read tree -> READY gate -> PERR
 ```
 
 ## Results
@@ -96,9 +100,9 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: dice_group, predecoder, row_driver, timing, precharge, write_driver, sense_amp, sleep_header |
+| `xschem/` | leaf cells: dice_group, predecoder, row_driver, timing, precharge, write_driver, sense_amp, sleep_header, xor2, ready_gate |
 | `layout/` | the Magic Tcl script that draws the basic element |
-| `spice/` | hand-written levels above the leaves: dice_cell, element, column, array, decoder, macro, slice |
+| `spice/` | hand-written levels above the leaves: dice_cell, element, column, array, decoder, write_tree, read_tree, macro, slice |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `model/` | the real-number SystemVerilog model of the macro, its parameters at tt and its read testbench |
 | `benches/` | ngspice testbenches, one for each bench of the specification, and the sequencer's Icarus testbenches |
