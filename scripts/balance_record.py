@@ -4,14 +4,17 @@
 import pathlib
 import sys
 
-import benches
 import records
 
 COMMAND = "make balance-record"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # the corners at which the free rail settles, where both methods must agree
 CHECKED = ("tt", "ff", "fs")
-AGREEMENT_MV = benches.SETTLE_TOLERANCE_MV
+# the free rail's settling tolerance in the retention deck
+SETTLE_TOLERANCE_MV = 5.0
+AGREEMENT_MV = SETTLE_TOLERANCE_MV
+# the free rail's run, 8 ms from 0 C up and 1.5 s below
+FREE_RUN = ((0, 8e-3), (-273, 1.5))
 NOT_READ_UA = 1000
 METHODS = ("balance", "free")
 
@@ -21,7 +24,9 @@ def bench_name(method):
 
 
 def write_inputs(folder):
-    decks = {bench_name(method): benches.retention_bench(sweep=False, rail_start=method) for method in METHODS}
+    deck = records.RETENTION_DECK.read_text()
+    decks = {bench_name(method): records.variant(deck, {"sweep": 0, "free_rail": int(method == "free")})
+             for method in METHODS}
     return records.write_benches(folder, "balance_record", decks)
 
 
@@ -40,7 +45,7 @@ def free_point(figures, where="free-rail run"):
     """Extrapolated final rail (V), current (uA, None where the rail did not settle) and the distance still to
     settle (mV) of a free-rail run."""
     found = records.required(figures, ("vdda_final_v", "vdda_settle_mv", "current_ua", "hold_errors"), where)
-    settled = found["vdda_settle_mv"] < benches.SETTLE_TOLERANCE_MV
+    settled = found["vdda_settle_mv"] < SETTLE_TOLERANCE_MV
     if found["hold_errors"] > 0:
         raise ValueError(f"{where}: {found['hold_errors']:g} nodes lost their pattern")
     if settled == (found["current_ua"] >= NOT_READ_UA):
@@ -61,7 +66,7 @@ def verdict(balance, free, tolerance_mv=AGREEMENT_MV):
 
 
 def table(results, cpu_minutes):
-    (edge, warm), (_, cold) = benches.RETENTION_FIRST_RUN
+    (edge, warm), (_, cold) = FREE_RUN
     text = (
         "The retention bench finds the settled array rail (VDDA) of the power-down state by a balance. A bench "
         "source forces the rail in a staircase, and the settled rail is where the current it delivers crosses "

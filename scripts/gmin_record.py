@@ -7,7 +7,6 @@ import pathlib
 import re
 import sys
 
-import benches
 import records
 
 GMINS = (1e-15, 1e-12)
@@ -23,7 +22,9 @@ def bench_name(gmin):
 def write_inputs(folder):
     """Decks of the retention bench's first transient with the free rail at each gmin, and a configuration that
     runs them. The free rail is kept because this record reads how far it still had to settle."""
-    decks = {bench_name(gmin): benches.retention_bench(gmin=gmin, sweep=False, rail_start="free") for gmin in GMINS}
+    deck = records.RETENTION_DECK.read_text()
+    decks = {bench_name(gmin): records.variant(deck, {"sweep": 0, "free_rail": 1}, [("gmin=1e-15", f"gmin={gmin:g}")])
+             for gmin in GMINS}
     return records.write_benches(folder, "gmin", decks)
 
 

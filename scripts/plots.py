@@ -55,7 +55,7 @@ class Plot:
 
 def add_vectors(deck, data, vectors, saves=(), depth=len(WORK.parts)):
     """The deck moved to the plots folder, with more saves and a wrdata of the vectors (name, expression) after
-    its last transient, which is the bench's own where balance passes come first."""
+    the last transient of its own text, which follows any balance passes that it includes."""
     lines = deck.split("\n")
     includes = [index for index, line in enumerate(lines) if line.startswith(".include ../spice/")]
     controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
@@ -65,7 +65,7 @@ def add_vectors(deck, data, vectors, saves=(), depth=len(WORK.parts)):
             raise ValueError(f"the deck has {len(found)} {what}s, where one is expected")
     if not transients:
         raise ValueError("the deck has no tran line")
-    (include,), (control,), transient = includes, controls, transients[-1]
+    _, (control,), transient = includes, controls, transients[-1]
     if not control < transient:
         raise ValueError("the deck's tran line is outside its control section")
 
@@ -77,8 +77,7 @@ def add_vectors(deck, data, vectors, saves=(), depth=len(WORK.parts)):
     lines[control + 1:control + 1] = ["set wr_singlescale", "set wr_vecnames"]
     if saves:
         lines[control:control] = [f".save {' '.join(saves)}"]
-    lines[include] = lines[include].replace("../spice/", f"{'../' * depth}spice/", 1)
-    return "\n".join(lines)
+    return records.moved_includes("\n".join(lines), depth)
 
 
 def bench_entry(name, deck, source):
@@ -350,11 +349,15 @@ def write_deck():
     return (ROOT / "benches/write.sp").read_text()
 
 
+def wakeup_deck():
+    return (ROOT / "benches/wakeup.sp").read_text()
+
+
 PLOTS = {plot.name: plot for plot in [
     Plot("read", "access", draw_read, benches.access_bench, READ_VECTORS, saves=["v(xdut.wl0)"]),
     Plot("write", "write", draw_write, write_deck, WRITE_VECTORS, saves=["v(xcol.bl)", "v(xcol.blb)"]),
     Plot("strike", "strike", draw_strike, strike_deck, STRIKE_VECTORS, data="plot_strike_s{$state}.txt"),
-    Plot("wakeup", "wakeup", draw_wakeup, benches.wakeup_bench, WAKEUP_VECTORS, saves=["v(pd)"]),
+    Plot("wakeup", "wakeup", draw_wakeup, wakeup_deck, WAKEUP_VECTORS, saves=["v(pd)"]),
     Plot("retention", "retention", draw_retention, corners=CORNERS),
 ]}
 

@@ -3,6 +3,7 @@ figures their runs print."""
 
 import argparse
 import pathlib
+import posixpath
 import re
 import resource
 import subprocess
@@ -10,6 +11,7 @@ import textwrap
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/pegrise.toml"
+RETENTION_DECK = ROOT / "benches/retention.sp"
 
 
 def parser(description, name, corners):
@@ -42,10 +44,41 @@ def listed(names):
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
 
 
+def moved_includes(deck, depth):
+    """A deck of benches/ moved depth folders under the project's root, every relative include made to reach the
+    same file from there."""
+
+    def moved(match):
+        if match[2].startswith(("/", "$")):
+            return match[0]
+        return match[1] + "../" * depth + posixpath.normpath(posixpath.join("benches", match[2]))
+
+    return re.sub(r"(?m)^(\s*\.include\s+)(\S+)", moved, deck)
+
+
 def moved_deck(deck, folder):
-    """A deck written for benches/, with its include of spice/ made to reach it from folder."""
-    depth = len(pathlib.Path(folder).parts)
-    return deck.replace(".include ../spice/", f".include {'../' * depth}spice/", 1)
+    """A deck written for benches/, with its includes made to reach their files from folder."""
+    return moved_includes(deck, len(pathlib.Path(folder).parts))
+
+
+def variant(deck, settings=(), replace=()):
+    """A copy of a deck with control settings (lines 'set NAME = VALUE') given new values and other text
+    replaced, each found exactly once."""
+    for name, value in dict(settings).items():
+        line = re.compile(rf"(?m)^(\s*set {name} = )\S+$")
+        if len(line.findall(deck)) != 1:
+            raise ValueError(f"the deck has {len(line.findall(deck))} settings of {name}, where one is expected")
+        deck = line.sub(lambda match: match[1] + str(value), deck)
+    for old, new in replace:
+        if deck.count(old) != 1:
+            raise ValueError(f"the deck has {deck.count(old)} of '{old}', where one is expected")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def settings(deck):
+    """The control settings (lines 'set NAME = VALUE') of a deck, each value as text."""
+    return dict(re.findall(r"(?m)^\s*set (\w+) = (\S+)$", deck))
 
 
 def write_benches(folder, name, decks, minutes=10):

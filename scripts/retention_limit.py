@@ -6,12 +6,13 @@ import math
 import pathlib
 import sys
 
-import benches
 import records
 
 COMMAND = "make retention-limit"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-PATTERNS = {"checkerboard": benches.checkerboard, "complement": benches.complement}
+PATTERNS = ("checkerboard", "complement")
+DECK = records.RETENTION_DECK.read_text()
+SETTINGS = records.settings(DECK)
 # Depth of each corner's first sweep under the settled rail (1.30 V at tt, 0.94 V at ss, 1.25 V at
 # ff, 0.88 V at sf and 0.81 V at fs). Without mismatch the macro first lost cells at 0.36 V at fs and
 # 0.17 V at ff, and held every cell down to 0.23 V at tt, 0.36 V at ss and 0.30 V at sf in shallower
@@ -25,9 +26,11 @@ EXTENSION = 0.15
 CONTINUATIONS = 2
 LOWEST_LEVEL = 0.05
 NOT_READ_UA = 1000
-STEP = benches.RETENTION_STEP
+STEP = float(SETTINGS["sweep_step"])
+WORDS = 16
+CELLS = WORDS * int(SETTINGS["columns"])
 # storage nodes read in each cell (X0 and X2)
-NODES = 2 * benches.WORDS * benches.BITS
+NODES = 2 * CELLS
 FIGURES = ("vdda_v", "current_ua", "hold_errors", "limit_v", "first_loss_v", "lost_at_first_loss", "margin_v")
 
 
@@ -36,10 +39,17 @@ def bench_name(corner, pattern, sweep_from=STEP):
     return name if sweep_from == STEP else f"{name}_from_{round(sweep_from * 1e3)}mv"
 
 
+def deck(pattern, depth, sweep_from=STEP):
+    """The retention deck in a pattern, swept to depth under the settled rail, from sweep_from after the first
+    level."""
+    complement = PATTERNS.index(pattern)
+    settings = {"complement": complement, "sweep_depth": f"{depth:g}", "sweep_from": f"{sweep_from:g}"}
+    stored = [("checkerboard_retained.spice", f"{pattern}_retained.spice")] if complement else []
+    return records.variant(DECK, settings, stored)
+
+
 def write_inputs(folder, corner, patterns, depth, sweep_from=STEP):
-    decks = {bench_name(corner, pattern, sweep_from):
-             benches.retention_bench(pattern=PATTERNS[pattern], depth=depth, sweep_from=sweep_from)
-             for pattern in patterns}
+    decks = {bench_name(corner, pattern, sweep_from): deck(pattern, depth, sweep_from) for pattern in patterns}
     return records.write_benches(folder, bench_name(corner, "sweep", sweep_from), decks, minutes=90)
 
 
@@ -138,9 +148,9 @@ def table(rows, cpu, samples=0, missing=()):
         "The data-retention limit is the lowest array rail (VDDA) at which every cell of the macro gives back "
         "its value when the rail is restored. The retention bench finds the settled rail of the power-down "
         f"state as the balance on a forced rail, then steps the rail down from it {STEP * 1e3:g} mV at a time, "
-        f"each level held for {benches.RETENTION_DWELL * 1e3:g} ms and followed by "
-        f"{benches.RETENTION_RESTORE * 1e3:g} ms at the settled rail, and reads all "
-        f"{benches.WORDS * benches.BITS} cells after every restore. "
+        f"each level held for {float(SETTINGS['sweep_dwell']) * 1e3:g} ms and followed by "
+        f"{float(SETTINGS['sweep_restore']) * 1e3:g} ms at the settled rail, and reads all "
+        f"{CELLS} cells after every restore. "
         "The limit is the lowest level held before the first level that lost a cell, and the margin is the "
         "settled rail less the limit. The sweep stops at a depth set for each corner. A sweep that lost no "
         f"cell is continued below its lowest level in at most {CONTINUATIONS} further runs of the bench, each "
@@ -157,7 +167,7 @@ def table(rows, cpu, samples=0, missing=()):
     )
     header = ["Corner", "Pattern", "Settled VDDA (V)", "Retention limit (V)", "First loss (V)",
               "Nodes lost at the first loss", "Margin (V)", "Depth swept (V)"]
-    keys = sorted(rows, key=lambda key: (CORNERS.index(key[0]), list(PATTERNS).index(key[1])))
+    keys = sorted(rows, key=lambda key: (CORNERS.index(key[0]), PATTERNS.index(key[1])))
     table_rows = [[corner, pattern, *cells(rows[(corner, pattern)]), f"{rows[(corner, pattern)]['depth']:g}"]
                      for corner, pattern in keys]
     done = [corner for corner in CORNERS if corner in cpu]

@@ -108,5 +108,6 @@ def test_decks_keep_the_bench_apart_from_its_start(tmp_path, monkeypatch):
     free = (tmp_path / "build/balance/retention_free.sp").read_text()
     balance = (tmp_path / "build/balance/retention_balance.sp").read_text()
     assert ".include ../../spice/macro.spice" in free
-    assert "vdda_final_v" in free and "vdda_final_v" not in balance
-    assert "limit_v" not in free and "limit_v" not in balance
+    assert ".include ../../benches/balance.ctl" in free and ".include ../../benches/free_rail.ctl" in free
+    assert "\nset free_rail = 1\n" in free and "\nset free_rail = 0\n" in balance
+    assert "\nset sweep = 0\n" in free and "\nset sweep = 0\n" in balance

@@ -190,12 +190,14 @@ def test_vectors_are_written_after_the_one_transient_of_the_access_deck():
         "wrdata read.txt plot_clk plot_wl plot_bl plot_blb plot_sae plot_q plot_supply")
 
 
-def test_vectors_are_written_after_the_last_transient_of_the_wakeup_deck():
-    deck = plots.add_vectors(benches.wakeup_bench(), "wakeup.txt", plots.WAKEUP_VECTORS).split("\n")
+def test_vectors_are_written_after_the_wakeup_transient_that_follows_the_balance_passes():
+    deck = plots.add_vectors(plots.wakeup_deck(), "wakeup.txt", plots.WAKEUP_VECTORS).split("\n")
     transients = [index for index, line in enumerate(deck) if line.lstrip().startswith("tran ")]
-    assert len(transients) == 3
-    assert deck[transients[-1] + 1].strip().startswith("let plot_")
-    assert not deck[transients[0] + 1].strip().startswith("let plot_")
+    assert len(transients) == 1
+    assert deck.index(".include ../../benches/balance.ctl") < transients[0]
+    assert deck[transients[0] + 1].strip().startswith("let plot_")
+    assert ".include ../../build/states/checkerboard_retained.spice" in deck
+    assert ".include ../../benches/power_down.spice" in deck
 
 
 @pytest.mark.parametrize("deck", [

@@ -1,22 +1,35 @@
 import pathlib
+import re
+import subprocess
 import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT / "scripts"))
-import benches  # noqa: E402
 from test_benches import run_deck  # noqa: E402
 
+
+def include(name):
+    return f".include {BENCHES / name}"
+
+
+def figures(found, names):
+    return {name: float(found[name]) for name in names}
+
+
+# settling of the free rail
+
 STOP = 1e-3
-SAMPLES = (0.6e-3, 0.8e-3, 1e-3)
 
 
 def settle(tmp_path, source, node="v(rail)", stop=STOP):
-    """Run the settling checks on a made-up rail and return its final value, distance to go and verdict."""
+    """Run the settling checks on a made-up rail sampled at 0.6, 0.8 and 1 ms, and return its final value,
+    distance to go and verdict."""
     lines = ["settling on a known waveform", source, ".temp 27", ".control", "set num_threads=1",
-             f"tran 1u {stop} 0 2u",
-             *benches.settling_checks(node, SAMPLES, 5.0, "rail"),
+             f"tran 1u {stop} 0 2u", f"set settle_node = \"{node}\"",
+             "set settle_0 = 0.6m", "set settle_1 = 0.8m", "set settle_2 = 1m", include("settling.ctl"),
              "echo \"final = $&rail_final\"", "echo \"to_go = $&rail_settle_mv\"",
              "echo \"settled = $&rail_settled\"", ".endc", ".end"]
     found = run_deck(tmp_path, lines)
@@ -68,45 +81,121 @@ def test_settling_fails_an_unread_rail(tmp_path, node, stop):
     assert settled == 0
 
 
-STEPS = benches.retention_steps(0.6, 0.15, 0.025, 10e-6, 2e-6, 10e-6, 5e-6)
+# free-rail start: estimate and run length by temperature band
+
+def free_rail(tmp_path, temp):
+    """Run the free-rail start at a temperature on a flat made-up rail and a 1.62 V supply."""
+    lines = ["free rail", "vsup vdd 0 1.62", "rload vdd 0 1k", "vsupa vddar 0 1.62", "rarray vddar 0 1meg",
+             ".param retention_start=1", "brail xdut.vdda 0 v = retention_start", "vperiphery xdut.vddp 0 0",
+             "vbalance balance 0 0", "rbalance balance xdut.vdda 10", f".temp {temp}",
+             ".save v(xdut.vdda) v(xdut.vddp) i(vsup) i(vsupa)", ".control",
+             "set num_threads=1", "set cells_high = ( )", "set cells_low = ( )", include("free_rail.ctl"),
+             "echo \"first_run = $first_run\"", ".endc", ".end"]
+    return run_deck(tmp_path, lines)
+
+
+@pytest.mark.parametrize("temp, expected", [(85, 0.556 * 1.62 - 0.15), (27, 0.722 * 1.62), (-40, 0.52 * 1.62)])
+def test_start_estimate_follows_the_temperature_band(tmp_path, temp, expected):
+    found = free_rail(tmp_path, temp)
+    assert float(found["start_v"]) == pytest.approx(expected, abs=1e-5)
+    # the rail starts at the estimate and stays there, so it is settled at it
+    assert float(found["vdda_final_v"]) == pytest.approx(expected, abs=1e-5)
+    assert float(found["vdda_settle_mv"]) < 0.01
+
+
+@pytest.mark.parametrize("temp, expected", [(85, 8e-3), (0, 8e-3), (-40, 1.5)])
+def test_first_run_is_longer_in_the_cold_band(tmp_path, temp, expected):
+    assert float(free_rail(tmp_path, temp)["first_run"]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_a_temperature_under_every_band_gives_zero(tmp_path):
+    # a run of no length, which ngspice refuses
+    with pytest.raises(AssertionError, match="(?s)first_run = 0.*TSTOP is invalid"):
+        free_rail(tmp_path, -274)
+
+
+# stepped rail and the retention limit
+
+LEAD, RAMP, DWELL, RESTORE, STEP = 10e-6, 2e-6, 10e-6, 5e-6, 0.025
+
+
+def schedule(top, depth, sweep_from=STEP):
+    """(level, end of its dwell, read after its restore) of every level, as the sweep steps them."""
+    offsets = [STEP]
+    offset = max(sweep_from, 2 * STEP)
+    while offset < depth + STEP / 2:
+        offsets.append(offset)
+        offset += STEP
+    steps, time = [], LEAD
+    for offset in offsets:
+        low_end = time + RAMP + DWELL
+        time = low_end + RAMP + RESTORE
+        steps.append((top - offset, low_end, time))
+    return steps
+
+
+TOP, DEPTH = 0.625, 0.475
+STEPS = schedule(TOP, DEPTH)
 
 
 def test_steps_run_from_top_to_bottom_with_reads_after_each_restore():
     assert len(STEPS) == 19
     assert STEPS[0][0] == pytest.approx(0.6) and STEPS[-1][0] == pytest.approx(0.15)
-    assert all(low_end + 2e-6 + 5e-6 == pytest.approx(read) for _, low_end, read in STEPS)
+    assert all(low_end + RAMP + RESTORE == pytest.approx(read) for _, low_end, read in STEPS)
     assert all(later[1] > earlier[2] for earlier, later in zip(STEPS, STEPS[1:]))
 
 
 def loss(index, stored):
     """A storage node that gives back `stored` until the dwell of step `index`, and the other value after."""
     at = STEPS[index][1] - 5e-6
-    right, wrong = ("v(rail)", "0") if stored else ("0", "v(rail)")
+    right, wrong = ("v(xdut.vdda)", "0") if stored else ("0", "v(xdut.vdda)")
     return f"(time < {at:.6g} ? {right} : {wrong})"
 
 
-def limit(tmp_path, nodes, stop=None):
-    """Run the limit search on made-up storage nodes, each (stored bit, B-source expression)."""
-    stop = stop or STEPS[-1][2] + 2e-6
-    lines = ["limit search on known steps", benches.step_source("vrail", "rail", STEPS, 2e-6, 10e-6, "0.9")]
+def sweep(tmp_path, nodes, stop=None, depth=DEPTH, sweep_from=STEP, extra=()):
+    """Run the sweep on made-up storage nodes, each (stored bit, B-source expression), and return its figures.
+    stop cuts the sweep's transient short."""
+    high = [f"n{index}" for index, (stored, _) in enumerate(nodes) if stored]
+    low = [f"n{index}" for index, (stored, _) in enumerate(nodes) if not stored]
+    lines = ["limit search on known steps", f".param retention_start={TOP}", "vstep step 0 pwl(0 {retention_start})",
+             "rstep step xdut.vdda 1e18", "vbalance balance 0 0", "rbalance balance xdut.vdda 10",
+             "rhold xdut.vdda 0 1meg", ".save v(xdut.vdda)"]
     lines += [f"bn{index} n{index} 0 v = {text}" for index, (_, text) in enumerate(nodes)]
-    expected = [(f"n{index}", stored) for index, (stored, _) in enumerate(nodes)]
-    lines += [".control", "set num_threads=1", f"tran 0.1u {stop:.6g} 0 1u",
-              *benches.lost_nodes(expected, "v(rail)", "lost"),
-              *benches.limit_checks(STEPS, "lost", "v(rail)"),
+    lines += [".control", "set num_threads=1", f"set cells_high = ( {' '.join(high)} )",
+              f"set cells_low = ( {' '.join(low)} )", f"set sweep_top = {TOP}", f"set sweep_step = {STEP}",
+              f"set sweep_from = {sweep_from}", f"set sweep_depth = {depth}", f"set sweep_lead = {LEAD}",
+              f"set sweep_ramp = {RAMP}", f"set sweep_dwell = {DWELL}", f"set sweep_restore = {RESTORE}"]
+    text = (BENCHES / "sweep.ctl").read_text()
+    if stop is not None:
+        text = text.replace("tran 1n $&stop", f"tran 1n {stop:.6g}")
+    (tmp_path / "sweep.ctl").write_text(text.replace(".include lost_nodes.ctl", include("lost_nodes.ctl")))
+    lines += [f".include {tmp_path / 'sweep.ctl'}", *extra,
               *[f"echo \"{name} = $&{name}\"" for name in
                 ("limit_v", "first_loss_v", "lost_at_first_loss", "losing", "unread")],
               ".endc", ".end"]
     found = run_deck(tmp_path, lines)
-    return {name: float(value) for name, value in found.items()}
+    return {name: float(value) for name, value in found.items() if not name.startswith(("low", "lost"))
+            or name.startswith("lost_at")}
 
 
-HELD_ONE, HELD_ZERO = (1, "v(rail)"), (0, "0")
+HELD_ONE, HELD_ZERO = (1, "v(xdut.vdda)"), (0, "0")
+
+
+def test_sweep_steps_the_rail_as_scheduled(tmp_path):
+    extra = []
+    for index, (_, low_end, read) in enumerate(STEPS[::6]):
+        extra += [f"meas tran level{index} find v(xdut.vdda) at={low_end:.6g}",
+                  f"meas tran restored{index} find v(xdut.vdda) at={read:.6g}",
+                  f"echo \"level{index} = $&level{index}\"", f"echo \"restored{index} = $&restored{index}\""]
+    found = sweep(tmp_path, [HELD_ONE, HELD_ZERO], extra=extra)
+    for index, (level, _, _) in enumerate(STEPS[::6]):
+        assert found[f"level{index}"] == pytest.approx(level, abs=1e-4)
+        assert found[f"restored{index}"] == pytest.approx(TOP, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, second", [(6, 9), (9, 6)])
 def test_limit_is_the_level_before_the_first_loss_in_either_order(tmp_path, first, second):
-    found = limit(tmp_path, [HELD_ONE, (1, loss(first, 1)), (0, loss(second, 0)), HELD_ZERO])
+    found = sweep(tmp_path, [HELD_ONE, (1, loss(first, 1)), (0, loss(second, 0)), HELD_ZERO])
     earlier = min(first, second)
     assert found["limit_v"] == pytest.approx(STEPS[earlier - 1][0], abs=1e-4)
     assert found["first_loss_v"] == pytest.approx(STEPS[earlier][0], abs=1e-4)
@@ -116,26 +205,92 @@ def test_limit_is_the_level_before_the_first_loss_in_either_order(tmp_path, firs
 
 def test_a_cell_that_comes_back_does_not_move_the_limit(tmp_path):
     at, back = STEPS[4][1] - 5e-6, STEPS[6][1] - 5e-6
-    transient = f"(time < {at:.6g} ? v(rail) : (time < {back:.6g} ? 0 : v(rail)))"
-    found = limit(tmp_path, [(1, transient), (1, loss(10, 1)), HELD_ZERO])
+    transient = f"(time < {at:.6g} ? v(xdut.vdda) : (time < {back:.6g} ? 0 : v(xdut.vdda)))"
+    found = sweep(tmp_path, [(1, transient), (1, loss(10, 1)), HELD_ZERO])
     assert found["limit_v"] == pytest.approx(STEPS[3][0], abs=1e-4)
 
 
 def test_no_loss_gives_the_bottom_level_as_a_bound(tmp_path):
-    found = limit(tmp_path, [HELD_ONE, HELD_ZERO])
+    found = sweep(tmp_path, [HELD_ONE, HELD_ZERO])
     assert found["losing"] == 0
     assert found["limit_v"] == pytest.approx(0.15, abs=1e-4)
 
 
 def test_a_loss_at_the_first_level_gives_no_limit(tmp_path):
-    found = limit(tmp_path, [(1, loss(0, 1)), HELD_ZERO])
+    found = sweep(tmp_path, [(1, loss(0, 1)), HELD_ZERO])
     assert found["limit_v"] < 0
     assert found["first_loss_v"] == pytest.approx(0.6, abs=1e-4)
 
 
 def test_a_sweep_cut_short_is_counted_unread(tmp_path):
-    found = limit(tmp_path, [HELD_ONE, HELD_ZERO], stop=STEPS[12][2])
+    # cut just after the read of the thirteenth level
+    found = sweep(tmp_path, [HELD_ONE, HELD_ZERO], stop=STEPS[12][2] + 1e-6)
     assert found["unread"] == 6
+
+
+def test_a_continued_sweep_keeps_its_first_level_and_skips_to_its_start(tmp_path):
+    # levels 0.6, then 0.45 down to 0.3: the fourth level lost a cell (0.375 V), so the limit is 0.4 V
+    steps = schedule(TOP, 0.325, sweep_from=0.175)
+    assert [round(level, 4) for level, _, _ in steps] == [0.6, 0.45, 0.425, 0.4, 0.375, 0.35, 0.325, 0.3]
+    at = steps[4][1] - 5e-6
+    found = sweep(tmp_path, [HELD_ONE, (0, f"(time < {at:.6g} ? 0 : v(xdut.vdda))")], depth=0.325,
+                  sweep_from=0.175)
+    assert found["limit_v"] == pytest.approx(0.4, abs=1e-4)
+    assert found["first_loss_v"] == pytest.approx(0.375, abs=1e-4)
+    assert found["unread"] == 0
+
+
+# stored pattern and lost nodes
+
+def cells(tmp_path, columns, complement):
+    lines = ["stored pattern", "v1 1 0 1", ".control", f"set columns = {columns}", f"set complement = {complement}",
+             include("cells.ctl"), "echo \"high = $#cells_high\"", "echo \"low = $#cells_low\"",
+             "echo \"first_high = $cells_high[1]\"", "echo \"first_low = $cells_low[1]\"",
+             "set high = $#cells_high", "set low = $#cells_low", "echo \"last_low = $cells_low[$low]\"",
+             "echo \"last_high = $cells_high[$high]\"", "op", ".endc", ".end"]
+    return run_deck(tmp_path, lines)
+
+
+@pytest.mark.parametrize("complement", [0, 1])
+def test_cells_split_by_the_checkerboard(tmp_path, complement):
+    found = cells(tmp_path, 16, complement)
+    assert found["high"] == found["low"] == "256"
+    even, odd = "xdut.xarr.xcol0.xe0.xc0_x0", "xdut.xarr.xcol1.xe0.xc0_x0"
+    assert (found["first_low"], found["first_high"]) == ((even, odd) if not complement else (odd, even))
+    # word 15 (element 1, cell 7), bit 15: a 0 in the checkerboard
+    assert found["last_low" if not complement else "last_high"] == "xdut.xarr.xcol15.xe1.xc7_x2"
+
+
+@pytest.mark.parametrize("complement", [0, 1])
+def test_parity_column_holds_the_even_parity(tmp_path, complement):
+    found = cells(tmp_path, 17, complement)
+    more, fewer = ("low", "high") if not complement else ("high", "low")
+    assert (found[more], found[fewer]) == ("288", "256")
+    assert found[f"last_{more}"] == "xdut.xarr.xcol16.xe1.xc7_x2"
+
+
+def test_lost_nodes_count_both_sides_against_half_the_rail(tmp_path):
+    # on a 1 V rail the high node at 0.4 V is lost, and on a 0.6 V rail the low nodes at 0.45 and 0.35 V
+    levels = {"high_a": 0.4, "high_b": 0.9, "low_a": 0.45, "low_b": 0.35, "low_c": 0.1}
+    lines = ["lost nodes", "vrail xdut.vdda 0 pwl(0 1 1m 1 1.1m 0.6)",
+             *[f"v{name} {name} 0 {level}" for name, level in levels.items()], ".save v(xdut.vdda) " +
+             " ".join(f"v({name})" for name in levels), ".control", "set cells_high = ( high_a high_b )",
+             "set cells_low = ( low_a low_b low_c )", "tran 10u 2m", include("lost_nodes.ctl"),
+             "meas tran early find lost at=0.5m", "meas tran late find lost at=1.5m", "echo \"early = $&early\"",
+             "echo \"late = $&late\"", ".endc", ".end"]
+    found = run_deck(tmp_path, lines)
+    assert float(found["early"]) == 1
+    assert float(found["late"]) == 2
+
+
+def test_lost_nodes_fail_a_missing_node(tmp_path):
+    # ngspice goes on after the error, which fails the run under signoff
+    lines = ["lost nodes", "vrail xdut.vdda 0 1", "vhigh high 0 0.9", ".control",
+             "set cells_high = ( high absent )", "set cells_low = ( )", "tran 10u 1m", include("lost_nodes.ctl"),
+             ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert re.search(r"(?m)^Error: .*absent|vector absent is not available", done.stdout + done.stderr)
 
 
 def test_gmin_record_reads_its_figures(tmp_path):
@@ -158,73 +313,75 @@ def test_gmin_record_refuses_a_run_without_its_figures(tmp_path, text):
         gmin_record.figures(tmp_path / "absent.log")
 
 
-@pytest.mark.parametrize("temp, expected", [(85, 0.556 * 1.62 - 0.15), (27, 0.722 * 1.62), (-40, 0.52 * 1.62)])
-def test_start_estimate_follows_the_temperature_band(tmp_path, temp, expected):
-    lines = ["start estimate", "vsup vdd 0 1.62", "rload vdd 0 1k", f".temp {temp}", ".control",
-             "set num_threads=1", "op", *benches.start_estimate(benches.RETENTION_START, "start", "@vsup[dc]"),
-             "echo \"start = $&start\"", ".endc", ".end"]
-    assert float(run_deck(tmp_path, lines)["start"]) == pytest.approx(expected, abs=1e-6)
-
-
-@pytest.mark.parametrize("temp, expected", [(85, 8e-3), (0, 8e-3), (-40, 1.5)])
-def test_first_run_is_longer_in_the_cold_band(tmp_path, temp, expected):
-    lines = ["first run", "vsup vdd 0 1.62", "rload vdd 0 1k", f".temp {temp}", ".control",
-             "set num_threads=1", "op",
-             *benches.temperature_bands(benches.RETENTION_FIRST_RUN, "first_run", lambda length: f"{length:g}"),
-             "echo \"first_run = $&first_run\"", ".endc", ".end"]
-    assert float(run_deck(tmp_path, lines)["first_run"]) == pytest.approx(expected, rel=1e-6)
-
-
-def test_a_temperature_under_every_band_gives_zero(tmp_path):
-    lines = ["no band", "vsup vdd 0 1.62", "rload vdd 0 1k", ".temp -40", ".control", "set num_threads=1", "op",
-             *benches.temperature_bands(((0, 8e-3),), "first_run", lambda length: f"{length:g}"),
-             "echo \"first_run = $&first_run\"", ".endc", ".end"]
-    assert float(run_deck(tmp_path, lines)["first_run"]) == 0
-
-
 # forced-rail balance
 
-def balance(tmp_path, load, header="3e-9 * v(rail)"):
-    """Run both balance passes on a made-up rail that draws `load` (A, an expression of v(rail) and time)
-    while a header supplies `header` through vhead, and return the figures."""
-    lines = ["balance on a known load", ".param retention_start=1", *benches.balance_source("rail"),
-             "bload rail 0 i = " + load, "vhead head 0 0", "bhead head 0 i = " + header,
-             ".control", "set num_threads=1",
-             *benches.balance_checks(header="i(vhead)"),
-             "echo \"balance_v = $&balance_v\"", "echo \"balance_header = $&balance_header\"",
-             "echo \"balance_settle_pa = $&balance_settle_pa\"", ".endc", ".end"]
+def balance(tmp_path, load, header="3e-9 * v(xdut.vdda)", lost=None):
+    """Run both balance passes on a made-up rail that draws `load` (A, an expression of v(xdut.vdda) and
+    time) while a header supplies `header` through vhead, and return the figures. lost, a B-source
+    expression, adds a storage node that should stay high."""
+    lines = ["balance on a known load", ".param vdd=1.8", include("power_down.spice"), "bload xdut.vdda 0 i = " + load,
+             "vhead head 0 0", "bhead head 0 i = " + header, ".save v(xdut.vdda) i(vbalance) i(vhead)"]
+    # the nodes that the power-down start sets
+    lines += [f"r{index} xdut.{node} 0 1meg" for index, node in
+              enumerate(("xhdr.clamp", "vddp", "arr_b", "per_b0", "per_b1", "per_b2", "per_b3", "wl_clamp"))]
+    control = [".control", "set num_threads=1", "set balance_current = \"i(vhead)\""]
+    if lost is not None:
+        lines.append(f"bcell cell 0 v = {lost}")
+        control += ["set balance_lost", "set cells_high = ( cell )", "set cells_low = ( )"]
+    lines += [*control, include("balance.ctl"),
+              *[f"echo \"{name} = $&{name}\"" for name in ("balance_v", "balance_header", "balance_lost",
+                                                           "balance_settle_pa")],
+              ".endc", ".end"]
     found = run_deck(tmp_path, lines)
-    return float(found["balance_v"]), float(found["balance_header"])
+    return figures(found, ("balance_v", "balance_header", "balance_lost", "balance_settle_pa"))
 
 
 def test_balance_finds_a_straight_crossing(tmp_path):
     # 2 pA a step of 12.5 mV, zero at 0.9137 V
-    rail, header = balance(tmp_path, "2e-12 * (v(rail) - 0.9137) / 0.0125")
-    assert rail == pytest.approx(0.9137, abs=1e-4)
-    assert header == pytest.approx(3e-9 * 0.9137, rel=1e-3)
+    found = balance(tmp_path, "2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125")
+    assert found["balance_v"] == pytest.approx(0.9137, abs=1e-4)
+    assert found["balance_header"] == pytest.approx(3e-9 * 0.9137, rel=1e-3)
+    assert found["balance_settle_pa"] < 0.05
 
 
 @pytest.mark.parametrize("crossing", [0.7831, 1.2467])
 def test_balance_finds_a_clamp_against_a_flat_leakage(tmp_path, crossing):
     # a clamp current that doubles every 40 mV down against 8 pA of leakage; the line through four
     # levels 37.5 mV apart misses the curve's crossing by under 2 mV
-    load = f"8e-12 - 8e-12 * exp(({crossing} - v(rail)) * 0.6931 / 0.04)"
-    rail, _ = balance(tmp_path, load)
-    assert rail == pytest.approx(crossing, abs=2e-3)
+    load = f"8e-12 - 8e-12 * exp(({crossing} - v(xdut.vdda)) * 0.6931 / 0.04)"
+    assert balance(tmp_path, load)["balance_v"] == pytest.approx(crossing, abs=2e-3)
 
 
 @pytest.mark.parametrize("load", [
-    "2e-12 * (v(rail) - 0.5) / 0.0125",
-    "-2e-12 * (v(rail) - 0.9137) / 0.0125",
+    "2e-12 * (v(xdut.vdda) - 0.5) / 0.0125",
+    "-2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125",
     "1e-12",
 ])
 def test_balance_fails_without_a_crossing(tmp_path, load):
     # a crossing under the lowest level, a swapped sign, and a load that never crosses
-    rail, _ = balance(tmp_path, load)
-    assert rail == -1
+    assert balance(tmp_path, load)["balance_v"] == -1
 
 
 def test_balance_fails_a_current_still_moving(tmp_path):
     # a drift of 4 pA a millisecond moves the current by 1 pA between the two reads of a level
-    rail, _ = balance(tmp_path, "2e-12 * (v(rail) - 0.9137) / 0.0125 + 4e-12 * time / 1m")
-    assert rail == -1
+    found = balance(tmp_path, "2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125 + 4e-12 * time / 1m")
+    assert found["balance_v"] == -1
+
+
+@pytest.mark.parametrize("drift, header, settled", [(0, "0", True), (6e-12, "0", False), (6e-12, "2e-10", True)])
+def test_balance_fails_reads_that_differ_by_more_than_the_tolerance(tmp_path, drift, header, settled):
+    # 20 pA a level against a drift of 6 pA a millisecond, 1.2 pA between the two reads of a level, where
+    # 0.5 pA and 1% of the header's current are allowed (0.5 pA without a header, about 2.3 pA with 0.18 nA)
+    found = balance(tmp_path, f"20e-12 * (v(xdut.vdda) - 0.9137) / 0.0125 + {drift} * time / 1m",
+                    header=f"{header} * v(xdut.vdda)")
+    assert found["balance_settle_pa"] == pytest.approx(drift * 0.2e-3 / 1e-3 * 1e12, abs=0.05)
+    assert (found["balance_v"] > 0) == settled
+
+
+def test_balance_counts_nodes_lost_at_the_levels_about_the_crossing(tmp_path):
+    # a high node that falls to ground 3.5 ms into each pass, before the reads of the second pass's
+    # third and fourth levels (0.925 and 0.9125 V), which bracket the crossing at 0.9137 V
+    found = balance(tmp_path, "2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125",
+                    lost="(time < 3.5m ? v(xdut.vdda) : 0)")
+    assert found["balance_v"] == pytest.approx(0.9137, abs=1e-4)
+    assert found["balance_lost"] == 2

@@ -126,11 +126,11 @@ def test_decks_sweep_each_corner_to_its_depth(tmp_path, monkeypatch):
     text = (tmp_path / config).read_text()
     assert text.count("[[bench]]") == 2 and 'name = "retention_limit_fs_complement"' in text
     deck = (tmp_path / "build/limit/retention_limit_fs_complement.sp").read_text()
-    assert deck.count("meas tran low") == 4
-    assert "no cell was lost down to 0.1 V" in deck
+    assert "\nset sweep_depth = 0.1\n" in deck and "\nset sweep_from = 0.025\n" in deck
+    assert "\nset complement = 1\n" in deck and ".include ../../build/states/complement_retained.spice" in deck
     other = (tmp_path / "build/limit/retention_limit_fs_checkerboard.sp").read_text()
-    conditions = [[line for line in text.split("\n") if line.startswith(".ic")] for text in (deck, other)]
-    assert conditions[0] and conditions[0] != conditions[1]
+    assert "\nset complement = 0\n" in other and ".include ../../build/states/checkerboard_retained.spice" in other
+    assert "complement_retained" not in other
 
 
 def test_a_continuation_starts_its_steps_under_the_first_part(tmp_path, monkeypatch):
@@ -139,9 +139,14 @@ def test_a_continuation_starts_its_steps_under_the_first_part(tmp_path, monkeypa
     assert 'name = "retention_limit_ss_complement_from_600mv"' in (tmp_path / config).read_text()
     deck = (tmp_path / "build/limit/retention_limit_ss_complement_from_600mv.sp").read_text()
     # the lead level one step under the rail, then 0.6 to 0.725 V under it
-    assert deck.count("meas tran low") == 7
-    assert "{sweep_top-0.025}" in deck and "{sweep_top-0.6}" in deck and "{sweep_top-0.725}" in deck
-    assert "{sweep_top-0.05}" not in deck and "{sweep_top-0.575}" not in deck
+    assert "\nset sweep_from = 0.6\n" in deck and "\nset sweep_depth = 0.725\n" in deck
+    assert "\nset sweep_step = 0.025\n" in deck
+
+
+@pytest.mark.parametrize("settings, replace", [({"sweep_dept": 0.3}, ()), ({}, [("rshunt=1e15", "rshunt=1e17")])])
+def test_a_variant_of_what_the_deck_does_not_hold_fails(settings, replace):
+    with pytest.raises(ValueError, match="where one is expected"):
+        records.variant(retention_limit.DECK, settings, replace)
 
 
 def test_a_continuation_that_loses_at_its_first_level_takes_the_first_part_bottom_as_the_limit():

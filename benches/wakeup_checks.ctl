@@ -1,0 +1,91 @@
+* every cell at the release, against half the array rail then
+meas tran vdda_release find v(xdut.vdda) at=7.05e-08
+let release_errors = 0
+let node = 0
+foreach name $cells_high
+  meas tran s$&node find v($name) at=7.05e-08
+  if s$&node < vdda_release / 2
+    let release_errors = release_errors + 1
+  end
+  let node = node + 1
+end
+foreach name $cells_low
+  meas tran s$&node find v($name) at=7.05e-08
+  if s$&node > vdda_release / 2
+    let release_errors = release_errors + 1
+  end
+  let node = node + 1
+end
+
+* supply from the release to the first read
+meas tran vddp_release find v(xdut.vddp) at=7.05e-08
+meas tran supply_peak min i(vsup) from=7.05e-08 to=1.7e-07
+meas tran vdd_low min v(vdd) from=7.05e-08 to=1.7e-07
+let peak_ma = -supply_peak * 1e3
+let droop_mv = (supply - vdd_low) * 1e3
+
+* Q low from READY until the first read, and both reads: word 6, then word 9 after its write,
+* each with b % 2 on Q[b]
+meas tran ready_rise when v(ready)=$&half rise=1 td=7.05e-08
+let q_low = 1
+let read_errors = 0
+let correct = 1
+let bit = 0
+while bit < 16
+  meas tran early_q$&bit max v(q$&bit) from=$&ready_rise to=1.7e-07
+  if early_q$&bit > half
+    let q_low = 0
+  end
+  meas tran r0_q$&bit find v(q$&bit) at=1.88e-07
+  meas tran r1_q$&bit find v(q$&bit) at=2.28e-07
+  if bit % 2
+    let wrong = (r0_q$&bit lt half) + (r1_q$&bit lt half)
+    let correct = correct * (r0_q$&bit ge half)
+  else
+    let wrong = (r0_q$&bit gt half) + (r1_q$&bit gt half)
+    let correct = correct * (r0_q$&bit le half)
+  end
+  let read_errors = read_errors + wrong
+  let bit = bit + 1
+end
+
+* wake-up: PD release to the last Q that rises in the first read
+let latest = 0
+if correct > 0
+  let bit = 1
+  while bit < 16
+    meas tran w_q$&bit when v(q$&bit)=$&half rise=1 td=1.7e-07
+    if w_q$&bit > latest
+      let latest = w_q$&bit
+    end
+    let bit = bit + 2
+  end
+end
+let wakeup_ns = (latest - 7.05e-08) * 1e9
+if correct < 1
+  echo "the first read after release was wrong"
+  let wakeup_ns = 179.5
+end
+
+* every cell at the end, against half the supply, word 9 holding the complement of its data bits
+let state_errors = 0
+let last = length(v(clk)) - 1
+let word = 0
+while word < 16
+  let bit = 0
+  while bit < $columns
+    let stored = ((word + bit) % 2 ne (word eq 9)) * (bit lt 16)
+    let element = floor(word / 8)
+    let slot = word % 8
+    foreach node x0 x2
+      set name = "xdut.xarr.xcol{$&bit}.xe{$&element}.xc{$&slot}_$node"
+      if stored
+        let state_errors = state_errors + (v($name)[last] lt half)
+      else
+        let state_errors = state_errors + (v($name)[last] gt half)
+      end
+    end
+    let bit = bit + 1
+  end
+  let word = word + 1
+end
