@@ -13,7 +13,7 @@ vbench vbench 0 {vdd}
 
 * macro
 xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6
-+ q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n ready vdd vddar 0 macro
++ q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd rst_n ready vdd vddar 0 macro
 
 * inputs held in power-down through the kit's buffer
 vclk_src clk_src 0 0
@@ -97,8 +97,11 @@ xload_q14 q14 0 0 vbench vbench q14_out sky130_fd_sc_hd__buf_1
 cload_q14 q14 0 20f
 xload_q15 q15 0 0 vbench vbench q15_out sky130_fd_sc_hd__buf_1
 cload_q15 q15 0 20f
+xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1
+cload_perr perr 0 20f
 xload_ready ready 0 0 vbench vbench ready_out sky130_fd_sc_hd__buf_1
 cload_ready ready 0 20f
+
 .include power_down.spice
 
 * stored pattern
@@ -115,7 +118,7 @@ rstep step xdut.vdda 1e+18
 set num_threads=1
 
 * stored pattern and array columns
-set columns = 16
+set columns = 17
 set complement = 0
 
 * stepped rail: 25 mV steps down to 0.25 V under the settled rail, each held for 2 ms, because a high

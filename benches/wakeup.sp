@@ -14,7 +14,7 @@ vbench vbench 0 {vdd}
 
 * macro
 xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6
-+ q7 q8 q9 q10 q11 q12 q13 q14 q15 pd rst_n ready vdd vddar 0 macro
++ q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd rst_n ready vdd vddar 0 macro
 
 * inputs through the kit's buffer, 100 ps edges, launched 0.5 ns after the clock edge before
 * RST_N rises at 5 ns, the 50 MHz clock rises from 10 ns, PD falls 0.5 ns after edge 3, word 6 is read
@@ -102,8 +102,11 @@ xload_q14 q14 0 0 vbench vbench q14_out sky130_fd_sc_hd__buf_1
 cload_q14 q14 0 20f
 xload_q15 q15 0 0 vbench vbench q15_out sky130_fd_sc_hd__buf_1
 cload_q15 q15 0 20f
+xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1
+cload_perr perr 0 20f
 xload_ready ready 0 0 vbench vbench ready_out sky130_fd_sc_hd__buf_1
 cload_ready ready 0 20f
+
 .include power_down.spice
 * the supply behind the bench's 1 ohm and 1 nH starts at VDD
 .ic v(vdd)={vdd} v(vdd_mid)={vdd}
@@ -112,13 +115,13 @@ cload_ready ready 0 20f
 .include ../build/states/checkerboard_retained.spice
 
 .save v(clk) v(ready) v(vbench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
-+ v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vdda) v(xdut.vddp) v(vdd) i(vsup) i(vbalance)
++ v(q11) v(q12) v(q13) v(q14) v(q15) v(perr) v(xdut.vdda) v(xdut.vddp) v(vdd) i(vsup) i(vbalance)
 
 .control
 set num_threads=1
 
 * stored pattern and array columns
-set columns = 16
+set columns = 17
 set complement = 0
 .include cells.ctl
 
@@ -146,6 +149,7 @@ if $start_v > 0
   echo "droop_mv = $&droop_mv"
   echo "q_low_until_read = $&q_low"
   echo "read_errors = $&read_errors"
+  echo "perr_first_read = $&perr_first_read"
   echo "state_errors = $&state_errors"
   echo "data_errors = $&data_errors"
   echo "wakeup_ns = $&wakeup_ns"

@@ -49,6 +49,10 @@ while bit < 16
   let bit = bit + 1
 end
 
+* PERR with Q at the first read, low because every retained word has even parity
+meas tran perr_first find v(perr) at=1.88e-07
+let perr_first_read = perr_first gt half
+
 * wake-up: PD release to the last Q that rises in the first read
 let latest = 0
 if correct > 0

@@ -13,11 +13,15 @@ from test_benches import run_deck  # noqa: E402
 SUPPLY, RAIL = 1.8, 1.3
 RELEASE, READ_EDGE, WRITE_EDGE = 70.5e-9, 170e-9, 190e-9
 FIGURES = ("release_errors", "vdda_release", "vddp_release", "peak_ma", "droop_mv", "q_low", "read_errors",
-           "state_errors", "wakeup_ns")
+           "perr_first_read", "state_errors", "wakeup_ns")
+
+
+COLUMNS = 17
 
 
 def checkerboard(word, bit):
-    return (word + bit) % 2
+    """The data bits alternate, and the parity column holds each word's even parity, 0 in every word."""
+    return (word + bit) % 2 if bit < 16 else 0
 
 
 def node_name(word, bit, node):
@@ -26,11 +30,12 @@ def node_name(word, bit, node):
 
 def cell_wave(word, bit, written=True, at_release=None):
     """A storage node X0 or X2: at the rail while it holds a 1 in power-down, at the supply once the rail
-    is up, word 9 written with its complement on edge 9 unless written is False."""
+    is up, word 9 written with the complement of its data bits on edge 9 unless written is False (its
+    parity stays 0)."""
     stored = checkerboard(word, bit)
     start = at_release if at_release is not None else (RAIL if stored else 0)
     points = [(0, start), (RELEASE + 5e-9, start), (RELEASE + 10e-9, SUPPLY if stored else 0)]
-    if word == 9 and written:
+    if word == 9 and written and bit < 16:
         points += [(WRITE_EDGE + 1e-9, SUPPLY if stored else 0), (WRITE_EDGE + 1.2e-9, 0 if stored else SUPPLY)]
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
@@ -42,7 +47,7 @@ def q_wave(bit, delay, value=None):
     return f"0 0 {at:.6g} 0 {at + 0.1e-9:.6g} {level:.6g}"
 
 
-def wakeup(tmp_path, delays=None, q_values=None, cells=None, extra=(), early_q=None):
+def wakeup(tmp_path, delays=None, q_values=None, cells=None, extra=(), early_q=None, perr="0 0"):
     """Run the wake-up checks on made-up waveforms and return the stdout of ngspice and its figures."""
     delays = delays or {}
     q_values = q_values or {}
@@ -57,14 +62,15 @@ def wakeup(tmp_path, delays=None, q_values=None, cells=None, extra=(), early_q=N
         if bit == early_q:
             wave = f"0 0 140n 0 140.1n 1.8 150n 1.8 150.1n 0"
         lines.append(f"vq{bit} q{bit} 0 pwl({wave})")
+    lines.append(f"vperr perr 0 pwl({perr})")
     index = 0
     for word in range(16):
-        for bit in range(16):
+        for bit in range(COLUMNS):
             for node in ("x0", "x2"):
                 name = node_name(word, bit, node)
                 lines.append(f"vc{index} {name} 0 pwl({cells.get(name, cell_wave(word, bit))})")
                 index += 1
-    lines += [".control", "set num_threads=1", "set columns = 16", "set complement = 0",
+    lines += [".control", "set num_threads=1", f"set columns = {COLUMNS}", "set complement = 0",
               f".include {BENCHES / 'cells.ctl'}", "tran 100p 250n 0 1n", "let supply = v(vbench)[0]",
               "let half = supply / 2", f".include {BENCHES / 'wakeup_checks.ctl'}", *extra,
               *[f"echo \"{name} = $&{name}\"" for name in FIGURES], ".endc", ".end"]
@@ -78,6 +84,7 @@ def test_a_clean_wake_up_is_timed_to_its_last_rising_q(tmp_path):
     # the last Q crosses half supply halfway up its 0.1 ns edge
     assert found["wakeup_ns"] == pytest.approx((READ_EDGE + 1.55e-9 - RELEASE) * 1e9, abs=2e-3)
     assert found["q_low"] == 1
+    assert found["perr_first_read"] == 0
     assert found["vdda_release"] == pytest.approx(RAIL, abs=1e-6)
     assert found["peak_ma"] == pytest.approx(5, rel=1e-3)
     assert found["droop_mv"] == pytest.approx(5, rel=1e-3)
@@ -121,8 +128,24 @@ def test_q_high_before_the_first_read_is_flagged(tmp_path):
     assert wakeup(tmp_path, early_q=4)["q_low"] == 0
 
 
+@pytest.mark.parametrize("perr, high", [("0 0 187n 0 187.1n 1.8", 1), ("0 0 189n 0 189.1n 1.8", 0)])
+def test_perr_is_sampled_with_q_at_the_first_read(tmp_path, perr, high):
+    found = wakeup(tmp_path, perr=perr)
+    assert found["perr_first_read"] == high
+    assert found["read_errors"] == found["state_errors"] == 0
+    assert found["wakeup_ns"] == pytest.approx((READ_EDGE + 1.25e-9 - RELEASE) * 1e9, abs=2e-3)
+
+
+def test_parity_cells_are_checked_at_release_and_at_the_end(tmp_path):
+    # the parity column of word 9 holds 0 after the write, since the written word has eight ones
+    cells = {node_name(9, 16, "x0"): cell_wave(9, 16, at_release=0.9), node_name(2, 16, "x2"): "0 0 200n 0 201n 1.8"}
+    found = wakeup(tmp_path, cells=cells)
+    assert found["release_errors"] == 1
+    assert found["state_errors"] == 1
+
+
 def test_a_missing_cell_fails(tmp_path):
-    lines = ["missing cell", "vbench vbench 0 1.8", "vdda xdut.vdda 0 1.3", ".control", "set columns = 16",
+    lines = ["missing cell", "vbench vbench 0 1.8", "vdda xdut.vdda 0 1.3", ".control", "set columns = 17",
              "set complement = 0", f".include {BENCHES / 'cells.ctl'}", "tran 1n 250n", "let half = 0.9",
              f".include {BENCHES / 'wakeup_checks.ctl'}", ".endc", ".end"]
     (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
