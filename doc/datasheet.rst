@@ -140,20 +140,20 @@ READY falls or rises (PD).
      - Setup at ff (ns)
      - Hold at ff (ns)
    * - A[3:0]
-     - 0.09
+     - 0.10
      - 0.16
-     - 0.00
+     - 0.01
      - 0.09
    * - WE
      - 0.08
      - 0.17
-     - -0.01
-     - 0.09
+     - -0.02
+     - 0.10
    * - D[15:0]
-     - 0.02
-     - 0.19
-     - -0.03
-     - 0.11
+     - 0.88
+     - -0.87
+     - 0.45
+     - -0.37
    * - PD
      - 0.11
      - -0.07
@@ -163,9 +163,10 @@ READY falls or rises (PD).
 A chip should allow margin on these for its own clock skew and for mismatch, which was not applied.
 
 D also feeds the write tree, whose four XOR levels lie between the D pins and the parity column's
-data latch, so D must be set up longer than the table's D row, which was measured on the 16-column
-macro without the tree. D's setup time with the write tree is to be measured by ``make
-setup-hold``, which has not been run on the 17-column macro, so no figure is given for it yet.
+data latch, so D has a setup time of its own, about 0.8 ns longer than A's at ss, and may change
+before the edge in hold. The slice writes its column through the write tree, so the D row holds for
+every data pin. A D that misses this setup but meets A's stores the previous word's parity bit, and
+the next read of that word raises PERR.
 The project's benches change the inputs 0.5 ns after the rising edge before the access and hold
 them through it.
 

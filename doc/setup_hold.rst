@@ -12,7 +12,7 @@ negative hold time that it may change before it.
 
 The corners are ss (1.62 V, -40 C) and ff (1.98 V, 85 C). The blocks are schematics, the element is
 extracted, and no mismatch is applied. Every probe deck was run by ``signoff sim`` with one ngspice
-thread, in ``make setup-hold`` (``scripts/setup_hold.py``, which writes this file), in 41 CPU
+thread, in ``make setup-hold`` (``scripts/setup_hold.py``, which writes this file), in 92 CPU
 minutes.
 
 A probe passes as follows:
@@ -22,7 +22,9 @@ A probe passes as follows:
   word alone holds 1. Without the split a read that selected no word could pass by chance.
 - WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and nothing is
   written when it is set up or held low, judged by the cell at the end of the run.
-- D: the written cell holds the value that D had at the edge.
+- D: the written cell holds the value that D had at the edge. The slice writes its column through
+  the write tree, as the parity column is written, so these times include the tree's four XOR levels
+  and bound every data pin.
 - PD: the edge that samples PD high drops READY before the next edge, and READY rises with the
   fourth edge that samples PD low, so a late request or release moves READY by one edge. These
   probes run at 100 MHz, as the access bench's wake-up does, and the others at 50 MHz.
@@ -40,7 +42,7 @@ stops the search.
      - Corner
      - Run
    * - A
-     - 0.09 (fall)
+     - 0.10 (fall)
      - 0.16 (rise)
      - ss
      - ``make setup-hold``
@@ -50,8 +52,8 @@ stops the search.
      - ss
      - ``make setup-hold``
    * - D
-     - 0.02 (fall)
-     - 0.19 (rise)
+     - 0.88 (fall)
+     - -0.87 (rise)
      - ss
      - ``make setup-hold``
    * - PD
@@ -60,18 +62,18 @@ stops the search.
      - ss
      - ``make setup-hold``
    * - A
-     - 0.00 (fall)
+     - 0.01 (fall)
      - 0.09 (rise)
      - ff
      - ``make setup-hold``
    * - WE
-     - -0.01 (fall)
-     - 0.09 (rise)
+     - -0.02 (fall)
+     - 0.10 (rise)
      - ff
      - ``make setup-hold``
    * - D
-     - -0.03 (fall)
-     - 0.11 (rise)
+     - 0.45 (fall)
+     - -0.37 (rise)
      - ff
      - ``make setup-hold``
    * - PD
@@ -95,7 +97,7 @@ listed below.
    * - A
      - ss
      - -0.13
-     - 0.09
+     - 0.10
      - 0.16
      - -0.09
    * - WE
@@ -103,13 +105,13 @@ listed below.
      - -0.16
      - 0.08
      - 0.17
-     - -0.08
+     - -0.07
    * - D
      - ss
-     - -0.19
-     - 0.02
-     - 0.19
-     - -0.02
+     - 0.88
+     - 0.88
+     - -0.87
+     - -0.88
    * - PD
      - ss
      - 0.11
@@ -119,21 +121,21 @@ listed below.
    * - A
      - ff
      - -0.08
-     - 0.00
+     - 0.01
      - 0.09
      - 0.01
    * - WE
      - ff
-     - -0.08
-     - -0.01
-     - 0.09
-     - 0.01
+     - -0.09
+     - -0.02
+     - 0.10
+     - 0.02
    * - D
      - ff
-     - -0.11
-     - -0.03
-     - 0.11
-     - 0.04
+     - 0.38
+     - 0.45
+     - -0.37
+     - -0.43
    * - PD
      - ff
      - 0.04

@@ -384,7 +384,9 @@ def table(results, cpu_minutes=None):
         "that word alone holds 1. Without the split a read that selected no word could pass by chance.",
         "WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and nothing is "
         "written when it is set up or held low, judged by the cell at the end of the run.",
-        "D: the written cell holds the value that D had at the edge.",
+        "D: the written cell holds the value that D had at the edge. The slice writes its column through the "
+        "write tree, as the parity column is written, so these times include the tree's four XOR levels and "
+        "bound every data pin.",
         "PD: the edge that samples PD high drops READY before the next edge, and READY rises with the fourth "
         "edge that samples PD low, so a late request or release moves READY by one edge. These probes run at "
         "100 MHz, as the access bench's wake-up does, and the others at 50 MHz.",
