@@ -6,11 +6,11 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all build netlists layout extraction states march sim test clean strike-pairs crossings
+.PHONY: all build netlists layout extraction states stimulus march sim test clean strike-pairs crossings
 
 all: march
 
-build: netlists sequencer layout extraction states
+build: netlists sequencer layout extraction states stimulus
 
 netlists: $(NETLISTS)
 
@@ -43,7 +43,8 @@ clean:
 
 # stored patterns of the macro decks, as initial conditions of every storage node
 STATES := build/states/checkerboard.spice build/states/complement.spice \
-  build/states/checkerboard_retained.spice build/states/complement_retained.spice
+  build/states/checkerboard_retained.spice build/states/complement_retained.spice \
+  build/states/complement16.spice
 
 states: $(STATES)
 
@@ -52,6 +53,16 @@ build/states/%_retained.spice: scripts/cell_states.py
 
 build/states/%.spice: scripts/cell_states.py
 	python3 scripts/cell_states.py $* $@
+
+# the 16-column macro of the present array bench, without the parity column
+build/states/complement16.spice: scripts/cell_states.py
+	python3 scripts/cell_states.py complement $@ --columns 16
+
+# address, WE and D of the march
+stimulus: build/stimulus/march.spice
+
+build/stimulus/march.spice: scripts/march_stimulus.py
+	python3 scripts/march_stimulus.py $@
 
 # drawn element
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -344,93 +344,6 @@ def split_check(bench, index, edge):
     ]
 
 
-def march_elements():
-    """March C- over 16 words: up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0."""
-    up, down = list(range(WORDS)), list(range(WORDS - 1, -1, -1))
-    steps = [("w", 0, up)]
-    steps += [("rw", (0, 1), up), ("rw", (1, 0), up), ("rw", (0, 1), down), ("rw", (1, 0), down)]
-    steps += [("r", 0, up)]
-    for kind, value, order in steps:
-        for word in order:
-            if kind == "w":
-                yield word, True, value
-            elif kind == "r":
-                yield word, False, value
-            else:
-                yield word, False, value[0]
-                yield word, True, value[1]
-
-
-MARCH_STEP_LIMIT = "1n"
-
-
-def march_bench():
-    bench = Bench(slice_top=True)
-    first = wakeup_sequence(bench)
-    edge = first
-    for word, write, value in march_elements():
-        bench.access(edge, word, write, [value])
-        edge += 1
-    edges = edge + 1
-    bench.clock(edges)
-    stop = edge_time(edges)
-    # A 1 ns step limit: at 200 ps the limit alone forced 17,000 of the run's 32,000 time points
-    # through the idle parts of its 3.4 us, and every edge is still stepped by the error control.
-    control = "\n".join([
-        *opening(bench, stop, MARCH_STEP_LIMIT, first),
-        *bench.read_checks(),
-        "if ready_at_first < half",
-        "  echo \"READY was low at the first access\"",
-        f"  let errors = errors + {len(bench.reads)}",
-        "end",
-        "let worst_ns = worst * 1e9",
-        "echo \"worst_access_ns = $&worst_ns\"",
-        "echo \"timed_reads = $&moves\"",
-        "echo \"errors = $&errors\"",
-    ])
-    return bench.deck("Pegrise March C-, slice", stop, control=control,
-                      options=[".option method=gear klu"])
-
-
-def array_bench():
-    bench = Bench(slice_top=False)
-    first = wakeup_sequence(bench)
-    edge = first
-    for word in range(WORDS):
-        data = [checkerboard(word, bit) for bit in range(BITS)]
-        bench.access(edge, word, True, data)
-        bench.access(edge + 1, word, False, data)
-        edge += 2
-    pattern_start, pattern_end = edge_time(first), edge_time(edge)
-    bench.clock(edge + 1, stop_after=edge)
-    idle_from = pattern_end + 2 * PERIOD
-    stop = idle_from + PERIOD
-    control = "\n".join([
-        *opening(bench, stop, "200p", first, uic=" uic"),
-        *bench.read_checks(access=False),
-        "let read_errors = errors",
-        "let state_errors = 0",
-        *bench.state_checks(checkerboard, "state_errors"),
-        "let errors = read_errors + state_errors",
-        "if ready_at_first < half",
-        "  echo \"READY was low at the first access\"",
-        "  let errors = errors + 256",
-        "end",
-        f"meas tran supply_avg avg i(vsup) from={number(pattern_start)} to={number(pattern_end)}",
-        "let power_mw = -supply_avg * supply * 1e3",
-        f"meas tran idle_avg avg i(vsup) from={number(idle_from)} to={number(stop)}",
-        "let idle_ua = -idle_avg * 1e6",
-        "echo \"read_errors = $&read_errors\"",
-        "echo \"state_errors = $&state_errors\"",
-        "echo \"errors = $&errors\"",
-        "echo \"power_mw = $&power_mw\"",
-        "echo \"idle_ua = $&idle_ua\"",
-    ])
-    return bench.deck("Pegrise whole-array checkerboard, macro", stop, control=control,
-                      preset=lambda w, b: 1 - checkerboard(w, b), save_cells=True,
-                      extra_saves=["i(vsup)"], options=[".option method=gear klu"])
-
-
 # step limit of the wake-up run; the error control still steps every edge and the inrush
 WAKEUP_STEP_LIMIT = "1n"
 
@@ -1027,8 +940,7 @@ def main():
     return 0
 
 
-BENCHES = {"access": access_bench, "march": march_bench, "array": array_bench,
-           "wakeup": wakeup_bench, "retention": retention_bench}
+BENCHES = {"access": access_bench, "wakeup": wakeup_bench, "retention": retention_bench}
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -100,15 +100,6 @@ def test_bad_access_is_refused(word, data):
         bench.access(3, word, False, data)
 
 
-def test_march_is_march_c_minus():
-    operations = list(benches.march_elements())
-    assert len(operations) == 160
-    assert [op for op in operations if not op[1]][:2] == [(0, False, 0), (1, False, 0)]
-    assert operations[16:18] == [(0, False, 0), (0, True, 1)]
-    assert operations[80:82] == [(15, False, 0), (15, True, 1)]
-    assert operations[-1] == (15, False, 0)
-
-
 def test_state_check_reads_cells_against_the_given_level(tmp_path):
     """Cells held at 0.7 V count as high against half of a 0.72 V rail, and as low against half of 1.8 V."""
     bench = benches.Bench(slice_top=True)
