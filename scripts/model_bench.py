@@ -16,11 +16,15 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import benches  # noqa: E402
 
 CELLS = ["sequencer", "timing", "row_driver", "precharge", "write_driver", "sense_amp", "element",
-         "predecoder", "sleep_header", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
+         "predecoder", "sleep_header", "xor2", "ready_gate", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
          "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_6"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 DRIVER = "sky130_fd_sc_hd__buf_2"
+EDGE = 100e-12
 TIMEOUT = 600
+TREE_INPUTS = 17
+# control-line wire across the seventeen columns, as in the slice
+CONTROL_WIRE = "19f"
 
 # bitline window for the discharge rate, in mV below the precharged level
 RATE_FROM_MV = 200.0
@@ -29,7 +33,7 @@ RATE_TO_MV = 800.0
 PARAMETERS = ["vdd_v", "clock_gate_ns", "clock_buffer_ns", "wlen_ns", "replica_ns", "sae_chain_ns",
               "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns",
               "vdda_clamp_v", "retention_current_ua", "retention_limit_v", "vdda_on_tau_ns", "vdda_retention_tau_ns",
-              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns"]
+              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns", "read_tree_ns"]
 
 
 class BenchError(Exception):
@@ -120,14 +124,19 @@ def discharge(time, bitline, start, precharged):
     return rate, early - RATE_FROM_MV / rate * 1e-9
 
 
-def read_waves(path, names):
-    """Columns of an ngspice wrdata file (one scale, vector names on the first line)."""
+def text_lines(path, kind):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
+        raise BenchError(f"no {kind} {path}")
     lines = path.read_text().splitlines()
     if not lines:
-        raise BenchError(f"empty waveform file {path}")
+        raise BenchError(f"empty {kind} {path}")
+    return lines
+
+
+def read_waves(path, names):
+    """Columns of an ngspice wrdata file (one scale, vector names on the first line)."""
+    lines = text_lines(path, "waveform file")
     header = lines[0].split()
     if len(header) != len(names) + 1:
         raise BenchError(f"{path} has {len(header)} columns, not {len(names) + 1}")
@@ -245,13 +254,13 @@ def timing_deck(header, netlist):
              "xtim clk clki we lat lat_b wlen pre_b we_i sae vdd 0 timing", "",
              "* the row drivers, none selected, on the decoder's wire")
     deck.add(*[f"xrow{row} 0 0 wlen wl{row} 0 vdd 0 row_driver" for row in range(16)], "cwlen wlen 0 8f")
-    deck.add("", "* one column's periphery, the other fifteen columns and the control wires",
+    deck.add("", "* one column's periphery, the other sixteen columns and the control wires",
              "xpre bl blb pre_b vdd precharge",
              "xwrite 0 lat lat_b we_i bl blb vdd 0 write_driver",
-             "xsense bl blb sae ready q vdd vdd 0 sense_amp",
+             "xsense bl blb sae ready q q_l vdd vdd 0 sense_amp",
              benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
                           + " pre_b we_i sae lat lat_b ready vdd vdd vdd 0 column_loads"),
-             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "lat", "lat_b", "ready")],
+             *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "lat", "lat_b", "ready")],
              "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
     clock = [change for edge in TIMING_EDGES for change in ((edge, 1), (edge + 10e-9, 0))]
     deck.drive("clk", clock)
@@ -320,13 +329,15 @@ def column_deck(header, netlist, timing, shift_ns=0.0):
              "xrow1 pl1 ph0 wlen wl1 0 vdd 0 row_driver",
              *[f"xrow{row} 0 0 wlen wl{row} 0 vdd 0 row_driver" for row in range(2, 16)],
              "cwlen wlen 0 8f", "",
-             "* the full column and the other fifteen as loads",
+             "* the full column on the read tree's first input, and the other sixteen as loads",
              benches.wrap("xcol " + " ".join(f"wl{row}" for row in range(16))
-                          + " pre_b we_i sae 0 vdd 0 q ready vdd vdd vdd 0 column"),
+                          + " pre_b we_i sae 0 vdd 0 q q_l ready vdd vdd vdd 0 column"),
              benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
                           + " pre_b we_i sae 0 vdd ready vdd vdd vdd 0 column_loads"),
-             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "ready")],
-             "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
+             benches.wrap("xtree q_l " + " ".join(["0"] * (TREE_INPUTS - 1)) + " ready perr vdd vdd 0 read_tree"),
+             *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "ready")],
+             "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f",
+             "xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1", "cload_perr perr 0 20f")
     wlen, pre, sae = [], [], []
     sae_at = timing["replica_ns"] + timing["sae_chain_ns"] + shift_ns
     for edge in COLUMN_EDGES:
@@ -345,7 +356,7 @@ def column_deck(header, netlist, timing, shift_ns=0.0):
     deck.drive("ready", [(2e-9, 1)])
     ic = ["", "* word 0 holds 1, every other word 0",
           *[f".ic {cell_ic(word, word == 0)}" for word in range(16)]]
-    saves = ["v(wlen)", "v(wl0)", "v(wl1)", "v(xcol.bl)", "v(xcol.blb)", "v(sae)", "v(xcol.xsense.q_l)", "v(q)"]
+    saves = ["v(wlen)", "v(wl0)", "v(wl1)", "v(xcol.bl)", "v(xcol.blb)", "v(sae)", "v(q_l)", "v(q)"]
     return deck.text(COLUMN_EDGES[-1] + 12e-9, saves, "column.txt", ic)
 
 
@@ -392,7 +403,7 @@ def worst_read(reads):
 
 
 # power-down: the array rail settles where the clamp's current equals the array's leakage
-ARRAY_COLUMNS = 16
+ARRAY_COLUMNS = 17
 RETENTION_STEP_V = 0.01
 RETENTION_NODES = [f"xcol.xe{element}.xc{cell}_x{node}" for element in (0, 1) for cell in range(8)
                    for node in range(4)]
@@ -428,7 +439,7 @@ def retention_deck(header, netlist, vdd):
         "xhdr vdd vddar vdda_hdr vddp vdd vdd vdd vdd vdd 0 sleep_header",
         "* one column in power-down: wordlines clamped low, periphery rail discharged",
         "vperiphery vddp_col 0 0",
-        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 0 vdda_col vddp_col vdd 0 column"),
+        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 q_l 0 vdda_col vddp_col vdd 0 column"),
         "", "* the retained pattern", *nodesets, "",
         "* gmin of 1e-12 S across the cells' junctions would outweigh their leakage (gmin record)",
         ".option method=gear klu gmin=1e-15",
@@ -522,7 +533,7 @@ def slowest(constants):
 
 def column_copies(rail, column_rail, source):
     """A column on `rail` through a zero-volt source, whose current an f source draws again for the
-    other fifteen columns, so sixteen columns load the rail at the cost of one."""
+    other columns, so the whole array loads the rail at the cost of one."""
     return [f"v{source} {rail} {column_rail} 0", f"f{source} {rail} 0 v{source} {ARRAY_COLUMNS - 1}"]
 
 
@@ -549,11 +560,13 @@ def rails_deck(header, netlist, clamp):
              "* idle periphery with the wordlines clamped",
              "xtim 0 0 0 lat lat_b wlen pre_b we_i sae vddp 0 timing",
              benches.wrap(f"xdec 0 0 0 0 lat lat_b wlen wl_clamp {wordlines} vddp 0 decoder"), "",
-             "* the array and the periphery of sixteen columns",
+             "* the array and the periphery of every column, and the parity trees",
              *column_copies("vdda", "vdda_col", "column_a"), *column_copies("vddp", "vddp_col", "column_p"),
-             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q 0 vdda_col vddp_col vdd 0 column"),
+             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q q_l 0 vdda_col vddp_col vdd 0 column"),
              benches.wrap(f"xloads {wordlines} pre_b we_i sae lat lat_b 0 vdda vddp vdd 0 column_loads"),
-             *[f"c{net} {net} 0 18f" for net in ("pre_b", "we_i", "sae", "lat", "lat_b")])
+             *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "lat", "lat_b")],
+             benches.wrap("xwtree " + " ".join(["0"] * (TREE_INPUTS - 1)) + " parity vddp 0 write_tree"),
+             benches.wrap("xrtree " + " ".join(["0"] * TREE_INPUTS) + " 0 perr vddp vdd 0 read_tree"))
     deck.drive("arr_b", [(WAKE_AT, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
     for segment in range(4):
         closes = WAKE_AT + segment * SEGMENT_PERIOD
@@ -590,12 +603,12 @@ def clamp_deck(header, netlist):
     deck = Deck("Pegrise model bench, array rail in power-down", header, netlist)
     deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "vsupa_fall vddar_fall 0 {vdd}",
              f"vsupa_rise vddar_rise 0 pwl(0 0 {benches.number(WAKE_AT)} 0 "
-             f"{benches.number(WAKE_AT + benches.EDGE)} {{vdd}})")
+             f"{benches.number(WAKE_AT + EDGE)} {{vdd}})")
     for copy, switch in (("fall", "arr_b"), ("rise", "vdd")):
         deck.add("", f"* {copy}ing rail, the periphery discharged",
                  f"xhdr_{copy} vdd vddar_{copy} vdda_{copy} vddp_{copy} {switch} vdd vdd vdd vdd 0 sleep_header",
                  *column_copies(f"vdda_{copy}", f"vdda_col_{copy}", f"column_{copy}"),
-                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 24) + f" vdda_col_{copy} 0 vdd 0 column"))
+                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 25) + f" vdda_col_{copy} 0 vdd 0 column"))
     deck.drive("arr_b", [(WAKE_AT, 1)], cell=HEADER_DRIVER)
     ic = ["", "* the retained pattern on the falling rail",
           *[f".ic {cell_ic(word, retained(word), 'xcol_fall')}" for word in range(16)]]
@@ -615,15 +628,83 @@ def measure_clamp(waves, vdd, clamp):
                                                     time_constant(time, waves["vdda_rise"], powered, clamp)])}
 
 
-def slice_deck(header, netlist):
-    """The access bench's slice read, with the project's levels inlined below the signoff netlist."""
-    text = benches.access_bench()
-    include = ".include ../spice/slice.spice"
-    if include not in text:
-        raise BenchError("the access deck no longer includes the slice")
-    title, rest = text.split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", levels(netlist),
-                      rest.replace(include, "")])
+# read tree
+TREE_EDGES = ((5e-9, 1), (15e-9, 0), (25e-9, 1), (35e-9, 0))
+TREE_STOP = 45e-9
+TREE_NODES = ["in0", "perr"]
+
+
+def read_tree_deck(header, netlist):
+    """The read tree from its first input to PERR through the READY gate, loaded as the access bench loads it."""
+    text = levels(netlist)
+    if "read_tree" not in subckt_names(text):
+        raise BenchError("the slice's levels hold no read_tree")
+    held = " ".join(["0"] * (TREE_INPUTS - 1))
+    deck = Deck("Pegrise model bench, read tree", header, netlist)
+    deck.add(text, "", "vsup vdd 0 {vdd}",
+             f"xtree in0 {held} ready perr vdd vdd 0 read_tree",
+             "xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1", "cload_perr perr 0 20f")
+    deck.drive("in0", list(TREE_EDGES))
+    deck.drive("ready", [], start=1)
+    saves = [f"v({node})" for node in TREE_NODES]
+    return deck.text(TREE_STOP, saves, "read_tree.txt")
+
+
+def measure_read_tree(waves, vdd):
+    """Input 0 to PERR on the second rise and fall, each before the next input edge; the model takes
+    the slower."""
+    half = vdd / 2
+    time = waves["time"]
+    delays = []
+    for (at, level), following in zip(TREE_EDGES[2:], list(TREE_EDGES[3:]) + [(TREE_STOP, None)]):
+        start = crossing(time, waves["in0"], half, bool(level), at - 1e-9)
+        out = crossing(time, waves["perr"], half, bool(level), start)
+        if out > following[0]:
+            raise BenchError(f"PERR did not follow input 0 before {following[0]:.4g} s")
+        delays.append((out - start) * 1e9)
+    return {"read_tree_ns": slowest(delays)}
+
+
+def slice_deck(header, netlist, deck=ROOT / "benches" / "access.sp"):
+    """The committed access deck, with the slice replaced by the project's levels below the signoff
+    netlist and its other includes inlined, so that it runs from the bench's own folder."""
+    deck = pathlib.Path(deck)
+    lines = text_lines(deck, "access deck")
+    provided = subckt_names(pathlib.Path(netlist).read_text())
+    slice_level = (ROOT / "spice" / "slice.spice").resolve()
+    out, found = [lines[0], f".include {header}", f".include {netlist}"], False
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            out.append(line)
+            continue
+        if len(words) != 2:
+            raise BenchError(f"unread include in {deck}: {line}")
+        path = (deck.parent / words[1].strip("\"'")).resolve()
+        if path == slice_level:
+            out.append(levels(netlist))
+            found = True
+        else:
+            out.append(resolve(path, provided))
+    if not found:
+        raise BenchError("the access deck does not include the slice")
+    return "\n".join(out) + "\n"
+
+
+SLICE_FIGURES = ["access_ns", "split_min_mv", "read_errors", "perr_ns", "perr_errors"]
+FAILED_NS = 1000.0
+
+
+def slice_figures(output):
+    """The slice read's printed figures; a read error or a time the deck could not take voids the run."""
+    found = figures(output, SLICE_FIGURES)
+    for name in ("read_errors", "perr_errors"):
+        if found[name] != 0:
+            raise BenchError(f"the slice read failed ({name} = {found[name]:g})")
+    for name in ("access_ns", "perr_ns"):
+        if found[name] >= FAILED_NS or found[name] <= 0:
+            raise BenchError(f"the slice read gave no time for {name} ({found[name]:g})")
+    return found
 
 
 # model
@@ -638,12 +719,15 @@ def params_text(parameters, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(params, workdir):
+MODEL_FIGURES = ["model_access_ns", "model_perr_ns", "model_split_mv", "model_read_errors", "model_perr_errors"]
+
+
+def run_model(params, workdir, model=ROOT / "model" / "pegrise.sv"):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise BenchError("PDK_ROOT is not set")
     verilog = pathlib.Path(kit) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    sources = [ROOT / "model/read_tb.sv", ROOT / "model/pegrise.sv", ROOT / "rtl/sequencer.sv",
+    sources = [ROOT / "model/read_tb.sv", pathlib.Path(model), ROOT / "rtl/sequencer.sv",
                verilog / "primitives.v", verilog / "sky130_fd_sc_hd.v"]
     for source in sources:
         if not source.is_file():
@@ -653,7 +737,7 @@ def run_model(params, workdir):
                "-I", str(ROOT / "model"), "-o", str(image), *map(str, sources)]
     run(command, workdir, "iverilog")
     output = run(["vvp", "-n", str(image)], workdir, "vvp")
-    return figures(output, ["model_access_ns", "model_split_mv", "model_read_errors"])
+    return figures(output, MODEL_FIGURES)
 
 
 CPU = {}
@@ -690,7 +774,7 @@ def spice(name, text, workdir):
 
 def agreement(model_ns, transistor_ns):
     if transistor_ns <= 0 or model_ns <= 0:
-        raise BenchError(f"access times must be positive (model {model_ns}, transistors {transistor_ns})")
+        raise BenchError(f"times must be positive (model {model_ns}, transistors {transistor_ns})")
     return 100.0 * abs(model_ns - transistor_ns) / transistor_ns
 
 
@@ -741,14 +825,16 @@ def main():
         parameters.update(measure_clamp(read_waves(workdir / "clamp.txt", CLAMP_NODES), vdd,
                                         parameters["vdda_clamp_v"]))
 
+        spice("read_tree", read_tree_deck(header, netlist), workdir)
+        parameters.update(measure_read_tree(read_waves(workdir / "read_tree.txt", TREE_NODES), vdd))
+
         params = workdir / "pegrise_params.svh"
         params.write_text(params_text(parameters, corner))
         model = run_model(params, workdir)
 
-        transistor = figures(spice("slice", slice_deck(header, netlist), workdir),
-                             ["access_ns", "split_min_mv", "read_errors"])
-        if transistor["read_errors"] != 0 or transistor["access_ns"] >= 1000:
-            raise BenchError(f"the slice read failed ({transistor['read_errors']:g} read errors)")
+        transistor = slice_figures(spice("slice", slice_deck(header, netlist), workdir))
+        access_error = agreement(model["model_access_ns"], transistor["access_ns"])
+        perr_error = agreement(model["model_perr_ns"], transistor["perr_ns"])
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -758,9 +844,13 @@ def main():
     print(f"model_access_ns = {model['model_access_ns']:.6g}")
     print(f"model_split_mv = {model['model_split_mv']:.6g}")
     print(f"model_read_errors = {model['model_read_errors']:g}")
+    print(f"model_perr_ns = {model['model_perr_ns']:.6g}")
+    print(f"model_perr_errors = {model['model_perr_errors']:g}")
     print(f"transistor_access_ns = {transistor['access_ns']:.6g}")
     print(f"transistor_split_mv = {transistor['split_min_mv']:.6g}")
-    print(f"error_pct = {agreement(model['model_access_ns'], transistor['access_ns']):.4g}")
+    print(f"transistor_perr_ns = {transistor['perr_ns']:.6g}")
+    print(f"error_pct = {access_error:.4g}")
+    print(f"perr_error_pct = {perr_error:.4g}")
     print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.items()), file=sys.stderr)
     return 0
 
