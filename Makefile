@@ -43,8 +43,7 @@ clean:
 
 # stored patterns of the macro decks, as initial conditions of every storage node
 STATES := build/states/checkerboard.spice build/states/complement.spice \
-  build/states/checkerboard_retained.spice build/states/complement_retained.spice \
-  build/states/complement16.spice
+  build/states/checkerboard_retained.spice build/states/complement_retained.spice
 
 states: $(STATES)
 
@@ -53,10 +52,6 @@ build/states/%_retained.spice: scripts/cell_states.py
 
 build/states/%.spice: scripts/cell_states.py
 	python3 scripts/cell_states.py $* $@
-
-# the 16-column macro of the present array bench, without the parity column
-build/states/complement16.spice: scripts/cell_states.py
-	python3 scripts/cell_states.py complement $@ --columns 16
 
 # address, WE and D of the march
 stimulus: build/stimulus/march.spice

@@ -8,11 +8,12 @@ vsup vdd 0 {vdd}
 rarray vddar vdd 1m
 vbench vbench 0 {vdd}
 
-xdut clk a0 a1 a2 a3 we d q pd rst_n ready vdd vddar 0 slice
+xdut clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar 0 slice
 
 * inputs, 100 ps edges through the kit's buffer
-* Reset is released before the first edge and the wake-up steps take edges 2 to 7. The march
-* starts on edge 8 with A, WE and D from scripts/march_stimulus.py, written by make build.
+* Reset is released 5 ns before the first edge, and the synchronizer and the four wake-up steps
+* are over by edge 8, where the march starts. A, WE and D come from scripts/march_stimulus.py,
+* written by make build.
 vclk_src clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vrst_n_src rst_n_src 0 pwl(0 0 5n 0 5.1n {vdd})
 vpd_src pd_src 0 0
@@ -31,6 +32,8 @@ xdrv_d d_src 0 0 vbench vbench d sky130_fd_sc_hd__buf_2
 * output loads
 xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1
 cload_q q 0 20f
+xload_perr perr 0 0 vbench vbench perr_out sky130_fd_sc_hd__buf_1
+cload_perr perr 0 20f
 xload_ready ready 0 0 vbench vbench ready_out sky130_fd_sc_hd__buf_1
 cload_ready ready 0 20f
 

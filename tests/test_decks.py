@@ -128,12 +128,17 @@ def test_march_run_cut_short_fails(tmp_path):
 
 # array
 
+PRESET_READ_EDGE = 8
+COLUMNS = BITS + 1
+
+
 def checkerboard(word, bit):
-    return (word + bit) % 2
+    """Data bits alternate along words and bits; the parity column holds 0, the even parity of eight ones."""
+    return 0 if bit == BITS else (word + bit) % 2
 
 
 def array_read_edge(word):
-    return 9 + 2 * word
+    return PRESET_READ_EDGE + 2 + 2 * word
 
 
 def cell(word, bit, node):
@@ -141,19 +146,33 @@ def cell(word, bit, node):
     return f"xdut.xarr.xcol{bit}.xe{element}.xc{position}_{node}"
 
 
-def array_circuit(wrong_reads=(), wrong_cells=(), missing=(), ready=True):
-    """Q follows the checkerboard reads and every cell holds its bit. The supply delivers 0.2 mA during
+def read_cycles(levels, preset=None):
+    """Moves of an output that takes each read's level 2 ns after its edge and the opposite level in
+    the write cycle after it, so that a check sampling in the wrong cycle fails."""
+    reads = [(array_read_edge(word), level) for word, level in enumerate(levels)]
+    if preset is not None:
+        reads.insert(0, (PRESET_READ_EDGE, preset))
+    moves = []
+    for edge, level in reads:
+        moves += [(edge_time(edge) + 2e-9, SUPPLY * level), (edge_time(edge + 1) + 2e-9, SUPPLY * (not level))]
+    return moves
+
+
+def array_circuit(wrong_reads=(), wrong_cells=(), missing=(), ready=True, detected=True, alarms=()):
+    """Q follows the checkerboard reads and every cell holds its bit. PERR is high in the preset read
+    where `detected` and in the reads of the words in `alarms`. The supply delivers 0.2 mA during
     the pattern, 1 mA before it and 5 uA after it."""
     lines = [f"vready ready 0 {SUPPLY if ready else 0}", f"vsup vdd 0 {SUPPLY}",
-             "isup vdd 0 pwl(0 1m 169.9n 1m 170n 0.2m 810n 0.2m 810.1n 5u)"]
+             "isup vdd 0 pwl(0 1m 189.9n 1m 190n 0.2m 830n 0.2m 830.1n 5u)"]
     for bit in range(BITS):
         if f"q{bit}" in missing:
             continue
-        moves = [(edge_time(array_read_edge(word)) + 2e-9,
-                  SUPPLY * (checkerboard(word, bit) != ((word, bit) in wrong_reads))) for word in range(WORDS)]
-        lines.append(steps(f"q{bit}", moves))
+        levels = [checkerboard(word, bit) != ((word, bit) in wrong_reads) for word in range(WORDS)]
+        lines.append(steps(f"q{bit}", read_cycles(levels)))
+    if "perr" not in missing:
+        lines.append(steps("perr", read_cycles([word in alarms for word in range(WORDS)], detected)))
     for word in range(WORDS):
-        for bit in range(BITS):
+        for bit in range(COLUMNS):
             for node in ("x0", "x2"):
                 name = cell(word, bit, node)
                 if name in missing:
@@ -170,14 +189,23 @@ def test_array_known_answer(tmp_path):
     assert found["errors"] == 0
     assert found["power_mw"] == pytest.approx(0.2e-3 * SUPPLY * 1e3, rel=1e-3)
     assert found["idle_ua"] == pytest.approx(5, rel=1e-3)
+    assert found["perr_detected"] == 1
+    assert found["perr_false_alarms"] == 0
 
 
 def test_array_counts_wrong_bits_and_cells(tmp_path):
-    circuit = array_circuit(wrong_reads={(3, 7), (15, 0)}, wrong_cells={(9, 12, "x2")})
+    circuit = array_circuit(wrong_reads={(3, 7), (15, 0)}, wrong_cells={(9, 12, "x2"), (4, 16, "x0")})
     found, _ = run_control(tmp_path, "array.sp", circuit)
     assert found["read_errors"] == 2
-    assert found["state_errors"] == 1
-    assert found["errors"] == 3
+    assert found["state_errors"] == 2
+    assert found["errors"] == 4
+
+
+def test_array_counts_parity_misses_and_false_alarms(tmp_path):
+    found, _ = run_control(tmp_path, "array.sp", array_circuit(detected=False, alarms={0, 6, 15}))
+    assert found["perr_detected"] == 0
+    assert found["perr_false_alarms"] == 3
+    assert found["errors"] == 0
 
 
 @pytest.mark.parametrize("name, circuit, reads", [("march.sp", march_circuit, 80), ("array.sp", array_circuit, 256)])
@@ -188,18 +216,22 @@ def test_ready_low_fails_every_read(tmp_path, name, circuit, reads):
 
 
 def test_array_missing_vectors_fail(tmp_path):
-    missing = {"q5", cell(11, 4, "x0")}
+    missing = {"q5", "perr", cell(11, 4, "x0")}
     found, out = run_control(tmp_path, "array.sp", array_circuit(missing=missing))
     assert found["read_errors"] == 16
     assert found["state_errors"] == 2
+    assert found["perr_detected"] == 0
+    assert found["perr_false_alarms"] == 16
     assert "was not sampled" in out and "was not read" in out
 
 
 def test_array_run_cut_short_fails(tmp_path):
     found, out = run_control(tmp_path, "array.sp", array_circuit(), cut_at="500n")
-    assert found["read_errors"] == 8 * 16
-    assert found["errors"] == 8 * 16 + 256
+    assert found["read_errors"] == 9 * 16
+    assert found["errors"] == 9 * 16 + 256
     assert found["power_mw"] == 1000
+    assert found["perr_detected"] == 0
+    assert found["perr_false_alarms"] == 16
     assert "the run stopped" in out
 
 
