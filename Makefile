@@ -6,11 +6,11 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all build netlists layout extraction states march sim test clean strike-pairs crossings
+.PHONY: all build netlists layout extraction states stimulus march sim test clean strike-pairs crossings
 
 all: march
 
-build: netlists sequencer layout extraction states
+build: netlists sequencer layout extraction states stimulus
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,12 @@ build/states/%_retained.spice: scripts/cell_states.py
 
 build/states/%.spice: scripts/cell_states.py
 	python3 scripts/cell_states.py $* $@
+
+# address, WE and D of the march
+stimulus: build/stimulus/march.spice
+
+build/stimulus/march.spice: scripts/march_stimulus.py
+	python3 scripts/march_stimulus.py $@
 
 # drawn element
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

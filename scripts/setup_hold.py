@@ -113,7 +113,7 @@ class Deck:
 
     def __init__(self, period):
         fast = 1000 if period == FAST_PERIOD else FIRST
-        self.bench = benches.Bench(slice_top=True, fast=fast)
+        self.bench = benches.Bench(fast=fast)
         benches.wakeup_sequence(self.bench)
         self.checks = []
         self.valid = []
@@ -156,7 +156,7 @@ class Deck:
 
     def cell_check(self, name, word, value):
         """The word's cell holds value at the end of the run, both of its groups."""
-        nodes = [benches.cell_node("xdut", word, None, node) for node in ("x0", "x2")]
+        nodes = [benches.cell_node("xdut", word, node) for node in ("x0", "x2")]
         self.saves += [f"v({node})" for node in nodes]
         compare = ">" if value else "<"
         lines = [f"let pass_{name} = 0",
@@ -178,7 +178,7 @@ class Deck:
 
     def kept(self, word, value):
         """A word that no probe writes still holds its preset value at the end, or the run is void."""
-        nodes = [benches.cell_node("xdut", word, None, node) for node in ("x0", "x2")]
+        nodes = [benches.cell_node("xdut", word, node) for node in ("x0", "x2")]
         self.saves += [f"v({node})" for node in nodes]
         compare = "<" if value else ">"
         self.valid += [f"if (v({nodes[0]})[last] {compare} half) | (v({nodes[1]})[last] {compare} half)",
@@ -221,7 +221,7 @@ def address_deck(times):
     """Reads with all four address bits moving, against one word that holds 1 among words that hold 0."""
     deck = Deck(PERIOD)
     pattern = {word: int(word == 15) for word in range(benches.WORDS)}
-    cells = deck.bench.cell_conditions(".ic", lambda word, bit: pattern[word])
+    cells = deck.bench.cell_conditions(".ic", lambda word: pattern[word])
     # word 15 holds 1: 0000 to 1111 before edge 0, then 1111 to 0000 after edge 1
     address(deck, deck.edge(0) - times["setup_rise"], 15)
     deck.read_check("a_setup_rise", 0, 1)
@@ -253,7 +253,7 @@ def write_enable_deck(times):
     deck = Deck(PERIOD)
     first, second, third, fourth = PROBE_WORDS
     stored = {0: 1}
-    cells = deck.bench.cell_conditions(".ic", lambda word, bit: stored.get(word, 0))
+    cells = deck.bench.cell_conditions(".ic", lambda word: stored.get(word, 0))
     deck.kept(0, 1)
     deck.kept(1, 0)
     deck.start(["d"], 1)
@@ -271,7 +271,7 @@ def data_deck(times):
     deck = Deck(PERIOD)
     first, second, third, fourth = PROBE_WORDS
     stored = {0: 1, first: 0, second: 1, third: 1, fourth: 0}
-    cells = deck.bench.cell_conditions(".ic", lambda word, bit: stored.get(word, 0))
+    cells = deck.bench.cell_conditions(".ic", lambda word: stored.get(word, 0))
     deck.kept(0, 1)
     deck.kept(1, 0)
     deck.set(["we"], launch(deck, 0), 1)

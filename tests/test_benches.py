@@ -17,7 +17,12 @@ def test_committed_decks_match_generator(tmp_path):
 
 
 def run_checks(tmp_path, bench, q_wave, extra=()):
-    """Run the bench's read checks on a made-up q waveform with a 1.8 V supply."""
+    found = read_check_figures(tmp_path, bench, q_wave, extra)
+    return float(found["worst_ns"]), float(found["errors"])
+
+
+def read_check_figures(tmp_path, bench, q_wave, extra=(), perr_wave=None):
+    """Run the bench's read checks on a made-up q (and perr) waveform with a 1.8 V supply."""
     stop = benches.edge_time(max(edge for edge, _, _ in bench.reads) + 1)
     deck = [
         "read check on known waveforms",
@@ -25,6 +30,7 @@ def run_checks(tmp_path, bench, q_wave, extra=()):
         "rclk clk_src clk 1",
         "vbench vbench 0 1.8",
         f"vq q 0 pwl({q_wave})",
+        *([f"vperr perr 0 pwl({perr_wave})"] if perr_wave else []),
         ".control",
         "set num_threads=1",
         f"tran 10p {stop}",
@@ -38,8 +44,7 @@ def run_checks(tmp_path, bench, q_wave, extra=()):
         ".endc",
         ".end",
     ]
-    found = run_deck(tmp_path, deck)
-    return float(found["worst_ns"]), float(found["errors"])
+    return run_deck(tmp_path, deck)
 
 
 def run_deck(tmp_path, lines):
@@ -52,7 +57,7 @@ def run_deck(tmp_path, lines):
 
 
 def slice_reads(values):
-    bench = benches.Bench(slice_top=True)
+    bench = benches.Bench()
     for index, value in enumerate(values):
         bench.access(2 + index, index, False, [value])
     bench.clock(3 + len(values))
@@ -93,40 +98,27 @@ def test_falling_read_is_timed_on_its_own_edge(tmp_path):
     assert worst == pytest.approx(4.0, abs=0.06)
 
 
+@pytest.mark.parametrize("q_delay, perr_delay", [(2e-9, 3e-9), (3e-9, 2e-9)])
+def test_perr_is_timed_apart_from_q(tmp_path, q_delay, perr_delay):
+    """PERR follows the same reads as Q with its own delay; each keeps its own worst, and a wrong PERR counts."""
+    bench = slice_reads([0, 1, 0])
+    q = edges_of(bench, [(1e-9, 0), (q_delay, 1.8), (q_delay, 0)])
+    perr = edges_of(bench, [(1e-9, 0), (perr_delay, 1.8), (perr_delay, 1.8)])
+    extra = [*bench.read_checks(errors="perr_errors", pins=["perr"], worst="perr_worst", moves="perr_moves"),
+             "let perr_ns = perr_worst * 1e9", "echo \"perr_ns = $&perr_ns\"",
+             "echo \"perr_errors = $&perr_errors\"", "echo \"perr_moves = $&perr_moves\""]
+    found = read_check_figures(tmp_path, bench, q, extra, perr)
+    assert float(found["worst_ns"]) == pytest.approx(q_delay * 1e9, abs=0.06)
+    assert float(found["perr_ns"]) == pytest.approx(perr_delay * 1e9, abs=0.06)
+    assert float(found["perr_errors"]) == 1
+    assert float(found["perr_moves"]) == 1
+
+
 @pytest.mark.parametrize("word, data", [(16, [1]), (-1, [0]), (3, [2]), (3, [0, 1])])
 def test_bad_access_is_refused(word, data):
-    bench = benches.Bench(slice_top=True)
+    bench = benches.Bench()
     with pytest.raises(ValueError):
         bench.access(3, word, False, data)
-
-
-def test_march_is_march_c_minus():
-    operations = list(benches.march_elements())
-    assert len(operations) == 160
-    assert [op for op in operations if not op[1]][:2] == [(0, False, 0), (1, False, 0)]
-    assert operations[16:18] == [(0, False, 0), (0, True, 1)]
-    assert operations[80:82] == [(15, False, 0), (15, True, 1)]
-    assert operations[-1] == (15, False, 0)
-
-
-def test_state_check_reads_cells_against_the_given_level(tmp_path):
-    """Cells held at 0.7 V count as high against half of a 0.72 V rail, and as low against half of 1.8 V."""
-    bench = benches.Bench(slice_top=True)
-    stored_one = [word for word in range(benches.WORDS) if benches.checkerboard(word, 0)]
-    lines = ["state check on known levels", "vclk clk 0 0", "vrail rail 0 0.72"]
-    for word in range(benches.WORDS):
-        high = 0.7 if word in stored_one else 0.0
-        lines += [f"v{word}a {benches.cell_node('xdut', word, None, 'x0')} 0 {high}",
-                  f"v{word}b {benches.cell_node('xdut', word, None, 'x2')} 0 {high}"]
-    at = 1e-9
-    lines += [".control", "set num_threads=1", "tran 10p 2n", "let half = 0.9",
-              "meas tran rail_level find v(rail) at=1n", "let low_rail = 0", "let full_rail = 0",
-              *bench.state_checks(benches.checkerboard, "low_rail", at=at, level="rail_level / 2"),
-              *bench.state_checks(benches.checkerboard, "full_rail", at=at),
-              "echo \"low_rail = $&low_rail\"", "echo \"full_rail = $&full_rail\"", ".endc", ".end"]
-    found = run_deck(tmp_path, lines)
-    assert float(found["low_rail"]) == 0
-    assert float(found["full_rail"]) == 2 * len(stored_one)
 
 
 @pytest.mark.parametrize("powered_up, ramp, level", [(True, "0 0 2n 1.8", 1.8), (False, "0 1.2", 1.2)])

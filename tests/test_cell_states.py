@@ -52,8 +52,3 @@ def test_file_written(tmp_path):
     assert len(text) == 1 + 16 * 17
     assert "{retention_start}" in text[1]
 
-
-def test_without_parity_column():
-    found = levels(cell_states.conditions(cell_states.checkerboard, "{vdd}", columns=16))
-    assert len(found) == 16 * 16 * 4
-    assert not any("xcol16" in name for name in found)
