@@ -2,10 +2,15 @@ Benches
 =======
 
 Every bench is a plain ngspice deck run by ``signoff`` with one thread, or a command that signoff
-runs. The decks for the slice and the macro (access, march, array, wakeup and retention) are
-written by ``scripts/benches.py`` from their stimulus and committed with it, and a test checks
-that the committed decks equal the generator's output. The strike, element strike and write decks
-are written by hand. DMIN is a Python command on the element's GDS (``scripts/dmin.py``).
+runs. The decks are written by hand, except the access deck, which ``scripts/benches.py`` writes
+from its stimulus and which a test checks against the committed copy. Two kinds of input are
+written into ``build/`` by ``make build`` and included by the decks that need them: the stored
+patterns of the macro, as initial conditions of every storage node (``scripts/cell_states.py``,
+``build/states/``), and the March C- sequence of A, WE and D, which has no compact form
+(``scripts/march_stimulus.py``, ``build/stimulus/march.spice``). The reads, the cell-state checks,
+the balance passes and the rail sweep are control loops over words, bits and levels, some of them
+in include files under ``benches/`` that the wakeup and retention decks share. DMIN is a Python
+command on the element's GDS (``scripts/dmin.py``).
 
 Inputs are driven through sky130_fd_sc_hd__buf_2 cells from PWL sources with 100 ps edges, and
 every output is loaded with a sky130_fd_sc_hd__buf_1 input and 20 fF. The clock runs at 50 MHz,
@@ -193,6 +198,81 @@ width of 0.756 ns against 2.749 ns, and the model still agreed with the slice (0
 bench on a patched copy gave a flip fraction of 0.61 to 0.64 at fs and 0.48 to 0.54 at sf, three
 samples each, against the row's 0.5, and the fault's own rerun in the same ``signoff run`` failed
 the write-margin row with 5 of its 6 runs over 0.5.
+
+Parity
+------
+
+The access bench reads PERR beside Q. In the slice the full column's latch output drives the
+deepest input of the read tree and the other sixteen inputs are held low, so PERR follows the
+column's bit through all five levels and the READY gate, and the bench times CLK to PERR on the
+two reads that move it (``perr_ns``). The slice also writes its column through the write tree, with
+the other fifteen inputs held low, so every write of the access and march benches passes the four
+levels that set the setup time of D.
+
+The whole-array bench presets every cell to the complement of the checkerboard, parity column
+included. Every checkerboard word has eight ones, so its parity bit is 0, and every preset word
+carries a wrong parity bit. Word 5 is read on edge 8, before any write, and PERR must be high then
+(``perr_detected``). The 32 write and read cycles follow, and PERR sampled with Q on each of the 16
+reads must be low (``perr_false_alarms``). The power is still averaged over exactly those 32 cycles.
+The wakeup bench retains words with their correct parity bit and prints PERR at the first read after
+release (``perr_first_read``), which judges nothing.
+
+The parity strike bench (``benches/parity_strike.sp``) holds one column (two extracted elements,
+precharge, write driver and sense amplifier) with the timing block, the decoder and the read tree,
+fed straight from the supply. Word 4 holds 0 in a checkerboard down the column and is read on the
+edge at 10 ns. At 25 ns, with every wordline off, 150 fC strikes x0 upwards and x1 downwards at once
+in group a of xc4, the least loaded cell, which turns on x3's NMOS and x2's PMOS and flips the cell.
+Word 4 is read again on the edge at 30 ns. The bench prints ``upset`` from x0 and x2 at the end and
+``perr_detected``, which is 1 only if the first read returned 0 with PERR low and the second raised
+PERR, and which is forced to 0 with a message when the cell was not upset. The planted fault
+``read_tree_input_left_out`` gives the read tree's first gate the second column's latch output on
+both inputs, and the bench then prints ``perr_detected = 0`` at tt with the cell upset.
+
+Deck lengths
+------------
+
+The march, array, wakeup and retention decks were first written by ``scripts/benches.py`` as
+unrolled PWL sources, ``.ic`` cards and ``meas`` and ``if`` lines, and are now written by hand. The
+new decks were run beside the generated ones on the 16-column macro before the parity column was
+added, each by ``signoff sim`` at tt without mismatch. Every judged figure came out the same. The
+figures that moved did so because of the stimulus sources: with only the old deck's PWL clock put
+back, the new march and wakeup decks gave every printed figure of the old ones, and with the old
+retention deck's idle stepping source put back, which had added 55 time points to each balance
+pass, so did the retention deck. About half of the array's shift in power goes with its clock, WE
+and odd data bits as pulse sources, and the rest was not separated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Lines before
+     - Lines after (with its includes)
+     - CPU at tt, before and after
+     - Figures at tt, before and after
+   * - march
+     - 608
+     - 118
+     - 447 and 469 s
+     - worst access 1.6682 and 1.6674 ns, 4 timed reads, no errors
+   * - array
+     - 3,224
+     - 249
+     - 801 and 833 s
+     - no errors, power 0.41344 and 0.41328 mW, idle 0.09950 and 0.09956 uA
+   * - wakeup
+     - 4,597
+     - 162 (406)
+     - 542 and 552 s
+     - 101.336 ns, no data errors, peak supply 6.009 and 6.009 mA
+   * - retention
+     - 1,933
+     - 209 (529)
+     - 160 and 167 s
+     - VDDA 1.30458 V, current 0.636908 and 0.636911 nA, no loss to 0.25 V under the rail
+
+The CPU times of the march and array decks come from ngspice runs of the same decks alone on the
+machine, and those of the wakeup and retention decks from ``signoff sim`` runs beside other work,
+so they compare only roughly. The new decks are not faster, since the simulation is the same.
 
 Cost
 ----
@@ -648,8 +728,8 @@ The plots are drawn by ``scripts/plots.py``. For each waveform it writes the ben
 ``build/plots/`` with a ``wrdata`` of the plotted vectors after its last transient, together with a
 configuration that includes the macro's and adds these decks as benches of their own, runs each by
 ``signoff sim`` at tt without mismatch, and reads the file from the run folder. The access and
-wakeup decks come from ``scripts/benches.py``, and the write and strike decks are the committed
-ones. The wordline (access), the bitlines (write) and PD (wakeup) are added to their saves. The
+wakeup decks are the committed ones with the waveform file added, as are the write and strike
+decks. The wordline (access), the bitlines (write) and PD (wakeup) are added to their saves. The
 retention plot reads the figures that the committed retention deck prints in one ``signoff sim``
 run at the five corners, and a corner where the bench found no balance (it then prints
 ``current_ua = 1000`` and ``vdda_v = -1``) would be marked so. Every plot comes from the schematic blocks

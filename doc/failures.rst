@@ -526,3 +526,32 @@ rebuffer's PMOS and the gate's PMOS in series into that wire, so the leaf was wi
 times, with the rebuffer twice the input inverter. A smaller input inverter (1.0/0.5 um) made it
 slower, at 2.0 ns, because it then drove the rebuffer too slowly. The chosen leaf takes 1.57 ns
 rising and 1.30 ns falling through the tree and the READY gate at ss, -40 C, and 0.79 ns at tt.
+
+Control-language traps in the hand-written decks
+------------------------------------------------
+
+Three slips of ngspice's control language were met while the macro decks were rewritten as control
+loops, each found by the decks' own tests on made-up waveforms or by a voided run. In a ``let``
+line, ``>`` and ``<`` redirect output, so ``let high = sample > half`` wrote a file named ``half``
+and counted every high read as wrong. The loops now compare with ``gt``, ``lt`` and ``ne`` in
+``let`` lines and keep ``<`` and ``>`` for ``if`` and ``while``. A name with braces such as
+``q{$&bit}_early`` is substituted in ``set`` lines and measure names but not in an ``if`` line, so
+the first wakeup run read every early sample as absent and signoff voided it. Those names are now
+plain (``early_q$&bit``). ``compose band_lowest values 50 0 -273`` was read as 50 and -273, the
+difference of 0 and 273, so the free-rail start took the 27 C band at -40 C. The value is now
+written ``(-273)``.
+
+A measure of an average past the end of a run that stopped early still returns the average up to
+its end, so a cut-short array run would have printed a power figure. The march and array decks
+compare the last time point with the stop time and print failing values when it is short, and every
+``meas`` is preceded by a failing value, since a failed measure keeps its old one.
+
+Model read testbench passed a wrong parity
+------------------------------------------
+
+The first read testbench of the model flipped the parity bit of a word with an odd number of ones
+(0x1234). A model that took PERR from the data bits alone still raised PERR on it and passed. The
+flipped word is now even (0x1230) and an odd word (0x0007) is read among the correct ones, so a
+model that writes no parity bit, writes odd parity or leaves the parity bit out of PERR fails.
+The model bench's first run on the parity circuit stopped at once, because its own list of cells
+lacked xor2 and ready_gate. Both are now listed.
