@@ -17,57 +17,57 @@ xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0
 + q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd rst_n ready vdd vddar 0 macro
 
 * inputs through the kit's buffer, 100 ps edges, launched 0.5 ns after the clock edge before
-* RST_N rises at 5 ns, the 50 MHz clock rises from 10 ns, PD falls 0.5 ns after edge 3, word 6 is read
-* on edge 8, word 9 written with its complement on edge 9 and read on edge 10. The stimulus waits
-* while the balance passes run.
+* RST_N rises at 5 ns, the 50 MHz clock rises from 10 ns, and the reset synchronizer lets go on edge 1.
+* PD falls 0.5 ns after edge 1, word 6 is read on edge 6, word 9 written with its complement on edge 7
+* and read on edge 8. The stimulus waits while the balance passes run.
 .param stimulus_delay=0
-vclk_src clk_src 0 pulse(0 {vdd} {stimulus_delay+1e-08} 100p 100p 9.9n 20n 12)
+vclk_src clk_src 0 pulse(0 {vdd} {stimulus_delay+1e-08} 100p 100p 9.9n 20n 10)
 xdrv_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
-va0_src a0_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+va0_src a0_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
-va1_src a1_src 0 pwl(0 0 1.505e-07 0 1.506e-07 {vdd} 1.705e-07 {vdd} 1.706e-07 0) td={stimulus_delay}
+va1_src a1_src 0 pwl(0 0 1.105e-07 0 1.106e-07 {vdd} 1.305e-07 {vdd} 1.306e-07 0) td={stimulus_delay}
 xdrv_a1 a1_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
-va2_src a2_src 0 pwl(0 0 1.505e-07 0 1.506e-07 {vdd} 1.705e-07 {vdd} 1.706e-07 0) td={stimulus_delay}
+va2_src a2_src 0 pwl(0 0 1.105e-07 0 1.106e-07 {vdd} 1.305e-07 {vdd} 1.306e-07 0) td={stimulus_delay}
 xdrv_a2 a2_src 0 0 vbench vbench a2 sky130_fd_sc_hd__buf_2
-va3_src a3_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+va3_src a3_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_a3 a3_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
-vwe_src we_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd} 1.905e-07 {vdd} 1.906e-07 0) td={stimulus_delay}
+vwe_src we_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd} 1.505e-07 {vdd} 1.506e-07 0) td={stimulus_delay}
 xdrv_we we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
-vpd_src pd_src 0 pwl(0 {vdd} 7.05e-08 {vdd} 7.06e-08 0) td={stimulus_delay}
+vpd_src pd_src 0 pwl(0 {vdd} 3.05e-08 {vdd} 3.06e-08 0) td={stimulus_delay}
 xdrv_pd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 vrst_n_src rst_n_src 0 pwl(0 0 5e-09 0 5.1e-09 {vdd}) td={stimulus_delay}
 xdrv_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 vd0_src d0_src 0 0
 xdrv_d0 d0_src 0 0 vbench vbench d0 sky130_fd_sc_hd__buf_2
-vd1_src d1_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd1_src d1_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d1 d1_src 0 0 vbench vbench d1 sky130_fd_sc_hd__buf_2
 vd2_src d2_src 0 0
 xdrv_d2 d2_src 0 0 vbench vbench d2 sky130_fd_sc_hd__buf_2
-vd3_src d3_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd3_src d3_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d3 d3_src 0 0 vbench vbench d3 sky130_fd_sc_hd__buf_2
 vd4_src d4_src 0 0
 xdrv_d4 d4_src 0 0 vbench vbench d4 sky130_fd_sc_hd__buf_2
-vd5_src d5_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd5_src d5_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d5 d5_src 0 0 vbench vbench d5 sky130_fd_sc_hd__buf_2
 vd6_src d6_src 0 0
 xdrv_d6 d6_src 0 0 vbench vbench d6 sky130_fd_sc_hd__buf_2
-vd7_src d7_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd7_src d7_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d7 d7_src 0 0 vbench vbench d7 sky130_fd_sc_hd__buf_2
 vd8_src d8_src 0 0
 xdrv_d8 d8_src 0 0 vbench vbench d8 sky130_fd_sc_hd__buf_2
-vd9_src d9_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd9_src d9_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d9 d9_src 0 0 vbench vbench d9 sky130_fd_sc_hd__buf_2
 vd10_src d10_src 0 0
 xdrv_d10 d10_src 0 0 vbench vbench d10 sky130_fd_sc_hd__buf_2
-vd11_src d11_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd11_src d11_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d11 d11_src 0 0 vbench vbench d11 sky130_fd_sc_hd__buf_2
 vd12_src d12_src 0 0
 xdrv_d12 d12_src 0 0 vbench vbench d12 sky130_fd_sc_hd__buf_2
-vd13_src d13_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd13_src d13_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d13 d13_src 0 0 vbench vbench d13 sky130_fd_sc_hd__buf_2
 vd14_src d14_src 0 0
 xdrv_d14 d14_src 0 0 vbench vbench d14 sky130_fd_sc_hd__buf_2
-vd15_src d15_src 0 pwl(0 0 1.705e-07 0 1.706e-07 {vdd}) td={stimulus_delay}
+vd15_src d15_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_d15 d15_src 0 0 vbench vbench d15 sky130_fd_sc_hd__buf_2
 * output loads
 xload_q0 q0 0 0 vbench vbench q0_out sky130_fd_sc_hd__buf_1
@@ -137,7 +137,7 @@ if $start_v > 0
   reset
   alter rbalance = 1e+18
   save $cells_high $cells_low
-  tran 20p 2.5e-07 0 1n uic
+  tran 20p 2.1e-07 0 1n uic
   let supply = v(vbench)[0]
   let half = supply / 2
   .include wakeup_checks.ctl

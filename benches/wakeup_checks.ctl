@@ -1,16 +1,16 @@
 * every cell at the release, against half the array rail then
-meas tran vdda_release find v(xdut.vdda) at=7.05e-08
+meas tran vdda_release find v(xdut.vdda) at=3.05e-08
 let release_errors = 0
 let node = 0
 foreach name $cells_high
-  meas tran s$&node find v($name) at=7.05e-08
+  meas tran s$&node find v($name) at=3.05e-08
   if s$&node < vdda_release / 2
     let release_errors = release_errors + 1
   end
   let node = node + 1
 end
 foreach name $cells_low
-  meas tran s$&node find v($name) at=7.05e-08
+  meas tran s$&node find v($name) at=3.05e-08
   if s$&node > vdda_release / 2
     let release_errors = release_errors + 1
   end
@@ -18,26 +18,26 @@ foreach name $cells_low
 end
 
 * supply from the release to the first read
-meas tran vddp_release find v(xdut.vddp) at=7.05e-08
-meas tran supply_peak min i(vsup) from=7.05e-08 to=1.7e-07
-meas tran vdd_low min v(vdd) from=7.05e-08 to=1.7e-07
+meas tran vddp_release find v(xdut.vddp) at=3.05e-08
+meas tran supply_peak min i(vsup) from=3.05e-08 to=1.3e-07
+meas tran vdd_low min v(vdd) from=3.05e-08 to=1.3e-07
 let peak_ma = -supply_peak * 1e3
 let droop_mv = (supply - vdd_low) * 1e3
 
 * Q low from READY until the first read, and both reads: word 6, then word 9 after its write,
 * each with b % 2 on Q[b]
-meas tran ready_rise when v(ready)=$&half rise=1 td=7.05e-08
+meas tran ready_rise when v(ready)=$&half rise=1 td=3.05e-08
 let q_low = 1
 let read_errors = 0
 let correct = 1
 let bit = 0
 while bit < 16
-  meas tran early_q$&bit max v(q$&bit) from=$&ready_rise to=1.7e-07
+  meas tran early_q$&bit max v(q$&bit) from=$&ready_rise to=1.3e-07
   if early_q$&bit > half
     let q_low = 0
   end
-  meas tran r0_q$&bit find v(q$&bit) at=1.88e-07
-  meas tran r1_q$&bit find v(q$&bit) at=2.28e-07
+  meas tran r0_q$&bit find v(q$&bit) at=1.48e-07
+  meas tran r1_q$&bit find v(q$&bit) at=1.88e-07
   if bit % 2
     let wrong = (r0_q$&bit lt half) + (r1_q$&bit lt half)
     let correct = correct * (r0_q$&bit ge half)
@@ -50,7 +50,7 @@ while bit < 16
 end
 
 * PERR with Q at the first read, low because every retained word has even parity
-meas tran perr_first find v(perr) at=1.88e-07
+meas tran perr_first find v(perr) at=1.48e-07
 let perr_first_read = perr_first gt half
 
 * wake-up: PD release to the last Q that rises in the first read
@@ -58,14 +58,14 @@ let latest = 0
 if correct > 0
   let bit = 1
   while bit < 16
-    meas tran w_q$&bit when v(q$&bit)=$&half rise=1 td=1.7e-07
+    meas tran w_q$&bit when v(q$&bit)=$&half rise=1 td=1.3e-07
     if w_q$&bit > latest
       let latest = w_q$&bit
     end
     let bit = bit + 2
   end
 end
-let wakeup_ns = (latest - 7.05e-08) * 1e9
+let wakeup_ns = (latest - 3.05e-08) * 1e9
 if correct < 1
   echo "the first read after release was wrong"
   let wakeup_ns = 179.5

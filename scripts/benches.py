@@ -221,7 +221,8 @@ def access_bench():
     bench.access(first + 2, 1, False, [0])
     bench.access(first + 3, 0, False, [1])
     bench.access(first + 4, 1, False, [0])
-    edges = first + 6
+    # the run stops one cycle after the last read, 2 ns after its Q is sampled
+    edges = first + 5
     bench.clock(edges)
     stop = bench.edge(edges)
     control = "\n".join([

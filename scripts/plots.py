@@ -31,6 +31,11 @@ WRITE_VECTORS = [("clk", "v(clk)"), ("wl", "v(wl15)"), ("bl", "v(xcol.bl)"), ("b
                  *[(node, f"v({WRITE_CELL}_{node})") for node in ("x0", "x1", "x2", "x3")], ("supply", "v(vbench)")]
 WAKEUP_VECTORS = [("pd", "v(pd)"), ("clk", "v(clk)"), ("vdda", "v(xdut.vdda)"), ("vddp", "v(xdut.vddp)"),
                   ("ready", "v(ready)"), ("q0", "v(q0)"), ("q1", "v(q1)"), ("supply", "v(vbench)")]
+# the parity strike: x0 and x1 of group a of the cell of word 4 struck together, then word 4 read again
+PARITY_CELL = "xe0.xc4"
+PARITY_VECTORS = [("clk", "v(clk)"), *[(node, f"v({PARITY_CELL}.{node})") for node in ("x0", "x1", "x2", "x3")],
+                  ("q", "v(q)"), ("perr", "v(perr)"), ("supply", "v(vbench)")]
+PARITY_STRIKE = 25e-9
 STRIKE_VECTORS = [(node, f"v(xe.xc4.{node})") for node in ("x0", "x1", "x2", "x3")] + [("supply", "v(vdd)")]
 # the first strike of the state-1 transient, on x0 while it is high
 STRIKE_STATE = 1
@@ -60,12 +65,13 @@ def add_vectors(deck, data, vectors, saves=(), depth=len(WORK.parts)):
     includes = [index for index, line in enumerate(lines) if line.startswith(".include ../spice/")]
     controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     transients = [index for index, line in enumerate(lines) if re.match(r"\s*tran\s", line)]
-    for found, what in ((includes, "include of spice/"), (controls, ".control line")):
-        if len(found) != 1:
-            raise ValueError(f"the deck has {len(found)} {what}s, where one is expected")
+    if not includes:
+        raise ValueError("the deck has no include of spice/")
+    if len(controls) != 1:
+        raise ValueError(f"the deck has {len(controls)} .control lines, where one is expected")
     if not transients:
         raise ValueError("the deck has no tran line")
-    _, (control,), transient = includes, controls, transients[-1]
+    (control,), transient = controls, transients[-1]
     if not control < transient:
         raise ValueError("the deck's tran line is outside its control section")
 
@@ -313,6 +319,16 @@ def draw_strike(plot, folders, path):
     finish(fig, axes, path, "time from the struck node's deepest point (ns)")
 
 
+def draw_parity(plot, folders, path):
+    data = waveforms(plot, folders["tt"])
+    fig, axes = draw_waves(data, PARITY_STRIKE, (1e-9, 20e-9), (("clk",), ("x0", "x1", "x2", "x3"), ("q", "perr")),
+                           "150 fC on X0 and X1 of one group, then a read with PERR, parity strike bench at tt",
+                           caption("parity_strike", run_conditions(folders["tt"]),
+                                   "one column with its timing, row drivers and read tree"), 5.2,
+                           labels={"x0": "X0 (struck)", "x1": "X1 (struck)"})
+    finish(fig, axes, path, "time from the strike (ns)")
+
+
 def draw_retention(plot, folders, path):
     points = {corner: retention_point(printed_figures(folders[corner] / "run.log")) for corner in plot.corners}
     conditions = {corner: run_conditions(folders[corner]) for corner in plot.corners}
@@ -349,6 +365,10 @@ def write_deck():
     return (ROOT / "benches/write.sp").read_text()
 
 
+def parity_deck():
+    return (ROOT / "benches/parity_strike.sp").read_text()
+
+
 def wakeup_deck():
     return (ROOT / "benches/wakeup.sp").read_text()
 
@@ -357,6 +377,7 @@ PLOTS = {plot.name: plot for plot in [
     Plot("read", "access", draw_read, benches.access_bench, READ_VECTORS, saves=["v(xdut.wl0)"]),
     Plot("write", "write", draw_write, write_deck, WRITE_VECTORS, saves=["v(xcol.bl)", "v(xcol.blb)"]),
     Plot("strike", "strike", draw_strike, strike_deck, STRIKE_VECTORS, data="plot_strike_s{$state}.txt"),
+    Plot("parity", "parity_strike", draw_parity, parity_deck, PARITY_VECTORS),
     Plot("wakeup", "wakeup", draw_wakeup, wakeup_deck, WAKEUP_VECTORS, saves=["v(pd)"]),
     Plot("retention", "retention", draw_retention, corners=CORNERS),
 ]}

@@ -1,8 +1,38 @@
 .include column.spice
 .include wordline_wire.spice
 .include decoder.spice
-.include write_tree.spice
-.include read_tree.spice
+
+* The trees' paths from the full column's pins. In the slice every other input of both trees is
+* held low, so all but one gate of each level would only hold a 0; those gates are left out and the
+* path gates' side inputs tied low. The path keeps every level of the macro's trees with their wire
+* capacitance, so D's setup and CLK to PERR see the same gates and loads as in the array.
+.subckt write_tree_path d0 p vddp vss
+x1 d0 vss s1 vddp vss xor2
+x2 s1 vss s2 vddp vss xor2
+x3 s2 vss s3 vddp vss xor2
+x4 s3 vss p vddp vss xor2
+* wire as in the write tree: each level's run doubles, and p crosses to the parity column
+c1 s1 vss 4f
+c2 s2 vss 8f
+c3 s3 vss 16f
+cp p vss 35f
+.ends
+
+.subckt read_tree_path q_l0 ready perr vddp vdd vss
+x1 q_l0 vss s1 vddp vss xor2
+x2 s1 vss s2 vddp vss xor2
+x3 s2 vss s3 vddp vss xor2
+x4 s3 vss s4 vddp vss xor2
+* the parity column's bit, low in the slice, joins last
+x5 s4 vss s5 vddp vss xor2
+xout s5 ready perr vdd vss ready_gate
+* wire as in the read tree
+c1 s1 vss 4f
+c2 s2 vss 8f
+c3 s3 vss 16f
+c4 s4 vss 32f
+c5 s5 vss 4f
+.ends
 
 * The sixteen columns left out are loads on the lines they share with the full column. Each load is
 * one kit device whose gate area is the sum of those columns' gates (W at L = 0.15), with its channel
@@ -88,7 +118,7 @@ xreadyn vss ready vss vss sky130_fd_pr__nfet_01v8 w=29.44 l=0.15
 * The full column sits at the far end of the wordlines. It is written as the parity column is, through
 * the write tree, so the slice's D carries the longest setup of any data pin, and it is read on the
 * deepest input of the read tree, so PERR follows it through all five levels. The trees' other inputs
-* are held low.
+* are held low, so only their paths from the full column are simulated.
 .subckt slice clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar vss
 
 * always-on control
@@ -100,10 +130,9 @@ xtim clk clki we lat lat_b wlen pre_b we_i sae vddp vss timing
 xdec a0 a1 a2 a3 lat lat_b wlen wl_clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 + wl12 wl13 wl14 wl15 vddp vss decoder
 
-* parity trees
-xwtree d vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dp vddp vss write_tree
-xrtree q_l vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss ready perr vddp vdd vss
-+ read_tree
+* parity trees, the paths from the full column through every level
+xwtree d dp vddp vss write_tree_path
+xrtree q_l ready perr vddp vdd vss read_tree_path
 
 * the full column, then the other sixteen as loads
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we_i sae lat

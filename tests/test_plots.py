@@ -200,13 +200,24 @@ def test_vectors_are_written_after_the_wakeup_transient_that_follows_the_balance
     assert ".include ../../benches/power_down.spice" in deck
 
 
+def test_vectors_of_the_parity_deck_follow_its_transient_and_keep_its_three_includes():
+    deck = plots.add_vectors(plots.parity_deck(), "parity.txt", plots.PARITY_VECTORS).split("\n")
+    assert [line for line in deck if line.startswith(".include")] == [
+        ".include ../../spice/element.spice", ".include ../../spice/decoder.spice",
+        ".include ../../spice/read_tree.spice"]
+    transient = next(index for index, line in enumerate(deck) if line.startswith("tran "))
+    assert deck[transient + 1] == "let plot_clk = v(clk)"
+    assert deck[transient + len(plots.PARITY_VECTORS) + 1] == (
+        "wrdata parity.txt plot_clk plot_x0 plot_x1 plot_x2 plot_x3 plot_q plot_perr plot_supply")
+
+
 @pytest.mark.parametrize("deck", [
     RAMP_DECK.replace("tran 10p 2n 0 10p\n", ""),
     RAMP_DECK.replace(".include ../spice/ramp.spice\n", ""),
     RAMP_DECK.replace(".control\n", ""),
 ])
 def test_a_deck_without_a_transient_one_include_and_control_section_fails(deck):
-    with pytest.raises(ValueError, match="where one is expected|no tran line|outside its control"):
+    with pytest.raises(ValueError, match="where one is expected|no include of spice/|no tran line|outside its control"):
         plots.add_vectors(deck, "out.txt", [("a", "v(a)")])
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from test_benches import run_deck  # noqa: E402
 
 SUPPLY, RAIL = 1.8, 1.3
-RELEASE, READ_EDGE, WRITE_EDGE = 70.5e-9, 170e-9, 190e-9
+RELEASE, READ_EDGE, WRITE_EDGE = 30.5e-9, 130e-9, 150e-9
 FIGURES = ("release_errors", "vdda_release", "vddp_release", "peak_ma", "droop_mv", "q_low", "read_errors",
            "perr_first_read", "state_errors", "wakeup_ns")
 
@@ -53,14 +53,14 @@ def wakeup(tmp_path, delays=None, q_values=None, cells=None, extra=(), early_q=N
     q_values = q_values or {}
     cells = cells or {}
     lines = ["wake-up checks on known waveforms", f"vbench vbench 0 {SUPPLY}",
-             "vclk clk 0 pulse(0 1.8 10n 100p 100p 9.9n 20n 12)", "vready ready 0 pwl(0 0 130n 0 130.1n 1.8)",
-             f"vdda xdut.vdda 0 pwl(0 {RAIL} 75n {RAIL} 80n {SUPPLY})", "vvddp xdut.vddp 0 pwl(0 0 75n 0 80n 1.8)",
+             "vclk clk 0 pulse(0 1.8 10n 100p 100p 9.9n 20n 10)", "vready ready 0 pwl(0 0 90n 0 90.1n 1.8)",
+             f"vdda xdut.vdda 0 pwl(0 {RAIL} 35n {RAIL} 40n {SUPPLY})", "vvddp xdut.vddp 0 pwl(0 0 35n 0 40n 1.8)",
              # 5 mA drawn through 1 ohm for 10 ns after the release
-             f"vsup vdd_pin 0 {SUPPLY}", "rsup vdd_pin vdd 1", "bload vdd 0 i = (time > 80n && time < 90n) ? 5m : 0"]
+             f"vsup vdd_pin 0 {SUPPLY}", "rsup vdd_pin vdd 1", "bload vdd 0 i = (time > 40n && time < 50n) ? 5m : 0"]
     for bit in range(16):
         wave = q_wave(bit, delays.get(bit, 1.2e-9), q_values.get(bit))
         if bit == early_q:
-            wave = f"0 0 140n 0 140.1n 1.8 150n 1.8 150.1n 0"
+            wave = f"0 0 100n 0 100.1n 1.8 110n 1.8 110.1n 0"
         lines.append(f"vq{bit} q{bit} 0 pwl({wave})")
     lines.append(f"vperr perr 0 pwl({perr})")
     index = 0
@@ -71,7 +71,7 @@ def wakeup(tmp_path, delays=None, q_values=None, cells=None, extra=(), early_q=N
                 lines.append(f"vc{index} {name} 0 pwl({cells.get(name, cell_wave(word, bit))})")
                 index += 1
     lines += [".control", "set num_threads=1", f"set columns = {COLUMNS}", "set complement = 0",
-              f".include {BENCHES / 'cells.ctl'}", "tran 100p 250n 0 1n", "let supply = v(vbench)[0]",
+              f".include {BENCHES / 'cells.ctl'}", "tran 100p 210n 0 1n", "let supply = v(vbench)[0]",
               "let half = supply / 2", f".include {BENCHES / 'wakeup_checks.ctl'}", *extra,
               *[f"echo \"{name} = $&{name}\"" for name in FIGURES], ".endc", ".end"]
     found = run_deck(tmp_path, lines)
@@ -128,7 +128,7 @@ def test_q_high_before_the_first_read_is_flagged(tmp_path):
     assert wakeup(tmp_path, early_q=4)["q_low"] == 0
 
 
-@pytest.mark.parametrize("perr, high", [("0 0 187n 0 187.1n 1.8", 1), ("0 0 189n 0 189.1n 1.8", 0)])
+@pytest.mark.parametrize("perr, high", [("0 0 147n 0 147.1n 1.8", 1), ("0 0 149n 0 149.1n 1.8", 0)])
 def test_perr_is_sampled_with_q_at_the_first_read(tmp_path, perr, high):
     found = wakeup(tmp_path, perr=perr)
     assert found["perr_first_read"] == high
@@ -138,7 +138,7 @@ def test_perr_is_sampled_with_q_at_the_first_read(tmp_path, perr, high):
 
 def test_parity_cells_are_checked_at_release_and_at_the_end(tmp_path):
     # the parity column of word 9 holds 0 after the write, since the written word has eight ones
-    cells = {node_name(9, 16, "x0"): cell_wave(9, 16, at_release=0.9), node_name(2, 16, "x2"): "0 0 200n 0 201n 1.8"}
+    cells = {node_name(9, 16, "x0"): cell_wave(9, 16, at_release=0.9), node_name(2, 16, "x2"): "0 0 160n 0 161n 1.8"}
     found = wakeup(tmp_path, cells=cells)
     assert found["release_errors"] == 1
     assert found["state_errors"] == 1
@@ -146,7 +146,7 @@ def test_parity_cells_are_checked_at_release_and_at_the_end(tmp_path):
 
 def test_a_missing_cell_fails(tmp_path):
     lines = ["missing cell", "vbench vbench 0 1.8", "vdda xdut.vdda 0 1.3", ".control", "set columns = 17",
-             "set complement = 0", f".include {BENCHES / 'cells.ctl'}", "tran 1n 250n", "let half = 0.9",
+             "set complement = 0", f".include {BENCHES / 'cells.ctl'}", "tran 1n 210n", "let half = 0.9",
              f".include {BENCHES / 'wakeup_checks.ctl'}", ".endc", ".end"]
     (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)

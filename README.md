@@ -107,7 +107,7 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `model/` | the real-number SystemVerilog model of the macro, its parameters at tt and its read testbench |
 | `benches/` | ngspice testbenches, one for each bench of the specification, and the sequencer's Icarus testbenches |
 | `flow/` | the sequencer's OpenROAD flow settings and timing constraints |
-| `scripts/` | the sequencer's synthesis, SPICE writer, bench and flow runners, the generator of the macro and slice benches, the model bench, the DMIN measurement, the extraction readers and the records outside CI |
+| `scripts/` | the sequencer's synthesis, SPICE writer, bench and flow runners, the generator of the slice's access bench, the writers of the stored patterns and the march stimulus that the macro and march decks include from `build/`, the model bench, the DMIN measurement, the extraction readers and the records outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | the project's own tests, planted faults and test inputs |
 | `doc/` | design review, design failures, bench notes and costs, the records outside CI, the layout picture and the plots |
