@@ -209,6 +209,21 @@ two reads that move it (``perr_ns``). The slice also writes its column through t
 the other fifteen inputs held low, so every write of the access and march benches passes the four
 levels that set the setup time of D.
 
+Since the other inputs are low, the slice holds each tree only as its path from the full column
+(``write_tree_path`` and ``read_tree_path`` in the slice's file): one xor2 a level with that
+level's wire, the side inputs tied low, and the READY gate at the end of the read path. The whole
+trees stay in the macro, whose benches drive all their inputs, and the model bench fits the read
+tree's delay on the whole read tree. Run by ``signoff sim access --corner tt --samples 0`` on the
+same commit otherwise, the slice with the paths gave the same access times as with the whole trees
+(1.6787 and 1.7105 ns against 1.6787 and 1.7106 ns) and the same smallest split (912.93 against
+912.94 mV), CLK to PERR of 2.4591 and 2.4517 ns against 2.4669 and 2.4485 ns, under 8 ps apart,
+and took 46 CPU seconds against 61. The march at tt by ``signoff sim`` took 543 s against 800 s
+with no errors in both; its worst timed access moved from 1.7135 to 1.7256 ns, since the march's
+1 ns step limit places its time points differently (the access bench, at 100 ps, moved under
+0.1 ps). The mismatch samples draw their device variations in netlist order, so a sample's figures
+move when devices are left out of the slice. The setup and hold record (Records outside CI) was run
+on de2123f, on the slice with the whole trees, whose write path has the same four gates and wires.
+
 The whole-array bench presets every cell to the complement of the checkerboard, parity column
 included. Every checkerboard word has eight ones, so its parity bit is 0, and every preset word
 carries a wrong parity bit. Word 5 is read on edge 8, before any write, and PERR must be high then
@@ -216,6 +231,14 @@ carries a wrong parity bit. Word 5 is read on edge 8, before any write, and PERR
 reads must be low (``perr_false_alarms``). The power is still averaged over exactly those 32 cycles.
 The wakeup bench retains words with their correct parity bit and prints PERR at the first read after
 release (``perr_first_read``), which judges nothing.
+
+The wakeup deck releases PD 0.5 ns after edge 1, the edge on which the reset synchronizer lets go,
+where it first waited two more cycles; the first read is on edge 6. A profile of the earlier deck at
+tt had put 164 of its 590 CPU seconds in the 70 ns before the release. By ``signoff sim wakeup
+--corner tt`` the new timing gave a wake-up of 101.441 ns against 101.439 ns, a peak supply current
+of 6.45473 against 6.45466 mA, a droop of 28.621 against 28.624 mV and no data errors in both, but
+630 CPU seconds against 591: the two runs ran beside different work on the machine, and the saving
+is not separable from that spread in these two runs.
 
 The parity strike bench (``benches/parity_strike.sp``) holds one column (two extracted elements,
 precharge, write driver and sense amplifier) with the timing block, the decoder and the read tree,
@@ -278,8 +301,11 @@ Cost
 ----
 
 The figures below come from single ``signoff sim`` runs at tt on the 8-core development machine,
-with the extracted element as above. Device counts are the MOSFETs after flattening, the bench's
-drivers and loads included.
+with the extracted element as above: those of the access, march, wakeup and model benches on
+22465df, with the slice's tree paths, and the others on the parity circuit as they were last run,
+where the row names the run. Device counts are the MOSFETs after flattening, the bench's drivers
+and loads included, counted from the decks signoff wrote for the access and wakeup runs on 22465df.
+Time points not counted again since the parity column are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -304,9 +330,9 @@ drivers and loads included.
      - 3
    * - access
      - slice
-     - about 1,020
-     - 2,494
-     - 28 s
+     - 1,110
+     - 2,857 with the whole trees (85 C, sample 1, d812cf0)
+     - 44 s
      - 24 (ss and sf, -40 and 85 C, 6 mismatch samples)
    * - write
      - the slice less its sequencer and sleep header, fed straight from the supply
@@ -316,28 +342,34 @@ drivers and loads included.
      - 6 (sf and fs, 3 mismatch samples)
    * - march
      - slice
-     - about 1,020
-     - 31,784
-     - 9.0 min
+     - 1,110
+     - not counted again
+     - 543 s
      - 5
    * - array
-     - macro
-     - about 5,200
-     - 7,567
-     - 12.1 min
+     - macro, 17 columns
+     - 5,533
+     - not counted again
+     - 1,025 s (CI run on d812cf0)
      - 1
    * - wakeup
      - macro, two balance passes and the wake-up
-     - about 5,200
-     - 360, 358 and 2,419
-     - 5.5 min
+     - 5,533
+     - not counted again
+     - 630 s
      - 5
    * - retention
      - macro in power-down, two balance passes and the rail sweep
-     - about 5,200
-     - 304, 305 and 477
-     - 101 s
+     - 5,533
+     - not counted again
+     - 127 s (sample 1, d812cf0)
      - 16
+   * - parity strike
+     - one column with the timing block, decoder and read tree, fed from the supply
+     - not counted
+     - not counted
+     - 14 s (CI run on d812cf0)
+     - 5
    * - dmin
      - element GDS
      - 96
@@ -348,7 +380,7 @@ drivers and loads included.
      - block decks and the slice, model in Icarus
      - not counted
      - see its section
-     - 77 s
+     - 124 s
      - 1
    * - sequencer
      - the sequencer in Icarus, RTL and gate netlist, alone and inside the model
@@ -419,6 +451,17 @@ for array, 25.3 for march, 24.3 for retention, 1.4 for strike, 28.3 for wakeup a
 and the four faults took 54 s. The march and array runs took half their time of the run on
 3156562 on an idler machine, so the spread between runs of the same benches remains large. On two
 cores 107 CPU minutes come to about 54 minutes of runs.
+
+The parity column then raised the cost. The CI run on d812cf0 (fresh clone, empty HOME, nothing
+else running) met every row of both configurations but took 214 CPU minutes (12,704 s user and
+122 s system) and 51 minutes of wall time, over the budget's 170, and its faults check failed on a
+patch that no longer applied (design failures). Its summed run times were 27.1 minutes for access,
+17.1 for array, 62.6 for march, 35.9 for retention, 1.9 for strike, 1.2 for parity strike, 58.1 for
+wakeup and 1.2 for write. The cuts that followed (the slice's tree paths, the shorter access run and
+the earlier release in the wakeup deck) are described in the design failures. The same decks ran
+slower in CI than alone: an access run at tt took 46 CPU seconds alone and its mismatch runs about
+62 s each in CI beside five macro runs, and a retention run 127 s alone and up to about 210 s in CI
+while the wakeup runs ran beside it, so the sum depends on which runs share the machine's memory.
 
 Power-down start
 ----------------
@@ -669,11 +712,14 @@ These make targets record figures that CI does not judge:
    * - ``make crossings``
      - each block's shortest bench at four crossings of process, temperature and supply
        (:doc:`crossings`), the retention bench with its balance and sweep
-     - 11.4 CPU minutes for 16 runs, five at a time in 2.6 minutes
+     - 11.4 CPU minutes for 16 runs, five at a time in 2.6 minutes, before the parity column; the
+       script has since gained the parity strike bench and CLK to PERR, and has not been run again
    * - ``make plots``
-     - waveforms of a read and a write on the slice, a strike on one cell and the wake-up of the
-       macro at tt, and the retention current and settled array rail at the five corners, as PNG
-       files in ``doc/plots/``
+     - waveforms of a read and a write on the slice, a strike on one cell, the two-node strike and
+       PERR of the parity strike bench and the wake-up of the macro at tt, and the retention current
+       and settled array rail at the five corners, as PNG files in ``doc/plots/``. The plots in the
+       folder were made before the parity column; the parity plot has not been made yet, and
+       ``make plots`` has not been run on the 17-column macro
      - about 14 CPU minutes: access 24 s and write 8 s in an earlier run, strike 17 s, wakeup
        323 s (3.9 GB) and 460 s for the five retention runs, three at a time, in the latest
    * - ``make gmin-record``

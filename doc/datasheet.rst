@@ -174,10 +174,9 @@ Access and wake-up
 ^^^^^^^^^^^^^^^^^^
 
 The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
-sky130_fd_sc_hd__buf_1 input and 20 fF. It is 1.66 ns at tt and at most 2.54 ns over ss and sf at
--40 and 85 C with six mismatch samples each (access bench, extracted element, run on the macro of 16
-columns before the parity column was added). With the parity column and the read tree the slice
-reads in 1.711 ns at tt, and the real-number model gives 1.719 ns from its fitted stages (model
+sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.57 ns over ss and sf at -40 and 85 C with
+six mismatch samples each (access bench in the clean-clone CI run on d812cf0, extracted element).
+With the parity column and the read tree the slice reads in 1.711 ns at tt, and the real-number model gives 1.719 ns from its fitted stages (model
 bench at tt on commit 9a45653, no mismatch, schematic blocks with the extracted element):
 
 .. list-table::
@@ -206,15 +205,17 @@ CLK to PERR is the time to the sense latch plus the read tree's delay, because t
 takes the latch outputs and not Q. PERR is loaded as Q is. The model bench fits the read tree's
 delay on the tree alone, from its first input to PERR through the READY gate, so the model gives
 2.465 ns from CLK to PERR against the slice's 2.467 ns at tt, an error of 0.08% (same run). CLK to
-PERR at ss and sf with mismatch has not been run yet.
+PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.96 to 3.83 ns, slowest at ss
+and -40 C (access bench in the clean-clone CI run on d812cf0, extracted element).
 
-The smallest bitline split at SAE is 424 mV over the access bench's runs above, against the 90 mV
+The smallest bitline split at SAE is 371 mV over the access bench's runs above, against the 90 mV
 that six offset sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma
 itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make
 sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
-from the release of PD, 0.5 ns after a rising edge, to the first correct read is 100.9 to 102.3 ns
-at every corner with a 50 MHz clock, from the array rail's settled retention level (wakeup bench,
-extracted element), with a peak supply current of at most 9.8 mA and a droop of at most 44 mV
+from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.4 ns
+at every corner with a 50 MHz clock, from the array rail's settled retention level (wakeup bench in
+the CI run on d812cf0, extracted element), with a peak supply current of at most 10.4 mA and a droop
+of at most 44 mV
 through the bench's 1 ohm and 1 nH feed.
 
 .. figure:: plots/read.png
@@ -234,7 +235,8 @@ Characteristics
 ---------------
 
 The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
-by their bench. Each row holds at every corner it lists.
+by their bench. Each row holds at every corner it lists. The figures are those of the clean-clone CI
+run on d812cf0, except the model's, which name their run.
 
 .. list-table::
    :header-rows: 1
@@ -259,14 +261,14 @@ by their bench. Each row holds at every corner it lists.
      - extracted element
    * - Read access, CLK to valid Q, with mismatch
      - at most 5 ns
-     - 2.54 ns
+     - 2.57 ns
      - ss, -40 C, sample 2 (worst of 24 runs at ss and sf, -40 and 85 C)
      - access
      - extracted element
    * - Smallest bitline split at SAE, with mismatch (own row)
      - at least 90 mV
-     - 424 mV
-     - ss, -40 C, sample 6 (same 24 runs)
+     - 371 mV
+     - ss, -40 C, sample 3 (same 24 runs)
      - access
      - extracted element
    * - Wordline rise to cell flip as a share of the wordline pulse (own row)
@@ -289,19 +291,19 @@ by their bench. Each row holds at every corner it lists.
      - extracted element
    * - Supply power, 50 MHz, checkerboard write and read
      - at most 0.8 mW
-     - 0.413 mW
+     - 0.462 mW
      - tt
      - array
      - extracted element
    * - Wake-up, PD release to first correct read, 50 MHz
      - at most 200 ns
-     - 102.3 ns
-     - ss (100.9 to 102.3 ns over the five corners)
+     - 102.4 ns
+     - ss (101.0 to 102.4 ns over the five corners)
      - wakeup
      - extracted element
    * - Wake-up at typical (stretch)
      - at most 120 ns
-     - 101.3 ns
+     - 101.4 ns
      - tt
      - wakeup
      - extracted element
@@ -313,7 +315,7 @@ by their bench. Each row holds at every corner it lists.
      - extracted element
    * - Array and clamp current in retention
      - at most 5 uA
-     - 0.177 uA
+     - 0.186 uA
      - ff, 85 C
      - retention
      - extracted element
@@ -337,25 +339,25 @@ by their bench. Each row holds at every corner it lists.
      - model and extracted element
    * - CLK to PERR, with mismatch (own row)
      - at most 5 ns
-     - not run yet
+     - 3.83 ns (2.96 to 3.83 ns over the 24 runs)
      - ss and sf, -40 and 85 C, six samples each
      - access
      - extracted element
    * - Reads of correctly stored words with PERR high (own row)
      - 0
-     - not run yet
+     - 0 of 16
      - tt
      - array
      - extracted element
    * - PERR on the read of a word stored with a wrong parity bit (own row)
      - 1
-     - not run yet
+     - 1
      - tt
      - array
      - extracted element
    * - PERR on the read of a word after a two-node strike within one group (own row)
      - 1
-     - not run yet
+     - 1, with the cell upset, at each corner
      - tt, ss, ff, sf, fs
      - parity strike
      - extracted element

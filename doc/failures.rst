@@ -555,3 +555,37 @@ flipped word is now even (0x1230) and an odd word (0x0007) is read among the cor
 model that writes no parity bit, writes odd parity or leaves the parity bit out of PERR fails.
 The model bench's first run on the parity circuit stopped at once, because its own list of cells
 lacked xor2 and ready_gate. Both are now listed.
+
+Write-driver fault patch out of date
+------------------------------------
+
+The planted fault ``write_driver_crossed`` is a patch of the column's netlist. When the sense
+amplifier gained its latch output for the read tree, the column's sense amplifier line changed
+under the patch's context, and in the clean-clone CI run on d812cf0 the patch no longer applied, so
+signoff's faults check failed (4 of 5 faults). The patch's context line now carries the ``q_l``
+port, and every patch in ``tests/faults/`` was applied with ``patch --dry-run`` to the tree after
+the fix.
+
+CPU budget passed with the parity column
+----------------------------------------
+
+The same CI run on d812cf0 took 214 CPU minutes (12,704 s user and 122 s system, 51 minutes of
+wall time on 8 cores), against the plan's cap of 170, with every row met. Summed from the run
+folders, the march's five runs took 62.6 minutes (about 750 s each, against about 300 s in the last
+run before the parity column), the wakeup's 58.1, the retention's 35.9, the access bench's 27.1 and
+the array's 17.1. The slice had grown most: it held both whole trees, 31 xor2 gates whose
+transistors add about 1,700 equations to the 5,500 of the slice without them, though 22 of those
+gates only hold a 0 there. In ngspice runs of one access deck at tt (sample 1, 85 C), the transient
+took 53 s with both trees, 44 s without the read tree, 41 s without the write tree and 37 s without
+either. A profile of the wakeup deck at tt showed the wake-up transient at 430 s of its 590, and
+164 s of that in the 70 ns before PD was released, where the startup from the power-down state and
+each clock edge cost about 100 time points.
+
+The slice now holds each tree as its path from the full column, every level with its wire, and the
+side inputs tied low (Benches, Parity). The access run stops one cycle after its last read, and the
+wakeup deck releases PD after edge 1, once the reset synchronizer has let go, instead of after edge
+3. Two further cuts were tried and not taken: KLU in the wakeup deck ran the wake-up transient in
+300 s against 430 s with the same figures, but held each balance pass to 277 s against 40 s, and
+ngspice fixes the solver when it reads the deck, so a control-section ``option klu`` before
+``reset`` left the sparse solver in place. The CPU of the whole CI after these cuts is in the bench
+notes (Cost).
