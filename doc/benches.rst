@@ -460,8 +460,17 @@ patch that no longer applied (design failures). Its summed run times were 27.1 m
 wakeup and 1.2 for write. The cuts that followed (the slice's tree paths, the shorter access run and
 the earlier release in the wakeup deck) are described in the design failures. The same decks ran
 slower in CI than alone: an access run at tt took 46 CPU seconds alone and its mismatch runs about
-62 s each in CI beside five macro runs, and a retention run 127 s alone and up to about 210 s in CI
-while the wakeup runs ran beside it, so the sum depends on which runs share the machine's memory.
+62 s each in CI beside five macro runs, and a retention run 127 s alone and 199 to 237 s in the later CI
+run while the wakeup runs ran beside it, so the sum depends on which runs share the machine's memory.
+
+The CI run on 22465df, with those cuts (fresh clone, empty HOME, nothing else running), was green
+with both configurations signed off and all five faults caught, but took 253 CPU minutes (15,032 s
+user and 153 s system) and 56 minutes of wall time, further over the budget. Its summed run times
+were 24.9 minutes for access, 22.0 for array, 75.0 for march (about 900 s a run against 543 s alone),
+58.0 for retention (199 to 237 s a run), 55.0 for wakeup, 1.9 for strike, 1.7 for parity strike and
+1.8 for write. The march and retention runs shared the machine with the array and wakeup runs this
+time, and took far longer than alone. The budget is not met: the next cuts are fewer macro runs side
+by side in ``make test`` and the wake-up transient on KLU.
 
 Power-down start
 ----------------
