@@ -210,8 +210,8 @@ the other fifteen inputs held low, so every write of the access and march benche
 levels that set the setup time of D.
 
 Since the other inputs are low, the slice holds each tree only as its path from the full column
-(``write_tree_path`` and ``read_tree_path`` in the slice's file): one xor2 a level with that
-level's wire, the side inputs tied low, and the READY gate at the end of the read path. The whole
+(``write_tree_path`` and ``read_tree_path``, beside the whole trees in their files and sharing their
+wire values): one xor2 a level with that level's wire, the side inputs tied low, and the READY gate at the end of the read path. The whole
 trees stay in the macro, whose benches drive all their inputs, and the model bench fits the read
 tree's delay on the whole read tree. Run by ``signoff sim access --corner tt --samples 0`` on the
 same commit otherwise, the slice with the paths gave the same access times as with the whole trees

@@ -78,18 +78,13 @@ def resolve(path, provided, seen=None):
     return "\n".join(lines)
 
 
-LEVELS = ["slice.spice", "write_tree.spice", "read_tree.spice"]
-
-
 def levels(netlist):
-    """The slice's hand-written levels and the macro's whole parity trees, which the slice holds only as
-    their paths from its column, less what the netlist already holds (the extracted element)."""
+    """The slice's hand-written levels, less what the netlist already holds (the extracted element)."""
     provided = subckt_names(pathlib.Path(netlist).read_text())
     missing = {cell.lower() for cell in CELLS} - provided
     if missing:
         raise BenchError(f"the netlist lacks {', '.join(sorted(missing))}")
-    seen = set()
-    return "\n".join(resolve(ROOT / "spice" / name, provided, seen) for name in LEVELS)
+    return resolve(ROOT / "spice" / "slice.spice", provided)
 
 
 # waveforms
@@ -643,7 +638,7 @@ def read_tree_deck(header, netlist):
     """The read tree from its first input to PERR through the READY gate, loaded as the access bench loads it."""
     text = levels(netlist)
     if "read_tree" not in subckt_names(text):
-        raise BenchError("the levels hold no read_tree")
+        raise BenchError("the slice's levels hold no read_tree")
     held = " ".join(["0"] * (TREE_INPUTS - 1))
     deck = Deck("Pegrise model bench, read tree", header, netlist)
     deck.add(text, "", "vsup vdd 0 {vdd}",

@@ -1,38 +1,8 @@
 .include column.spice
 .include wordline_wire.spice
 .include decoder.spice
-
-* The trees' paths from the full column's pins. In the slice every other input of both trees is
-* held low, so all but one gate of each level would only hold a 0; those gates are left out and the
-* path gates' side inputs tied low. The path keeps every level of the macro's trees with their wire
-* capacitance, so D's setup and CLK to PERR see the same gates and loads as in the array.
-.subckt write_tree_path d0 p vddp vss
-x1 d0 vss s1 vddp vss xor2
-x2 s1 vss s2 vddp vss xor2
-x3 s2 vss s3 vddp vss xor2
-x4 s3 vss p vddp vss xor2
-* wire as in the write tree: each level's run doubles, and p crosses to the parity column
-c1 s1 vss 4f
-c2 s2 vss 8f
-c3 s3 vss 16f
-cp p vss 35f
-.ends
-
-.subckt read_tree_path q_l0 ready perr vddp vdd vss
-x1 q_l0 vss s1 vddp vss xor2
-x2 s1 vss s2 vddp vss xor2
-x3 s2 vss s3 vddp vss xor2
-x4 s3 vss s4 vddp vss xor2
-* the parity column's bit, low in the slice, joins last
-x5 s4 vss s5 vddp vss xor2
-xout s5 ready perr vdd vss ready_gate
-* wire as in the read tree
-c1 s1 vss 4f
-c2 s2 vss 8f
-c3 s3 vss 16f
-c4 s4 vss 32f
-c5 s5 vss 4f
-.ends
+.include write_tree.spice
+.include read_tree.spice
 
 * The sixteen columns left out are loads on the lines they share with the full column. Each load is
 * one kit device whose gate area is the sum of those columns' gates (W at L = 0.15), with its channel

@@ -24,19 +24,35 @@ x3_1 s2_2 s2_3 s3_1 vddp vss xor2
 x4 s3_0 s3_1 p vddp vss xor2
 
 * wire
-c1_0 s1_0 vss 4f
-c1_1 s1_1 vss 4f
-c1_2 s1_2 vss 4f
-c1_3 s1_3 vss 4f
-c1_4 s1_4 vss 4f
-c1_5 s1_5 vss 4f
-c1_6 s1_6 vss 4f
-c1_7 s1_7 vss 4f
-c2_0 s2_0 vss 8f
-c2_1 s2_1 vss 8f
-c2_2 s2_2 vss 8f
-c2_3 s2_3 vss 8f
-c3_0 s3_0 vss 16f
-c3_1 s3_1 vss 16f
-cp p vss 35f
+c1_0 s1_0 vss {write_wire_1}
+c1_1 s1_1 vss {write_wire_1}
+c1_2 s1_2 vss {write_wire_1}
+c1_3 s1_3 vss {write_wire_1}
+c1_4 s1_4 vss {write_wire_1}
+c1_5 s1_5 vss {write_wire_1}
+c1_6 s1_6 vss {write_wire_1}
+c1_7 s1_7 vss {write_wire_1}
+c2_0 s2_0 vss {write_wire_2}
+c2_1 s2_1 vss {write_wire_2}
+c2_2 s2_2 vss {write_wire_2}
+c2_3 s2_3 vss {write_wire_2}
+c3_0 s3_0 vss {write_wire_3}
+c3_1 s3_1 vss {write_wire_3}
+cp p vss {write_wire_p}
+.ends
+
+* wire of each level, and of P across to the parity column
+.param write_wire_1=4f write_wire_2=8f write_wire_3=16f write_wire_p=35f
+
+* The path from D0 alone, for a bench whose other fifteen data pins are held low: one gate a level
+* with that level's wire, the side inputs tied low, so the gates that would only hold a 0 are left out.
+.subckt write_tree_path d0 p vddp vss
+x1 d0 vss s1 vddp vss xor2
+x2 s1 vss s2 vddp vss xor2
+x3 s2 vss s3 vddp vss xor2
+x4 s3 vss p vddp vss xor2
+c1 s1 vss {write_wire_1}
+c2 s2 vss {write_wire_2}
+c3 s3 vss {write_wire_3}
+cp p vss {write_wire_p}
 .ends
