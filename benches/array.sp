@@ -129,7 +129,8 @@ while word < 16
   let word = word + 1
 end
 
-tran 20p 890n 0 200p uic
+* a 1 ns step limit, as in the march and wakeup decks (bench notes, Cost)
+tran 20p 890n 0 1n uic
 let ended = time[length(time) - 1]
 let supply = v(vbench)[0]
 let half = supply / 2

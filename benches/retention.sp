@@ -121,11 +121,14 @@ set num_threads=1
 set columns = 17
 set complement = 0
 
-* stepped rail: 25 mV steps down to 0.25 V under the settled rail, each held for 2 ms, because a high
-* node takes about 1.5 ms to follow the rail at -40 C, and restored for 2 ms before the read
+* stepped rail: one level 25 mV under the settled rail, then 25 mV steps from 0.2 V, the row's bar, to
+* 0.25 V under it, each held for 2 ms, because a high node takes about 1.5 ms to follow the rail at
+* -40 C, and restored for 2 ms before the read. The levels between 0.025 and 0.2 V cannot change the
+* verdict at the bar, so they are left to make retention-limit; a run that loses a cell at 0.2 V reads a
+* margin of 0.025 V, under the bar.
 set sweep = 1
 set sweep_step = 0.025
-set sweep_from = 0.025
+set sweep_from = 0.2
 set sweep_depth = 0.25
 set sweep_lead = 20e-6
 set sweep_ramp = 20e-6

@@ -19,9 +19,10 @@ xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0
 * inputs through the kit's buffer, 100 ps edges, launched 0.5 ns after the clock edge before
 * RST_N rises at 5 ns, the 50 MHz clock rises from 10 ns, and the reset synchronizer lets go on edge 1.
 * PD falls 0.5 ns after edge 1, word 6 is read on edge 6, word 9 written with its complement on edge 7
-* and read on edge 8. The stimulus waits while the balance passes run.
+* and read on edge 8; the run ends 1 ns before edge 9, after that read is sampled at 188 ns. The
+* stimulus waits while the balance passes run.
 .param stimulus_delay=0
-vclk_src clk_src 0 pulse(0 {vdd} {stimulus_delay+1e-08} 100p 100p 9.9n 20n 10)
+vclk_src clk_src 0 pulse(0 {vdd} {stimulus_delay+1e-08} 100p 100p 9.9n 20n 9)
 xdrv_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 va0_src a0_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
 xdrv_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
@@ -137,7 +138,7 @@ if $start_v > 0
   reset
   alter rbalance = 1e+18
   save $cells_high $cells_low
-  tran 20p 2.1e-07 0 1n uic
+  tran 20p 1.89e-07 0 1n uic
   let supply = v(vbench)[0]
   let half = supply / 2
   .include wakeup_checks.ctl

@@ -469,8 +469,36 @@ user and 153 s system) and 56 minutes of wall time, further over the budget. Its
 were 24.9 minutes for access, 22.0 for array, 75.0 for march (about 900 s a run against 543 s alone),
 58.0 for retention (199 to 237 s a run), 55.0 for wakeup, 1.9 for strike, 1.7 for parity strike and
 1.8 for write. The march and retention runs shared the machine with the array and wakeup runs this
-time, and took far longer than alone. The budget is not met: the next cuts are fewer macro runs side
-by side in ``make test`` and the wake-up transient on KLU.
+time, and took far longer than alone. The budget is not met.
+
+Runs side by side do not explain the sums. On 75927ce, with no CI running, three copies of the
+retention deck's nominal run at tt took 210 to 218 CPU seconds side by side against 221 s for one
+alone just before, and copies of the access deck at tt took 43 to 48 s each, six side by side
+beside two array runs, against 48 and 50 s, two beside the same array runs. The march deck at tt, which ``signoff sim`` ran in 542 s of
+wall time in the morning of the same day, took 878 CPU seconds beside six other runs in the
+afternoon and more than 746 s (stopped after 12 minutes) beside one to five, with the same deck and cells:
+the same work costs far more at some hours than at others on this machine, so CPU seconds from
+different hours compare only roughly. The march's five corners, run side by side from the deck that
+signoff wrote at tt with the corner lines of the limits file put in by hand, took 878 (tt), 1,002
+(ss), 869 (ff), 973 (sf) and 808 s (fs), with 27,632 to 32,123 time points each and 0 errors; the 1
+ns step limit accounts for 3,390 of them, the rest are set by the edges. A 600 ns part of the same
+march took 143 s with the slice's tree paths and 105 s with D joined straight to the column and PERR
+left on a 1 Mohm load, with 4,856 against 4,798 time points: the paths' 96 transistors add about a
+third to the cost of each iteration. The kit's models give every transistor its own copy of all the
+size bins of its type (48 for nfet_01v8), about 750 kB a transistor in ngspice; in a chain of 400
+inverters a copy of the models with only the bin in use ran the same 4,128 time points and 16,244
+iterations in 49 s against 67 s.
+
+Three cuts followed on 75927ce. The retention deck steps its rail only to 25 mV, 0.2, 0.225 and 0.25
+V under the settled rail (Power-down start), which took ``signoff sim retention --corner tt`` from
+832 to 688 CPU seconds with the same figures. The whole-array deck takes a 1 ns step limit instead
+of 200 ps, as the march and wakeup decks do: an ngspice run of the array deck at tt took 1,152 CPU
+seconds against 1,275 s for ``signoff sim array --corner tt`` beside it, with 0 errors, PERR
+detected on the preset word and no false alarm in both, and a supply power of 0.460724 against
+0.46229 mW (0.34% lower). The wakeup deck ends 1 ns before edge 9, after its second read is sampled
+at 188 ns, instead of at 210 ns; ``signoff sim wakeup --corner tt`` gave the same figures (wake-up
+101.441 ns, no data errors) in 689 CPU seconds against 684 s, so no saving could be read beside the
+other work of the machine. The CPU of the CI run with these cuts follows.
 
 Power-down start
 ----------------
@@ -508,14 +536,22 @@ the margin (design failures, solver current on the array rail). At 27 and 85 C i
 2% and moves the rail by about 1 mV.
 
 The data-retention limit is found in a later transient from the same start at the settled rail, in
-which a second bench source (``vstep``) drives VDDA through 10 ohm down from the settled rail in
-25 mV steps to 0.25 V under it. Each step dwells 2 ms, the rail is restored for 2 ms, and all 256
-cells are read after each restore. The limit is the lowest rail held before the first loss, and a
-sweep that loses nothing bounds the margin from below at 0.25 V. An idle bench source is left out
-through 1e18 ohm. Every transient uses the default solver rather than KLU, and a print step of
-1 ns, for the reasons given in the design failures. ``make retention-limit`` sweeps on to the first
-loss for the datasheet (:doc:`retention_limit`), and ``make balance-record`` compares the balance
-with the older free-rail transient (:doc:`balance_record`).
+which a second bench source (``vstep``) drives VDDA through 10 ohm down from the settled rail, first
+25 mV under it and then in 25 mV steps from 0.2 V, the row's bar, to 0.25 V under it. Each step
+dwells 2 ms, the rail is restored for 2 ms, and all 256 cells are read after each restore. The limit
+is the lowest rail held before the first loss, and a sweep that loses nothing bounds the margin from
+below at 0.25 V. A run that loses a cell at 0.2 V under the rail reads a margin of 0.025 V, under
+the bar. The levels from 0.05 to 0.175 V under the rail, which the deck stepped until 75927ce, are
+left to ``make retention-limit``: the deck takes a cell that holds 0.2 V under the rail to hold at
+those shallower levels too. In the nominal run at tt on 75927ce the ten levels took about 80 of the
+run's 215 seconds of wall time (timed from its log, four other runs beside it), and the four that
+remain cut ``signoff sim retention --corner tt`` (the nominal run and three mismatch samples, side
+by side) from 832 to 688 CPU seconds with the same figures: a retention current of 0.000675 uA and a
+margin of at least 0.25 V on every sample. An idle bench source is left out through 1e18 ohm. Every
+transient uses the default solver rather than KLU, and a print step of 1 ns, for the reasons given
+in the design failures. ``make retention-limit`` sweeps on to the first loss for the datasheet
+(:doc:`retention_limit`), and ``make balance-record`` compares the balance with the older free-rail
+transient (:doc:`balance_record`).
 
 In ``signoff sim retention`` with its rows' corners and mismatch samples on the extracted element
 (16 runs on the development machine, three at a time, 27 CPU minutes in all), every run found its

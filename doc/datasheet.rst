@@ -398,8 +398,8 @@ Retention
 In power-down the array rail settles where the clamp and the open array switch carry the array's
 leakage. The retention bench finds that level as a balance: a bench source forces the rail in a
 staircase, and the settled rail is where the current it delivers crosses zero. The array and clamp
-current is read there, and the rail is then driven down from its settled level in 25 mV steps of
-2 ms, restored for 2 ms after each, with all 256 cells read after every restore. The figures below
+current is read there, and the rail is then driven down from its settled level in steps of 2 ms,
+restored for 2 ms after each, with all 256 cells read after every restore. The figures below
 come from ``signoff sim retention`` with three mismatch samples at each corner and the nominal run
 at ff (extracted element, ngspice's gmin at 1e-15 S), and the retention limit from ``make
 retention-limit`` without mismatch, in the checkerboard and its complement (:doc:`retention_limit`).
@@ -444,8 +444,8 @@ same in both patterns. At tt, ss and sf no cell was lost down to the lowest leve
 limit is given as a bound. At -40 C the leakage that would discharge a high node at such a rail is
 so small that a cell is not lost within the 2 ms of a step, so that bound belongs to the 2 ms step
 and is no static limit. The margin is the settled rail of each mismatch sample less the limit found
-without mismatch. In CI the sweep stops 0.25 V under the settled rail and no cell was lost there on
-any run, which meets the specification's 0.2 V at every corner.
+without mismatch. In CI the sweep steps to 25 mV, 0.2, 0.225 and 0.25 V under the settled rail, and
+no cell was lost there on any run, which meets the specification's 0.2 V at every corner.
 
 At ss and sf ngspice's shunt of 1e15 ohm on every node, which the power-down benches need, carries
 most of the current shown, so the settled rail there is 0.12 to 0.14 V lower than without it and

@@ -71,7 +71,7 @@ def wakeup(tmp_path, delays=None, q_values=None, cells=None, extra=(), early_q=N
                 lines.append(f"vc{index} {name} 0 pwl({cells.get(name, cell_wave(word, bit))})")
                 index += 1
     lines += [".control", "set num_threads=1", f"set columns = {COLUMNS}", "set complement = 0",
-              f".include {BENCHES / 'cells.ctl'}", "tran 100p 210n 0 1n", "let supply = v(vbench)[0]",
+              f".include {BENCHES / 'cells.ctl'}", "tran 100p 189n 0 1n", "let supply = v(vbench)[0]",
               "let half = supply / 2", f".include {BENCHES / 'wakeup_checks.ctl'}", *extra,
               *[f"echo \"{name} = $&{name}\"" for name in FIGURES], ".endc", ".end"]
     found = run_deck(tmp_path, lines)
@@ -146,7 +146,7 @@ def test_parity_cells_are_checked_at_release_and_at_the_end(tmp_path):
 
 def test_a_missing_cell_fails(tmp_path):
     lines = ["missing cell", "vbench vbench 0 1.8", "vdda xdut.vdda 0 1.3", ".control", "set columns = 17",
-             "set complement = 0", f".include {BENCHES / 'cells.ctl'}", "tran 1n 210n", "let half = 0.9",
+             "set complement = 0", f".include {BENCHES / 'cells.ctl'}", "tran 1n 189n", "let half = 0.9",
              f".include {BENCHES / 'wakeup_checks.ctl'}", ".endc", ".end"]
     (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)
