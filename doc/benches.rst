@@ -300,12 +300,11 @@ so they compare only roughly. The new decks are not faster, since the simulation
 Cost
 ----
 
-The figures below come from single ``signoff sim`` runs at tt on the 8-core development machine,
-with the extracted element as above: those of the access, march, wakeup and model benches on
-22465df, with the slice's tree paths, and the others on the parity circuit as they were last run,
-where the row names the run. Device counts are the MOSFETs after flattening, the bench's drivers
-and loads included, counted from the decks signoff wrote for the access and wakeup runs on 22465df.
-Time points not counted again since the parity column are marked so.
+The figures below come from runs at tt on the 8-core development machine, with the extracted
+element as above, where the row names the run; a run's CPU time moved by half again between hours of
+the same day (below), so they compare only roughly. Device counts are the MOSFETs after flattening,
+the bench's drivers and loads included, counted from the decks signoff wrote for the access and
+wakeup runs on 22465df. Time points not counted again since the parity column are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +330,8 @@ Time points not counted again since the parity column are marked so.
    * - access
      - slice
      - 1,110
-     - 2,857 with the whole trees (85 C, sample 1, d812cf0)
-     - 44 s
+     - 2,623 (no mismatch, 75927ce)
+     - 43 to 50 s (ngspice, eight copies, 75927ce); 53 to 81 s a run in the CI on 447dc09
      - 24 (ss and sf, -40 and 85 C, 6 mismatch samples)
    * - write
      - the slice less its sequencer and sleep header, fed straight from the supply
@@ -343,26 +342,26 @@ Time points not counted again since the parity column are marked so.
    * - march
      - slice
      - 1,110
-     - not counted again
-     - 543 s
+     - 30,669 (75927ce)
+     - 542 s of wall time one morning (``signoff sim``), 878 CPU s the same afternoon (ngspice), both on 75927ce; 593 to 931 s a run in the CI on 447dc09
      - 5
    * - array
      - macro, 17 columns
      - 5,533
      - not counted again
-     - 1,025 s (CI run on d812cf0)
+     - 1,152 s (ngspice, 1 ns step limit, 75927ce); 1,180 s in the CI on 447dc09
      - 1
    * - wakeup
      - macro, two balance passes and the wake-up
      - 5,533
      - not counted again
-     - 630 s
+     - 689 s (447dc09); 644 to 695 s a run in the CI on 447dc09
      - 5
    * - retention
      - macro in power-down, two balance passes and the rail sweep
      - 5,533
      - not counted again
-     - 127 s (sample 1, d812cf0)
+     - 221 s alone with the ten-level sweep (75927ce); 172 s a run with four levels (447dc09); 159 to 198 s a run in the CI on 447dc09
      - 16
    * - parity strike
      - one column with the timing block, decoder and read tree, fed from the supply
@@ -498,7 +497,30 @@ detected on the preset word and no false alarm in both, and a supply power of 0.
 0.46229 mW (0.34% lower). The wakeup deck ends 1 ns before edge 9, after its second read is sampled
 at 188 ns, instead of at 210 ns; ``signoff sim wakeup --corner tt`` gave the same figures (wake-up
 101.441 ns, no data errors) in 689 CPU seconds against 684 s, so no saving could be read beside the
-other work of the machine. The CPU of the CI run with these cuts follows.
+other work of the machine.
+
+The CI run on 447dc09, with these cuts (fresh clone, empty HOME, with only a two-minute build of an
+older commit beside it), was green with both configurations signed off and all five faults caught,
+in 53 minutes of wall time and 233 CPU minutes (13,846 s user and 145 s system), still over the
+budget of 170; the item stands in the pending list. Summed from the run folders, the runs took 25.8
+minutes for access (53 to 81 s a run), 19.7 for array (one run of 1,180 s), 69.0 for march (593 to
+931 s a run), 47.4 for retention (159 to 198 s a run, against 58.0 minutes before), 55.2 for wakeup
+(644 to 695 s a run), 2.2 for strike, 1.4 for the element's strike, 1.4 for parity strike and 1.4
+for write, and the faults' runs 11.0 minutes in all (80 s of wall time).
+
+The march's growth since the last run before the parity column, 303 s a run in the CI on 6761ae1
+against 830 s now, was traced with a 600 ns part of each march deck, the deck of 6761ae1 built in a
+clone of that commit, both run side by side at tt: 87 CPU seconds before the parity column and 113 s
+now, with 4,769 against 4,856 time points and 21,242 against 21,800 iterations. The tree paths
+account for the difference, as the part without them above showed: an iteration took 3.1 ms before the
+parity column and 4.0 ms now, 9 us more for each of the paths' 96 transistors. Alone they cost no
+more than others: in chains of 200 transistors, xor2 leaves took 1.75 us a transistor and iteration
+and inverters 1.6 us, against about 3 us a transistor in the slice. A likely cause, which was not
+measured because this machine gives no cache counters, is that every transistor carries its own copy
+of its model (the kit's size bins, above), so that the slice's working set is near the machine's 16
+MB cache and the macro's far past it, and a run's CPU time depends on what else shares that cache;
+that would also explain why the same deck took 542 s in the morning and more than 746 s in the
+afternoon. This comparison found no circuit change behind the rest of the growth from 303 to 830 s.
 
 Power-down start
 ----------------

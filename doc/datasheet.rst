@@ -174,10 +174,12 @@ Access and wake-up
 ^^^^^^^^^^^^^^^^^^
 
 The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
-sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.57 ns over ss and sf at -40 and 85 C with
-six mismatch samples each (access bench in the clean-clone CI run on d812cf0, extracted element).
-With the parity column and the read tree the slice reads in 1.711 ns at tt, and the real-number model gives 1.719 ns from its fitted stages (model
-bench at tt on commit 9a45653, no mismatch, schematic blocks with the extracted element):
+sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.59 ns over ss and sf at -40 and 85 C with
+six mismatch samples each (access bench in the clean-clone CI run on 447dc09, extracted element).
+With the parity column and the read tree the slice reads in 1.710 ns at tt, and the real-number
+model gives 1.719 ns from its fitted stages, an error of 0.50% (model bench at tt in the same CI
+run, no mismatch, schematic blocks with the extracted element). The stages, from the model bench at
+tt on commit 9a45653, are:
 
 .. list-table::
    :header-rows: 1
@@ -204,17 +206,17 @@ bench at tt on commit 9a45653, no mismatch, schematic blocks with the extracted 
 CLK to PERR is the time to the sense latch plus the read tree's delay, because the read tree
 takes the latch outputs and not Q. PERR is loaded as Q is. The model bench fits the read tree's
 delay on the tree alone, from its first input to PERR through the READY gate, so the model gives
-2.465 ns from CLK to PERR against the slice's 2.467 ns at tt, an error of 0.08% (same run). CLK to
-PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.96 to 3.83 ns, slowest at ss
-and -40 C (access bench in the clean-clone CI run on d812cf0, extracted element).
+2.465 ns from CLK to PERR against the slice's 2.459 ns at tt, an error of 0.24% (model bench in the
+CI run on 447dc09). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.95
+to 3.82 ns, slowest at ss and -40 C (access bench in the same CI run, extracted element).
 
-The smallest bitline split at SAE is 371 mV over the access bench's runs above, against the 90 mV
+The smallest bitline split at SAE is 416 mV over the access bench's runs above, against the 90 mV
 that six offset sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma
 itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make
 sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
-from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.4 ns
+from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.5 ns
 at every corner with a 50 MHz clock, from the array rail's settled retention level (wakeup bench in
-the CI run on d812cf0, extracted element), with a peak supply current of at most 10.4 mA and a droop
+the CI run on 447dc09, extracted element), with a peak supply current of at most 10.4 mA and a droop
 of at most 44 mV
 through the bench's 1 ohm and 1 nH feed.
 
@@ -236,7 +238,7 @@ Characteristics
 
 The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
 by their bench. Each row holds at every corner it lists. The figures are those of the clean-clone CI
-run on d812cf0, except the model's, which name their run.
+run on 447dc09.
 
 .. list-table::
    :header-rows: 1
@@ -261,14 +263,14 @@ run on d812cf0, except the model's, which name their run.
      - extracted element
    * - Read access, CLK to valid Q, with mismatch
      - at most 5 ns
-     - 2.57 ns
-     - ss, -40 C, sample 2 (worst of 24 runs at ss and sf, -40 and 85 C)
+     - 2.59 ns
+     - ss, -40 C, sample 1 (worst of 24 runs at ss and sf, -40 and 85 C)
      - access
      - extracted element
    * - Smallest bitline split at SAE, with mismatch (own row)
      - at least 90 mV
-     - 371 mV
-     - ss, -40 C, sample 3 (same 24 runs)
+     - 416 mV
+     - ss, -40 C, sample 2 (same 24 runs)
      - access
      - extracted element
    * - Wordline rise to cell flip as a share of the wordline pulse (own row)
@@ -291,14 +293,14 @@ run on d812cf0, except the model's, which name their run.
      - extracted element
    * - Supply power, 50 MHz, checkerboard write and read
      - at most 0.8 mW
-     - 0.462 mW
+     - 0.461 mW
      - tt
      - array
      - extracted element
    * - Wake-up, PD release to first correct read, 50 MHz
      - at most 200 ns
-     - 102.4 ns
-     - ss (101.0 to 102.4 ns over the five corners)
+     - 102.5 ns
+     - ss (101.0 to 102.5 ns over the five corners)
      - wakeup
      - extracted element
    * - Wake-up at typical (stretch)
@@ -333,13 +335,13 @@ run on d812cf0, except the model's, which name their run.
      - drawn GDS
    * - Model access time against the transistors
      - at most 10%
-     - 0.49% (model 1.719 ns, slice 1.711 ns, on commit 9a45653)
+     - 0.50% (model 1.719 ns, slice 1.710 ns)
      - tt
      - model
      - model and extracted element
    * - CLK to PERR, with mismatch (own row)
      - at most 5 ns
-     - 3.83 ns (2.96 to 3.83 ns over the 24 runs)
+     - 3.82 ns (2.95 to 3.82 ns over the 24 runs)
      - ss and sf, -40 and 85 C, six samples each
      - access
      - extracted element
@@ -517,6 +519,11 @@ the state that they upset, then reads the word and requires PERR high.
 
    A 150 fC strike on one storage node at tt, with the other three nodes of the cell (strike bench,
    extracted element).
+
+.. figure:: plots/parity.png
+
+   150 fC on X0 and X1 of one group of the cell of word 4, holding a 0, at tt, then the read of word
+   4 with Q and PERR (parity strike bench, schematic blocks with the extracted element).
 
 Misuse
 ------

@@ -589,3 +589,19 @@ wakeup deck releases PD after edge 1, once the reset synchronizer has let go, in
 ngspice fixes the solver when it reads the deck, so a control-section ``option klu`` before
 ``reset`` left the sparse solver in place. The CPU of the whole CI after these cuts is in the bench
 notes (Cost).
+
+Those cuts were judged on single runs at tt made at different hours, and the CI run on 22465df
+took 253 CPU minutes, more than the 214 before them. The sums were then put down to runs slowing
+each other by sharing memory, which later runs side by side did not bear out: three retention runs
+together took what one took alone, and eight access runs as much as two. The same march deck took
+542 s of wall time in the morning and more than 746 CPU seconds in the afternoon, so a saving of
+less than about a third cannot be read from two runs made at different hours on this machine, and
+the saving once credited to the tree paths in the march (800 against 543 s) is not established. A
+600 ns part of the march run beside the deck of 6761ae1, the last before the parity column, put the
+tree paths' share at about a third of the slice's cost per iteration, with the time points
+unchanged. The retention deck's sweep was then cut to the levels about the row's bar, the array
+deck given the march's 1 ns step limit and the wakeup run shortened by one edge; the CI run on
+447dc09 took 233 CPU minutes, still over the budget, which stands in the pending list with the
+figures of that run (bench notes, Cost). The remaining cost is the work of the locked rows' runs:
+in that run the march's five runs took 69 minutes, the wakeup's five 55, the retention's sixteen 47,
+the access bench's 24 runs 26 and the array's single run 20.

@@ -175,9 +175,14 @@ def first_rise(data, names, level, after):
     return min(times)
 
 
+def half_supply(data):
+    """Half the bench supply where it ends, since the access bench powers the slice up from 0 V."""
+    return data["supply"][-1] / 2
+
+
 def read_edge(data):
     """The clock edge of the first read that raises Q, and the time at which Q passes half supply."""
-    half = data["supply"][0] / 2
+    half = half_supply(data)
     q_rise = first_crossing(data["time"], data["q"], half, True, what="Q")
     edges = crossings(data["time"], data["clk"], half, True)
     edges = edges[edges < q_rise]
@@ -284,7 +289,7 @@ def draw_read(plot, folders, path):
 
 def draw_write(plot, folders, path):
     data = waveforms(plot, folders["tt"])
-    edge = first_crossing(data["time"], data["clk"], data["supply"][0] / 2, True, what="CLK")
+    edge = first_crossing(data["time"], data["clk"], half_supply(data), True, what="CLK")
     fig, axes = draw_waves(data, edge, (0.5e-9, 5e-9), (("clk", "wl"), ("bl", "blb"), ("x0", "x1", "x2", "x3")),
                            "Write of a 1 into word 15 (farthest cell), write bench at tt",
                            caption("write", run_conditions(folders["tt"]),
@@ -294,7 +299,7 @@ def draw_write(plot, folders, path):
 
 def draw_wakeup(plot, folders, path):
     data = waveforms(plot, folders["tt"])
-    half = data["supply"][0] / 2
+    half = half_supply(data)
     release = first_crossing(data["time"], data["pd"], half, False, what="PD")
     valid = first_rise(data, ("q0", "q1"), half, release)
     wakeup = (valid - release) * 1e9

@@ -114,6 +114,13 @@ def test_read_edge_is_the_clock_edge_before_q_rises():
     assert edge == pytest.approx(30e-9, abs=2e-12)
     assert q_rise - edge == pytest.approx(1.6e-9, abs=2e-12)
 
+    # the access bench powers up from 0 V in 2 ns, and half supply is taken where the supply ends
+    data["supply"] = np.minimum(time / 2e-9, 1.0) * 1.8
+    data["q"] = np.where(time > 31.6e-9, 1.8, 0.02)
+    edge, q_rise = plots.read_edge(data)
+    assert edge == pytest.approx(30e-9, abs=2e-12)
+    assert q_rise - edge == pytest.approx(1.6e-9, abs=2e-12)
+
     data["q"] = np.where(time > 5e-9, 1.8, 0.0)
     with pytest.raises(ValueError, match="before the first clock edge"):
         plots.read_edge(data)

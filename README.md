@@ -28,7 +28,7 @@ pfet_01v8 only.
 
 The macro's benches simulate the basic element as drawn and extracted by Magic (capacitance only,
 with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
-its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of d812cf0, whose table in
+its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of 447dc09, whose table in
 `build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
 which come from single `signoff sim` runs. The model's figures come from the real-number model,
 fitted by its bench from block runs at the same corner (Benches, Model bench), and the sequencer
@@ -38,9 +38,9 @@ bench checks the logic inside that model.
 |---|---|---|---|
 | Upsets after a 150 fC strike on any storage node, both states | 0 | 0 at tt, ss, ff, sf and fs | strike |
 | Upsets on the extracted element alone, all its couplings kept | 0 | 0 at tt, ss and ff | element strike (`signoff run signoff/element.toml`) |
-| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | 2.57 ns, worst of 24 runs at ss and sf, -40 and 85 C, six mismatch samples each (ss, -40 C, sample 2); 1.71 ns at tt | access |
-| CLK to PERR through the read tree's five levels (own row) | 5 ns at ss and sf, -40 and 85 C, with mismatch | 3.83 ns, worst of the same 24 runs (ss, -40 C, sample 1); 2.47 ns at tt | access |
-| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | 371 mV, worst of the same 24 runs (ss, -40 C, sample 3) | access |
+| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | 2.59 ns, worst of 24 runs at ss and sf, -40 and 85 C, six mismatch samples each (ss, -40 C, sample 1); 1.71 ns at tt | access |
+| CLK to PERR through the read tree's five levels (own row) | 5 ns at ss and sf, -40 and 85 C, with mismatch | 3.82 ns, worst of the same 24 runs (ss, -40 C, sample 1); 2.46 ns at tt | access |
+| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | 416 mV, worst of the same 24 runs (ss, -40 C, sample 2) | access |
 | Wordline rise to cell flip as a share of the wordline pulse (own row) | at most 0.5 at sf and fs with mismatch | 0.19, worst of 6 runs (fs, sample 2); 0.14 at tt | write |
 | March C- read errors, slice | 0 | 0 at tt, ss, ff, sf and fs | march |
 | Whole-array checkerboard errors, reads and final cell states, 17 columns | 0 | 0 at tt | array |
@@ -48,7 +48,7 @@ bench checks the logic inside that model.
 | PERR on the read of a word stored with a wrong parity bit (own row) | 1 | 1 at tt | array |
 | PERR on the read of a word after a two-node strike that upsets one of its cells (own row) | 1 | 1 at tt, ss, ff, sf and fs | parity strike |
 | Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.46 mW at tt | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101.0 to 102.4 ns at all five corners from the settled retention rail, peak supply current at most 10.4 mA and droop at most 44 mV (ff) | wakeup |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101.0 to 102.5 ns at all five corners from the settled retention rail, peak supply current at most 10.4 mA and droop at most 44 mV (ff) | wakeup |
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
 | Array and clamp current in retention | 5 uA at ff and 85 C | 0.186 uA at ff, VDDA settled at 1.239 V (the balance of a forced rail) | retention |
 | Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at every corner on every sample, the depth of the bench's sweep, with no cell lost | retention |
@@ -57,8 +57,8 @@ bench checks the logic inside that model.
 | Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup of D through the write tree 0.88 ns (ss), of A, WE and PD at most 0.11 ns (PD, ss); hold at most 0.17 ns (WE, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
-| Model access time against the slice's | 10% at tt | 0.49% at tt | model |
-| Model CLK to PERR against the slice's (own row) | 10% at tt | 0.08% at tt | model |
+| Model access time against the slice's | 10% at tt | 0.50% at tt | model |
+| Model CLK to PERR against the slice's (own row) | 10% at tt | 0.24% at tt | model |
 | Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer |
 | Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model | sequencer |
 | Routing violations after the OpenROAD flow | 0 | 0 | flow |
@@ -100,6 +100,8 @@ under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine
 `signoff run` judges every row of the specification over corners and mismatch, and its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
+That list also holds the CI's CPU budget, 170 CPU minutes so that CI stays under 95 minutes on two
+cores, which the clean-clone CI run on 447dc09 exceeded at 233 minutes (bench notes, Cost).
 
 ## Contents
 
