@@ -110,15 +110,16 @@ committed ``model/pegrise_params.svh`` is the file of a run at tt, copied by ``m
 
 The retention deck splits the forced rail's current into the clamp's output and the column's
 leakage. The clamp gives more as the rail falls and the array leaks less, so the rail settles where
-the clamp's current equals sixteen times the column's, read by linear interpolation between sweep
+the clamp's current equals seventeen times the column's, read by linear interpolation between sweep
 points; the retention current is the VDDAR supply's current there, and the retention limit is the
 lowest point of the sweep at which every cell still has half the rail across both of its node
-pairs. At tt it fitted a clamp level of 1.3047 V and a retention current of 0.636 nA, against 1.305 V
-and 0.64 nA of the whole macro in the retention bench's balance at tt without mismatch (``make plots``), and a
-limit of 0.13 V. The limit is that of cells without mismatch at the corner of the fit; the retention
-bench's deeper sweep of the macro at fs, also without mismatch, lost cells from 0.381 V.
+pairs. At tt it fitted a clamp level of 1.2990 V, a retention current of 0.670 nA and a limit of
+0.13 V (model bench in the CI run on 447dc09), against 1.298 V and 0.675 nA of the whole 17-column
+macro in the retention bench's balance at tt without mismatch (``make plots`` on 447dc09). The
+limit is that of cells without mismatch at the corner of the fit; the retention bench's deeper
+sweep of the macro at fs, also without mismatch, lost cells from 0.381 V.
 
-The rail decks load each rail with one column and draw that column's rail current fifteen more
+The rail decks load each rail with one column and draw that column's rail current sixteen more
 times through a current-controlled source, which stands for the other columns in the same state at
 the cost of one. The rails deck closes the array switch and the trickle segment together, the three
 200 um segments 40 ns apart, and opens all of them together, as the sequencer does. Each time
@@ -779,16 +780,15 @@ These make targets record figures that CI does not judge:
    * - ``make crossings``
      - each block's shortest bench at four crossings of process, temperature and supply
        (:doc:`crossings`), the retention bench with its balance and sweep
-     - 11.4 CPU minutes for 16 runs, five at a time in 2.6 minutes, before the parity column; the
-       script has since gained the parity strike bench and CLK to PERR, and has not been run again
+     - 20 runs with the parity strike bench and CLK to PERR, five at a time in about 5 minutes on
+       447dc09's benches, 18.1 minutes of summed run time; every figure within its limit
    * - ``make plots``
      - waveforms of a read and a write on the slice, a strike on one cell, the two-node strike and
        PERR of the parity strike bench and the wake-up of the macro at tt, and the retention current
-       and settled array rail at the five corners, as PNG files in ``doc/plots/``. The plots in the
-       folder were made before the parity column; the parity plot has not been made yet, and
-       ``make plots`` has not been run on the 17-column macro
-     - about 14 CPU minutes: access 24 s and write 8 s in an earlier run, strike 17 s, wakeup
-       323 s (3.9 GB) and 460 s for the five retention runs, three at a time, in the latest
+       and settled array rail at the five corners, as PNG files in ``doc/plots/``, all made on the
+       17-column macro on 447dc09's benches
+     - about 28 CPU minutes on 447dc09: access 56 s, write 16 s, strike 24 s, parity strike 15 s,
+       wakeup 674 s (4.3 GB) and 904 s for the five retention runs, one at a time
    * - ``make gmin-record``
      - the retention bench's first transient at tt and ff at gmin 1e-15 and 1e-12
        (:doc:`gmin_record`)
@@ -810,10 +810,12 @@ These make targets record figures that CI does not judge:
        and sf (:doc:`sense_offset`)
      - 21 CPU minutes for 90 runs of 14 transients, about 14 s a run
 
-At the four crossings every strike, access and write figure held its row's limit (no upset, access
-at most 2.42 ns, smallest split 688 mV, flip at most 0.165 of the wordline pulse, no write error).
-The retention bench found its balance at all four crossings and lost no cell down to 0.25 V under
-the settled rail, with rails of 0.934 to 1.392 V and at most 0.131 uA (fast and hot at low supply).
+In ``make crossings`` on 447dc09's benches, every figure at the four crossings held its row's limit:
+no upset in the strike bench, access at most 2.48 ns and CLK to PERR at most 3.58 ns (ss, 85 C, 1.62
+V), smallest split 630 mV, a flip at most 0.170 of the wordline pulse and no write error, and PERR
+high after the two-node strike that upset its cell at every crossing. The retention bench found its
+balance at all four crossings and lost no cell at its levels down to 0.25 V under the settled rail,
+with rails of 0.926 to 1.385 V and at most 0.138 uA (fast and hot at low supply).
 
 At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
 the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
