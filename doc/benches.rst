@@ -523,6 +523,15 @@ MB cache and the macro's far past it, and a run's CPU time depends on what else 
 that would also explain why the same deck took 542 s in the morning and more than 746 s in the
 afternoon. This comparison found no circuit change behind the rest of the growth from 303 to 830 s.
 
+The CI run on 40f68da, whose decks and circuits are those of 447dc09 (it changed only the plot
+script, its test and the documents), was green with both configurations signed off and all five
+faults caught, in 63 minutes of wall time and 269 CPU minutes (16,001 s user and 160 s system),
+against 233 for the same work on 447dc09 two hours earlier. Its summed run times were 23.7 minutes
+for access, 23.6 for array, 86.3 for march (863 to 1,189 s a run), 53.5 for retention (184 to 215 s
+a run), 62.4 for wakeup (680 to 845 s a run), 2.4 for strike, 1.3 for the element's strike, 1.7 for
+parity strike, 2.1 for write and 17.2 for the faults' runs. The same work thus cost 15% more CPU in
+one run than in the other, which bounds what a single CI run can show about a cut.
+
 Power-down start
 ----------------
 

@@ -604,4 +604,5 @@ deck given the march's 1 ns step limit and the wakeup run shortened by one edge;
 447dc09 took 233 CPU minutes, still over the budget, which stands in the pending list with the
 figures of that run (bench notes, Cost). The remaining cost is the work of the locked rows' runs:
 in that run the march's five runs took 69 minutes, the wakeup's five 55, the retention's sixteen 47,
-the access bench's 24 runs 26 and the array's single run 20.
+the access bench's 24 runs 26 and the array's single run 20. The CI run on 40f68da, with the same
+decks two hours later, took 269 CPU minutes.

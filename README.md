@@ -101,7 +101,8 @@ under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 That list also holds the CI's CPU budget, 170 CPU minutes so that CI stays under 95 minutes on two
-cores, which the clean-clone CI run on 447dc09 exceeded at 233 minutes (bench notes, Cost).
+cores, which the clean-clone CI runs on 447dc09 and 40f68da exceeded at 233 and 269 minutes with the
+same decks (bench notes, Cost).
 
 ## Contents
 
