@@ -123,9 +123,9 @@ set complement = 0
 
 * stepped rail: one level 25 mV under the settled rail, then 25 mV steps from 0.2 V, the row's bar, to
 * 0.25 V under it, each held for 2 ms, because a high node takes about 1.5 ms to follow the rail at
-* -40 C, and restored for 2 ms before the read. The levels between 0.025 and 0.2 V cannot change the
-* verdict at the bar, so they are left to make retention-limit; a run that loses a cell at 0.2 V reads a
-* margin of 0.025 V, under the bar.
+* -40 C, and restored for 2 ms before the read. A cell that holds 0.2 V under the rail is taken to hold
+* at the shallower levels too, which are left to make retention-limit; a run that loses a cell at 0.2 V
+* reads a margin of 0.025 V, under the bar.
 set sweep = 1
 set sweep_step = 0.025
 set sweep_from = 0.2

@@ -819,12 +819,13 @@ These make targets record figures that CI does not judge:
        and sf (:doc:`sense_offset`)
      - 21 CPU minutes for 90 runs of 14 transients, about 14 s a run
 
-In ``make crossings`` on 447dc09's benches, every figure at the four crossings held its row's limit:
-no upset in the strike bench, access at most 2.48 ns and CLK to PERR at most 3.58 ns (ss, 85 C, 1.62
-V), smallest split 630 mV, a flip at most 0.170 of the wordline pulse and no write error, and PERR
-high after the two-node strike that upset its cell at every crossing. The retention bench found its
-balance at all four crossings and lost no cell at its levels down to 0.25 V under the settled rail,
-with rails of 0.926 to 1.385 V and at most 0.138 uA (fast and hot at low supply).
+In ``make crossings`` on 447dc09's benches (schematic blocks with the extracted element, no
+mismatch), every figure at the four crossings held its row's limit: no upset in the strike bench,
+access at most 2.48 ns and CLK to PERR at most 3.58 ns (ss, 85 C, 1.62 V), smallest split 630 mV, a
+flip at most 0.170 of the wordline pulse and no write error, and PERR high after the two-node strike
+that upset its cell at every crossing. The retention bench found its balance at all four crossings
+and lost no cell at its levels down to 0.25 V under the settled rail, with rails of 0.926 to 1.385 V
+and at most 0.138 uA (fast and hot at low supply).
 
 At tt the default gmin of 1e-12 S pulled the settled array rail from 1.304 to 1.155 V and raised
 the array and clamp current from 0.64 to 2.3 nA, while at ff, where the real leakage is 0.18 uA,
