@@ -1,7 +1,8 @@
 Pegrise whole-array checkerboard, macro
 .include ../spice/macro.spice
 
-.option method=gear klu
+* KLU, and bypass of devices whose terminals have not moved (bench notes, Cost)
+.option method=gear klu bypass=1
 
 * supplies
 vsup vdd 0 {vdd}

@@ -4,11 +4,15 @@ set balance_top = 1.45
 set balance_step = 0.1
 set balance_pass = 1
 set balance_bracket = -1
+* The first pass runs on the deck as read, whose parameters are the first pass's; each reload takes
+* about 8 CPU seconds for the macro.
 while $balance_pass < 3
-  alterparam balance_top = $balance_top
-  alterparam balance_step = $balance_step
-  alterparam retention_start = $balance_top
-  reset
+  if $balance_pass > 1
+    alterparam balance_top = $balance_top
+    alterparam balance_step = $balance_step
+    alterparam retention_start = $balance_top
+    reset
+  end
   if $?balance_lost
     save $cells_high $cells_low
   end

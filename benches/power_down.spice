@@ -1,8 +1,9 @@
 * power-down start
 * The run starts with uic from this state, because the operating point of the whole macro is out of
 * reach. The periphery rail is at ground, where its discharge device holds it, and the array rail and
-* every high cell node at retention_start, which the control section sets.
-.param retention_start=0.5
+* every high cell node at retention_start, which the control section sets. Its value as read is the
+* balance's first level, so that the balance's first pass runs on the deck as read.
+.param retention_start=1.45
 * the clamp's middle node starts halfway, because from ground it charges over milliseconds at -40 C
 .ic v(xdut.vdda)={retention_start} v(xdut.xhdr.clamp)={(vdd+retention_start)/2} v(xdut.vddp)=0
 * the switch gates start open, as the sequencer holds them in power-down, because from ground they

@@ -1,10 +1,9 @@
 Pegrise retention current and data-retention limit, macro in power-down
 .include ../spice/macro.spice
 
-* KLU's solutions of this matrix, with conductances from 1e-15 S up, carried millivolt noise on the
-* sequencer's nodes that held some runs to nanosecond steps, so the default solver is used. A shunt of
-* 1e15 ohm on every node keeps the transients from crawling under a gmin of 1e-15 S.
-.option method=gear gmin=1e-15 rshunt=1e+15
+* A shunt of 1e15 ohm on every node keeps the transients from crawling under a gmin of 1e-15 S. KLU,
+* and bypass of devices whose terminals have not moved (bench notes, Cost).
+.option method=gear gmin=1e-15 rshunt=1e+15 klu bypass=1
 
 * supplies
 vsup vdd 0 {vdd}

@@ -1,9 +1,8 @@
 Pegrise wake-up from power-down, macro
 .include ../spice/macro.spice
 
-* the solver is fixed when the deck is read, and KLU's noise on the static balance passes held them to
-* nanosecond steps, so the whole deck uses the default solver
-.option method=gear gmin=1e-15 rshunt=1e+15
+* KLU, and bypass of devices whose terminals have not moved (bench notes, Cost)
+.option method=gear gmin=1e-15 rshunt=1e+15 klu bypass=1
 
 * supplies
 vsup vdd_pin 0 {vdd}
@@ -20,8 +19,8 @@ xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0
 * RST_N rises at 5 ns, the 50 MHz clock rises from 10 ns, and the reset synchronizer lets go on edge 1.
 * PD falls 0.5 ns after edge 1, word 6 is read on edge 6, word 9 written with its complement on edge 7
 * and read on edge 8; the run ends 1 ns before edge 9, after that read is sampled at 188 ns. The
-* stimulus waits while the balance passes run.
-.param stimulus_delay=0
+* stimulus waits while the balance passes run: its delay as read is 1 s, and the wake-up sets it to 0.
+.param stimulus_delay=1
 vclk_src clk_src 0 pulse(0 {vdd} {stimulus_delay+1e-08} 100p 100p 9.9n 20n 9)
 xdrv_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 va0_src a0_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd}) td={stimulus_delay}
@@ -127,7 +126,6 @@ set complement = 0
 .include cells.ctl
 
 * retention level on a forced rail, with the stimulus held back
-alterparam stimulus_delay = 1
 .include balance.ctl
 set start_v = "$&balance_v"
 echo "retention_start_v = $start_v"

@@ -332,7 +332,8 @@ wakeup runs on 22465df. Time points not counted again since the parity column ar
      - slice
      - 1,110
      - 2,623 (no mismatch, 75927ce)
-     - 43 to 50 s (ngspice, eight copies, 75927ce); 53 to 81 s a run in the CI on 447dc09
+     - 43 to 50 s (ngspice, eight copies, 75927ce); 53 to 81 s a run in the CI on 447dc09; with
+       bypass 40.9 s against 57.3 s without, side by side (ngspice, f9760f1)
      - 24 (ss and sf, -40 and 85 C, 6 mismatch samples)
    * - write
      - the slice less its sequencer and sleep header, fed straight from the supply
@@ -344,25 +345,30 @@ wakeup runs on 22465df. Time points not counted again since the parity column ar
      - slice
      - 1,110
      - 30,669 (75927ce)
-     - 542 s of wall time one morning (``signoff sim``), 878 CPU s the same afternoon (ngspice), both on 75927ce; 593 to 931 s a run in the CI on 447dc09
+     - 542 s of wall time one morning (``signoff sim``), 878 CPU s the same afternoon (ngspice), both on 75927ce; 593 to 931 s a run in the CI on 447dc09; with
+       bypass 605 s against 726 s without, side by side (ngspice, f9760f1)
      - 5
    * - array
      - macro, 17 columns
      - 5,533
      - not counted again
-     - 1,152 s (ngspice, 1 ns step limit, 75927ce); 1,180 s in the CI on 447dc09
+     - 1,152 s (ngspice, 1 ns step limit, 75927ce); 1,180 s in the CI on 447dc09; with bypass 875 s
+       against 1,001 s without, side by side (ngspice, f9760f1)
      - 1
    * - wakeup
      - macro, two balance passes and the wake-up
      - 5,533
      - not counted again
-     - 689 s (447dc09); 644 to 695 s a run in the CI on 447dc09
+     - 689 s (447dc09); 644 to 695 s a run in the CI on 447dc09; with KLU and bypass 390 s against
+       761 s with neither, side by side (ngspice, f9760f1)
      - 5
    * - retention
      - macro in power-down, two balance passes and the rail sweep
      - 5,533
      - not counted again
-     - 221 s alone with the ten-level sweep (75927ce); 172 s a run with four levels (447dc09); 159 to 198 s a run in the CI on 447dc09
+     - 221 s alone with the ten-level sweep (75927ce); 172 s a run with four levels (447dc09); 159 to 198 s a run in the CI on 447dc09;
+       with KLU and bypass 98 s for a mismatch sample against 199 s for the nominal run with neither
+       (ngspice, f9760f1)
      - 16
    * - parity strike
      - one column with the timing block, decoder and read tree, fed from the supply
@@ -531,6 +537,86 @@ for access, 23.6 for array, 86.3 for march (863 to 1,189 s a run), 53.5 for rete
 a run), 62.4 for wakeup (680 to 845 s a run), 2.4 for strike, 1.3 for the element's strike, 1.7 for
 parity strike, 2.1 for write and 17.2 for the faults' runs. The same work thus cost 15% more CPU in
 one run than in the other, which bounds what a single CI run can show about a cut.
+
+Where the time goes was then read from ngspice's own accounting (``rusage all`` after each
+transient, in copies of the decks that signoff wrote on f9760f1). In the wakeup deck at tt with
+Sparse 1.3, the wake-up transient took 470 s over 2,501 time points (692 of them rejected) and
+8,962 iterations on 29,826 equations: 250 s evaluating the devices, 132 s factorising and 51 s
+solving; the two balance passes took 74 and 68 s. The march at tt took 726 s over 30,662 time points
+(7,065 rejected) and 138,130 iterations, 570 s of them evaluating the devices. Raising ngspice's
+iteration limit a time point (itl4 20 or 40) left the access run's 9,066 iterations and 306 rejected
+points unchanged, so the rejections come from the truncation error, not from Newton failing, and
+gear of order 3 saved nothing. In a retention run at tt the deck takes 17 s to read and each
+``reset`` 7.5 to 8.5 s, against 18 to 23 s for each of its three transients.
+
+Two of ngspice's options cut this without touching a tolerance. With ``bypass=1`` a transistor
+whose terminal voltages have moved by less than reltol times the voltage plus vntol since its last
+evaluation, and whose currents predicted from its last conductances by less than reltol times the
+current plus abstol, keeps its last stamp instead of being evaluated again (the bypass test of
+ngspice's BSIM4 load routine); most of the macro's cells are idle at any time point. KLU factorises
+the macro's matrix about four times as fast as Sparse 1.3 (31 against 132 s in the wake-up
+transient). Run side by side in pairs at tt, each pair at one hour, the decks took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Before (CPU s)
+     - After (CPU s)
+     - Figures before and after
+   * - access, bypass
+     - 57.3
+     - 40.9
+     - access 1.71045 and 1.71111 ns, CLK to PERR 2.4591 and 2.46178 ns, split 912.93 and 913.15 mV
+   * - march, bypass
+     - 726
+     - 605
+     - 0 errors in both
+   * - array, bypass
+     - 1,001
+     - 875
+     - 0 errors in both, power 0.460724 and 0.460909 mW, PERR on the preset word and no false alarm
+   * - wakeup, KLU and bypass
+     - 761
+     - 390
+     - wake-up 101.441 and 101.442 ns, peak 6.455 and 6.454 mA, droop 28.62 and 28.51 mV
+   * - retention, bypass alone
+     - 199
+     - 184
+     - settled rail 1.29826 and 1.29827 V, current 0.674962 and 0.674893 nA
+
+The array run's idle current, 40 ns after its clock stops, moved from 0.1376 to 0.1475 uA with
+bypass; no row or document uses it. The whole of both power-down benches then ran in ``signoff sim
+wakeup retention -j 4`` with KLU and bypass (the working tree after f9760f1): 21 runs in 48 CPU
+minutes for the command, wakeup 269 to 286 s and retention 86 to 102 s a run of wall time, against
+680 to 846 and 184 to 215 s in the CI run on 40f68da. Every row's figure was the same to its printed
+digits but the wake-up at ss (102.447 against 102.463 ns) and sf (102.074 against 102.071 ns), and
+so were the retention current, the periphery current and the settled rail at tt, ff and fs. The
+peak supply current at ff was 10.384 against 10.396 mA and the droop 46.1 against 43.7 mV, the
+minimum of a ringing supply read at other time points. ``signoff sim march access -j 4`` then gave
+0 errors at all five corners (511 to 663 s a run) and the access, split and CLK-to-PERR rows within
+0.02% of the CI run on 40f68da (2.59177, 415.945 mV and 3.81802 ns against 2.59163, 416 and
+3.81822), in 70 CPU minutes for the command against 110 summed in that CI run.
+
+KLU does move one figure. At -40 C the settled rail, where the delivered current is a few
+picoamperes, came out 4 to 13 mV away from Sparse 1.3's: 0.8453 against 0.8588 V in the wakeup run
+at sf, 0.8669 against 0.8625 V in the retention run at ss, sample 2, and by 1 to 5 mV on the other
+samples at ss and sf. Bypass alone left that run at 0.86244 V. With abstol at 1e-14 A, Sparse 1.3
+read 0.862467 V with its two reads of a level 0.0002 pA apart, and KLU failed the balance's own
+settling test, 1.36 pA apart: KLU's solution of this matrix carries about a picoampere of noise,
+which the default abstol of 1 pA hides. No row reads the settled rail at -40 C, which the solver's
+1e15 ohm shunt already puts 0.12 to 0.14 V under the circuit's own level (datasheet, Retention); the
+wake-up from it moved by at most 0.016 ns, and the sweep's verdict 0.2 V under it did not change. The
+decks therefore take KLU, and the datasheet's settled rails come from these runs. KLU without bypass
+is not safe here: a copy of the wakeup deck at sf with KLU alone had not finished its first balance
+pass after 16 CPU minutes, the nanosecond steps of the design failures (KLU noise in the power-down
+benches), and was stopped. With bypass the noise no longer changes the stamps of idle devices, and
+all 21 runs above finished in 86 to 286 s; as the seeds are fixed, these are the runs that CI makes.
+
+The balance's first pass also no longer reloads the deck: its parameters as read are the first
+pass's (a rail start of 1.45 V, and the wakeup's stimulus held back by 1 s), which saves one
+``reset`` of about 8 s in each of the 21 runs. The three mismatch samples at tt gave the same
+settled rails with and without it (1.25324, 1.27519 and 1.27079 V).
 
 Power-down start
 ----------------

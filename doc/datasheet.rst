@@ -215,10 +215,9 @@ that six offset sigmas of the sense amplifier's budget need. The sense amplifier
 itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make
 sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
 from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.5 ns
-at every corner with a 50 MHz clock, from the array rail's settled retention level (wakeup bench in
-the CI run on 447dc09, extracted element), with a peak supply current of at most 10.4 mA and a droop
-of at most 44 mV
-through the bench's 1 ohm and 1 nH feed.
+at every corner with a 50 MHz clock, from the array rail's settled retention level (``signoff sim
+wakeup retention`` on the decks that take KLU and bypass, extracted element), with a peak supply
+current of at most 10.4 mA and a droop of at most 47 mV through the bench's 1 ohm and 1 nH feed.
 
 .. figure:: plots/read.png
 
@@ -401,9 +400,10 @@ In power-down the array rail settles where the clamp and the open array switch c
 leakage. The retention bench finds that level as a balance: a bench source forces the rail in a
 staircase, and the settled rail is where the current it delivers crosses zero. The array and clamp
 current is read there, and the rail is then driven down from its settled level in steps of 2 ms,
-restored for 2 ms after each, with all 256 cells read after every restore. The figures below
-come from ``signoff sim retention`` with three mismatch samples at each corner and the nominal run
-at ff (extracted element, ngspice's gmin at 1e-15 S), and the retention limit from ``make
+restored for 2 ms after each, with all 256 cells read after every restore. The settled rails and
+currents below come from ``signoff sim wakeup retention`` with three mismatch samples at each corner
+and the nominal run at ff, on the decks that take KLU and bypass (bench notes, Cost; schematic
+blocks with the extracted element, ngspice's gmin at 1e-15 S), and the retention limit from ``make
 retention-limit`` without mismatch, in the checkerboard and its complement (:doc:`retention_limit`).
 
 .. list-table::
@@ -415,30 +415,30 @@ retention-limit`` without mismatch, in the checkerboard and its complement (:doc
      - Retention limit (V)
      - Margin to the limit (V)
    * - tt, 1.8 V, 27 C
-     - 1.261 to 1.281
-     - 0.71 to 0.72 nA
+     - 1.253 to 1.275
+     - 0.75 to 0.77 nA
      - under 0.054
-     - at least 1.21
+     - at least 1.19
    * - ss, 1.62 V, -40 C
-     - 0.859 to 0.880
-     - about 8 pA
+     - 0.847 to 0.867
+     - about 9.5 pA
      - under 0.064
-     - at least 0.79
+     - at least 0.78
    * - ff, 1.98 V, 85 C
-     - 1.215 to 1.247
-     - 0.177 to 0.185 uA
+     - 1.205 to 1.239
+     - 0.186 to 0.196 uA
      - 0.198
-     - 1.02 to 1.05
+     - 1.01 to 1.04
    * - sf, 1.62 V, -40 C
-     - 0.855 to 0.867
-     - about 5 to 6 pA
+     - 0.807 to 0.823
+     - about 10 pA
      - under 0.052
-     - at least 0.80
+     - at least 0.75
    * - fs, 1.62 V, 85 C
-     - 0.776 to 0.794
-     - 0.316 to 0.320 uA
+     - 0.765 to 0.786
+     - 0.332 to 0.338 uA
      - 0.381
-     - 0.39 to 0.41
+     - 0.38 to 0.41
 
 The retention limit is the lowest level held before the first level that lost a cell. It was found
 at ff (0.198 V, 320 of 512 storage nodes lost at 0.173 V) and fs (0.381 V, 256 lost at 0.356 V), the

@@ -185,6 +185,15 @@ of the macro in power-down has conductances from the 1e-15 S of gmin to the mill
 switches, and KLU's solution of it carried the noise. The retention bench now uses the default
 solver, and its 16 runs in ``signoff sim`` took 32 to 62 CPU seconds each on the extracted element.
 
+Later the power-down benches, by then on a forced rail, took KLU again for its speed, together with
+ngspice's bypass of devices whose terminals have not moved (bench notes, Cost). A copy of the
+wakeup deck at sf with KLU alone repeated this failure: it had not finished its first balance pass
+after 16 CPU minutes and was stopped. With bypass as well, every one of the 21 runs of both benches
+finished in 86 to 286 s, every row's figure within 0.02 ns or the printed digits of Sparse 1.3's,
+but the settled rail at -40 C, which no row reads, came out 4 to 13 mV away, because KLU's solution
+carries about a picoampere of noise there (bench notes, Cost). Why bypass cures the stall was not traced; the runs show that it does for the fixed
+seeds that CI runs.
+
 Sweep start lost cells
 ----------------------
 

@@ -258,7 +258,8 @@ def access_bench():
     return bench.deck("Pegrise read access, slice, farthest cell", stop, control=control,
                       power_up=ACCESS_POWER_UP,
                       extra_saves=["v(xdut.sae)", "v(xdut.xcol.bl)", "v(xdut.xcol.blb)"],
-                      options=[".option method=gear klu", "", "* wire on the read wordlines over the sixteen load columns",
+                      options=["* KLU, and bypass of devices whose terminals have not moved (bench notes, Cost)",
+                               ".option method=gear klu bypass=1", "", "* wire on the read wordlines over the sixteen load columns",
                                *[f".meas tran wordline_load_{word}_ff param='16*wordline_wire_{word}*1e15'"
                                  for word in (0, 1)]])
 
