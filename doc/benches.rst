@@ -509,7 +509,7 @@ other work of the machine.
 The CI run on 447dc09, with these cuts (fresh clone, empty HOME, with only a two-minute build of an
 older commit beside it), was green with both configurations signed off and all five faults caught,
 in 53 minutes of wall time and 233 CPU minutes (13,846 s user and 145 s system), still over the
-budget of 170; the item stands in the pending list. Summed from the run folders, the runs took 25.8
+budget of 170; the item then stood in the pending list. Summed from the run folders, the runs took 25.8
 minutes for access (53 to 81 s a run), 19.7 for array (one run of 1,180 s), 69.0 for march (593 to
 931 s a run), 47.4 for retention (159 to 198 s a run, against 58.0 minutes before), 55.2 for wakeup
 (644 to 695 s a run), 2.2 for strike, 1.4 for the element's strike, 1.4 for parity strike and 1.4
@@ -617,6 +617,28 @@ The balance's first pass also no longer reloads the deck: its parameters as read
 pass's (a rail start of 1.45 V, and the wakeup's stimulus held back by 1 s), which saves one
 ``reset`` of about 8 s in each of the 21 runs. The three mismatch samples at tt gave the same
 settled rails with and without it (1.25324, 1.27519 and 1.27079 V).
+
+The CI run on 9be3798, with these changes (``bash .ci/run`` in a fresh clone, empty HOME, nothing
+else running), was green with both configurations signed off and all five faults caught, in 25
+minutes of wall time and 110 CPU minutes for the whole run (6,490 s user and 103 s system), within
+the budget of 170 and under the aim of 30 minutes on 8 cores. Summed from the run folders, the runs
+took 15.5 minutes for access (32 to 47 s a run), 11.2 for array (one run of 672 s), 29.4 for march
+(318 to 386 s a run), 19.1 for retention (69 to 75 s a run), 22.8 for wakeup (261 to 283 s a run),
+1.7 for strike, 0.9 for parity strike and 0.9 for write, and the faults' runs 4.9 minutes (58 s of
+wall time). Its figures at tt and every figure of the power-down benches are those of the ``signoff
+sim`` runs above. Against the CI run on 40f68da, the worst figure of each access-bench row moved by
+under 0.05% (access 2.59177 against 2.59163 ns, split 415.945 against 415.737 mV, CLK to PERR
+3.81802 against 3.81822 ns), while single mismatch runs moved more, at most 3% in a split (681.5
+against 661.3 mV at sf, -40 C, sample 2), 0.8% in CLK to PERR (3.764 against 3.736 ns at ss, -40 C,
+sample 6) and 0.4% in access. The model bench's errors became 0.46% (from 0.50%) and 0.13% (from
+0.24%), as the slice's access and CLK to PERR at tt moved to 1.71111 and 2.46178 ns.
+
+The same work still costs more at some hours than at others. The runs of this CI took 0.40 to 0.60
+of their times in the CI run on 447dc09, while the side-by-side pairs above, made one after the
+other on one evening, put the saving at 0.13 to 0.51 of a deck's time. Applied to the summed run
+times of the slowest CI run seen (40f68da, 269 CPU minutes), those pairs give about 190 minutes for
+the present decks, over the budget: the budget holds at this CI run's speed of the machine, not at
+the slowest seen.
 
 Power-down start
 ----------------

@@ -175,9 +175,9 @@ Access and wake-up
 
 The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
 sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.59 ns over ss and sf at -40 and 85 C with
-six mismatch samples each (access bench in the clean-clone CI run on 447dc09, extracted element).
-With the parity column and the read tree the slice reads in 1.710 ns at tt, and the real-number
-model gives 1.719 ns from its fitted stages, an error of 0.50% (model bench at tt in the same CI
+six mismatch samples each (access bench in the clean-clone CI run on 9be3798, extracted element).
+With the parity column and the read tree the slice reads in 1.711 ns at tt, and the real-number
+model gives 1.719 ns from its fitted stages, an error of 0.46% (model bench at tt in the same CI
 run, no mismatch, schematic blocks with the extracted element). The stages, from the model bench at
 tt on commit 9a45653, are:
 
@@ -206,8 +206,8 @@ tt on commit 9a45653, are:
 CLK to PERR is the time to the sense latch plus the read tree's delay, because the read tree
 takes the latch outputs and not Q. PERR is loaded as Q is. The model bench fits the read tree's
 delay on the tree alone, from its first input to PERR through the READY gate, so the model gives
-2.465 ns from CLK to PERR against the slice's 2.459 ns at tt, an error of 0.24% (model bench in the
-CI run on 447dc09). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.95
+2.465 ns from CLK to PERR against the slice's 2.462 ns at tt, an error of 0.13% (model bench in the
+CI run on 9be3798). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.94
 to 3.82 ns, slowest at ss and -40 C (access bench in the same CI run, extracted element).
 
 The smallest bitline split at SAE is 416 mV over the access bench's runs above, against the 90 mV
@@ -216,8 +216,9 @@ itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples e
 sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
 from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.5 ns
 at every corner with a 50 MHz clock, from the array rail's settled retention level (``signoff sim
-wakeup retention`` on the decks that take KLU and bypass, extracted element), with a peak supply
-current of at most 10.4 mA and a droop of at most 47 mV through the bench's 1 ohm and 1 nH feed.
+wakeup retention`` on the decks that take KLU and bypass, and the same in the clean-clone CI run on
+9be3798, extracted element), with a peak supply current of at most 10.4 mA and a droop of at most
+46.1 mV, both at ff, through the bench's 1 ohm and 1 nH feed.
 
 .. figure:: plots/read.png
 
@@ -237,7 +238,7 @@ Characteristics
 
 The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
 by their bench. Each row holds at every corner it lists. The figures are those of the clean-clone CI
-run on 447dc09.
+run on 9be3798.
 
 .. list-table::
    :header-rows: 1
@@ -334,13 +335,13 @@ run on 447dc09.
      - drawn GDS
    * - Model access time against the transistors
      - at most 10%
-     - 0.50% (model 1.719 ns, slice 1.710 ns)
+     - 0.46% (model 1.719 ns, slice 1.711 ns)
      - tt
      - model
      - model and extracted element
    * - CLK to PERR, with mismatch (own row)
      - at most 5 ns
-     - 3.82 ns (2.95 to 3.82 ns over the 24 runs)
+     - 3.82 ns (2.94 to 3.82 ns over the 24 runs)
      - ss and sf, -40 and 85 C, six samples each
      - access
      - extracted element
@@ -402,8 +403,9 @@ staircase, and the settled rail is where the current it delivers crosses zero. T
 current is read there, and the rail is then driven down from its settled level in steps of 2 ms,
 restored for 2 ms after each, with all 256 cells read after every restore. The settled rails and
 currents below come from ``signoff sim wakeup retention`` with three mismatch samples at each corner
-and the nominal run at ff, on the decks that take KLU and bypass (bench notes, Cost; schematic
-blocks with the extracted element, ngspice's gmin at 1e-15 S), and the retention limit from ``make
+and the nominal run at ff, on the decks that take KLU and bypass, and the same in the clean-clone CI
+run on 9be3798 (bench notes, Cost; schematic blocks with the extracted element, ngspice's gmin at
+1e-15 S), and the retention limit from ``make
 retention-limit`` without mismatch, in the checkerboard and its complement (:doc:`retention_limit`).
 
 .. list-table::

@@ -303,7 +303,7 @@ their own part. No limit was eased.
        drivers and the read tree, not a macro run. PERR is judged on the runs that the access and
        whole-array benches make anyway, and the CPU time of every bench is kept in the bench
        notes.
-     - bench notes; the CI run
+     - bench notes (Cost); the clean-clone CI run on 9be3798, 110 CPU minutes
    * - 29
      - The write tree's four XOR levels lengthen the setup time of D, while the pin table gave D
        the setup time of A. A user who met A's setup would store the previous word's parity bit,

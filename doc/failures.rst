@@ -615,3 +615,13 @@ figures of that run (bench notes, Cost). The remaining cost is the work of the l
 in that run the march's five runs took 69 minutes, the wakeup's five 55, the retention's sixteen 47,
 the access bench's 24 runs 26 and the array's single run 20. The CI run on 40f68da, with the same
 decks two hours later, took 269 CPU minutes.
+
+The cost per run was then read from ngspice's own accounting instead of from single runs at
+different hours: device evaluation took half to four fifths of each transient, and Sparse 1.3's
+factorisation a quarter of the macro's. ngspice's bypass of devices whose terminals have not moved
+(in every macro deck) and KLU (now also in the power-down decks, where bypass keeps its balance
+passes at about 40 s instead of the 277 s above) cut the pairs run side by side at tt by 13 to 51%,
+and the balance's first pass no longer reloads the deck. The CI run on 9be3798 took 110 CPU minutes
+and 25 minutes of wall time, within the budget, and the item left the pending list. The bench notes
+(Cost) give the figures these options moved, and an estimate of about 190 CPU minutes for the same
+decks at the slowest hour of the machine seen, which a later cut would have to cover.

@@ -28,7 +28,7 @@ pfet_01v8 only.
 
 The macro's benches simulate the basic element as drawn and extracted by Magic (capacitance only,
 with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
-its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of 447dc09, whose table in
+its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of 9be3798, whose table in
 `build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
 which come from single `signoff sim` runs. The model's figures come from the real-number model,
 fitted by its bench from block runs at the same corner (Benches, Model bench), and the sequencer
@@ -48,7 +48,7 @@ bench checks the logic inside that model.
 | PERR on the read of a word stored with a wrong parity bit (own row) | 1 | 1 at tt | array |
 | PERR on the read of a word after a two-node strike that upsets one of its cells (own row) | 1 | 1 at tt, ss, ff, sf and fs | parity strike |
 | Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.46 mW at tt | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101.0 to 102.5 ns at all five corners from the settled retention rail, peak supply current at most 10.4 mA and droop at most 44 mV (ff) | wakeup |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101.0 to 102.5 ns at all five corners from the settled retention rail, peak supply current at most 10.4 mA and droop at most 46.1 mV (ff) | wakeup |
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
 | Array and clamp current in retention | 5 uA at ff and 85 C | 0.186 uA at ff, VDDA settled at 1.239 V (the balance of a forced rail) | retention |
 | Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at every corner on every sample, the depth of the bench's sweep, with no cell lost | retention |
@@ -57,8 +57,8 @@ bench checks the logic inside that model.
 | Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup of D through the write tree 0.88 ns (ss), of A, WE and PD at most 0.11 ns (PD, ss); hold at most 0.17 ns (WE, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
-| Model access time against the slice's | 10% at tt | 0.50% at tt | model |
-| Model CLK to PERR against the slice's (own row) | 10% at tt | 0.24% at tt | model |
+| Model access time against the slice's | 10% at tt | 0.46% at tt | model |
+| Model CLK to PERR against the slice's (own row) | 10% at tt | 0.13% at tt | model |
 | Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer |
 | Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model | sequencer |
 | Routing violations after the OpenROAD flow | 0 | 0 | flow |
@@ -100,9 +100,9 @@ under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine
 `signoff run` judges every row of the specification over corners and mismatch, and its last line
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
-That list also holds the CI's CPU budget, 170 CPU minutes so that CI stays under 95 minutes on two
-cores, which the clean-clone CI runs on 447dc09 and 40f68da exceeded at 233 and 269 minutes with the
-same decks (bench notes, Cost).
+CI's CPU budget is 170 CPU minutes, so that it stays under 95 minutes on two cores; the clean-clone
+CI run on 9be3798 took 110 CPU minutes and 25 minutes on 8 cores (bench notes, Cost, which also say
+how much the same runs' cost varies between hours on this machine).
 
 ## Contents
 
