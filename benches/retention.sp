@@ -1,8 +1,8 @@
 Pegrise retention current and data-retention limit, macro in power-down
 .include ../spice/macro.spice
 
-* A shunt of 1e15 ohm on every node keeps the transients from crawling under a gmin of 1e-15 S. KLU,
-* and bypass of devices whose terminals have not moved (bench notes, Cost).
+* A shunt of 1e15 ohm on every node keeps the transients from crawling under a gmin of 1e-15 S.
+* KLU, and bypass of devices whose terminals have not moved (bench notes, Cost)
 .option method=gear gmin=1e-15 rshunt=1e+15 klu bypass=1
 
 * supplies

@@ -618,6 +618,12 @@ pass's (a rail start of 1.45 V, and the wakeup's stimulus held back by 1 s), whi
 ``reset`` of about 8 s in each of the 21 runs. The three mismatch samples at tt gave the same
 settled rails with and without it (1.25324, 1.27519 and 1.27079 V).
 
+The records outside CI that run the retention deck (``make balance-record``, ``make gmin-record``
+and ``make retention-limit``) put back the default solver without bypass in their copies, the
+options of their published runs, because the free rail of the first two is where KLU's noise
+stalled before and the last one's deep sweep has not been run with KLU. ``make plots`` and ``make
+crossings`` run the committed decks as they are; neither has been rerun since the options changed.
+
 The CI run on 9be3798, with these changes (``bash .ci/run`` in a fresh clone, empty HOME, nothing
 else running), was green with both configurations signed off and all five faults caught, in 25
 minutes of wall time and 110 CPU minutes for the whole run (6,490 s user and 103 s system), within

@@ -12,6 +12,13 @@ import textwrap
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/pegrise.toml"
 RETENTION_DECK = ROOT / "benches/retention.sp"
+# The records keep the solver their published runs used, Sparse 1.3 without bypass: the CI decks' KLU
+# stalled the free-rail transient at -40 C (design failures, KLU noise in the power-down benches), and
+# the deep sweep has not been run with it.
+RECORD_SOLVER = ("* KLU, and bypass of devices whose terminals have not moved (bench notes, Cost)\n"
+                 ".option method=gear gmin=1e-15 rshunt=1e+15 klu bypass=1\n",
+                 "* the default solver without bypass, which the record's published runs used\n"
+                 ".option method=gear gmin=1e-15 rshunt=1e+15\n")
 
 
 def parser(description, name, corners):

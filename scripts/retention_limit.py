@@ -45,7 +45,7 @@ def deck(pattern, depth, sweep_from=STEP):
     complement = PATTERNS.index(pattern)
     settings = {"complement": complement, "sweep_depth": f"{depth:g}", "sweep_from": f"{sweep_from:g}"}
     stored = [("checkerboard_retained.spice", f"{pattern}_retained.spice")] if complement else []
-    return records.variant(DECK, settings, stored)
+    return records.variant(DECK, settings, [records.RECORD_SOLVER, *stored])
 
 
 def write_inputs(folder, corner, patterns, depth, sweep_from=STEP):

@@ -111,3 +111,6 @@ def test_decks_keep_the_bench_apart_from_its_start(tmp_path, monkeypatch):
     assert ".include ../../benches/balance.ctl" in free and ".include ../../benches/free_rail.ctl" in free
     assert "\nset free_rail = 1\n" in free and "\nset free_rail = 0\n" in balance
     assert "\nset sweep = 0\n" in free and "\nset sweep = 0\n" in balance
+    # the record keeps the default solver without bypass, which its published runs used
+    for deck in (free, balance):
+        assert "\n.option method=gear gmin=1e-15 rshunt=1e+15\n" in deck and "klu" not in deck.lower()

@@ -301,6 +301,17 @@ def test_gmin_record_reads_its_figures(tmp_path):
                                         "periphery_ua": 1.58}
 
 
+def test_gmin_record_decks_change_gmin_and_keep_the_default_solver(tmp_path, monkeypatch):
+    import gmin_record
+    import records
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    gmin_record.write_inputs(pathlib.Path("build/gmin"))
+    for gmin, name in ((1e-15, "retention_gmin_15"), (1e-12, "retention_gmin_12")):
+        deck = (tmp_path / f"build/gmin/{name}.sp").read_text()
+        assert f"\n.option method=gear gmin={gmin:g} rshunt=1e+15\n" in deck and "klu" not in deck.lower()
+        assert "\nset free_rail = 1\n" in deck
+
+
 @pytest.mark.parametrize("text", ["", "vdda_v = 1.25\ncurrent_ua = 0.18\n",
                                   "vdda_v = 1.25\ncurrent_ua = 1000\nvdda_settle_mv = 1000\nperiphery_ua = 1.6\n"])
 def test_gmin_record_refuses_a_run_without_its_figures(tmp_path, text):

@@ -131,6 +131,8 @@ def test_decks_sweep_each_corner_to_its_depth(tmp_path, monkeypatch):
     other = (tmp_path / "build/limit/retention_limit_fs_checkerboard.sp").read_text()
     assert "\nset complement = 0\n" in other and ".include ../../build/states/checkerboard_retained.spice" in other
     assert "complement_retained" not in other
+    for text in (deck, other):
+        assert "\n.option method=gear gmin=1e-15 rshunt=1e+15\n" in text and "klu" not in text.lower()
 
 
 def test_a_continuation_starts_its_steps_under_the_first_part(tmp_path, monkeypatch):
