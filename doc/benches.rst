@@ -639,8 +639,15 @@ against 661.3 mV at sf, -40 C, sample 2), 0.8% in CLK to PERR (3.764 against 3.7
 sample 6) and 0.4% in access. The model bench's errors became 0.46% (from 0.50%) and 0.13% (from
 0.24%), as the slice's access and CLK to PERR at tt moved to 1.71111 and 2.46178 ns.
 
-The same work still costs more at some hours than at others. The runs of this CI took 0.40 to 0.60
-of their times in the CI run on 447dc09, while the side-by-side pairs above, made one after the
+The CI run on 55d1755, an hour later, with the same decks and circuits (it changed the records
+outside CI, their tests and a comment), was green with the same figures to the last digit and all
+five faults caught, but took 148 CPU minutes (8,773 s user and 129 s system) and 37 minutes of wall
+time. Its summed run times were 13.0 minutes for access, 16.1 for array (967 s), 53.9 for march (580
+to 687 s a run, against 318 to 386 s an hour before), 23.9 for retention, 25.0 for wakeup, 1.6 each
+for strike, parity strike and write, and 110 s of wall time for the faults.
+
+The same work still costs more at some hours than at others. The runs of the CI on 9be3798 took 0.40
+to 0.60 of their times in the CI run on 447dc09, while the side-by-side pairs above, made one after the
 other on one evening, put the saving at 0.13 to 0.51 of a deck's time. Applied to the summed run
 times of the slowest CI run seen (40f68da, 269 CPU minutes), those pairs give about 190 minutes for
 the present decks, over the budget: the budget holds at this CI run's speed of the machine, not at

@@ -622,6 +622,7 @@ factorisation a quarter of the macro's. ngspice's bypass of devices whose termin
 (in every macro deck) and KLU (now also in the power-down decks, where bypass keeps its balance
 passes at about 40 s instead of the 277 s above) cut the pairs run side by side at tt by 13 to 51%,
 and the balance's first pass no longer reloads the deck. The CI run on 9be3798 took 110 CPU minutes
-and 25 minutes of wall time, within the budget, and the item left the pending list. The bench notes
+and 25 minutes of wall time, and the run on 55d1755 with the same decks an hour later 148, both
+within the budget, and the item left the pending list. The bench notes
 (Cost) give the figures these options moved, and an estimate of about 190 CPU minutes for the same
 decks at the slowest hour of the machine seen, which a later cut would have to cover.

@@ -101,8 +101,9 @@ under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 CI's CPU budget is 170 CPU minutes, so that it stays under 95 minutes on two cores; the clean-clone
-CI run on 9be3798 took 110 CPU minutes and 25 minutes on 8 cores (bench notes, Cost, which also say
-how much the same runs' cost varies between hours on this machine).
+CI runs on 9be3798 and 55d1755, with the same decks, took 110 and 148 CPU minutes and 25 and 37
+minutes on 8 cores (bench notes, Cost, which also say how much the same runs' cost varies between
+hours on this machine).
 
 ## Contents
 
