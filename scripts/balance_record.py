@@ -24,9 +24,8 @@ def bench_name(method):
 
 
 def write_inputs(folder):
-    deck = records.RETENTION_DECK.read_text()
-    decks = {bench_name(method): records.variant(deck, {"sweep": 0, "free_rail": int(method == "free")},
-                                                   [records.RECORD_SOLVER])
+    deck = records.retention_deck()
+    decks = {bench_name(method): records.variant(deck, {"sweep": 0, "free_rail": int(method == "free")})
              for method in METHODS}
     return records.write_benches(folder, "balance_record", decks)
 

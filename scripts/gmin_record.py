@@ -22,9 +22,8 @@ def bench_name(gmin):
 def write_inputs(folder):
     """Decks of the retention bench's first transient with the free rail at each gmin, and a configuration that
     runs them. The free rail is kept because this record reads how far it still had to settle."""
-    deck = records.RETENTION_DECK.read_text()
-    decks = {bench_name(gmin): records.variant(deck, {"sweep": 0, "free_rail": 1}, [records.RECORD_SOLVER,
-                                                                                     ("gmin=1e-15", f"gmin={gmin:g}")])
+    deck = records.retention_deck()
+    decks = {bench_name(gmin): records.variant(deck, {"sweep": 0, "free_rail": 1}, [("gmin=1e-15", f"gmin={gmin:g}")])
              for gmin in GMINS}
     return records.write_benches(folder, "gmin", decks)
 

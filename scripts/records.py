@@ -21,6 +21,11 @@ RECORD_SOLVER = ("* KLU, and bypass of devices whose terminals have not moved (b
                  ".option method=gear gmin=1e-15 rshunt=1e+15\n")
 
 
+def retention_deck():
+    """The retention bench's deck as the records run it, with the solver of their published runs."""
+    return variant(RETENTION_DECK.read_text(), replace=[RECORD_SOLVER])
+
+
 def parser(description, name, corners):
     """Command-line options shared by the records: the work folder, the document written and the corners."""
     options = argparse.ArgumentParser(description=description)

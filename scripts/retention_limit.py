@@ -11,7 +11,7 @@ import records
 COMMAND = "make retention-limit"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 PATTERNS = ("checkerboard", "complement")
-DECK = records.RETENTION_DECK.read_text()
+DECK = records.retention_deck()
 SETTINGS = records.settings(DECK)
 # Depth of each corner's first sweep under the settled rail (1.30 V at tt, 0.94 V at ss, 1.25 V at
 # ff, 0.88 V at sf and 0.81 V at fs). Without mismatch the macro first lost cells at 0.36 V at fs and
@@ -45,7 +45,7 @@ def deck(pattern, depth, sweep_from=STEP):
     complement = PATTERNS.index(pattern)
     settings = {"complement": complement, "sweep_depth": f"{depth:g}", "sweep_from": f"{sweep_from:g}"}
     stored = [("checkerboard_retained.spice", f"{pattern}_retained.spice")] if complement else []
-    return records.variant(DECK, settings, [records.RECORD_SOLVER, *stored])
+    return records.variant(DECK, settings, stored)
 
 
 def write_inputs(folder, corner, patterns, depth, sweep_from=STEP):

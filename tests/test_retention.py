@@ -301,6 +301,17 @@ def test_gmin_record_reads_its_figures(tmp_path):
                                         "periphery_ua": 1.58}
 
 
+def test_the_balance_first_pass_takes_the_deck_as_read():
+    # balance.ctl runs its first pass without a reload, so the deck's values as read must be that pass's
+    start = pathlib.Path(ROOT / "benches/power_down.spice").read_text()
+    control = pathlib.Path(ROOT / "benches/balance.ctl").read_text()
+    deck = dict(re.findall(r"(\w+)=(\S+)", " ".join(re.findall(r"(?m)^\.param (.*)$", start))))
+    shell = dict(re.findall(r"(?m)^set (balance_top|balance_step) = (\S+)$", control))
+    assert set(shell) == {"balance_top", "balance_step"}
+    assert float(deck["balance_top"]) == float(shell["balance_top"]) == float(deck["retention_start"])
+    assert float(deck["balance_step"]) == float(shell["balance_step"])
+
+
 def test_gmin_record_decks_change_gmin_and_keep_the_default_solver(tmp_path, monkeypatch):
     import gmin_record
     import records
