@@ -8,42 +8,42 @@
 * one kit device whose gate area is the sum of those columns' gates (W at L = 0.15), with its channel
 * tied to the rail the real gates see, so gate and overlap capacitance track the corner.
 .subckt column_loads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b we_i sae lat lat_b ready vdda vddp vdd vss
++ pre_b we_i sae lat lat_b ready vdda0 vdda1 vddp vdd vss
 
 * wordlines
 * sixteen cells of four access gates, half beside a low node and half beside a high one
 xwl0n vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl0p vdda wl0 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl0p vdda0 wl0 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl1n vss wl1 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl1p vdda wl1 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl1p vdda0 wl1 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl2n vss wl2 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl2p vdda wl2 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl2p vdda0 wl2 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl3n vss wl3 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl3p vdda wl3 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl3p vdda0 wl3 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl4n vss wl4 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl4p vdda wl4 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl4p vdda0 wl4 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl5n vss wl5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl5p vdda wl5 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl5p vdda0 wl5 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl6n vss wl6 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl6p vdda wl6 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl6p vdda0 wl6 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl7n vss wl7 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl7p vdda wl7 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl7p vdda0 wl7 vdda0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl8n vss wl8 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl8p vdda wl8 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl8p vdda1 wl8 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl9n vss wl9 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl9p vdda wl9 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl9p vdda1 wl9 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl10n vss wl10 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl10p vdda wl10 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl10p vdda1 wl10 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl11n vss wl11 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl11p vdda wl11 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl11p vdda1 wl11 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl12n vss wl12 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl12p vdda wl12 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl12p vdda1 wl12 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl13n vss wl13 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl13p vdda wl13 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl13p vdda1 wl13 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl14n vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl14p vdda wl14 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl14p vdda1 wl14 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 xwl15n vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
-xwl15p vdda wl15 vdda vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
+xwl15p vdda1 wl15 vdda1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15
 
 * wordline wire over sixteen more elements, as extracted from the drawn element
 cwl0 wl0 vss {16*wordline_wire_0}
@@ -89,11 +89,12 @@ xreadyn vss ready vss vss sky130_fd_pr__nfet_01v8 w=29.44 l=0.15
 * the write tree, so the slice's D carries the longest setup of any data pin, and it is read on the
 * deepest input of the read tree, so PERR follows it through all five levels. The trees' other inputs
 * are held low, so only their paths from the full column are simulated.
-.subckt slice clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar vss
+.subckt slice clk a0 a1 a2 a3 we d q perr pd ret0 ret1 rst_n ready vdd vddar vss
 
 * always-on control
-xseq clk pd rst_n ready clki arr_b per_b0 per_b1 per_b2 per_b3 wl_clamp vdd vss sequencer
-xhdr vdd vddar vdda vddp arr_b per_b0 per_b1 per_b2 per_b3 vss sleep_header
+xseq clk pd ret0 ret1 rst_n ready clki trickle_b arr_b clamp_b0 clamp_b1 per_b0 per_b1 per_b2 per_b3 wl_clamp
++ vdd vss sequencer
+xhdr vdd vddar vdda0 vdda1 vddp trickle_b arr_b clamp_b0 clamp_b1 per_b0 per_b1 per_b2 per_b3 vss sleep_header
 
 * periphery
 xtim clk clki we lat lat_b wlen pre_b we_i sae vddp vss timing
@@ -106,9 +107,9 @@ xrtree q_l ready perr vddp vdd vss read_tree_path
 
 * the full column, then the other sixteen as loads
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we_i sae lat
-+ lat_b dp q q_l ready vdda vddp vdd vss column
++ lat_b dp q q_l ready vdda0 vdda1 vddp vdd vss column
 xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we_i sae lat
-+ lat_b ready vdda vddp vdd vss column_loads
++ lat_b ready vdda0 vdda1 vddp vdd vss column_loads
 
 * control-line wire across seventeen columns, as in the array
 cpre_b pre_b vss 19f

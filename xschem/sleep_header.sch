@@ -5,27 +5,28 @@ K {}
 V {}
 S {}
 E {}
-T {l 0.18 leaks 80x less than 0.15 when open, and 200 um drops about 45 mv in a 16-bit write at ff} 260 -480 0 0 0.25 0.25 {}
-T {sized at fs 85 c 1.62 v, where vdda is lowest: 2 um holds it at 0.81 v, 0.43 v above the 0.375 v limit} 260 -320 0 0 0.25 0.25 {}
-T {each doubling of width lifts vdda only about 23 mv at fs; 2 um costs 0.18 ua at ff 85 c, vdda 1.25 v} 260 -160 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -100 -600 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -100 -560 0 1 {name=p2 lab=vddar}
+C {devices/iopin.sym} -100 -520 0 1 {name=p3 lab=vdda0}
+C {devices/iopin.sym} -100 -480 0 1 {name=p4 lab=vdda1}
+C {devices/iopin.sym} -100 -440 0 1 {name=p5 lab=vddp}
+C {devices/iopin.sym} -100 -400 0 1 {name=p6 lab=trickle_b}
+C {devices/iopin.sym} -100 -360 0 1 {name=p7 lab=arr_b}
+C {devices/iopin.sym} -100 -320 0 1 {name=p8 lab=clamp_b0}
+C {devices/iopin.sym} -100 -280 0 1 {name=p9 lab=clamp_b1}
+C {devices/iopin.sym} -100 -240 0 1 {name=p10 lab=per_b0}
+C {devices/iopin.sym} -100 -200 0 1 {name=p11 lab=per_b1}
+C {devices/iopin.sym} -100 -160 0 1 {name=p12 lab=per_b2}
+C {devices/iopin.sym} -100 -120 0 1 {name=p13 lab=per_b3}
+C {devices/iopin.sym} -100 -80 0 1 {name=p14 lab=vss}
 T {trickle of 3% gives about 8 ma peak at ff into an empty vddp, settled in 3 ns} 1160 -480 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -320 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -160 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 0 0 0 0.25 0.25 {}
-C {devices/iopin.sym} -100 -500 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} -100 -460 0 1 {name=p2 lab=vddar}
-C {devices/iopin.sym} -100 -420 0 1 {name=p3 lab=vdda}
-C {devices/iopin.sym} -100 -380 0 1 {name=p4 lab=vddp}
-C {devices/iopin.sym} -100 -340 0 1 {name=p5 lab=arr_b}
-C {devices/iopin.sym} -100 -300 0 1 {name=p6 lab=per_b0}
-C {devices/iopin.sym} -100 -260 0 1 {name=p7 lab=per_b1}
-C {devices/iopin.sym} -100 -220 0 1 {name=p8 lab=per_b2}
-C {devices/iopin.sym} -100 -180 0 1 {name=p9 lab=per_b3}
-C {devices/iopin.sym} -100 -140 0 1 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -460 0 0 {name=MA
-W=200
+C {sky130_fd_pr/pfet_01v8.sym} 200 -460 0 0 {name=MA0
+W=100
 L=0.18
-nf=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,12 +37,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -490 0 1 {name=l1 sig_type=std_logic lab=vddar}
-C {devices/lab_pin.sym} 180 -460 0 0 {name=l2 sig_type=std_logic lab=arr_b}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 220 -460 0 1 {name=l4 sig_type=std_logic lab=vddar}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MC1
-W=2
+C {devices/lab_pin.sym} 220 -490 0 1 {name=la1 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 180 -460 0 0 {name=la2 sig_type=std_logic lab=arr_b}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=la3 sig_type=std_logic lab=vdda0}
+C {devices/lab_pin.sym} 220 -460 0 1 {name=la4 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MT0
+W=3
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=la5 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=la6 sig_type=std_logic lab=trickle_b}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=la7 sig_type=std_logic lab=vdda0}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=la8 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=MS0
+W=1
 L=0.15
 nf=1
 mult=1
@@ -54,12 +73,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l5 sig_type=std_logic lab=vddar}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 sig_type=std_logic lab=vddar}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=MC2
-W=2
+C {devices/lab_pin.sym} 220 -170 0 1 {name=la9 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 180 -140 0 0 {name=la10 sig_type=std_logic lab=clamp_b0}
+C {devices/lab_pin.sym} 220 -110 0 1 {name=la11 sig_type=std_logic lab=cut0}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=la12 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 200 20 0 0 {name=MC01
+W=1
 L=0.15
 nf=1
 mult=1
@@ -72,10 +91,118 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l9 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 180 -140 0 0 {name=l10 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 220 -110 0 1 {name=l11 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 220 -140 0 1 {name=l12 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 220 -10 0 1 {name=la13 sig_type=std_logic lab=cut0}
+C {devices/lab_pin.sym} 180 20 0 0 {name=la14 sig_type=std_logic lab=clamp0}
+C {devices/lab_pin.sym} 220 50 0 1 {name=la15 sig_type=std_logic lab=clamp0}
+C {devices/lab_pin.sym} 220 20 0 1 {name=la16 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 200 180 0 0 {name=MC02
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 150 0 1 {name=la17 sig_type=std_logic lab=clamp0}
+C {devices/lab_pin.sym} 180 180 0 0 {name=la18 sig_type=std_logic lab=vdda0}
+C {devices/lab_pin.sym} 220 210 0 1 {name=la19 sig_type=std_logic lab=vdda0}
+C {devices/lab_pin.sym} 220 180 0 1 {name=la20 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -460 0 0 {name=MA1
+W=100
+L=0.18
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -490 0 1 {name=la21 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 580 -460 0 0 {name=la22 sig_type=std_logic lab=arr_b}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=la23 sig_type=std_logic lab=vdda1}
+C {devices/lab_pin.sym} 620 -460 0 1 {name=la24 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MT1
+W=3
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=la25 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=la26 sig_type=std_logic lab=trickle_b}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=la27 sig_type=std_logic lab=vdda1}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=la28 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -140 0 0 {name=MS1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=la29 sig_type=std_logic lab=vddar}
+C {devices/lab_pin.sym} 580 -140 0 0 {name=la30 sig_type=std_logic lab=clamp_b1}
+C {devices/lab_pin.sym} 620 -110 0 1 {name=la31 sig_type=std_logic lab=cut1}
+C {devices/lab_pin.sym} 620 -140 0 1 {name=la32 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 600 20 0 0 {name=MC11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=la33 sig_type=std_logic lab=cut1}
+C {devices/lab_pin.sym} 580 20 0 0 {name=la34 sig_type=std_logic lab=clamp1}
+C {devices/lab_pin.sym} 620 50 0 1 {name=la35 sig_type=std_logic lab=clamp1}
+C {devices/lab_pin.sym} 620 20 0 1 {name=la36 sig_type=std_logic lab=vddar}
+C {sky130_fd_pr/pfet_01v8.sym} 600 180 0 0 {name=MC12
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 150 0 1 {name=la37 sig_type=std_logic lab=clamp1}
+C {devices/lab_pin.sym} 580 180 0 0 {name=la38 sig_type=std_logic lab=vdda1}
+C {devices/lab_pin.sym} 620 210 0 1 {name=la39 sig_type=std_logic lab=vdda1}
+C {devices/lab_pin.sym} 620 180 0 1 {name=la40 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -460 0 0 {name=MP0
 W=20
 L=0.18
