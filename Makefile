@@ -48,7 +48,7 @@ STATES := build/states/checkerboard.spice build/states/complement.spice \
 states: $(STATES)
 
 build/states/%_retained.spice: scripts/cell_states.py
-	python3 scripts/cell_states.py $* $@ --high '{retention_start}'
+	python3 scripts/cell_states.py $* $@ --high '{retention_start}' --by-bank
 
 build/states/%.spice: scripts/cell_states.py
 	python3 scripts/cell_states.py $* $@
@@ -154,3 +154,17 @@ sense-offset: build
 
 setup-hold: build
 	python3 scripts/setup_hold.py -j $(JOBS)
+
+# standby current, VDDP, periphery nets, wake-up and peak current of the periphery rail's options in
+# power-down, written to doc/periphery_rail.rst; outside CI
+.PHONY: periphery-rail
+
+periphery-rail: build
+	python3 scripts/periphery_rail.py -j 4
+
+# wake-up with bank 1 off at every corner, written to doc/wakeup_one_bank.rst; outside CI, which runs
+# ss and ff
+.PHONY: wakeup-one-bank
+
+wakeup-one-bank: build
+	python3 scripts/wakeup_one_bank.py -j 3

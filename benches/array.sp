@@ -10,7 +10,7 @@ rarray vddar vdd 1m
 vbench vbench 0 {vdd}
 
 xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd rst_n ready vdd vddar 0 macro
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd ret0 ret1 rst_n ready vdd vddar 0 macro
 
 * inputs, 100 ps edges through the kit's buffer
 * Reset is released 5 ns before the first edge, and the synchronizer and the four wake-up steps
@@ -21,6 +21,7 @@ xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 vclk_src clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 41)
 vrst_n_src rst_n_src 0 pwl(0 0 5n 0 5.1n {vdd})
 vpd_src pd_src 0 0
+vret_src ret_src 0 {vdd}
 vwe_src we_src 0 pulse(0 {vdd} 170.5n 100p 100p 19.9n 40n 16)
 va0_src a0_src 0 pwl(0 0 150.5n 0 150.6n {vdd} 170.5n {vdd} 170.6n 0 210.5n 0 210.6n {vdd}
 + 250.5n {vdd} 250.6n 0 290.5n 0 290.6n {vdd} 330.5n {vdd} 330.6n 0 370.5n 0 370.6n {vdd}
@@ -42,6 +43,8 @@ vd_even_src d_even_src 0 pwl(0 0 210.5n 0 210.6n {vdd} 250.5n {vdd} 250.6n 0 290
 xdrv_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xdrv_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xdrv_pd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+xdrv_ret0 ret_src 0 0 vbench vbench ret0 sky130_fd_sc_hd__buf_2
+xdrv_ret1 ret_src 0 0 vbench vbench ret1 sky130_fd_sc_hd__buf_2
 xdrv_we we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
 xdrv_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
 xdrv_a1 a1_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
@@ -104,8 +107,8 @@ cload_ready ready 0 20f
 
 * stored pattern at the start
 * Every cell holds the complement of the bit it will be written, the parity column too, with the
-* array rail up and the periphery rail down, as after a long power-down at full array supply.
-.ic v(xdut.vdda)={vdd} v(xdut.vddp)=0
+* array rails up and the periphery rail down, as after a long power-down at full array supply.
+.ic v(xdut.vdda0)={vdd} v(xdut.vdda1)={vdd} v(xdut.vddp)=0
 .include ../build/states/complement.spice
 
 .control

@@ -4,10 +4,11 @@ set balance_top = 1.45
 set balance_step = 0.1
 set balance_pass = 1
 set balance_bracket = -1
-* The first pass runs on the deck as read, whose parameters are the first pass's; each reload takes
-* about 8 CPU seconds for the macro.
+* The first pass runs on the deck as read, whose parameters are the first pass's, unless balance_reload
+* is set after an earlier balance; each reload takes about 8 CPU seconds for the macro.
 while $balance_pass < 3
-  if $balance_pass > 1
+  let reload = ($balance_pass gt 1) | $?balance_reload
+  if reload
     alterparam balance_top = $balance_top
     alterparam balance_step = $balance_step
     alterparam retention_start = $balance_top

@@ -29,11 +29,12 @@ set first_tmax = "$&first_tmax"
 
 alterparam retention_start = $start
 reset
-alter rbalance = 1e18
+alter rbalance0 = 1e18
+alter rbalance1 = 1e18
 save $cells_high $cells_low
 tran 1n $first_run 0 $first_tmax uic
 
-set settle_node = "v(xdut.vdda)"
+set settle_node = "v(xdut.vdda0)"
 .include settling.ctl
 let array_now = -1e9
 meas tran array_now find i(vsupa) at=$first_run

@@ -9,7 +9,7 @@ vsup vdd 0 {vdd}
 rarray vddar vdd 1m
 vbench vbench 0 {vdd}
 
-xdut clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar 0 slice
+xdut clk a0 a1 a2 a3 we d q perr pd ret0 ret1 rst_n ready vdd vddar 0 slice
 
 * inputs, 100 ps edges through the kit's buffer
 * Reset is released 5 ns before the first edge, and the synchronizer and the four wake-up steps
@@ -18,11 +18,15 @@ xdut clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar 0 slice
 vclk_src clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vrst_n_src rst_n_src 0 pwl(0 0 5n 0 5.1n {vdd})
 vpd_src pd_src 0 0
+vret0_src ret0_src 0 {vdd}
+vret1_src ret1_src 0 {vdd}
 .include ../build/stimulus/march.spice
 
 xdrv_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xdrv_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 xdrv_pd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+xdrv_ret0 ret0_src 0 0 vbench vbench ret0 sky130_fd_sc_hd__buf_2
+xdrv_ret1 ret1_src 0 0 vbench vbench ret1 sky130_fd_sc_hd__buf_2
 xdrv_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
 xdrv_a1 a1_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
 xdrv_a2 a2_src 0 0 vbench vbench a2 sky130_fd_sc_hd__buf_2

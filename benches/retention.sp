@@ -12,10 +12,14 @@ vbench vbench 0 {vdd}
 
 * macro
 xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6
-+ q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd rst_n ready vdd vddar 0 macro
++ q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd ret0 ret1 rst_n ready vdd vddar 0 macro
 
 * inputs held in power-down through the kit's buffer
-vclk_src clk_src 0 0
+* With both banks kept, reset holds the sequencer in power-down with RET = 11 throughout. With a bank
+* off, reset is released at 5 ns and the clock gives four edges from 10 ns, so that the macro wakes on
+* the third (PD low) and powers down on the fourth, which takes RET; the clock then stops.
+.param prologue={1-ret_bank0*ret_bank1}
+vclk_src clk_src 0 pulse(0 {vdd*prologue} 10n 100p 100p 9.9n 20n 4)
 xdrv_clk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 va0_src a0_src 0 0
 xdrv_a0 a0_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
@@ -27,9 +31,13 @@ va3_src a3_src 0 0
 xdrv_a3 a3_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
 vwe_src we_src 0 0
 xdrv_we we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
-vpd_src pd_src 0 {vdd}
+vpd_src pd_src 0 pwl(0 {vdd} 40.5n {vdd} 40.6n {vdd*(1-prologue)} 60.5n {vdd*(1-prologue)} 60.6n {vdd})
 xdrv_pd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
-vrst_n_src rst_n_src 0 0
+vret0_src ret0_src 0 {vdd*ret_bank0}
+xdrv_ret0 ret0_src 0 0 vbench vbench ret0 sky130_fd_sc_hd__buf_2
+vret1_src ret1_src 0 {vdd*ret_bank1}
+xdrv_ret1 ret1_src 0 0 vbench vbench ret1 sky130_fd_sc_hd__buf_2
+vrst_n_src rst_n_src 0 pwl(0 0 5n 0 5.1n {vdd*prologue})
 xdrv_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 vd0_src d0_src 0 0
 xdrv_d0 d0_src 0 0 vbench vbench d0 sky130_fd_sc_hd__buf_2
@@ -109,9 +117,10 @@ cload_ready ready 0 20f
 * rail stepping source for the retention limit, left out through 1e18 ohm until the sweep gives it its
 * steps
 vstep step 0 pwl(0 {retention_start})
-rstep step xdut.vdda 1e+18
+rstep0 step xdut.vdda0 1e+18
+rstep1 step xdut.vdda1 1e+18
 
-.save v(xdut.vdda) v(xdut.vddp) i(vsup) i(vsupa) i(vbalance)
+.save v(xdut.vdda0) v(xdut.vdda1) v(xdut.vddp) v(ret0) v(ret1) v(vbench) i(vsup) i(vsupa) i(vbalance)
 
 .control
 set num_threads=1
@@ -158,7 +167,11 @@ else
     let at = balance_late[balance_at]
     meas tran periphery_now find i(vsup) at=$&at
     meas tran vddp_v find v(xdut.vddp) at=$&at
+    meas tran vdda0_v find v(xdut.vdda0) at=$&at
+    meas tran vdda1_v find v(xdut.vdda1) at=$&at
     let periphery_ua = -periphery_now * 1e6
+    echo "vdda0_v = $&vdda0_v"
+    echo "vdda1_v = $&vdda1_v"
   end
   echo "balance_settle_pa = $&balance_settle_pa"
 end
@@ -167,16 +180,49 @@ if hold_errors > 0
   let current_ua = 1000
   let valid = 0
 end
+let standby_ua = current_ua + periphery_ua
 echo "hold_errors = $&hold_errors"
 echo "vdda_v = $&vdda_v"
 echo "vddp_v = $&vddp_v"
 echo "periphery_ua = $&periphery_ua"
 echo "current_ua = $&current_ua"
+echo "standby_ua = $&standby_ua"
 set first_vdda = "$&vdda_v"
 set first_valid = "$&valid"
 
+* banks kept, from RET as driven at the end of the run
+set stepped = $sweep
+let supply = v(vbench)[0]
+let last = length(v(ret0)) - 1
+let banks_kept = (v(ret0)[last] gt supply / 2) + (v(ret1)[last] gt supply / 2)
+set banks_kept = "$&banks_kept"
+echo "banks_kept = $banks_kept"
+
+* With a bank off, the standby current with both kept, from a second balance on the same deck, for
+* the ratio; the rail is then not stepped, because the locked rows judge retention with both kept.
+if $banks_kept < 2
+  set standby_off_ua = "$&standby_ua"
+  let standby_kept_ua = 1000
+  if $free_rail < 1
+    alterparam ret_bank0 = 1
+    alterparam ret_bank1 = 1
+    set balance_reload
+    unset balance_lost
+    .include balance.ctl
+    if balance_v > 0
+      let at = balance_late[balance_at]
+      meas tran periphery_kept find i(vsup) at=$&at
+      let standby_kept_ua = (balance_header - periphery_kept) * 1e6
+    end
+  end
+  let standby_ratio = $standby_off_ua / standby_kept_ua
+  echo "standby_kept_ua = $&standby_kept_ua"
+  echo "standby_ratio = $&standby_ratio"
+  set stepped = 0
+end
+
 * retention limit, in a later transient from the same start at the settled rail
-if $sweep > 0
+if $stepped > 0
   let margin_v = -1
   let limit_v = -1
   let first_loss_v = 0

@@ -32,8 +32,10 @@ let stop = time + ramp
 let step_limit = $sweep_dwell / 4
 set schedule = $curplot
 alter @vstep[pwl] = steps
-alter rbalance = 1e18
-alter rstep = 10
+alter rbalance0 = 1e18
+alter rbalance1 = 1e18
+alter rstep0 = 10
+alter rstep1 = 10
 save $cells_high $cells_low
 tran 1n $&stop 0 $&step_limit uic
 .include lost_nodes.ctl
@@ -50,7 +52,7 @@ let k = 0
 while k < length(read)
   let at = low_end[k]
   let low$&k = -1e9
-  meas tran low$&k find v(xdut.vdda) at=$&at
+  meas tran low$&k find v(xdut.vdda0) at=$&at
   let at = read[k]
   let lost$&k = -1e9
   meas tran lost$&k find lost at=$&at

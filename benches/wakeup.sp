@@ -13,7 +13,7 @@ vbench vbench 0 {vdd}
 
 * macro
 xdut clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6
-+ q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd rst_n ready vdd vddar 0 macro
++ q7 q8 q9 q10 q11 q12 q13 q14 q15 perr pd ret0 ret1 rst_n ready vdd vddar 0 macro
 
 * inputs through the kit's buffer, 100 ps edges, launched 0.5 ns after the clock edge before
 * RST_N rises at 5 ns, the 50 MHz clock rises from 10 ns, and the reset synchronizer lets go on edge 1.
@@ -35,6 +35,10 @@ vwe_src we_src 0 pwl(0 0 1.305e-07 0 1.306e-07 {vdd} 1.505e-07 {vdd} 1.506e-07 0
 xdrv_we we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
 vpd_src pd_src 0 pwl(0 {vdd} 3.05e-08 {vdd} 3.06e-08 0) td={stimulus_delay}
 xdrv_pd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
+vret0_src ret0_src 0 {vdd*ret_bank0}
+xdrv_ret0 ret0_src 0 0 vbench vbench ret0 sky130_fd_sc_hd__buf_2
+vret1_src ret1_src 0 {vdd*ret_bank1}
+xdrv_ret1 ret1_src 0 0 vbench vbench ret1 sky130_fd_sc_hd__buf_2
 vrst_n_src rst_n_src 0 pwl(0 0 5e-09 0 5.1e-09 {vdd}) td={stimulus_delay}
 xdrv_rst_n rst_n_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 vd0_src d0_src 0 0
@@ -115,7 +119,8 @@ cload_ready ready 0 20f
 .include ../build/states/checkerboard_retained.spice
 
 .save v(clk) v(ready) v(vbench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
-+ v(q11) v(q12) v(q13) v(q14) v(q15) v(perr) v(xdut.vdda) v(xdut.vddp) v(vdd) i(vsup) i(vbalance)
++ v(q11) v(q12) v(q13) v(q14) v(q15) v(perr) v(xdut.vdda0) v(xdut.vdda1) v(xdut.vddp)
++ v(ret0) v(ret1) v(vdd) i(vsup) i(vbalance)
 
 .control
 set num_threads=1
@@ -134,7 +139,8 @@ if $start_v > 0
   alterparam retention_start = $start_v
   alterparam stimulus_delay = 0
   reset
-  alter rbalance = 1e+18
+  alter rbalance0 = 1e+18
+  alter rbalance1 = 1e+18
   save $cells_high $cells_low
   tran 20p 1.89e-07 0 1n uic
   let supply = v(vbench)[0]
@@ -150,12 +156,15 @@ if $start_v > 0
   echo "read_errors = $&read_errors"
   echo "perr_first_read = $&perr_first_read"
   echo "state_errors = $&state_errors"
+  echo "cells_between = $&cells_between"
   echo "data_errors = $&data_errors"
   echo "wakeup_ns = $&wakeup_ns"
 else
   echo "no retention level was found on the forced rail, so the wake-up was not run"
+  echo "cells_between = 1000"
+  echo "peak_supply_ma = 1000"
   echo "data_errors = 1000"
-  echo "wakeup_ns = 179.5"
+  echo "wakeup_ns = 1000"
 end
 .endc
 .end

@@ -1,20 +1,56 @@
-* every cell at the release, against half the array rail then
-meas tran vdda_release find v(xdut.vdda) at=3.05e-08
+* banks kept, from RET as driven at the end of the run; the first read is of word 6, so bank 0 must be kept
+let kept0 = v(ret0)[length(v(ret0)) - 1] gt half
+let kept1 = v(ret1)[length(v(ret1)) - 1] gt half
+let bank_error = 0
+if kept0 < 1
+  echo "bank 0 is off, but the first read is of word 6 in bank 0, so the wake-up is not judged"
+  let bank_error = 1
+end
+
+* every cell of a kept bank at the release, against half its bank's rail then
+meas tran vdda_release find v(xdut.vdda0) at=3.05e-08
+meas tran vdda1_release find v(xdut.vdda1) at=3.05e-08
 let release_errors = 0
 let node = 0
-foreach name $cells_high
-  meas tran s$&node find v($name) at=3.05e-08
-  if s$&node < vdda_release / 2
-    let release_errors = release_errors + 1
+if kept0 > 0
+  foreach name $cells_high0
+    meas tran s$&node find v($name) at=3.05e-08
+    let release_errors = release_errors + (s$&node lt vdda_release / 2)
+    let node = node + 1
   end
-  let node = node + 1
+  foreach name $cells_low0
+    meas tran s$&node find v($name) at=3.05e-08
+    let release_errors = release_errors + (s$&node gt vdda_release / 2)
+    let node = node + 1
+  end
 end
-foreach name $cells_low
-  meas tran s$&node find v($name) at=3.05e-08
-  if s$&node > vdda_release / 2
-    let release_errors = release_errors + 1
+if kept1 > 0
+  foreach name $cells_high1
+    meas tran s$&node find v($name) at=3.05e-08
+    let release_errors = release_errors + (s$&node lt vdda1_release / 2)
+    let node = node + 1
   end
-  let node = node + 1
+  foreach name $cells_low1
+    meas tran s$&node find v($name) at=3.05e-08
+    let release_errors = release_errors + (s$&node gt vdda1_release / 2)
+    let node = node + 1
+  end
+end
+
+* cells of a bank that was off with a storage node between 20% and 80% of its rail at the first read's
+* clock edge, where every powered-up cell must have settled to one state or the other
+let cells_between = 0
+if kept1 < 1
+  meas tran vdda1_first find v(xdut.vdda1) at=1.301e-07
+  foreach name $cells_high1 $cells_low1
+    meas tran b$&node find v($name) at=1.301e-07
+    let cells_between = cells_between + ((b$&node gt 0.2 * vdda1_first) & (b$&node lt 0.8 * vdda1_first))
+    let node = node + 1
+  end
+  if vdda1_first < 0.9 * supply
+    echo "the rail of the bank that was off had not come up by the first read"
+    let cells_between = 1000
+  end
 end
 
 * supply from the release to the first read
@@ -68,11 +104,15 @@ end
 let wakeup_ns = (latest - 3.05e-08) * 1e9
 if correct < 1
   echo "the first read after release was wrong"
-  let wakeup_ns = 179.5
+  let wakeup_ns = 1000
+end
+if bank_error > 0
+  let wakeup_ns = 1000
 end
 
-* every cell at the end, against half the supply, word 9 holding the complement of its data bits
-let state_errors = 0
+* every cell of a kept bank and of word 9 at the end, against half the supply, word 9 holding the
+* complement of its data bits
+let state_errors = 1000 * bank_error
 let last = length(v(clk)) - 1
 let word = 0
 while word < 16
@@ -81,12 +121,13 @@ while word < 16
     let stored = ((word + bit) % 2 ne (word eq 9)) * (bit lt 16)
     let element = floor(word / 8)
     let slot = word % 8
+    let judged = (word eq 9) | ((element eq 0) & kept0) | ((element eq 1) & kept1)
     foreach node x0 x2
       set name = "xdut.xarr.xcol{$&bit}.xe{$&element}.xc{$&slot}_$node"
       if stored
-        let state_errors = state_errors + (v($name)[last] lt half)
+        let state_errors = state_errors + judged * (v($name)[last] lt half)
       else
-        let state_errors = state_errors + (v($name)[last] gt half)
+        let state_errors = state_errors + judged * (v($name)[last] gt half)
       end
     end
     let bit = bit + 1

@@ -15,9 +15,9 @@ xtim clk clki we lat lat_b wlen pre_b we_i sae vdd 0 timing
 xdec a0 a1 a2 a3 lat lat_b wlen wl_clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 + wl12 wl13 wl14 wl15 vdd 0 decoder
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we_i sae lat
-+ lat_b d q q_l ready vdd vdd vdd 0 column
++ lat_b d q q_l ready vdd vdd vdd vdd 0 column
 xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we_i sae lat
-+ lat_b ready vdd vdd vdd 0 column_loads
++ lat_b ready vdd vdd vdd vdd 0 column_loads
 cpre_b pre_b 0 18f
 cwe_i we_i 0 18f
 csae sae 0 18f

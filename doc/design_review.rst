@@ -4,18 +4,22 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. Every finding below was worked through a concrete case, and the plan
 was changed before design started. No limit was eased. The last column names the bench or run
-that covers the finding, or the later part that will.
+that covers the finding, or the later part that will. The second column gives the finding's number
+in the plan's own review. Finding 12 here came from the project's netlist and has none, so from
+finding 13 on the plan's number is one lower.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 4 28 8 28 28
 
    * - #
+     - Plan #
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 1
+     - 1
      - Address, WE and D were held only until CLK fell while the wordline stayed up about 1 ns
        longer, so a write to word 3 followed by a write to word 12 corrupted word 3, and the new
        predecode glitched a second wordline onto full-swing bitlines.
@@ -25,6 +29,7 @@ that covers the finding, or the later part that will.
        reopen.
      - march bench, inputs switching 0.5 ns after each rising edge, at every corner
    * - 2
+     - 2
      - The CPU plan of about 150 minutes was low by up to a factor of 2.5 once time points were
        counted, which broke the 120-minute limit on a 2-core machine.
      - serious
@@ -32,6 +37,7 @@ that covers the finding, or the later part that will.
        measured nodes saved, long benches given their own time-out.
      - CPU table in :doc:`benches`
    * - 3
+     - 3
      - Entering power-down in a transient takes milliseconds at ss and -40 C, so the release
        closed onto full rails and both wake-up rows passed without testing retention.
      - serious
@@ -42,18 +48,21 @@ that covers the finding, or the later part that will.
        each finds first as the balance of a forced rail, because ngspice did not reach the
        operating point of the whole macro
    * - 4
+     - 4
      - A read on the edge that samples PD ran, then READY fell and masked Q, so the data were
        lost.
      - minor
      - Clock enable is READY and not PD, so no access is made on that edge.
      - sequencer RTL; sequencer bench, a write offered on the edge that samples PD
    * - 5
+     - 5
      - Power-down entry took four edges after READY fell, so a chip that stops CLK once READY is
        low left the macro at full leakage.
      - minor
      - READY falls, WL_CLAMP rises and both switches open on the edge that samples PD.
      - sequencer RTL; sequencer bench, the clock stopped for 5 us one edge after PD
    * - 6
+     - 6
      - RST_N during a write leaves the word half written, and a release near an edge could skip
        a wake-up step.
      - minor
@@ -62,6 +71,7 @@ that covers the finding, or the later part that will.
      - sequencer reset test releasing RST_N in both phases of CLK; recovery and removal in the
        flow's timing
    * - 7
+     - 7
      - Counting the edge that samples PD, the first read came on edge 6, about 123 ns at tt, so
        the 120 ns stretch goal missed by design.
      - minor
@@ -69,24 +79,28 @@ that covers the finding, or the later part that will.
        read on edge 5 (about 103 ns).
      - wakeup bench with PD released 0.5 ns after an edge
    * - 8
+     - 8
      - The first periphery segment closed onto VDDP near 0 V with 2 to 5 pF on it, tens of
        milliamps in about 100 ps, which ideal bench supplies hide.
      - minor
      - The first segment is a trickle of about 3% of the switch.
      - wakeup bench fed through 1 ohm and 1 nH, printing peak supply current and droop
    * - 9
+     - 9
      - The set-reset latch powers up at random, so Q showed random data from READY until the
        first read.
      - minor
      - The latch is cleared while READY is low.
      - wakeup bench, q_low_until_read
    * - 10
+     - 10
      - One diode-connected PMOS drops only 0.2 to 0.3 V in subthreshold, so VDDA sat near 1.7 V
        at ff and retention saved little.
      - minor
      - A stack of diode-connected PMOS sized from the array leakage at ff and 85 C.
      - retention bench, vdda_v at every corner
    * - 11
+     - 11
      - ngspice's default gmin across about 6,000 junctions adds about 4 nA against 0.1 nA of real
        leakage at ss, pulling VDDA low and the reported current up.
      - minor
@@ -100,14 +114,16 @@ A second reading of the plan and the specification raised the case below, which 
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 4 28 8 28 28
 
    * - #
+     - Plan #
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 12
+     - none
      - If the macro netlist tied A[2] to the decoder's A[3] input too, half the words would alias,
        yet the whole-array bench would pass, because it reads each word back at once and gives
        each cell only one value.
@@ -126,14 +142,16 @@ No limit was eased.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 4 28 8 28 28
 
    * - #
+     - Plan #
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 13
+     - 12
      - The clamp was sized at ff and 85 C for VDDA near 1.1 V. The stack's drop follows the
        ratio of leakage to diode current, not the supply, so at fs, 85 C and 1.62 V VDDA falls to
        0.5 to 0.6 V, where the skewed cell's retention limit is highest. The first cut's
@@ -144,6 +162,7 @@ No limit was eased.
      - retention bench at every corner, settled VDDA and its rail sweep in CI; the settled rail
        is now the balance of a forced rail (finding 22)
    * - 14
+     - 13
      - Lowering VDDAR cannot find the retention limit, because the clamp and the open switch only
        source current into VDDA, which then falls by the array leakage alone, tens of
        milliseconds at ss and -40 C.
@@ -154,6 +173,7 @@ No limit was eased.
        samples; met as a bound of 0.25 V at tt, ff and fs, open at -40 C, where the rail does not
        settle
    * - 15
+     - 14
      - Sensing is self-timed, so the access time is clock, replica, SAE chain, latch and output.
        A model that sums wordline and bitline delays comes out about 17% low.
      - serious
@@ -161,6 +181,7 @@ No limit was eased.
        output that flags a read error.
      - model bench, model_agreement (not built yet)
    * - 16
+     - 15
      - A row comparing the access bench's split with an offset bench's sigma needs results of two
        benches, which signoff does not share, and a 30-sample offset bench is 30 runs a corner.
      - serious
@@ -168,6 +189,7 @@ No limit was eased.
        the 15 mV sigma of the budget.
      - access bench, sense_split row at ss and sf with mismatch
    * - 17
+     - 16
      - The plan's own table summed to about 215 CPU minutes with the faults, over 100 minutes on
        a 2-core machine.
      - serious
@@ -175,6 +197,7 @@ No limit was eased.
        2 minutes, each bench's time recorded.
      - CPU table in :doc:`benches` and the CI wall time
    * - 18
+     - 17
      - The slice's fifteen load columns kept 52.5 fF of estimated wordline wire after the element
        was drawn, so the far column's wordline was lighter than in the array.
      - minor
@@ -182,6 +205,7 @@ No limit was eased.
        access bench prints it.
      - access bench
    * - 19
+     - 18
      - A reset test that looks only after two edges of RST_N low passes a sequencer with a
        synchronous reset, which leaves READY and the switch gates unknown at power-on with the
        clock stopped.
@@ -190,6 +214,7 @@ No limit was eased.
        within a few nanoseconds, with the release tried at both clock phases.
      - sequencer reset test
    * - 20
+     - 19
      - Once extracted, the eight cells differ in their crossing-wire tracks, and the strike bench
        strikes only one of them.
      - minor
@@ -197,6 +222,7 @@ No limit was eased.
        capacitance, chosen from the extraction, with a test that keeps the choice true.
      - element configuration, strike row
    * - 21
+     - 20
      - A strike on the two nodes of one group upsets the cell in one of its two states: with X0
        low, raising X0 and lowering X1 together turns on the NMOS of X3 and the PMOS of X2, and
        all four nodes follow. The reference article (Basic Memory Elements Using DICE Cells for
@@ -216,14 +242,16 @@ named. No limit was eased.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 4 28 8 28 28
 
    * - #
+     - Plan #
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 22
+     - 21
      - At ss and sf (-40 C) the free-rail retention transient read 0.8228, 0.8227 and 0.8286 V at
        0.9, 1.2 and 1.5 s. A few picoamperes through a clamp of tens of gigaohms give a time
        constant of hundreds of milliseconds, and the error of each step wanders by millivolts, so
@@ -234,6 +262,7 @@ named. No limit was eased.
        crosses zero. The method is checked against the free-rail transient at tt, ff and fs.
      - retention bench at every corner with its mismatch samples; :doc:`balance_record`
    * - 23
+     - 22
      - At sf, -40 C the whole macro on a forced rail drew 17 pA at 1.0 V and balanced near 0.81 V,
        while sixteen times one column with the header drew 4.5 pA and balanced at 0.908 V.
      - serious
@@ -245,6 +274,7 @@ named. No limit was eased.
      - design failures (solver current on the array rail, idle stepping source, picoampere
        scatter); retention bench
    * - 24
+     - 23
      - At ff and 85 C the whole macro draws 1.76 uA in power-down, of which 1.58 uA is the open
        periphery switch held at full drain voltage by the device that grounds VDDP, so retention
        saves far less than the array's 0.18 uA suggests.
@@ -254,12 +284,14 @@ named. No limit was eased.
      - the retention banks and standby current of the later work; the retention bench prints the
        periphery current (periphery_ua) today
    * - 25
+     - 24
      - The macro's strike bench struck xc3, while the element's configuration struck xc4, the cell
        with the least extracted storage-node capacitance.
      - minor
      - Both strike benches strike xc4, and one test checks both against the extraction.
      - strike benches; the node capacitance test
    * - 26
+     - 25
      - The retention limit was known only as a bound, 0.25 V under the settled rail, so the
        datasheet gave no retention limit.
      - minor
@@ -278,14 +310,16 @@ their own part. No limit was eased.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 4 28 8 28 28
 
    * - #
+     - Plan #
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 27
+     - 26
      - PERR from a tree of the kit's xor2_1 cells takes five levels of 0.5 to 0.6 ns at ss, -40 C
        and 1.60 V (the kit's Liberty), which puts CLK to PERR near 5.5 ns against 5 ns. The kit's
        XOR cells also use high-threshold PMOS, outside the specification's devices, and the
@@ -296,6 +330,7 @@ their own part. No limit was eased.
        a READY gate on VDD, as Q does.
      - access bench, row parity_time at ss and sf, both temperatures, six mismatch samples each
    * - 28
+     - 27
      - Every new case at every corner would add about 30 CPU minutes to a CI run that had spent 100
        to 147 of its 170.
      - serious
@@ -305,6 +340,7 @@ their own part. No limit was eased.
        notes.
      - bench notes (Cost); the clean-clone CI run on 9be3798, 110 CPU minutes
    * - 29
+     - 28
      - The write tree's four XOR levels lengthen the setup time of D, while the pin table gave D
        the setup time of A. A user who met A's setup would store the previous word's parity bit,
        and the next read of that word would raise PERR.
@@ -313,6 +349,7 @@ their own part. No limit was eased.
        measures D through it, and D has its own setup time in the datasheet.
      - :doc:`setup_hold`; the datasheet's timing table
    * - 30
+     - 29
      - A read tree on VDD would sit in power-down with every input low and leak about 45 nA at ff
        and 85 C, a tenth of the standby bound.
      - minor

@@ -626,3 +626,32 @@ and 25 minutes of wall time, and the run on 55d1755 with the same decks an hour 
 within the budget, and the item left the pending list. The bench notes
 (Cost) give the figures these options moved, and an estimate of about 190 CPU minutes for the same
 decks at the slowest hour of the machine seen, which a later cut would have to cover.
+
+Wake-up fallback figures under the bound
+----------------------------------------
+
+Two branches of the wakeup bench printed a wake-up time that no run had measured: the checks set
+179.5 ns when the first read after the release was wrong, and the deck printed 179.5 ns when the
+balance found no retention level. Both are under the 200 ns row, so a macro that never woke would
+have met wakeup_time. Each branch now prints 1000 ns, and the deck's no-level branch also prints
+1000 for the data errors, the peak supply current and the cells left between the rails. A test on
+made-up waveforms drives each branch (a wrong first read, bank 0 off, no retention level). Every
+other deck was read for the same pattern. Their failure branches already print figures that fail
+their rows (1000 for times, currents and power, -1 for margins, 16 PERR false alarms, a write
+fraction of 100), and the retention deck's new standby figures add the failed balance's 1000 uA.
+
+RET read at the start of a run
+------------------------------
+
+The first cut of the bank-aware checks took the banks kept from RET's first time point. In the
+wakeup run at tt with RET = 11 this read 0 V, because the bench's buffer output starts at ground
+under uic and rises in the first picoseconds, so bank 0 counted as off and the wake-up printed
+1000 ns with every read correct. The checks now read RET at the end of the run.
+
+Comparison as a redirection in the control language
+---------------------------------------------------
+
+The bank-aware checks first counted cells with ``let n = n + (v < limit)``. In ngspice's control
+language ``<`` and ``>`` outside an ``if`` are redirections, so the count stayed 0 and a cell at
+0.6 V against half of a 1.3 V rail passed the release check of its test. The counts use ``lt`` and
+``gt``, as the decks' other comparisons do, and the balance's reload test too.

@@ -84,9 +84,11 @@ class Bench:
         self.writes = []
         self.data_pins = ["d"]
         self.q_pins = ["q"]
-        self.pins = ["clk", "a0", "a1", "a2", "a3", "we", "pd", "rst_n", "d"]
+        self.pins = ["clk", "a0", "a1", "a2", "a3", "we", "pd", "ret0", "ret1", "rst_n", "d"]
         for pin in self.pins:
             self.stimulus.start(pin, 0)
+        self.stimulus.start("ret0", 1)
+        self.stimulus.start("ret1", 1)
 
     def edge(self, edge):
         return edge_time(edge, self.fast)
@@ -123,7 +125,7 @@ class Bench:
         lines += [f"vsup vdd 0 {level}", "rarray vddar vdd 1m", f"vbench vbench 0 {level}"]
 
         lines += ["", "* macro"]
-        lines += ["xdut clk a0 a1 a2 a3 we d q perr pd rst_n ready vdd vddar 0 slice"]
+        lines += ["xdut clk a0 a1 a2 a3 we d q perr pd ret0 ret1 rst_n ready vdd vddar 0 slice"]
 
         lines += ["", "* input drivers, 100 ps edges through the kit's buffer"]
         for pin in self.pins:

@@ -29,7 +29,7 @@ READ_VECTORS = [("clk", "v(clk)"), ("wl", "v(xdut.wl0)"), ("bl", "v(xdut.xcol.bl
 WRITE_CELL = "xcol.xe1.xc7"
 WRITE_VECTORS = [("clk", "v(clk)"), ("wl", "v(wl15)"), ("bl", "v(xcol.bl)"), ("blb", "v(xcol.blb)"),
                  *[(node, f"v({WRITE_CELL}_{node})") for node in ("x0", "x1", "x2", "x3")], ("supply", "v(vbench)")]
-WAKEUP_VECTORS = [("pd", "v(pd)"), ("clk", "v(clk)"), ("vdda", "v(xdut.vdda)"), ("vddp", "v(xdut.vddp)"),
+WAKEUP_VECTORS = [("pd", "v(pd)"), ("clk", "v(clk)"), ("vdda", "v(xdut.vdda0)"), ("vddp", "v(xdut.vddp)"),
                   ("ready", "v(ready)"), ("q0", "v(q0)"), ("q1", "v(q1)"), ("supply", "v(vbench)")]
 # the parity strike: x0 and x1 of group a of the cell of word 4 struck together, then word 4 read again
 PARITY_CELL = "xe0.xc4"

@@ -52,3 +52,19 @@ def test_file_written(tmp_path):
     assert len(text) == 1 + 16 * 17
     assert "{retention_start}" in text[1]
 
+
+
+def test_levels_by_bank():
+    found = levels(cell_states.conditions(cell_states.checkerboard, "{retention_start}", by_bank=True))
+    # word 1, bit 0 holds 1 in bank 0; word 9, bit 2 holds 1 in bank 1
+    assert found["xdut.xarr.xcol0.xe0.xc1_x0"] == "{(retention_start)*ret_bank0}"
+    assert found["xdut.xarr.xcol2.xe1.xc1_x0"] == "{(retention_start)*ret_bank1}"
+    assert found["xdut.xarr.xcol2.xe1.xc1_x3"] == "0"
+
+
+def test_levels_by_bank_need_a_parameter(tmp_path):
+    with pytest.raises(ValueError):
+        cell_states.conditions(cell_states.checkerboard, "1.2", by_bank=True)
+    with pytest.raises(SystemExit):
+        cell_states.main(["checkerboard", str(tmp_path / "out.spice"), "--high", "1.2", "--by-bank"])
+    assert not (tmp_path / "out.spice").exists()

@@ -83,13 +83,18 @@ def test_settling_fails_an_unread_rail(tmp_path, node, stop):
 
 # free-rail start: estimate and run length by temperature band
 
+# RET as driven, both banks kept, and the cell lists by bank, empty
+RET = ["vbench vbench 0 1.8", "vret0 ret0 0 1.8", "vret1 ret1 0 1.8"]
+NO_CELLS = [f"set cells_{side}{bank} = ( )" for side in ("high", "low") for bank in ("", "0", "1")]
+
 def free_rail(tmp_path, temp):
     """Run the free-rail start at a temperature on a flat made-up rail and a 1.62 V supply."""
     lines = ["free rail", "vsup vdd 0 1.62", "rload vdd 0 1k", "vsupa vddar 0 1.62", "rarray vddar 0 1meg",
-             ".param retention_start=1", "brail xdut.vdda 0 v = retention_start", "vperiphery xdut.vddp 0 0",
-             "vbalance balance 0 0", "rbalance balance xdut.vdda 10", f".temp {temp}",
-             ".save v(xdut.vdda) v(xdut.vddp) i(vsup) i(vsupa)", ".control",
-             "set num_threads=1", "set cells_high = ( )", "set cells_low = ( )", include("free_rail.ctl"),
+             ".param retention_start=1", "brail xdut.vdda0 0 v = retention_start",
+             "brail1 xdut.vdda1 0 v = retention_start", "vperiphery xdut.vddp 0 0", "vbalance balance 0 0",
+             "rbalance0 balance xdut.vdda0 10", "rbalance1 balance xdut.vdda1 10", f".temp {temp}", *RET,
+             ".save v(xdut.vdda0) v(xdut.vddp) i(vsup) i(vsupa) v(ret0) v(ret1) v(vbench)", ".control",
+             "set num_threads=1", *NO_CELLS, include("free_rail.ctl"),
              "echo \"first_run = $first_run\"", ".endc", ".end"]
     return run_deck(tmp_path, lines)
 
@@ -148,7 +153,7 @@ def test_steps_run_from_top_to_bottom_with_reads_after_each_restore():
 def loss(index, stored):
     """A storage node that gives back `stored` until the dwell of step `index`, and the other value after."""
     at = STEPS[index][1] - 5e-6
-    right, wrong = ("v(xdut.vdda)", "0") if stored else ("0", "v(xdut.vdda)")
+    right, wrong = ("v(xdut.vdda0)", "0") if stored else ("0", "v(xdut.vdda0)")
     return f"(time < {at:.6g} ? {right} : {wrong})"
 
 
@@ -158,11 +163,14 @@ def sweep(tmp_path, nodes, stop=None, depth=DEPTH, sweep_from=STEP, extra=()):
     high = [f"n{index}" for index, (stored, _) in enumerate(nodes) if stored]
     low = [f"n{index}" for index, (stored, _) in enumerate(nodes) if not stored]
     lines = ["limit search on known steps", f".param retention_start={TOP}", "vstep step 0 pwl(0 {retention_start})",
-             "rstep step xdut.vdda 1e18", "vbalance balance 0 0", "rbalance balance xdut.vdda 10",
-             "rhold xdut.vdda 0 1meg", ".save v(xdut.vdda)"]
+             "rstep0 step xdut.vdda0 1e18", "rstep1 step xdut.vdda1 1e18", "vbalance balance 0 0",
+             "rbalance0 balance xdut.vdda0 10", "rbalance1 balance xdut.vdda1 10", "rhold xdut.vdda0 0 1meg",
+             "rhold1 xdut.vdda1 0 1meg", *RET, ".save v(xdut.vdda0) v(xdut.vdda1) v(ret0) v(ret1) v(vbench)"]
     lines += [f"bn{index} n{index} 0 v = {text}" for index, (_, text) in enumerate(nodes)]
     lines += [".control", "set num_threads=1", f"set cells_high = ( {' '.join(high)} )",
-              f"set cells_low = ( {' '.join(low)} )", f"set sweep_top = {TOP}", f"set sweep_step = {STEP}",
+              f"set cells_low = ( {' '.join(low)} )", f"set cells_high0 = ( {' '.join(high)} )",
+              f"set cells_low0 = ( {' '.join(low)} )", "set cells_high1 = ( )", "set cells_low1 = ( )",
+              f"set sweep_top = {TOP}", f"set sweep_step = {STEP}",
               f"set sweep_from = {sweep_from}", f"set sweep_depth = {depth}", f"set sweep_lead = {LEAD}",
               f"set sweep_ramp = {RAMP}", f"set sweep_dwell = {DWELL}", f"set sweep_restore = {RESTORE}"]
     text = (BENCHES / "sweep.ctl").read_text()
@@ -178,14 +186,14 @@ def sweep(tmp_path, nodes, stop=None, depth=DEPTH, sweep_from=STEP, extra=()):
             or name.startswith("lost_at")}
 
 
-HELD_ONE, HELD_ZERO = (1, "v(xdut.vdda)"), (0, "0")
+HELD_ONE, HELD_ZERO = (1, "v(xdut.vdda0)"), (0, "0")
 
 
 def test_sweep_steps_the_rail_as_scheduled(tmp_path):
     extra = []
     for index, (_, low_end, read) in enumerate(STEPS[::6]):
-        extra += [f"meas tran level{index} find v(xdut.vdda) at={low_end:.6g}",
-                  f"meas tran restored{index} find v(xdut.vdda) at={read:.6g}",
+        extra += [f"meas tran level{index} find v(xdut.vdda0) at={low_end:.6g}",
+                  f"meas tran restored{index} find v(xdut.vdda0) at={read:.6g}",
                   f"echo \"level{index} = $&level{index}\"", f"echo \"restored{index} = $&restored{index}\""]
     found = sweep(tmp_path, [HELD_ONE, HELD_ZERO], extra=extra)
     for index, (level, _, _) in enumerate(STEPS[::6]):
@@ -205,7 +213,7 @@ def test_limit_is_the_level_before_the_first_loss_in_either_order(tmp_path, firs
 
 def test_a_cell_that_comes_back_does_not_move_the_limit(tmp_path):
     at, back = STEPS[4][1] - 5e-6, STEPS[6][1] - 5e-6
-    transient = f"(time < {at:.6g} ? v(xdut.vdda) : (time < {back:.6g} ? 0 : v(xdut.vdda)))"
+    transient = f"(time < {at:.6g} ? v(xdut.vdda0) : (time < {back:.6g} ? 0 : v(xdut.vdda0)))"
     found = sweep(tmp_path, [(1, transient), (1, loss(10, 1)), HELD_ZERO])
     assert found["limit_v"] == pytest.approx(STEPS[3][0], abs=1e-4)
 
@@ -233,7 +241,7 @@ def test_a_continued_sweep_keeps_its_first_level_and_skips_to_its_start(tmp_path
     steps = schedule(TOP, 0.325, sweep_from=0.175)
     assert [round(level, 4) for level, _, _ in steps] == [0.6, 0.45, 0.425, 0.4, 0.375, 0.35, 0.325, 0.3]
     at = steps[4][1] - 5e-6
-    found = sweep(tmp_path, [HELD_ONE, (0, f"(time < {at:.6g} ? 0 : v(xdut.vdda))")], depth=0.325,
+    found = sweep(tmp_path, [HELD_ONE, (0, f"(time < {at:.6g} ? 0 : v(xdut.vdda0))")], depth=0.325,
                   sweep_from=0.175)
     assert found["limit_v"] == pytest.approx(0.4, abs=1e-4)
     assert found["first_loss_v"] == pytest.approx(0.375, abs=1e-4)
@@ -272,10 +280,11 @@ def test_parity_column_holds_the_even_parity(tmp_path, complement):
 def test_lost_nodes_count_both_sides_against_half_the_rail(tmp_path):
     # on a 1 V rail the high node at 0.4 V is lost, and on a 0.6 V rail the low nodes at 0.45 and 0.35 V
     levels = {"high_a": 0.4, "high_b": 0.9, "low_a": 0.45, "low_b": 0.35, "low_c": 0.1}
-    lines = ["lost nodes", "vrail xdut.vdda 0 pwl(0 1 1m 1 1.1m 0.6)",
-             *[f"v{name} {name} 0 {level}" for name, level in levels.items()], ".save v(xdut.vdda) " +
-             " ".join(f"v({name})" for name in levels), ".control", "set cells_high = ( high_a high_b )",
-             "set cells_low = ( low_a low_b low_c )", "tran 10u 2m", include("lost_nodes.ctl"),
+    lines = ["lost nodes", "vrail xdut.vdda0 0 pwl(0 1 1m 1 1.1m 0.6)", "vrail1 xdut.vdda1 0 1", *RET,
+             *[f"v{name} {name} 0 {level}" for name, level in levels.items()],
+             ".save v(xdut.vdda0) v(xdut.vdda1) v(ret0) v(ret1) v(vbench) " + " ".join(f"v({name})" for name in levels),
+             ".control", "set cells_high0 = ( high_a high_b )", "set cells_low0 = ( low_a low_b low_c )",
+             "set cells_high1 = ( )", "set cells_low1 = ( )", "tran 10u 2m", include("lost_nodes.ctl"),
              "meas tran early find lost at=0.5m", "meas tran late find lost at=1.5m", "echo \"early = $&early\"",
              "echo \"late = $&late\"", ".endc", ".end"]
     found = run_deck(tmp_path, lines)
@@ -285,8 +294,9 @@ def test_lost_nodes_count_both_sides_against_half_the_rail(tmp_path):
 
 def test_lost_nodes_fail_a_missing_node(tmp_path):
     # ngspice goes on after the error, which fails the run under signoff
-    lines = ["lost nodes", "vrail xdut.vdda 0 1", "vhigh high 0 0.9", ".control",
-             "set cells_high = ( high absent )", "set cells_low = ( )", "tran 10u 1m", include("lost_nodes.ctl"),
+    lines = ["lost nodes", "vrail xdut.vdda0 0 1", "vrail1 xdut.vdda1 0 1", *RET, "vhigh high 0 0.9", ".control",
+             "set cells_high0 = ( high absent )", "set cells_low0 = ( )", "set cells_high1 = ( )",
+             "set cells_low1 = ( )", "tran 10u 1m", include("lost_nodes.ctl"),
              ".endc", ".end"]
     (tmp_path / "check.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "check.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=120)
@@ -337,19 +347,23 @@ def test_gmin_record_refuses_a_run_without_its_figures(tmp_path, text):
 
 # forced-rail balance
 
-def balance(tmp_path, load, header="3e-9 * v(xdut.vdda)", lost=None):
-    """Run both balance passes on a made-up rail that draws `load` (A, an expression of v(xdut.vdda) and
+def balance(tmp_path, load, header="3e-9 * v(xdut.vdda0)", lost=None):
+    """Run both balance passes on a made-up rail that draws `load` (A, an expression of v(xdut.vdda0) and
     time) while a header supplies `header` through vhead, and return the figures. lost, a B-source
     expression, adds a storage node that should stay high."""
-    lines = ["balance on a known load", ".param vdd=1.8", include("power_down.spice"), "bload xdut.vdda 0 i = " + load,
-             "vhead head 0 0", "bhead head 0 i = " + header, ".save v(xdut.vdda) i(vbalance) i(vhead)"]
+    lines = ["balance on a known load", ".param vdd=1.8", include("power_down.spice"), "bload xdut.vdda0 0 i = " + load,
+             "vhead head 0 0", "bhead head 0 i = " + header, *RET,
+             ".save v(xdut.vdda0) i(vbalance) i(vhead) v(ret0) v(ret1) v(vbench)"]
     # the nodes that the power-down start sets
     lines += [f"r{index} xdut.{node} 0 1meg" for index, node in
-              enumerate(("xhdr.clamp", "vddp", "arr_b", "per_b0", "per_b1", "per_b2", "per_b3", "wl_clamp"))]
+              enumerate(("xhdr.clamp0", "xhdr.cut0", "xhdr.clamp1", "xhdr.cut1", "vddp", "arr_b", "trickle_b",
+                         "per_b0", "per_b1", "per_b2", "per_b3", "wl_clamp", "clamp_b0", "clamp_b1"))]
     control = [".control", "set num_threads=1", "set balance_current = \"i(vhead)\""]
     if lost is not None:
         lines.append(f"bcell cell 0 v = {lost}")
-        control += ["set balance_lost", "set cells_high = ( cell )", "set cells_low = ( )"]
+        control += ["set balance_lost", "set cells_high = ( cell )", "set cells_low = ( )", "set cells_high0 = ( cell )",
+                    "set cells_low0 = ( )", "set cells_high1 = ( )",
+                    "set cells_low1 = ( )"]
     lines += [*control, include("balance.ctl"),
               *[f"echo \"{name} = $&{name}\"" for name in ("balance_v", "balance_header", "balance_lost",
                                                            "balance_settle_pa")],
@@ -360,7 +374,7 @@ def balance(tmp_path, load, header="3e-9 * v(xdut.vdda)", lost=None):
 
 def test_balance_finds_a_straight_crossing(tmp_path):
     # 2 pA a step of 12.5 mV, zero at 0.9137 V
-    found = balance(tmp_path, "2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125")
+    found = balance(tmp_path, "2e-12 * (v(xdut.vdda0) - 0.9137) / 0.0125")
     assert found["balance_v"] == pytest.approx(0.9137, abs=1e-4)
     assert found["balance_header"] == pytest.approx(3e-9 * 0.9137, rel=1e-3)
     assert found["balance_settle_pa"] < 0.05
@@ -370,13 +384,13 @@ def test_balance_finds_a_straight_crossing(tmp_path):
 def test_balance_finds_a_clamp_against_a_flat_leakage(tmp_path, crossing):
     # a clamp current that doubles every 40 mV down against 8 pA of leakage; the line through four
     # levels 37.5 mV apart misses the curve's crossing by under 2 mV
-    load = f"8e-12 - 8e-12 * exp(({crossing} - v(xdut.vdda)) * 0.6931 / 0.04)"
+    load = f"8e-12 - 8e-12 * exp(({crossing} - v(xdut.vdda0)) * 0.6931 / 0.04)"
     assert balance(tmp_path, load)["balance_v"] == pytest.approx(crossing, abs=2e-3)
 
 
 @pytest.mark.parametrize("load", [
-    "2e-12 * (v(xdut.vdda) - 0.5) / 0.0125",
-    "-2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125",
+    "2e-12 * (v(xdut.vdda0) - 0.5) / 0.0125",
+    "-2e-12 * (v(xdut.vdda0) - 0.9137) / 0.0125",
     "1e-12",
 ])
 def test_balance_fails_without_a_crossing(tmp_path, load):
@@ -386,7 +400,7 @@ def test_balance_fails_without_a_crossing(tmp_path, load):
 
 def test_balance_fails_a_current_still_moving(tmp_path):
     # a drift of 4 pA a millisecond moves the current by 1 pA between the two reads of a level
-    found = balance(tmp_path, "2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125 + 4e-12 * time / 1m")
+    found = balance(tmp_path, "2e-12 * (v(xdut.vdda0) - 0.9137) / 0.0125 + 4e-12 * time / 1m")
     assert found["balance_v"] == -1
 
 
@@ -394,8 +408,8 @@ def test_balance_fails_a_current_still_moving(tmp_path):
 def test_balance_fails_reads_that_differ_by_more_than_the_tolerance(tmp_path, drift, header, settled):
     # 20 pA a level against a drift of 6 pA a millisecond, 1.2 pA between the two reads of a level, where
     # 0.5 pA and 1% of the header's current are allowed (0.5 pA without a header, about 2.3 pA with 0.18 nA)
-    found = balance(tmp_path, f"20e-12 * (v(xdut.vdda) - 0.9137) / 0.0125 + {drift} * time / 1m",
-                    header=f"{header} * v(xdut.vdda)")
+    found = balance(tmp_path, f"20e-12 * (v(xdut.vdda0) - 0.9137) / 0.0125 + {drift} * time / 1m",
+                    header=f"{header} * v(xdut.vdda0)")
     assert found["balance_settle_pa"] == pytest.approx(drift * 0.2e-3 / 1e-3 * 1e12, abs=0.05)
     assert (found["balance_v"] > 0) == settled
 
@@ -403,7 +417,21 @@ def test_balance_fails_reads_that_differ_by_more_than_the_tolerance(tmp_path, dr
 def test_balance_counts_nodes_lost_at_the_levels_about_the_crossing(tmp_path):
     # a high node that falls to ground 3.5 ms into each pass, before the reads of the second pass's
     # third and fourth levels (0.925 and 0.9125 V), which bracket the crossing at 0.9137 V
-    found = balance(tmp_path, "2e-12 * (v(xdut.vdda) - 0.9137) / 0.0125",
-                    lost="(time < 3.5m ? v(xdut.vdda) : 0)")
+    found = balance(tmp_path, "2e-12 * (v(xdut.vdda0) - 0.9137) / 0.0125",
+                    lost="(time < 3.5m ? v(xdut.vdda0) : 0)")
     assert found["balance_v"] == pytest.approx(0.9137, abs=1e-4)
     assert found["balance_lost"] == 2
+
+
+@pytest.mark.parametrize("ret1, late", [(1.8, 2), (0, 1)])
+def test_lost_nodes_leave_out_a_bank_that_is_off(tmp_path, ret1, late):
+    # bank 0's high node at 0.4 V on a 1 V rail is lost; bank 1's low node at 0.5 V on its 0.6 V rail is
+    # lost only while RET keeps bank 1
+    levels = {"high_a": 0.4, "low_b": 0.5}
+    lines = ["lost nodes by bank", "vrail xdut.vdda0 0 1", "vrail1 xdut.vdda1 0 0.6", "vbench vbench 0 1.8",
+             "vret0 ret0 0 1.8", f"vret1 ret1 0 {ret1}", *[f"v{name} {name} 0 {level}" for name, level in levels.items()],
+             ".save v(xdut.vdda0) v(xdut.vdda1) v(ret0) v(ret1) v(vbench) v(high_a) v(low_b)", ".control",
+             "set cells_high0 = ( high_a )", "set cells_low0 = ( )", "set cells_high1 = ( )", "set cells_low1 = ( low_b )",
+             "tran 10u 1m", include("lost_nodes.ctl"), "meas tran late find lost at=0.5m", "echo \"late = $&late\"",
+             ".endc", ".end"]
+    assert float(run_deck(tmp_path, lines)["late"]) == late

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Record the periphery rail's options in power-down: VDDP held at ground, VDDP floating, longer main
+segments, and both, each with its standby current, VDDP level, periphery nets, wake-up time and peak."""
+
+import pathlib
+import re
+import sys
+
+import records
+
+COMMAND = "make periphery-rail"
+ROOT = records.ROOT
+HEADER = ROOT / "build/netlists/sleep_header.spice"
+MACRO = ROOT / "spice/macro.spice"
+WAKEUP_DECK = ROOT / "benches/wakeup.sp"
+# main periphery segments as drawn, and the longer channel tried, at the width that keeps their on-resistance
+# at ss about the same
+MAIN_SEGMENT = "L=0.18 W=200 nf=40"
+LONG_SEGMENT = "L=0.3 W=300 nf=60"
+OPTIONS = {
+    "grounded": {"floating": False, "long": False},
+    "floating": {"floating": True, "long": False},
+    "long": {"floating": False, "long": True},
+    "floating_long": {"floating": True, "long": True},
+}
+DESCRIPTIONS = {
+    "grounded": "VDDP held at ground by its discharge device, main segments at L = 0.18 um",
+    "floating": "VDDP left floating (no discharge device), main segments at L = 0.18 um",
+    "long": "VDDP held at ground, main segments 300 um at L = 0.3 um",
+    "floating_long": "VDDP floating and main segments 300 um at L = 0.3 um",
+}
+# periphery nets read at the balance, each named as in the macro
+NETS = ("vddp", "pre_b", "we_i", "sae", "lat", "lat_b", "wlen", "wl0", "wl8", "d16", "q_l0", "xarr.xcol0.bl",
+        "xarr.xcol0.blb", "q0", "perr")
+MID_LOW, MID_HIGH = 0.2, 0.8
+RETENTION_FIGURES = ("standby_ua", "periphery_ua", "current_ua", "vddp_v")
+WAKEUP_FIGURES = ("wakeup_ns", "peak_supply_ma", "data_errors")
+NOT_READ = 1000
+
+
+def header_variant(text, option):
+    """The sleep header's netlist as sleep_header_OPTION, without its discharge device where VDDP floats and with
+    longer main segments where asked."""
+    settings = OPTIONS[option]
+    if text.count(".subckt sleep_header ") != 1:
+        raise ValueError("no single .subckt sleep_header in the header netlist")
+    text = text.replace(".subckt sleep_header ", f".subckt sleep_header_{option} ")
+    if settings["floating"]:
+        lines = text.splitlines()
+        kept, dropping, dropped = [], False, 0
+        for line in lines:
+            if line.startswith("XMD "):
+                dropping, dropped = True, dropped + 1
+                continue
+            if dropping and line.startswith("+"):
+                continue
+            dropping = False
+            kept.append(line)
+        if dropped != 1:
+            raise ValueError(f"{dropped} discharge devices XMD in the header netlist, where one is expected")
+        text = "\n".join(kept) + "\n"
+    if settings["long"]:
+        segments = re.findall(rf"(?m)^XMP[123] .*{re.escape(MAIN_SEGMENT)}", text)
+        if len(segments) != 3:
+            raise ValueError(f"{len(segments)} main segments of {MAIN_SEGMENT} in the header netlist, where three are "
+                             "expected")
+        text = re.sub(rf"(?m)^(XMP[123] .*){re.escape(MAIN_SEGMENT)}", lambda match: match[1] + LONG_SEGMENT, text)
+    return text
+
+
+def macro_variant(text, option):
+    """The macro with its sleep header replaced by the option's and its includes made absolute."""
+    if text.count(" sleep_header\n") != 1:
+        raise ValueError("no single sleep_header instance in the macro")
+    text = text.replace(" sleep_header\n", f" sleep_header_{option}\n")
+    return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(MACRO.parent / match[1]).as_posix()}", text)
+
+
+def retention_variant(deck, macro):
+    """The retention deck with the given macro, its balance alone, and the periphery nets read at the balance."""
+    saves = " ".join(f"v(xdut.{net})" for net in NETS)
+    reads = ["* periphery nets at the balance", "if balance_v > 0", "  let at = balance_late[balance_at]"]
+    for net in NETS:
+        name = net.replace(".", "_")
+        reads += [f"  meas tran net_{name}_v find v(xdut.{net}) at=$&at", f"  echo \"net_{name}_v = $&net_{name}_v\""]
+    reads += ["end", 'echo "standby_ua = $&standby_ua"']
+    deck = records.variant(deck, {"sweep": 0}, [
+        (".include ../spice/macro.spice", f".include {macro}"),
+        ("i(vsup) i(vsupa) i(vbalance)\n", f"i(vsup) i(vsupa) i(vbalance)\n.save {saves}\n"),
+        ('echo "standby_ua = $&standby_ua"', "\n".join(reads))])
+    return deck
+
+
+def wakeup_variant(deck, macro):
+    return records.variant(deck, replace=[(".include ../spice/macro.spice", f".include {macro}")])
+
+
+def write_inputs(folder):
+    folder = pathlib.Path(folder)
+    (ROOT / folder).mkdir(parents=True, exist_ok=True)
+    header = HEADER.read_text()
+    retention = records.RETENTION_DECK.read_text()
+    wakeup = WAKEUP_DECK.read_text()
+    decks = {}
+    for option in OPTIONS:
+        macro = ROOT / folder / f"macro_{option}.spice"
+        macro.write_text(header_variant(header, option) + "\n" + macro_variant(MACRO.read_text(), option))
+        decks[f"periphery_{option}_retention"] = retention_variant(retention, macro.as_posix())
+        decks[f"periphery_{option}_wakeup"] = wakeup_variant(wakeup, macro.as_posix())
+    return records.write_benches(folder, "periphery_rail", decks, minutes=30)
+
+
+def retention_result(figures, where="retention run"):
+    found = records.required(figures, RETENTION_FIGURES, where)
+    if found["current_ua"] >= NOT_READ or found["periphery_ua"] >= NOT_READ:
+        raise ValueError(f"{where}: the balance failed")
+    nets = {}
+    for net in NETS:
+        name = f"net_{net.replace('.', '_')}_v"
+        if name not in figures:
+            raise ValueError(f"{where}: no {name}")
+        nets[net] = figures[name]
+    return {**found, "nets": nets}
+
+
+def mid_rail(nets, supply):
+    """Nets between 20% and 80% of the supply, in the order listed."""
+    return [net for net, level in nets.items() if MID_LOW * supply < level < MID_HIGH * supply]
+
+
+def wakeup_result(figures, where="wakeup run"):
+    found = records.required(figures, WAKEUP_FIGURES, where)
+    if found["wakeup_ns"] >= NOT_READ:
+        raise ValueError(f"{where}: the wake-up was not run or its first read was wrong")
+    return found
+
+
+def main(argv=None):
+    options = records.parser(__doc__, "periphery_rail", ("ff",)).parse_args(argv)
+    config = write_inputs(options.work)
+    out = pathlib.Path(options.work) / "runs"
+    retention_benches = [f"periphery_{option}_retention" for option in OPTIONS]
+    wakeup_benches = [f"periphery_{option}_wakeup" for option in OPTIONS]
+    cpu = records.simulate(config, retention_benches, ["ff"], out, options.jobs)
+    cpu += records.simulate(config, wakeup_benches, ["ss", "ff"], out, options.jobs)
+    rows = []
+    for option in OPTIONS:
+        folder = records.run_folders(out, f"periphery_{option}_retention", "ff")[0]
+        retention = retention_result(records.printed_figures(folder / "run.log"), str(folder))
+        supply = float(records.run_conditions(folder).split(", ")[1].split()[0])
+        wake = {}
+        for corner in ("ss", "ff"):
+            where = records.run_folders(out, f"periphery_{option}_wakeup", corner)[0]
+            wake[corner] = wakeup_result(records.printed_figures(where / "run.log"), str(where))
+        middle = mid_rail(retention["nets"], supply)
+        rows.append([DESCRIPTIONS[option], f"{retention['standby_ua']:.4g}", f"{retention['periphery_ua']:.4g}",
+                     f"{retention['vddp_v']:.3g}", ", ".join(middle) if middle else "none",
+                     f"{wake['ss']['wakeup_ns']:.4g}", f"{wake['ff']['peak_supply_ma']:.4g}",
+                     f"{wake['ss']['data_errors'] + wake['ff']['data_errors']:g}"])
+    text = records.document(
+        "Periphery rail in power-down",
+        [f"Written by ``{COMMAND}`` (``scripts/periphery_rail.py``) from schematic runs of the macro with the "
+         "extracted element: the retention deck's balance at ff, 1.98 V and 85 C with RET = 11, and the wakeup deck at "
+         "ss and ff, with the sleep header's periphery part changed as each row says. Standby is the VDD and VDDAR "
+         "current at the balance, periphery the VDD current alone. A periphery net is listed as mid-rail when it sits "
+         f"between {MID_LOW:.0%} and {MID_HIGH:.0%} of the supply at the balance; the nets read are "
+         f"{records.listed(NETS)}. Every wake-up starts with VDDP at ground, its worst case. The runs took "
+         f"{cpu / 60:.0f} CPU minutes."],
+        ["Periphery rail", "Standby, ff (uA)", "VDD current, ff (uA)", "VDDP, ff (V)", "Mid-rail nets, ff",
+         "Wake-up, ss (ns)", "Peak supply, ff (mA)", "Data errors"], rows)
+    (ROOT / options.doc).write_text(text)
+    print(f"wrote {options.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,91 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import periphery_rail  # noqa: E402
+
+HEADER = """.subckt sleep_header vdd vddar vdda0 vdda1 vddp trickle_b arr_b clamp_b0 clamp_b1 per_b0 per_b1 per_b2 per_b3 vss
+XMP0 vddp per_b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=20 nf=4 ad=1
++ pd=2
+XMP1 vddp per_b1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=200 nf=40 ad=1
++ pd=2
+XMP2 vddp per_b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=200 nf=40 ad=1
+XMP3 vddp per_b3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=200 nf=40 ad=1
+XMD vddp per_b0 vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=1
++ pd=2
++ ps=3
+XMA0 vdda0 arr_b vddar vddar sky130_fd_pr__pfet_01v8 L=0.18 W=100 nf=20
+.ends
+"""
+
+
+def test_grounded_header_is_renamed_only():
+    text = periphery_rail.header_variant(HEADER, "grounded")
+    assert text == HEADER.replace(".subckt sleep_header ", ".subckt sleep_header_grounded ")
+
+
+def test_floating_header_drops_the_discharge_device_and_its_continuations():
+    text = periphery_rail.header_variant(HEADER, "floating")
+    assert "XMD" not in text and "ps=3" not in text
+    # the devices around it keep their continuation lines
+    assert text.count("+ pd=2") == 2
+    assert "XMA0 vdda0" in text
+
+
+def test_long_header_changes_the_three_main_segments_only():
+    text = periphery_rail.header_variant(HEADER, "floating_long")
+    assert text.count("L=0.3 W=300 nf=60") == 3
+    assert "XMP0 vddp per_b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=20 nf=4" in text
+    assert "XMD" not in text
+
+
+@pytest.mark.parametrize("broken", [HEADER.replace("XMD ", "XMX "), HEADER.replace("XMP3 ", "XMQ "),
+                                    HEADER.replace(".subckt sleep_header ", ".subckt header ")])
+def test_an_unexpected_header_fails(broken):
+    with pytest.raises(ValueError):
+        periphery_rail.header_variant(broken, "floating_long")
+
+
+def test_macro_takes_the_option_header_with_absolute_includes():
+    text = periphery_rail.macro_variant(".include array.spice\nxhdr vdd vddar vss sleep_header\n", "long")
+    assert "sleep_header_long\n" in text
+    assert f".include {(ROOT / 'spice/array.spice').as_posix()}" in text
+
+
+def test_mid_rail_nets_are_those_between_a_fifth_and_four_fifths():
+    nets = {"vddp": 0.5, "pre_b": 0.3, "sae": 1.7, "wl0": 0.0}
+    assert periphery_rail.mid_rail(nets, 1.98) == ["vddp"]
+    assert periphery_rail.mid_rail(nets, 1.0) == ["vddp", "pre_b"]
+
+
+def test_a_failed_balance_or_a_missing_net_fails():
+    figures = {"standby_ua": 0.3, "periphery_ua": 0.1, "current_ua": 0.2, "vddp_v": 0.6}
+    figures.update({f"net_{net.replace('.', '_')}_v": 0.1 for net in periphery_rail.NETS})
+    assert periphery_rail.retention_result(figures)["nets"]["vddp"] == 0.1
+    with pytest.raises(ValueError):
+        periphery_rail.retention_result({**figures, "current_ua": 1000})
+    missing = dict(figures)
+    del missing["net_xarr_xcol0_bl_v"]
+    with pytest.raises(ValueError):
+        periphery_rail.retention_result(missing)
+
+
+def test_a_wake_up_that_did_not_run_fails():
+    with pytest.raises(ValueError):
+        periphery_rail.wakeup_result({"wakeup_ns": 1000, "peak_supply_ma": 1000, "data_errors": 1000})
+    with pytest.raises(ValueError):
+        periphery_rail.wakeup_result({"wakeup_ns": 101.0, "data_errors": 0})
+
+
+def test_the_bench_decks_take_the_variants():
+    macro = "/some/macro_floating.spice"
+    retention = periphery_rail.retention_variant((ROOT / "benches/retention.sp").read_text(), macro)
+    assert f".include {macro}" in retention and "../spice/macro.spice" not in retention
+    assert "set sweep = 0" in retention
+    assert "meas tran net_xarr_xcol0_bl_v find v(xdut.xarr.xcol0.bl) at=$&at" in retention
+    assert "v(xdut.pre_b)" in retention.split(".control")[0]
+    wakeup = periphery_rail.wakeup_variant((ROOT / "benches/wakeup.sp").read_text(), macro)
+    assert f".include {macro}" in wakeup and "../spice/macro.spice" not in wakeup
