@@ -8,6 +8,7 @@ module pegrise (
   output wire [15:0] q,
   output wire        perr,
   input  wire        pd,
+  input  wire [1:0]  ret,
   input  wire        rst_n,
   output wire        ready,
   inout  wire        vdd,
@@ -27,12 +28,14 @@ module pegrise (
   // power-down
   // The clamp level, retention current and limit and the rail time constants come from the parameter
   // file. Each time constant is the circuit's time to 63% of its step, so the exponential rails below
-  // meet the circuit's there. In retention VDDA takes the slower of its fall from VDD and its rise
-  // from ground, which is milliseconds at tt.
+  // meet the circuit's there. In retention a kept bank's rail takes the slower of its fall from VDD
+  // and its rise from ground, which is milliseconds at tt.
   parameter real vddp_ready_share = 0.95;
   parameter real step_ns = 0.25;
+  parameter real sleep_step_ns = 100.0;
 
-  real vdda;
+  real vdda0;
+  real vdda1;
   real vddp;
   real retention_ua;
 
@@ -41,10 +44,11 @@ module pegrise (
   real split_mv;
   logic read_error;
 
-  wire clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp;
+  wire clki, trickle_b, arr_b, clamp_b0, clamp_b1, per_b0, per_b1, per_b2, per_b3, wl_clamp;
 
   sequencer u_sequencer (
-    .clk(clk), .pd(pd), .rst_n(rst_n), .ready(ready), .clki(clki), .arr_b(arr_b),
+    .clk(clk), .pd(pd), .ret0(ret[0]), .ret1(ret[1]), .rst_n(rst_n), .ready(ready), .clki(clki),
+    .trickle_b(trickle_b), .arr_b(arr_b), .clamp_b0(clamp_b0), .clamp_b1(clamp_b1),
     .per_b0(per_b0), .per_b1(per_b1), .per_b2(per_b2), .per_b3(per_b3), .wl_clamp(wl_clamp)
   );
 
@@ -63,43 +67,97 @@ module pegrise (
   // supply rails
   wire powered = (vdd !== 1'b0) && (vss !== 1'b1);
   wire array_fed = powered && (vddar !== 1'b0);
+  wire asleep = trickle_b === 1'b1 && arr_b === 1'b1;
 
+  // Each rail follows an exponential toward a target that holds until a switch moves, so the rails
+  // are brought up to date at every switch change and stepped coarsely while every switch is open.
+  realtime rails_at = 0.0;
+  real target0 = 0.0, tau0 = 1.0, target1 = 0.0, tau1 = 1.0;
+  real vddp_target = 0.0, vddp_tau = 1.0;
   real periphery_width;
-  real target;
-  real tau;
 
-  // The rails are stepped every step_ns for as long as the simulation runs, so a testbench must
-  // end with $finish.
-  initial begin
-    vdda = 0.0;
-    vddp = 0.0;
+  // a bank whose clamp was cut stays marked until a power-down keeps it, and its wake-up rises
+  // from near ground on its own time constant
+  logic [1:0] bank_off = 2'b00;
+
+  task automatic bank_rail(input logic cut, input logic off, output real target, output real tau);
+    if (!array_fed) begin
+      target = 0.0;
+      tau = vdda_on_tau_ns;
+    end else if (cut === 1'b1) begin
+      target = vdda_off_v;
+      tau = vdda_off_tau_ns;
+    end else if (off && !asleep) begin
+      target = vdd_v;
+      tau = vdda_wake_tau_ns;
+    end else if (arr_b === 1'b0) begin
+      target = vdd_v;
+      tau = vdda_on_tau_ns;
+    end else begin
+      target = vdda_clamp_v;
+      tau = vdda_retention_tau_ns;
+    end
+  endtask
+
+  task automatic update_rails();
+    real elapsed = $realtime - rails_at;
+
+    // the interval just ended
+    vdda0 = target0 + (vdda0 - target0) * $exp(-elapsed / tau0);
+    vdda1 = target1 + (vdda1 - target1) * $exp(-elapsed / tau1);
+    vddp = vddp_target + (vddp - vddp_target) * $exp(-elapsed / vddp_tau);
+    rails_at = $realtime;
+
+    // the switches from here on
+    if (clamp_b0 === 1'b1)
+      bank_off[0] = 1'b1;
+    else if (asleep)
+      bank_off[0] = 1'b0;
+    if (clamp_b1 === 1'b1)
+      bank_off[1] = 1'b1;
+    else if (asleep)
+      bank_off[1] = 1'b0;
+    bank_rail(clamp_b0, bank_off[0], target0, tau0);
+    bank_rail(clamp_b1, bank_off[1], target1, tau1);
+
+    // periphery segments, 20 um of trickle and three of 200 um
+    periphery_width = 20.0 * (per_b0 === 1'b0) + 200.0 * (per_b1 === 1'b0)
+                    + 200.0 * (per_b2 === 1'b0) + 200.0 * (per_b3 === 1'b0);
+    if (!powered) begin
+      vddp = 0.0;
+      vddp_target = 0.0;
+      vddp_tau = vddp_discharge_tau_ns;
+    end else if (periphery_width > 0.0) begin
+      vddp_target = vdd_v;
+      vddp_tau = 20.0 * vddp_trickle_tau_ns / periphery_width;
+    end else begin
+      vddp_target = 0.0;
+      vddp_tau = vddp_discharge_tau_ns;
+    end
+
+    // a kept bank draws half the retention current of the whole array
     retention_ua = 0.0;
+    if (array_fed && asleep)
+      retention_ua = (clamp_b0 === 1'b1 ? off_bank_current_ua : 0.5 * retention_current_ua)
+                   + (clamp_b1 === 1'b1 ? off_bank_current_ua : 0.5 * retention_current_ua);
+  endtask
+
+  always @(trickle_b, arr_b, clamp_b0, clamp_b1, per_b0, per_b1, per_b2, per_b3, powered, array_fed)
+    update_rails();
+
+  // The rails are stepped for as long as the simulation runs, so a testbench must end with $finish.
+  initial begin
+    vdda0 = 0.0;
+    vdda1 = 0.0;
+    vddp = 0.0;
+    update_rails();
     forever begin
-      #(step_ns);
-
-      // array switch and clamp
-      if (!array_fed) begin
-        target = 0.0;
-        tau = vdda_on_tau_ns;
-      end else if (arr_b === 1'b0) begin
-        target = vdd_v;
-        tau = vdda_on_tau_ns;
-      end else begin
-        target = vdda_clamp_v;
-        tau = vdda_retention_tau_ns;
-      end
-      vdda = target + (vdda - target) * $exp(-step_ns / tau);
-      retention_ua = (array_fed && arr_b === 1'b1) ? retention_current_ua : 0.0;
-
-      // periphery segments, 20 um of trickle and three of 200 um
-      periphery_width = 20.0 * (per_b0 === 1'b0) + 200.0 * (per_b1 === 1'b0)
-                      + 200.0 * (per_b2 === 1'b0) + 200.0 * (per_b3 === 1'b0);
-      if (!powered)
-        vddp = 0.0;
-      else if (periphery_width > 0.0)
-        vddp = vdd_v + (vddp - vdd_v) * $exp(-step_ns * periphery_width / (20.0 * vddp_trickle_tau_ns));
-      else
-        vddp = vddp * $exp(-step_ns / vddp_discharge_tau_ns);
+      fork
+        #(asleep ? sleep_step_ns : step_ns);
+        @(asleep);
+      join_any
+      disable fork;
+      update_rails();
     end
   end
 
@@ -107,11 +165,16 @@ module pegrise (
   logic [16:0] words [0:15];
   logic [15:0] q_held;
   logic perr_held;
-  wire array_kept = vdda >= retention_limit_v;
+  wire [1:0] bank_kept = {vdda1 >= retention_limit_v, vdda0 >= retention_limit_v};
   wire periphery_up = vddp >= vddp_ready_share * vdd_v;
 
-  always @(negedge array_kept)
-    for (int word = 0; word < 16; word++)
+  // bank 0 is words 0 to 7, bank 1 words 8 to 15, parity bits included
+  always @(negedge bank_kept[0])
+    for (int word = 0; word < 8; word++)
+      words[word] = 'x;
+
+  always @(negedge bank_kept[1])
+    for (int word = 8; word < 16; word++)
       words[word] = 'x;
 
   // input latches, transparent while clk is low
@@ -153,7 +216,7 @@ module pegrise (
       accessed = a_held;
       accessing = 1'b1;
       // reduction xor in place of $isunknown, which Icarus 13 gets wrong on a concatenation
-      if (!periphery_up || !array_kept || ^{a_held, we_held} === 1'bx) begin
+      if (^{a_held, we_held} === 1'bx || !periphery_up || !bank_kept[a_held[3]]) begin
         if (we_held !== 1'b0)
           for (int word = 0; word < 16; word++)
             if (^a_held === 1'bx || word == a_held)

@@ -19,3 +19,7 @@ parameter real vdda_retention_tau_ns = 1.39156e+06;
 parameter real vddp_trickle_tau_ns = 1.26517;
 parameter real vddp_discharge_tau_ns = 52.2952;
 parameter real read_tree_ns = 0.902923;
+parameter real vdda_off_v = 0.1;
+parameter real vdda_off_tau_ns = 1e6;
+parameter real vdda_wake_tau_ns = 5.0;
+parameter real off_bank_current_ua = 0.0002;

@@ -10,6 +10,7 @@ module read_tb;
   logic we = 1'b0;
   logic [15:0] d = '0;
   logic pd = 1'b0;
+  logic [1:0] ret = 2'b11;
   logic rst_n = 1'b0;
   wire [15:0] q;
   wire perr;
