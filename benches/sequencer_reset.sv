@@ -13,13 +13,17 @@ module reset_case #(
   localparam int SETTLE = 3;
   localparam int SYNC_EDGES = 2;
   localparam int STEPS = 4;
-  localparam logic [7:0] RESET_VALUE = 8'b0011_1111;
+  localparam int OUTPUTS = 11;
+  localparam logic [OUTPUTS - 1:0] RESET_VALUE = 11'b00_1100_11111;
 
   logic clk = POWER_ON_CLOCK;
   logic pd = 0;
+  logic ret0 = 0;
+  logic ret1 = 0;
   logic rst_n;
-  wire ready, clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp;
-  wire [7:0] outputs = {ready, clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp};
+  wire ready, clki, trickle_b, arr_b, clamp_b0, clamp_b1, per_b0, per_b1, per_b2, per_b3, wl_clamp;
+  wire [OUTPUTS - 1:0] outputs = {ready, clki, trickle_b, arr_b, clamp_b0, clamp_b1, per_b0, per_b1, per_b2,
+                                  per_b3, wl_clamp};
   bit watching = 0;
 
   sequencer dut (.*);
@@ -28,11 +32,14 @@ module reset_case #(
     case (i)
       0: return "ready";
       1: return "clki";
-      2: return "arr_b";
-      3: return "per_b0";
-      4: return "per_b1";
-      5: return "per_b2";
-      6: return "per_b3";
+      2: return "trickle_b";
+      3: return "arr_b";
+      4: return "clamp_b0";
+      5: return "clamp_b1";
+      6: return "per_b0";
+      7: return "per_b1";
+      8: return "per_b2";
+      9: return "per_b3";
       default: return "wl_clamp";
     endcase
   endfunction
@@ -49,21 +56,21 @@ module reset_case #(
 
   // every output at its reset value; clki only where the clock is low
   task automatic check_reset(string when);
-    for (int i = 0; i < 8; i++) begin
+    for (int i = 0; i < OUTPUTS; i++) begin
       if (output_name(i) == "clki" && clk !== 1'b0)
         continue;
-      if (unknown(outputs[7 - i]))
+      if (unknown(outputs[OUTPUTS - 1 - i]))
         miss($sformatf("%s unknown %s", output_name(i), when));
-      else if (outputs[7 - i] !== RESET_VALUE[7 - i])
-        miss($sformatf("%s = %b %s, reset value %b", output_name(i), outputs[7 - i], when,
-                       RESET_VALUE[7 - i]));
+      else if (outputs[OUTPUTS - 1 - i] !== RESET_VALUE[OUTPUTS - 1 - i])
+        miss($sformatf("%s = %b %s, reset value %b", output_name(i), outputs[OUTPUTS - 1 - i], when,
+                       RESET_VALUE[OUTPUTS - 1 - i]));
     end
   endtask
 
   always @(outputs)
     if (watching)
-      for (int i = 0; i < 8; i++)
-        if (unknown(outputs[7 - i]))
+      for (int i = 0; i < OUTPUTS; i++)
+        if (unknown(outputs[OUTPUTS - 1 - i]))
           miss($sformatf("%s went unknown", output_name(i)));
 
   task automatic cycle();
@@ -124,8 +131,14 @@ module reset_case #(
         miss($sformatf("clki = %b on an edge with RST_N low", clki));
       #(HALF - 2) clk = 0;
     end else begin
+      // power-down with both banks cut, so the reset must close their clamps
+      pd = 1;
+      cycle();
+      if ({clamp_b1, clamp_b0} !== 2'b11)
+        miss($sformatf("clamp_b1..0 = %b after a power-down with RET = 00", {clamp_b1, clamp_b0}));
       #HALF rst_n = 0;
-      #SETTLE check_reset("after RST_N fell with the clock stopped low");
+      pd = 0;
+      #SETTLE check_reset("after RST_N fell with the clock stopped low in power-down");
     end
     repeat (2) cycle();
 

@@ -32,35 +32,35 @@ module sequencer (
   assign reset_n = sync[1];
 
   // state register, one switch segment per edge
-  // The array's trickle segments close with the periphery's and its main segments one edge later.
-  // RET is taken only on the edge that enters power-down, so a change while powered down waits
-  // for the next entry. A bank's clamp is cut while its RET bit was 0 at that edge.
+  // The array's trickle segments close with the periphery's first segment and its main switches
+  // one edge later. RET is taken on every edge that enters power-down, a PD during the wake-up
+  // included (trickle_b is still low there), and is held until the next entry.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      trickle_b   <= 1'b1;
-      arr_b   <= 1'b1;
+      trickle_b <= 1'b1;
+      arr_b <= 1'b1;
       clamp_b0 <= 1'b0;
       clamp_b1 <= 1'b0;
-      step_b   <= 4'b1111;
-      ready    <= 1'b0;
+      step_b <= 4'b1111;
+      ready <= 1'b0;
       wl_clamp <= 1'b1;
     end else if (pd) begin
-      trickle_b   <= 1'b1;
-      arr_b   <= 1'b1;
+      trickle_b <= 1'b1;
+      arr_b <= 1'b1;
       if (!trickle_b) begin
         clamp_b0 <= ~ret0;
         clamp_b1 <= ~ret1;
       end
-      step_b   <= 4'b1111;
-      ready    <= 1'b0;
+      step_b <= 4'b1111;
+      ready <= 1'b0;
       wl_clamp <= 1'b1;
     end else begin
-      trickle_b   <= 1'b0;
-      arr_b   <= step_b[0];
+      trickle_b <= 1'b0;
+      arr_b <= step_b[0];
       clamp_b0 <= 1'b0;
       clamp_b1 <= 1'b0;
-      step_b   <= {step_b[2:0], 1'b0};
-      ready    <= ~step_b[2];
+      step_b <= {step_b[2:0], 1'b0};
+      ready <= ~step_b[2];
       wl_clamp <= step_b[2];
     end
 

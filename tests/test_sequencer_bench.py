@@ -12,13 +12,14 @@ import sequencer_bench  # noqa: E402
 SCRIPT = ROOT / "scripts" / "sequencer_bench.py"
 RTL = ROOT / "rtl" / "sequencer.sv"
 STAND_IN = ROOT / "tests" / "cases" / "pegrise_stand_in.sv"
-OUTPUTS = ["ready", "clki", "arr_b", "per_b0", "per_b1", "per_b2", "per_b3", "wl_clamp"]
+OUTPUTS = ["ready", "clki", "trickle_b", "arr_b", "clamp_b0", "clamp_b1", "per_b0", "per_b1", "per_b2", "per_b3",
+           "wl_clamp"]
 
 
-def variant(tmp_path, old, new):
-    text = RTL.read_text()
-    assert old in text
-    path = tmp_path / "sequencer.sv"
+def variant(tmp_path, old, new, source=RTL, name="sequencer.sv"):
+    text = source.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / name
     path.write_text(text.replace(old, new))
     return path
 
@@ -34,7 +35,12 @@ def synchronous_reset(tmp_path):
 
 
 def ready_early(tmp_path):
-    return variant(tmp_path, "ready    <= ~step_b[2];", "ready    <= ~step_b[1];")
+    return variant(tmp_path, "ready <= ~step_b[2];", "ready <= ~step_b[1];")
+
+
+def ret_swapped(tmp_path):
+    return variant(tmp_path, "clamp_b0 <= ~ret0;\n        clamp_b1 <= ~ret1;",
+                   "clamp_b0 <= ~ret1;\n        clamp_b1 <= ~ret0;")
 
 
 def run(*options):
@@ -75,6 +81,61 @@ def test_bench_passes_the_sequencer_around_the_stand_in(tmp_path):
 def test_bench_catches_ready_one_edge_early(tmp_path):
     failures = sequencer_bench.model_bench(ready_early(tmp_path), STAND_IN, tmp_path)
     assert any("ready = 1 on wake-up edge 3 from power-on" in line for line in failures)
+
+
+def test_bench_catches_swapped_ret_bits(tmp_path):
+    failures = sequencer_bench.model_bench(ret_swapped(tmp_path), STAND_IN, tmp_path)
+    assert any("clamp_b1..0 = 10 on the edge that samples PD with RET = 10" in line for line in failures)
+    assert any("word 0 holds" in line and "lost" in line for line in failures)
+
+
+def test_bench_catches_ret_taken_while_powered_down(tmp_path):
+    failures = sequencer_bench.model_bench(variant(tmp_path, "if (!trickle_b) begin", "if (1'b1) begin"),
+                                           STAND_IN, tmp_path)
+    assert any("clamp_b1..0 = 11 with RET moved from 11 to 00" in line for line in failures)
+
+
+def test_bench_catches_ret_kept_through_pd_during_the_wake_up(tmp_path):
+    # sampling only while the main switches are closed misses the entry at wake-up step 1
+    failures = sequencer_bench.model_bench(variant(tmp_path, "if (!trickle_b) begin", "if (!arr_b) begin"),
+                                           STAND_IN, tmp_path)
+    assert failures
+    assert all("wake-up step 1" in line for line in failures)
+    assert any("clamp_b1..0 = 00 on the edge after PD with RET = 10 at wake-up step 1" in line
+               for line in failures)
+
+
+def test_bench_catches_clamps_left_cut_on_wake_up(tmp_path):
+    failures = sequencer_bench.model_bench(
+        variant(tmp_path, "      clamp_b0 <= 1'b0;\n      clamp_b1 <= 1'b0;\n      step_b <= {",
+                "      step_b <= {"), STAND_IN, tmp_path)
+    assert any("clamp_b1..0 = 01 on wake-up edge 1 with RET = 10" in line for line in failures)
+
+
+def test_bench_catches_a_cut_bank_that_keeps_its_words(tmp_path):
+    keeping = variant(tmp_path, "(clamp_b1 === 1'b1) ? 0.0 : 1.2", "1.2", source=STAND_IN, name="pegrise.sv")
+    failures = sequencer_bench.model_bench(RTL, keeping, tmp_path)
+    assert any("bank 1 rail at 1.200 V after" in line for line in failures)
+    assert any("lost word 8 reads" in line for line in failures)
+
+
+def test_bench_catches_a_kept_bank_that_loses_its_words(tmp_path):
+    losing = variant(tmp_path, "(clamp_b0 === 1'b1) ? 0.0 : 1.2", "0.0", source=STAND_IN, name="pegrise.sv")
+    failures = sequencer_bench.model_bench(RTL, losing, tmp_path)
+    assert any("bank 0 rail at 0.000 V kept in power-down with RET = 11" in line for line in failures)
+    assert any(re.search(r"word 3 reads xxxx on wake-up edge 5 with RET = 11, \w+ stored", line)
+               for line in failures)
+
+
+def test_reset_test_catches_clamps_cut_by_the_reset(tmp_path):
+    cut = variant(tmp_path, "      clamp_b0 <= 1'b0;\n      clamp_b1 <= 1'b0;\n      step_b <= 4'b1111;\n"
+                  "      ready <= 1'b0;\n      wl_clamp <= 1'b1;\n    end else if",
+                  "      clamp_b0 <= 1'b1;\n      clamp_b1 <= 1'b1;\n      step_b <= 4'b1111;\n"
+                  "      ready <= 1'b0;\n      wl_clamp <= 1'b1;\n    end else if")
+    misses = sequencer_bench.reset_test(cut, tmp_path)
+    assert any("clamp_b0 = 1 after RST_N fell at power-on, reset value 0" in line for line in misses)
+    assert any("clamp_b1 = 1 after RST_N fell with the clock stopped low in power-down" in line for line in misses)
+    assert all("clamp_b" in line for line in misses)
 
 
 def test_bench_catches_an_access_on_the_edge_that_samples_pd(tmp_path):

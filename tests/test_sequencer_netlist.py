@@ -15,7 +15,8 @@ KIT_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 SMALL_LIBRARY = CASES / "gate_netlist_cells.spice"
 PAIR = CASES / "gate_netlist_pair.json"
 
-SEQUENCER_PORTS = "clk pd rst_n ready clki arr_b per_b0 per_b1 per_b2 per_b3 wl_clamp vdd vss".split()
+SEQUENCER_PORTS = ("clk pd ret0 ret1 rst_n ready clki trickle_b arr_b clamp_b0 clamp_b1 per_b0 per_b1 per_b2 "
+                   "per_b3 wl_clamp vdd vss").split()
 POWER = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
 PAIR_ANSWER = [
@@ -201,3 +202,10 @@ def test_sequencer_keeps_clock_gate(sequencer):
     nodes = dict(zip(kit, gates[0][1:-1]))
     assert nodes["CLK"] == "clk"
     assert nodes["GCLK"] == "clki"
+
+
+def test_macro_connects_sequencer_by_name():
+    text = (ROOT / "spice/macro.spice").read_text().replace("\n+", " ")
+    instances = [line.split() for line in text.splitlines() if line.split()[:1] == ["xseq"]]
+    assert len(instances) == 1
+    assert instances[0][1:] == SEQUENCER_PORTS + ["sequencer"]

@@ -9,6 +9,7 @@ module pegrise (
   output wire [15:0] q,
   output wire        perr,
   input  wire        pd,
+  input  wire [1:0]  ret,
   input  wire        rst_n,
   output wire        ready,
   inout  wire        vdd,
@@ -19,22 +20,32 @@ module pegrise (
   parameter real vdd_v = 1.8;
   parameter real retention_limit_v = 0.45;
 
-  wire clki, arr_b, per_b0, per_b1, per_b2, per_b3, wl_clamp;
+  wire clki, trickle_b, arr_b, clamp_b0, clamp_b1, per_b0, per_b1, per_b2, per_b3, wl_clamp;
 
   sequencer u_sequencer (
-    .clk(clk), .pd(pd), .rst_n(rst_n), .ready(ready), .clki(clki), .arr_b(arr_b),
+    .clk(clk), .pd(pd), .ret0(ret[0]), .ret1(ret[1]), .rst_n(rst_n), .ready(ready), .clki(clki),
+    .trickle_b(trickle_b), .arr_b(arr_b), .clamp_b0(clamp_b0), .clamp_b1(clamp_b1),
     .per_b0(per_b0), .per_b1(per_b1), .per_b2(per_b2), .per_b3(per_b3), .wl_clamp(wl_clamp)
   );
 
-  real vdda;
+  real vdda0;
+  real vdda1;
   real vddp;
 
+  // a cut bank drops at once
   always @* begin
-    vdda = (arr_b === 1'b0) ? vdd_v : 1.2;
+    vdda0 = (trickle_b === 1'b0) ? vdd_v : (clamp_b0 === 1'b1) ? 0.0 : 1.2;
+    vdda1 = (trickle_b === 1'b0) ? vdd_v : (clamp_b1 === 1'b1) ? 0.0 : 1.2;
     vddp = (per_b3 === 1'b0) ? vdd_v : 0.0;
   end
 
   logic [16:0] words [0:15];
+  wire [1:0] bank_kept = {vdda1 >= retention_limit_v, vdda0 >= retention_limit_v};
+
+  always @(bank_kept)
+    for (int word = 0; word < 16; word++)
+      if ((word < 8 ? bank_kept[0] : bank_kept[1]) !== 1'b1)
+        words[word] = 'x;
   logic [16:0] q_held;
   logic [3:0] a_held;
   logic we_held;
@@ -48,7 +59,7 @@ module pegrise (
     end
 
   always @(posedge clki)
-    if (vddp < vdd_v) begin
+    if (vddp < vdd_v || !bank_kept[a_held[3]]) begin
       if (we_held)
         words[a_held] = 'x;
       else
