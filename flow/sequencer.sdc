@@ -15,10 +15,10 @@ set_timing_derate -late -net_delay 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.022 [all_outputs]
 
-set_input_delay -clock clk -max 3.0 [get_ports {pd rst_n}]
-set_input_delay -clock clk -min 0.5 [get_ports {pd rst_n}]
-set_output_delay -clock clk -max 3.0 [get_ports {ready arr_b per_b* wl_clamp}]
-set_output_delay -clock clk -min 0.0 [get_ports {ready arr_b per_b* wl_clamp}]
+set_input_delay -clock clk -max 3.0 [get_ports {pd ret0 ret1 rst_n}]
+set_input_delay -clock clk -min 0.5 [get_ports {pd ret0 ret1 rst_n}]
+set_output_delay -clock clk -max 3.0 [get_ports {ready trickle_b arr_b clamp_b* per_b* wl_clamp}]
+set_output_delay -clock clk -min 0.0 [get_ports {ready trickle_b arr_b clamp_b* per_b* wl_clamp}]
 
 # RST_N is asserted asynchronously and its release passes the two-register synchronizer,
 # so no path from the pin is timed against CLK

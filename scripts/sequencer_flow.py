@@ -71,6 +71,23 @@ def cell_masters(netlist_text):
     return masters
 
 
+def module_ports(netlist_text):
+    match = re.search(r"^\s*module\s+sequencer\s*\(([^)]*)\)\s*;", netlist_text, re.M)
+    if not match:
+        raise FlowError("no module sequencer in the netlist")
+    ports = [port.strip() for port in match.group(1).split(",")]
+    if not all(re.fullmatch(r"\w+", port) for port in ports):
+        raise FlowError(f"unreadable port list: {match.group(1).strip()}")
+    return set(ports)
+
+
+def check_ports(final, synthesised):
+    if final != synthesised:
+        missing = " ".join(sorted(synthesised - final)) or "none"
+        extra = " ".join(sorted(final - synthesised)) or "none"
+        raise FlowError(f"the final netlist's ports differ from the synthesised ones (missing {missing}, extra {extra})")
+
+
 def check_cells(masters):
     instance, master = CLOCK_GATE
     if masters.get(instance) != master:
@@ -129,7 +146,9 @@ def flow(work, threads):
         if not path.is_file():
             raise FlowError(f"the flow wrote no {what} ({path})")
 
-    check_cells(cell_masters(paths["final netlist"].read_text()))
+    final = paths["final netlist"].read_text()
+    check_ports(module_ports(final), module_ports(NETLIST.read_text()))
+    check_cells(cell_masters(final))
     violations = route_violations(paths["route metrics"].read_text())
     slack = slack_by_corner(paths["final report"].read_text())
     return violations, slack

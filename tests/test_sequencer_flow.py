@@ -92,6 +92,36 @@ def test_netlist_without_cells_fails():
         sequencer_flow.cell_masters("module sequencer (clk);\nendmodule\n")
 
 
+# ports
+
+def test_ports_known_answer():
+    assert sequencer_flow.module_ports(NETLIST) == {"clk", "pd", "ready", "clki"}
+
+
+def test_ports_across_lines():
+    text = "module sequencer (arr_b,\n    clamp_b0,\n    ret1);\n output arr_b;\nendmodule\n"
+    assert sequencer_flow.module_ports(text) == {"arr_b", "clamp_b0", "ret1"}
+
+
+def test_ports_compared_both_ways():
+    ports = sequencer_flow.module_ports(NETLIST)
+    sequencer_flow.check_ports(ports, set(ports))
+    with pytest.raises(sequencer_flow.FlowError, match="missing pd"):
+        sequencer_flow.check_ports(ports - {"pd"}, ports)
+    with pytest.raises(sequencer_flow.FlowError, match="extra ret0"):
+        sequencer_flow.check_ports(ports | {"ret0"}, ports)
+
+
+@pytest.mark.parametrize("text", [
+    NETLIST.replace("module sequencer", "module other"),
+    NETLIST.replace("(clk, pd, ready, clki);", "(clk, pd ready, clki);"),
+    "",
+], ids=["other module", "garbled", "empty"])
+def test_bad_port_list_fails(text):
+    with pytest.raises(sequencer_flow.FlowError):
+        sequencer_flow.module_ports(text)
+
+
 # the flow itself
 
 def test_missing_flow_fails(tmp_path, monkeypatch):
