@@ -6,8 +6,8 @@ yosys read_slang rtl/sequencer.sv --top sequencer
 yosys synth -top sequencer -flatten -run :fine
 yosys techmap
 
-# arr_b equals per_b0 and wl_clamp equals per_b3, but each needs its own
-# register to drive its own load, so the flops are kept from merging
+# trickle_b equals per_b0, arr_b per_b1 and wl_clamp per_b3, but each needs its
+# own register to drive its own load, so the flops are kept from merging
 yosys setattr -set keep 1 t:\$_*DFF*
 yosys synth -top sequencer -run fine:
 
