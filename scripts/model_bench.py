@@ -33,7 +33,8 @@ RATE_TO_MV = 800.0
 PARAMETERS = ["vdd_v", "clock_gate_ns", "clock_buffer_ns", "wlen_ns", "replica_ns", "sae_chain_ns",
               "latch_ns", "output_ns", "wordline_ns", "bitline_lag_ns", "bitline_rate_mv_per_ns", "wlen_width_ns",
               "vdda_clamp_v", "retention_current_ua", "retention_limit_v", "vdda_on_tau_ns", "vdda_retention_tau_ns",
-              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns", "read_tree_ns"]
+              "vddp_trickle_tau_ns", "vddp_discharge_tau_ns", "vdda_off_v", "vdda_off_tau_ns", "vdda_wake_tau_ns",
+              "off_bank_current_ua", "read_tree_ns"]
 
 
 class BenchError(Exception):
@@ -222,7 +223,8 @@ def clock_deck(header, netlist):
     """The sequencer's clock gate, woken at 100 MHz, with the timing block's clock buffer as load."""
     deck = Deck("Pegrise model bench, clock gate", header, netlist)
     deck.add("vsup vdd 0 {vdd}",
-             "xseq clk pd rst_n ready clki arr_b per_b0 per_b1 per_b2 per_b3 wl_clamp vdd 0 sequencer",
+             benches.wrap("xseq clk pd vdd vdd rst_n ready clki trickle_b arr_b clamp_b0 clamp_b1 per_b0 per_b1 "
+                          "per_b2 per_b3 wl_clamp vdd 0 sequencer"),
              "xtim clk clki we lat lat_b wlen pre_b we_i sae vdd 0 timing")
     edges = [CLOCK_PERIOD * (index + 1) for index in range(CLOCK_EDGES)]
     deck.drive("clk", [change for edge in edges for change in ((edge, 1), (edge + CLOCK_PERIOD / 2, 0))])
@@ -259,7 +261,7 @@ def timing_deck(header, netlist):
              "xwrite 0 lat lat_b we_i bl blb vdd 0 write_driver",
              "xsense bl blb sae ready q q_l vdd vdd 0 sense_amp",
              benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
-                          + " pre_b we_i sae lat lat_b ready vdd vdd vdd 0 column_loads"),
+                          + " pre_b we_i sae lat lat_b ready vdd vdd vdd vdd 0 column_loads"),
              *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "lat", "lat_b", "ready")],
              "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f")
     clock = [change for edge in TIMING_EDGES for change in ((edge, 1), (edge + 10e-9, 0))]
@@ -331,9 +333,9 @@ def column_deck(header, netlist, timing, shift_ns=0.0):
              "cwlen wlen 0 8f", "",
              "* the full column on the read tree's first input, and the other sixteen as loads",
              benches.wrap("xcol " + " ".join(f"wl{row}" for row in range(16))
-                          + " pre_b we_i sae 0 vdd 0 q q_l ready vdd vdd vdd 0 column"),
+                          + " pre_b we_i sae 0 vdd 0 q q_l ready vdd vdd vdd vdd 0 column"),
              benches.wrap("xloads " + " ".join(f"wl{row}" for row in range(16))
-                          + " pre_b we_i sae 0 vdd ready vdd vdd vdd 0 column_loads"),
+                          + " pre_b we_i sae 0 vdd ready vdd vdd vdd vdd 0 column_loads"),
              benches.wrap("xtree q_l " + " ".join(["0"] * (TREE_INPUTS - 1)) + " ready perr vdd vdd 0 read_tree"),
              *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "ready")],
              "xload_q q 0 0 vbench vbench q_out sky130_fd_sc_hd__buf_1", "cload_q q 0 20f",
@@ -415,9 +417,10 @@ def retained(word):
 
 
 def retention_deck(header, netlist, vdd):
-    """The sleep header in power-down and one column on a common forced array rail, swept down from VDD.
+    """The sleep header in power-down with both banks kept and one column on a common forced array
+    rail, swept down from VDD.
 
-    Zero-volt sources split the rail's current into the clamp's output and the column's leakage; the
+    Zero-volt sources split the rail's current into both clamps' output and the column's leakage; the
     column's periphery sits on a discharged VDDP with its control lines low, as in power-down, and
     its cells start from the retained pattern, which the sweep carries down from point to point.
     """
@@ -435,11 +438,11 @@ def retention_deck(header, netlist, vdd):
         "vsup vdd 0 {vdd}", "vsupa vddar 0 {vdd}",
         "* the array rail, forced and swept; vclamp and vcolumn read the two currents",
         "vrail rail 0 {vdd}", "vclamp rail vdda_hdr 0", "vcolumn rail vdda_col 0",
-        "* array switch and periphery segments off",
-        "xhdr vdd vddar vdda_hdr vddp vdd vdd vdd vdd vdd 0 sleep_header",
+        "* every switch segment off and both clamps on, the two bank rails joined",
+        "xhdr vdd vddar vdda_hdr vdda_hdr vddp vdd vdd 0 0 vdd vdd vdd vdd 0 sleep_header",
         "* one column in power-down: wordlines clamped low, periphery rail discharged",
         "vperiphery vddp_col 0 0",
-        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 q_l 0 vdda_col vddp_col vdd 0 column"),
+        benches.wrap("xcol " + " ".join(["0"] * 16) + " 0 0 0 0 0 0 0 q_l 0 vdda_col vdda_col vddp_col vdd 0 column"),
         "", "* the retained pattern", *nodesets, "",
         "* gmin of 1e-12 S across the cells' junctions would outweigh their leakage (gmin record)",
         ".option method=gear klu gmin=1e-15",
@@ -504,14 +507,19 @@ MIN_STEP_V = 0.05
 MIN_STEP_POINTS = 4
 
 
-def time_constant(time, values, at, final, before=None):
-    """Time from `at` until the waveform has covered SETTLED_SHARE of its step toward `final`."""
+def checked_wave(time, values, points):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < MIN_STEP_POINTS:
-        raise BenchError(f"a step needs equal time and value vectors of {MIN_STEP_POINTS} points or more")
+    if time.shape != values.shape or time.size < points:
+        raise BenchError(f"a waveform needs equal time and value vectors of {points} points or more")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
         raise BenchError("the waveform holds unread values or a time that does not increase")
+    return time, values
+
+
+def time_constant(time, values, at, final, before=None):
+    """Time from `at` until the waveform has covered SETTLED_SHARE of its step toward `final`."""
+    time, values = checked_wave(time, values, MIN_STEP_POINTS)
     initial = value_at(time, values, at)
     step = final - initial
     if abs(step) < MIN_STEP_V:
@@ -531,101 +539,175 @@ def slowest(constants):
     return max(constants)
 
 
+# A level read at the end of a transient is taken as settled when the exponential through three equally
+# spaced samples of the last 40% of the run has less than 5 mV still to go, as the retention bench reads
+# its free rail. Steps this small in sum are solver noise, whose ratio means nothing.
+SETTLE_SAMPLES = (0.6, 0.8, 1.0)
+SETTLE_TOLERANCE_V = 0.005
+SETTLE_NOISE_V = 0.0005
+
+
+def settled_level(time, values, at):
+    """The waveform's last value, once it has settled after `at`."""
+    time, values = checked_wave(time, values, MIN_STEP_POINTS)
+    end = time[-1]
+    if not time[0] <= at < end:
+        raise BenchError(f"the settling from {at:.4g} s lies outside the run")
+    window = [at + share * (end - at) for share in SETTLE_SAMPLES]
+    points = np.count_nonzero(time >= window[0])
+    if points < MIN_STEP_POINTS:
+        raise BenchError(f"the settling is resolved by only {points} points")
+    samples = [value_at(time, values, sample) for sample in window]
+    first, last = samples[1] - samples[0], samples[2] - samples[1]
+    if abs(first) + abs(last) < SETTLE_NOISE_V:
+        return samples[-1]
+    if first * last <= 0 or abs(last) >= abs(first):
+        raise BenchError(f"the level is not approaching a settled value (steps of {first * 1e3:.3g} "
+                         f"and {last * 1e3:.3g} mV)")
+    ratio = last / first
+    still = last * ratio / (1 - ratio)
+    if abs(still) >= SETTLE_TOLERANCE_V:
+        raise BenchError(f"the level at {samples[-1]:.4g} V still had {still * 1e3:.3g} mV to settle")
+    return samples[-1]
+
+
 def column_copies(rail, column_rail, source):
     """A column on `rail` through a zero-volt source, whose current an f source draws again for the
     other columns, so the whole array loads the rail at the cost of one."""
     return [f"v{source} {rail} {column_rail} 0", f"f{source} {rail} 0 v{source} {ARRAY_COLUMNS - 1}"]
 
 
-# The sequencer drives the switch gates from size-1 flops, so buf_1 stands in for them.
+# The sequencer drives the switch gates from size-1 flops, so buf_1 stands in for them. The wake-up
+# runs at 50 MHz: the trickle segments close with the first periphery segment, the main array
+# switches with the second, and one more periphery segment closes on each later edge.
 HEADER_DRIVER = "sky130_fd_sc_hd__buf_1"
 WAKE_AT = 2e-9
-SEGMENT_PERIOD = 40e-9
+SEGMENT_PERIOD = 20e-9
 POWER_DOWN_AT = WAKE_AT + 4 * SEGMENT_PERIOD
 RAILS_STOP = POWER_DOWN_AT + 2e-6
-RAILS_NODES = ["arr_b", "per_b0", "per_b1", "vdda", "vddp"]
+RAILS_NODES = ["trickle_b", "arr_b", "per_b0", "per_b1", "vdda0", "vdda1", "vddp"]
 
 
 def rails_deck(header, netlist, clamp):
-    """The sleep header waking both rails and powering them down, loaded by the array and periphery.
+    """The sleep header waking both array rails and VDDP and powering them down, loaded by the array
+    and the periphery.
 
-    VDDA starts at the clamp level with every cell at its retained pattern and VDDP starts
-    discharged. The array switch and the trickle close together, the other segments one period
-    apart, and all open together, as the sequencer switches them.
+    Bank 0 was kept, so its rail starts at the clamp level with its cells at the retained pattern.
+    Bank 1 was off, so its rail starts at ground and its clamp is cut until the trickle closes. VDDP
+    starts discharged. Every switch opens at once on power-down, as the sequencer opens them.
     """
     wordlines = " ".join(f"wl{row}" for row in range(16))
     deck = Deck("Pegrise model bench, switched rails", header, netlist)
     deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "vsupa vddar 0 {vdd}",
-             "xhdr vdd vddar vdda vddp arr_b per_b0 per_b1 per_b2 per_b3 0 sleep_header", "",
+             benches.wrap("xhdr vdd vddar vdda0 vdda1 vddp trickle_b arr_b 0 clamp_b1 per_b0 per_b1 per_b2 per_b3 0 "
+                          "sleep_header"), "",
              "* idle periphery with the wordlines clamped",
              "xtim 0 0 0 lat lat_b wlen pre_b we_i sae vddp 0 timing",
              benches.wrap(f"xdec 0 0 0 0 lat lat_b wlen wl_clamp {wordlines} vddp 0 decoder"), "",
              "* the array and the periphery of every column, and the parity trees",
-             *column_copies("vdda", "vdda_col", "column_a"), *column_copies("vddp", "vddp_col", "column_p"),
-             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q q_l 0 vdda_col vddp_col vdd 0 column"),
-             benches.wrap(f"xloads {wordlines} pre_b we_i sae lat lat_b 0 vdda vddp vdd 0 column_loads"),
+             *column_copies("vdda0", "vdda0_col", "column_a0"), *column_copies("vdda1", "vdda1_col", "column_a1"),
+             *column_copies("vddp", "vddp_col", "column_p"),
+             benches.wrap(f"xcol {wordlines} pre_b we_i sae lat lat_b 0 q q_l 0 vdda0_col vdda1_col vddp_col vdd 0 "
+                          "column"),
+             benches.wrap(f"xloads {wordlines} pre_b we_i sae lat lat_b 0 vdda0 vdda1 vddp vdd 0 column_loads"),
              *[f"c{net} {net} 0 {CONTROL_WIRE}" for net in ("pre_b", "we_i", "sae", "lat", "lat_b")],
              benches.wrap("xwtree " + " ".join(["0"] * (TREE_INPUTS - 1)) + " parity vddp 0 write_tree"),
              benches.wrap("xrtree " + " ".join(["0"] * TREE_INPUTS) + " 0 perr vddp vdd 0 read_tree"))
-    deck.drive("arr_b", [(WAKE_AT, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
+    deck.drive("trickle_b", [(WAKE_AT, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
+    deck.drive("arr_b", [(WAKE_AT + SEGMENT_PERIOD, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
+    deck.drive("clamp_b1", [(WAKE_AT, 0)], start=1, cell=HEADER_DRIVER)
     for segment in range(4):
         closes = WAKE_AT + segment * SEGMENT_PERIOD
         deck.drive(f"per_b{segment}", [(closes, 0), (POWER_DOWN_AT, 1)], start=1, cell=HEADER_DRIVER)
     deck.drive("wl_clamp", [], start=1)
     level = benches.number(clamp)
-    ic = ["", "* the retained pattern on the clamped array rail", f".ic v(vdda)={level}",
-          *[f".ic {cell_ic(word, retained(word), level=level)}" for word in range(16)]]
+    ic = ["", "* bank 0 at its retained pattern on the clamped rail, bank 1 discharged",
+          f".ic v(vdda0)={level} v(vdda1)=0",
+          *[f".ic {cell_ic(word, retained(word), level=level)}" for word in range(8)]]
     saves = [f"v({node})" for node in RAILS_NODES]
     return deck.text(RAILS_STOP, saves, "rails.txt", ic, step_limit=5e-9)
 
 
 def measure_rails(waves, vdd):
-    """VDDA through the array switch, VDDP through the trickle alone, and VDDP through the discharge device."""
+    """Both array rails from the trickle gate's edge, VDDP through the trickle alone, and VDDP through
+    the discharge device.
+
+    The kept rail is timed from the trickle's edge as well as the off one, because the trickle alone
+    may carry it most of the way before the main switch closes a period later.
+    """
     half = vdd / 2
     time = waves["time"]
+    trickle = crossing(time, waves["trickle_b"], half, False)
     closed = crossing(time, waves["arr_b"], half, False)
-    trickle = crossing(time, waves["per_b0"], half, False)
-    segment = crossing(time, waves["per_b1"], half, False, trickle)
-    opened = crossing(time, waves["per_b0"], half, True, trickle)
-    return {"vdda_on_tau_ns": time_constant(time, waves["vdda"], closed, vdd) * 1e9,
-            "vddp_trickle_tau_ns": time_constant(time, waves["vddp"], trickle, vdd, before=segment) * 1e9,
+    if closed <= trickle:
+        raise BenchError("the main array switches closed before their trickle segments")
+    down = crossing(time, waves["arr_b"], half, True, closed)
+    periphery = crossing(time, waves["per_b0"], half, False)
+    segment = crossing(time, waves["per_b1"], half, False, periphery)
+    opened = crossing(time, waves["per_b0"], half, True, periphery)
+    return {"vdda_on_tau_ns": time_constant(time, waves["vdda0"], trickle, vdd, before=down) * 1e9,
+            "vdda_wake_tau_ns": time_constant(time, waves["vdda1"], trickle, vdd, before=down) * 1e9,
+            "vddp_trickle_tau_ns": time_constant(time, waves["vddp"], periphery, vdd, before=segment) * 1e9,
             "vddp_discharge_tau_ns": time_constant(time, waves["vddp"], opened, 0.0) * 1e9}
 
 
-CLAMP_STOP = 2.0
-CLAMP_NODES = ["arr_b", "vddar_rise", "vdda_fall", "vdda_rise"]
+# An off bank's rail at ss, -40 C was still falling by 0.2 V/s after 2 s and settled only after about
+# 14 s, so the run is long. Its time points follow the rails' motion, so at tt 20 s cost no more than 2 s.
+CLAMP_STOP = 20.0
+CLAMP_NODES = ["arr_b", "vddar_rise", "vdda0_fall", "vdda1_fall", "vdda0_rise", "vdda1_rise"]
+CLAMP_NAMES = CLAMP_NODES + ["off_current"]
 
 
 def clamp_deck(header, netlist):
-    """VDDA settling onto the clamp in two copies of the sleep header with the array: in one the
-    switch opens on a rail at VDD, in the other VDDAR is switched on with the switch open and the
-    array discharged."""
-    deck = Deck("Pegrise model bench, array rail in power-down", header, netlist)
+    """Both array rails settling in power-down, in two copies of the sleep header with the array.
+
+    In the falling copy every switch opens on rails at VDD with bank 0 kept and bank 1's clamp cut,
+    so bank 0 falls onto the clamp and bank 1 to where the leakage of its open switches meets its
+    own, and voff reads what the header delivers into bank 1. In the rising copy both banks are kept
+    and VDDAR is switched on with the switches open and the array discharged.
+    """
+    deck = Deck("Pegrise model bench, array rails in power-down", header, netlist)
     deck.add(levels(netlist), "", "vsup vdd 0 {vdd}", "vsupa_fall vddar_fall 0 {vdd}",
              f"vsupa_rise vddar_rise 0 pwl(0 0 {benches.number(WAKE_AT)} 0 "
              f"{benches.number(WAKE_AT + EDGE)} {{vdd}})")
-    for copy, switch in (("fall", "arr_b"), ("rise", "vdd")):
-        deck.add("", f"* {copy}ing rail, the periphery discharged",
-                 f"xhdr_{copy} vdd vddar_{copy} vdda_{copy} vddp_{copy} {switch} vdd vdd vdd vdd 0 sleep_header",
-                 *column_copies(f"vdda_{copy}", f"vdda_col_{copy}", f"column_{copy}"),
-                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 25) + f" vdda_col_{copy} 0 vdd 0 column"))
-    deck.drive("arr_b", [(WAKE_AT, 1)], cell=HEADER_DRIVER)
-    ic = ["", "* the retained pattern on the falling rail",
+    copies = {"fall": ("falling", "trickle_b arr_b 0 clamp_b1"), "rise": ("rising", "vdd vdd 0 0")}
+    for copy, (comment, gates) in copies.items():
+        rail1 = "off_fall" if copy == "fall" else f"vdda1_{copy}"
+        deck.add("", f"* {comment} rails, the periphery discharged",
+                 benches.wrap(f"xhdr_{copy} vdd vddar_{copy} vdda0_{copy} {rail1} vddp_{copy} {gates} "
+                              "vdd vdd vdd vdd 0 sleep_header"),
+                 *(["voff off_fall vdda1_fall 0"] if copy == "fall" else []),
+                 *column_copies(f"vdda0_{copy}", f"vdda0_col_{copy}", f"column0_{copy}"),
+                 *column_copies(f"vdda1_{copy}", f"vdda1_col_{copy}", f"column1_{copy}"),
+                 benches.wrap(f"xcol_{copy} " + " ".join(["0"] * 25)
+                              + f" vdda0_col_{copy} vdda1_col_{copy} 0 vdd 0 column"))
+    for gate in ("trickle_b", "arr_b", "clamp_b1"):
+        deck.drive(gate, [(WAKE_AT, 1)], cell=HEADER_DRIVER)
+    ic = ["", "* the retained pattern on the falling rails",
           *[f".ic {cell_ic(word, retained(word), 'xcol_fall')}" for word in range(16)]]
-    saves = [f"v({node})" for node in CLAMP_NODES]
+    saves = [f"v({node})" for node in CLAMP_NODES] + ["i(voff)"]
     # gmin of 1e-12 S across the cells' junctions would outweigh their leakage (gmin record)
     return deck.text(CLAMP_STOP, saves, "clamp.txt", ic, step_limit=CLAMP_STOP / 200,
                      options="gear klu gmin=1e-15")
 
 
 def measure_clamp(waves, vdd, clamp):
-    """The slower of VDDA falling from VDD onto the clamp level and rising onto it from ground."""
+    """The slowest kept rail onto the clamp level, falling from VDD or rising from ground, and the off
+    bank's settled rail, its fall from VDD and the current delivered into it there."""
     half = vdd / 2
     time = waves["time"]
     opened = crossing(time, waves["arr_b"], half, True)
     powered = crossing(time, waves["vddar_rise"], half, True)
-    return {"vdda_retention_tau_ns": 1e9 * slowest([time_constant(time, waves["vdda_fall"], opened, clamp),
-                                                    time_constant(time, waves["vdda_rise"], powered, clamp)])}
+    kept = [time_constant(time, waves["vdda0_fall"], opened, clamp),
+            *[time_constant(time, waves[f"vdda{bank}_rise"], powered, clamp) for bank in (0, 1)]]
+    off = settled_level(time, waves["vdda1_fall"], opened)
+    current = float(np.asarray(waves["off_current"], dtype=float)[-1])
+    if not current > 0:
+        raise BenchError(f"the header delivered {current:.4g} A into the off bank at its settled rail")
+    return {"vdda_retention_tau_ns": 1e9 * slowest(kept),
+            "vdda_off_v": off,
+            "vdda_off_tau_ns": 1e9 * time_constant(time, waves["vdda1_fall"], opened, off),
+            "off_bank_current_ua": current * 1e6}
 
 
 # read tree
@@ -743,6 +825,10 @@ def run_model(params, workdir, model=ROOT / "model" / "pegrise.sv"):
 CPU = {}
 
 
+def print_cpu():
+    print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.items()), file=sys.stderr)
+
+
 def run(command, workdir, name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
@@ -822,7 +908,7 @@ def main():
         parameters.update(measure_rails(read_waves(workdir / "rails.txt", RAILS_NODES), vdd))
 
         spice("clamp", clamp_deck(header, netlist), workdir)
-        parameters.update(measure_clamp(read_waves(workdir / "clamp.txt", CLAMP_NODES), vdd,
+        parameters.update(measure_clamp(read_waves(workdir / "clamp.txt", CLAMP_NAMES), vdd,
                                         parameters["vdda_clamp_v"]))
 
         spice("read_tree", read_tree_deck(header, netlist), workdir)
@@ -837,6 +923,7 @@ def main():
         perr_error = agreement(model["model_perr_ns"], transistor["perr_ns"])
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
+        print_cpu()
         return 1
 
     for name in PARAMETERS[1:] + ["column_split_mv"]:
@@ -851,7 +938,7 @@ def main():
     print(f"transistor_perr_ns = {transistor['perr_ns']:.6g}")
     print(f"error_pct = {access_error:.4g}")
     print(f"perr_error_pct = {perr_error:.4g}")
-    print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in CPU.items()), file=sys.stderr)
+    print_cpu()
     return 0
 
 

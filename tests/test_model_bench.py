@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -264,7 +265,8 @@ PARAMETERS = {"vdd_v": 1.8, "clock_gate_ns": 0.1, "clock_buffer_ns": 0.2, "wlen_
               "wordline_ns": 0.4, "bitline_lag_ns": 0.05, "bitline_rate_mv_per_ns": 3000.0,
               "wlen_width_ns": 2.75, "vdda_clamp_v": 1.3, "retention_current_ua": 0.001,
               "retention_limit_v": 0.2, "vdda_on_tau_ns": 1.0, "vdda_retention_tau_ns": 2000.0,
-              "vddp_trickle_tau_ns": 5.0, "vddp_discharge_tau_ns": 1000.0, "read_tree_ns": 0.9}
+              "vddp_trickle_tau_ns": 5.0, "vddp_discharge_tau_ns": 1000.0, "vdda_off_v": 0.1,
+              "vdda_off_tau_ns": 1e6, "vdda_wake_tau_ns": 5.0, "off_bank_current_ua": 0.0002, "read_tree_ns": 0.9}
 
 
 def test_model_access_is_the_sum_of_its_stages(tmp_path):
@@ -390,6 +392,7 @@ def test_retention_deck_holds_the_pattern_it_checks(monkeypatch):
     # word 1 is a retained 1: x0 and x2 high
     assert ".nodeset v(xcol.xe0.xc1_x0)={vdd} v(xcol.xe0.xc1_x2)={vdd} v(xcol.xe0.xc1_x1)=0" in deck
     assert "dc vrail 1.8 0.01 -0.01" in deck
+    assert "vclamp rail vdda_hdr 0" in deck and "vcolumn rail vdda_col 0" in deck
     assert "gmin=1e-15" in deck
 
 
@@ -442,25 +445,42 @@ def test_slowest_in_both_orders():
         model_bench.slowest([])
 
 
-def rails_waves(on=0.6e-9, trickle=0.5e-9, discharge=40e-9):
+def rails_waves(on=5e-9, wake=3e-9, trickle=0.5e-9, discharge=40e-9, main_first=False):
+    """The rails of a wake-up: the kept rail from 1.3 V and the off one from ground, both from the
+    trickle's edge, and VDDP from ground through the trickle."""
     time = np.concatenate([np.linspace(0.0, 200e-9, 20001), np.linspace(201e-9, 2e-6, 1800)])
-    wake, down = model_bench.WAKE_AT, model_bench.POWER_DOWN_AT
-    segment = wake + model_bench.SEGMENT_PERIOD
+    wake_at, down = model_bench.WAKE_AT, model_bench.POWER_DOWN_AT
+    second = wake_at + model_bench.SEGMENT_PERIOD
     # the gates cross half supply 50 ps after their source's change
-    closed, opened = wake + 50e-12, down + 50e-12
-    vdda = np.where(time < opened, exponential(time, closed, 1.3, VDD, on), VDD)
+    closed, opened = wake_at + 50e-12, down + 50e-12
+    vdda0 = np.where(time < opened, exponential(time, closed, 1.3, VDD, on), VDD)
+    vdda1 = np.where(time < opened, exponential(time, closed, 0.0, VDD, wake), VDD)
     vddp = np.where(time < opened, exponential(time, closed, 0.0, VDD, trickle),
                     exponential(time, opened, VDD, 0.0, discharge))
-    return {"time": time, "arr_b": edges(time, [(wake, 0), (down, 1)], start=1),
-            "per_b0": edges(time, [(wake, 0), (down, 1)], start=1),
-            "per_b1": edges(time, [(segment, 0), (down, 1)], start=1), "vdda": vdda, "vddp": vddp}
+    trickle_at, main_at = (second, wake_at) if main_first else (wake_at, second)
+    return {"time": time, "trickle_b": edges(time, [(trickle_at, 0), (down, 1)], start=1),
+            "arr_b": edges(time, [(main_at, 0), (down, 1)], start=1),
+            "per_b0": edges(time, [(wake_at, 0), (down, 1)], start=1),
+            "per_b1": edges(time, [(second, 0), (down, 1)], start=1), "vdda0": vdda0, "vdda1": vdda1, "vddp": vddp}
 
 
 def test_measure_rails_known_answer():
     fit = model_bench.measure_rails(rails_waves(), VDD)
-    assert fit["vdda_on_tau_ns"] == pytest.approx(0.6, rel=0.02)
+    assert fit["vdda_on_tau_ns"] == pytest.approx(5.0, rel=0.02)
+    assert fit["vdda_wake_tau_ns"] == pytest.approx(3.0, rel=0.02)
     assert fit["vddp_trickle_tau_ns"] == pytest.approx(0.5, rel=0.02)
     assert fit["vddp_discharge_tau_ns"] == pytest.approx(40.0, rel=0.02)
+
+
+def test_measure_rails_keeps_the_banks_apart():
+    fit = model_bench.measure_rails(rails_waves(on=3e-9, wake=5e-9), VDD)
+    assert fit["vdda_on_tau_ns"] == pytest.approx(3.0, rel=0.02)
+    assert fit["vdda_wake_tau_ns"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_measure_rails_fails_when_the_main_switch_closes_first():
+    with pytest.raises(BenchError, match="before their trickle"):
+        model_bench.measure_rails(rails_waves(main_first=True), VDD)
 
 
 def test_measure_rails_fails_when_the_trickle_is_cut_off():
@@ -468,13 +488,30 @@ def test_measure_rails_fails_when_the_trickle_is_cut_off():
         model_bench.measure_rails(rails_waves(trickle=50e-9), VDD)
 
 
-def clamp_waves(fall, rise, clamp=1.3):
+def test_measure_rails_fails_when_the_off_bank_does_not_rise_before_power_down():
+    with pytest.raises(BenchError, match="cut off"):
+        model_bench.measure_rails(rails_waves(wake=200e-9), VDD)
+
+
+def test_measure_rails_fails_on_an_off_bank_that_stays_at_ground():
+    waves = rails_waves()
+    waves["vdda1"] = np.zeros_like(waves["time"])
+    with pytest.raises(BenchError):
+        model_bench.measure_rails(waves, VDD)
+
+
+def clamp_waves(fall, rise, clamp=1.3, off=0.1, off_tau=1e-2, off_current=70e-12):
+    """The power-down copies: bank 0 falling onto the clamp, bank 1 falling to its off level, and
+    both banks of the other copy rising onto the clamp."""
     time = np.concatenate([np.linspace(0.0, 10e-9, 1001), np.geomspace(11e-9, 2.0, 2000)])
     at = model_bench.WAKE_AT + 50e-12
     return {"time": time, "arr_b": edges(time, [(model_bench.WAKE_AT, 1)]),
             "vddar_rise": edges(time, [(model_bench.WAKE_AT, 1)]),
-            "vdda_fall": exponential(time, at, VDD, clamp, fall),
-            "vdda_rise": exponential(time, at, 0.0, clamp, rise)}
+            "vdda0_fall": exponential(time, at, VDD, clamp, fall),
+            "vdda1_fall": exponential(time, at, VDD, off, off_tau),
+            "vdda0_rise": exponential(time, at, 0.0, clamp, rise),
+            "vdda1_rise": exponential(time, at, 0.0, clamp, rise),
+            "off_current": np.where(time > at, off_current, 1e-6)}
 
 
 @pytest.mark.parametrize("fall, rise", [(1e-3, 5e-5), (5e-5, 1e-3)])
@@ -483,21 +520,193 @@ def test_measure_clamp_takes_the_slower_step(fall, rise):
     assert fit["vdda_retention_tau_ns"] == pytest.approx(1e6, rel=0.01)
 
 
+def test_measure_clamp_takes_the_slower_bank():
+    waves = clamp_waves(1e-4, 1e-4)
+    waves["vdda1_rise"] = exponential(waves["time"], model_bench.WAKE_AT + 50e-12, 0.0, 1.3, 2e-3)
+    fit = model_bench.measure_clamp(waves, VDD, 1.3)
+    assert fit["vdda_retention_tau_ns"] == pytest.approx(2e6, rel=0.01)
+
+
+def test_measure_clamp_off_bank_known_answer():
+    fit = model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, off=0.15, off_tau=2e-2, off_current=70e-12), VDD, 1.3)
+    assert fit["vdda_off_v"] == pytest.approx(0.15, abs=1e-4)
+    assert fit["vdda_off_tau_ns"] == pytest.approx(2e7, rel=0.01)
+    assert fit["off_bank_current_ua"] == pytest.approx(7e-5, rel=1e-6)
+
+
+def test_measure_clamp_off_bank_is_apart_from_the_kept_one():
+    # an off bank that falls faster than the kept one must not take the kept bank's constant
+    fit = model_bench.measure_clamp(clamp_waves(1e-2, 5e-5, off_tau=1e-3), VDD, 1.3)
+    assert fit["vdda_off_tau_ns"] == pytest.approx(1e6, rel=0.01)
+    assert fit["vdda_retention_tau_ns"] == pytest.approx(1e7, rel=0.01)
+
+
 def test_measure_clamp_fails_on_a_rail_that_never_reaches_the_clamp():
     with pytest.raises(BenchError):
         model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, clamp=1.3), VDD, 0.9)
 
 
+def test_measure_clamp_fails_when_the_off_bank_has_not_settled():
+    with pytest.raises(BenchError, match="to settle"):
+        model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, off_tau=0.5), VDD, 1.3)
+
+
+def test_measure_clamp_fails_when_the_off_bank_does_not_fall():
+    with pytest.raises(BenchError, match="no step"):
+        model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, off=1.78), VDD, 1.3)
+
+
+@pytest.mark.parametrize("current", [-70e-12, 0.0, np.nan])
+def test_measure_clamp_fails_on_a_wrong_off_bank_current(current):
+    with pytest.raises(BenchError, match="delivered"):
+        model_bench.measure_clamp(clamp_waves(1e-3, 5e-5, off_current=current), VDD, 1.3)
+
+
+# settled levels
+
+def test_settled_level_of_an_exponential():
+    time = np.linspace(0.0, 1.0, 1001)
+    wave = exponential(time, 0.0, VDD, 0.2, 0.05)
+    assert model_bench.settled_level(time, wave, 0.0) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_settled_level_of_a_flat_rail_with_solver_noise():
+    time = np.linspace(0.0, 1.0, 1001)
+    wave = 0.5 + 1e-5 * np.sin(time * 100.0)
+    assert model_bench.settled_level(time, wave, 0.0) == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("wave", [
+    exponential(np.linspace(0.0, 1.0, 1001), 0.0, VDD, 0.2, 0.3),
+    0.2 + 0.1 * np.linspace(0.0, 1.0, 1001),
+    0.2 + 0.01 * np.linspace(0.0, 1.0, 1001) ** 2,
+    0.5 + 0.05 * np.sin(np.linspace(0.0, 1.0, 1001) * 25.0),
+])
+def test_settled_level_fails_on_a_rail_still_moving(wave):
+    with pytest.raises(BenchError):
+        model_bench.settled_level(np.linspace(0.0, 1.0, 1001), wave, 0.0)
+
+
+def test_settled_level_fails_on_missing_or_garbled_input():
+    time = np.linspace(0.0, 1.0, 1001)
+    wave = exponential(time, 0.0, VDD, 0.2, 0.05)
+    nan = wave.copy()
+    nan[500] = np.nan
+    for args in ((time, nan, 0.0), (time, wave[:500], 0.0), (time[::-1], wave, 0.0), (time, wave, 1.0),
+                 (time, wave, -1.0), (np.array([0.0, 0.1, 0.99, 1.0]), np.array([1.0, 0.5, 0.2, 0.2]), 0.0)):
+        with pytest.raises(BenchError):
+            model_bench.settled_level(*args)
+
+
+# the decks' instances
+
+def ports_of(subckt, text):
+    match = re.search(rf"^\.subckt {subckt}\s+((?:.*\n\+.*)*.*)$", text, re.M)
+    assert match, subckt
+    return match.group(1).replace("\n+", " ").split()
+
+
+def cell_ports():
+    column = ports_of("column", (ROOT / "spice" / "column.spice").read_text())
+    loads = ports_of("column_loads", (ROOT / "spice" / "slice.spice").read_text())
+    header = re.findall(r"^C \{devices/iopin\.sym\}.*\blab=(\w+)\}", (ROOT / "xschem" / "sleep_header.sch").read_text(),
+                        re.M)
+    module = re.search(r"module sequencer \((.*?)\);", (ROOT / "rtl" / "sequencer.sv").read_text(), re.S).group(1)
+    sequencer = re.findall(r"\b(?:input|output)\s+logic\s+(\w+)", module) + ["vdd", "vss"]
+    return {"column": column, "column_loads": loads, "sleep_header": header, "sequencer": sequencer}
+
+
+def instances(deck, cell):
+    """Each instance of `cell` in a deck as a map from the cell's ports to the deck's nets."""
+    ports = cell_ports()[cell]
+    found = []
+    for line in deck.replace("\n+ ", " ").splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == cell:
+            assert len(words) - 2 == len(ports), line
+            found.append(dict(zip(ports, words[1:-1])))
+    return found
+
+
+def test_cell_ports_are_the_new_ones():
+    ports = cell_ports()
+    assert ports["sleep_header"][:9] == ["vdd", "vddar", "vdda0", "vdda1", "vddp", "trickle_b", "arr_b", "clamp_b0",
+                                         "clamp_b1"]
+    assert ports["sequencer"][:4] == ["clk", "pd", "ret0", "ret1"]
+    assert ports["column"][-5:] == ["vdda0", "vdda1", "vddp", "vdd", "vss"]
+    assert ports["column_loads"][-5:] == ["vdda0", "vdda1", "vddp", "vdd", "vss"]
+
+
+def all_decks(monkeypatch):
+    monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
+    timing = {name: 0.5 for name in ("replica_ns", "sae_chain_ns", "wlen_width_ns", "precharge_off_ns",
+                                     "precharge_on_ns", "sae_width_ns")}
+    return {"clock": model_bench.clock_deck("header.spice", "netlist.spice")[0],
+            "timing": model_bench.timing_deck("header.spice", "netlist.spice"),
+            "column": model_bench.column_deck("header.spice", "netlist.spice", timing),
+            "retention": model_bench.retention_deck("header.spice", "netlist.spice", 1.8),
+            "rails": model_bench.rails_deck("header.spice", "netlist.spice", 1.3),
+            "clamp": model_bench.clamp_deck("header.spice", "netlist.spice")}
+
+
+def test_decks_instantiate_every_cell_by_its_ports(monkeypatch):
+    counts = {cell: 0 for cell in cell_ports()}
+    for deck in all_decks(monkeypatch).values():
+        for cell in counts:
+            counts[cell] += len(instances(deck, cell))
+    assert counts == {"column": 5, "column_loads": 3, "sleep_header": 4, "sequencer": 1}
+
+
+def test_decks_keep_and_cut_the_banks_as_meant(monkeypatch):
+    decks = all_decks(monkeypatch)
+    (retention,) = instances(decks["retention"], "sleep_header")
+    assert [retention[port] for port in ("vdda0", "vdda1", "trickle_b", "arr_b", "clamp_b0", "clamp_b1")] == \
+        ["vdda_hdr", "vdda_hdr", "vdd", "vdd", "0", "0"]
+    (rails,) = instances(decks["rails"], "sleep_header")
+    assert [rails[port] for port in ("trickle_b", "arr_b", "clamp_b0", "clamp_b1")] == \
+        ["trickle_b", "arr_b", "0", "clamp_b1"]
+    fall, rise = instances(decks["clamp"], "sleep_header")
+    assert [fall[port] for port in ("vdda1", "trickle_b", "arr_b", "clamp_b0", "clamp_b1")] == \
+        ["off_fall", "trickle_b", "arr_b", "0", "clamp_b1"]
+    assert [rise[port] for port in ("trickle_b", "arr_b", "clamp_b0", "clamp_b1")] == ["vdd", "vdd", "0", "0"]
+    assert "voff off_fall vdda1_fall 0" in decks["clamp"]
+    (sequencer,) = instances(decks["clock"], "sequencer")
+    assert sequencer["ret0"] == sequencer["ret1"] == "vdd" and sequencer["pd"] == "pd"
+
+
+def test_rails_deck_wakes_the_trickle_a_period_before_the_main_switch(monkeypatch):
+    deck = all_decks(monkeypatch)["rails"].replace("\n+ ", " ")
+    wake, period = model_bench.WAKE_AT, model_bench.SEGMENT_PERIOD
+    assert period == pytest.approx(20e-9)
+
+    def falls(pin):
+        """Start of the pin's first falling edge."""
+        line = next(line for line in deck.splitlines() if line.startswith(f"v{pin}_src "))
+        points = [(float(at), level) for at, level in re.findall(r"(\S+) (\{vdd\}|0)", line.split("pwl(")[1])]
+        return next(at for (at, level), (_, after) in zip(points, points[1:]) if level == "{vdd}" and after == "0")
+    assert falls("trickle_b") == pytest.approx(wake)
+    assert falls("per_b0") == pytest.approx(wake)
+    assert falls("arr_b") == pytest.approx(wake + period)
+    assert falls("per_b1") == pytest.approx(wake + period)
+    assert falls("clamp_b1") == pytest.approx(wake)
+
+
 def test_rail_decks_load_the_rails_with_seventeen_columns(monkeypatch):
     monkeypatch.setattr(model_bench, "levels", lambda netlist: "")
     rails = model_bench.rails_deck("header.spice", "netlist.spice", 1.3)
-    assert "fcolumn_a vdda 0 vcolumn_a 16" in rails and "fcolumn_p vddp 0 vcolumn_p 16" in rails
-    assert ".ic v(vdda)=1.3" in rails
-    assert rails.count(".ic v(xcol.") == 16
+    for line in ("fcolumn_a0 vdda0 0 vcolumn_a0 16", "fcolumn_a1 vdda1 0 vcolumn_a1 16", "fcolumn_p vddp 0 vcolumn_p 16"):
+        assert line in rails
+    assert ".ic v(vdda0)=1.3 v(vdda1)=0" in rails
+    # only the kept bank holds a pattern
+    assert rails.count(".ic v(xcol.xe0.") == 8 and "xcol.xe1." not in rails
     clamp = model_bench.clamp_deck("header.spice", "netlist.spice")
-    assert "fcolumn_fall vdda_fall 0 vcolumn_fall 16" in clamp and "fcolumn_rise vdda_rise 0 vcolumn_rise 16" in clamp
+    for copy in ("fall", "rise"):
+        for bank in (0, 1):
+            assert f"fcolumn{bank}_{copy} vdda{bank}_{copy} 0 vcolumn{bank}_{copy} 16" in clamp
     assert clamp.count(".ic v(xcol_fall.") == 16
     assert "gmin=1e-15" in clamp
+    assert "i(voff)" in clamp
+
 
 
 # read tree
