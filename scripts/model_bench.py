@@ -651,8 +651,9 @@ def measure_rails(waves, vdd):
             "vddp_discharge_tau_ns": time_constant(time, waves["vddp"], opened, 0.0) * 1e9}
 
 
-# An off bank's rail at ss, -40 C was still falling by 0.2 V/s after 2 s and settled only after about
-# 14 s, so the run is long. Its time points follow the rails' motion, so at tt 20 s cost no more than 2 s.
+# In this deck at ss (schematic header, extracted element) an off bank's rail still fell by 0.2 V/s
+# after 2 s and settled after about 14 s, so the run is long. The time points follow the rails'
+# motion, so at tt a run of 20 s took the same 5 CPU seconds as one of 2 s.
 CLAMP_STOP = 20.0
 CLAMP_NODES = ["arr_b", "vddar_rise", "vdda0_fall", "vdda1_fall", "vdda0_rise", "vdda1_rise"]
 CLAMP_NAMES = CLAMP_NODES + ["off_current"]
