@@ -90,7 +90,9 @@ module pegrise (
     end else if (off && !asleep) begin
       target = vdd_v;
       tau = vdda_wake_tau_ns;
-    end else if (arr_b === 1'b0) begin
+    end else if (trickle_b === 1'b0) begin
+      // the fitted time constant runs from the trickle's edge, which brings a kept rail most of the
+      // way before the main switch closes
       target = vdd_v;
       tau = vdda_on_tau_ns;
     end else begin

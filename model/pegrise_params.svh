@@ -23,7 +23,3 @@ parameter real vdda_off_tau_ns = 9.95024e+06;
 parameter real vdda_wake_tau_ns = 3.59037;
 parameter real off_bank_current_ua = 7.19109e-05;
 parameter real read_tree_ns = 0.902923;
-parameter real vdda_off_v = 0.1;
-parameter real vdda_off_tau_ns = 1e6;
-parameter real vdda_wake_tau_ns = 5.0;
-parameter real off_bank_current_ua = 0.0002;

@@ -29,9 +29,11 @@ DESCRIPTIONS = {
     "long": "VDDP held at ground, main segments 300 um at L = 0.3 um",
     "floating_long": "VDDP floating and main segments 300 um at L = 0.3 um",
 }
-# periphery nets read at the balance, each named as in the macro
-NETS = ("vddp", "pre_b", "we_i", "sae", "lat", "lat_b", "wlen", "wl0", "wl8", "d16", "q_l0", "xarr.xcol0.bl",
-        "xarr.xcol0.blb", "q0", "perr")
+# periphery nets read at the balance, inside the macro and at its pins
+NETS = ("xdut.vddp", "xdut.pre_b", "xdut.we_i", "xdut.sae", "xdut.lat", "xdut.lat_b", "xdut.wlen", "xdut.wl0",
+        "xdut.wl8", "xdut.d16", "xdut.q_l0", "xdut.xarr.xcol0.bl", "xdut.xarr.xcol0.blb", "q0", "perr")
+# the blocks on VDD, each fed through its own zero-volt source in the record's macro
+CONSUMERS = {"sequencer": "xseq", "sleep_header": "xhdr", "read_tree": "xrtree", "array": "xarr"}
 MID_LOW, MID_HIGH = 0.2, 0.8
 RETENTION_FIGURES = ("standby_ua", "periphery_ua", "current_ua", "vddp_v")
 WAKEUP_FIGURES = ("wakeup_ns", "peak_supply_ma", "data_errors")
@@ -69,26 +71,51 @@ def header_variant(text, option):
 
 
 def macro_variant(text, option):
-    """The macro with its sleep header replaced by the option's and its includes made absolute."""
+    """The macro with its sleep header replaced by the option's, each block on VDD fed through a zero-volt source
+    of its own, and its includes made absolute."""
     if text.count(" sleep_header\n") != 1:
         raise ValueError("no single sleep_header instance in the macro")
     text = text.replace(" sleep_header\n", f" sleep_header_{option}\n")
+    cards = re.split(r"\n(?!\+)", text)
+    sources = []
+    for consumer, instance in CONSUMERS.items():
+        found = [index for index, card in enumerate(cards) if card.startswith(instance + " ")]
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} instances {instance} in the macro, where one is expected")
+        card = cards[found[0]]
+        nodes = card.replace("\n+", " ").split()
+        if nodes.count("vdd") != 1:
+            raise ValueError(f"{instance} meets VDD {nodes.count('vdd')} times, where once is expected")
+        cards[found[0]] = re.sub(r"(?<=\s)vdd(?=\s)", f"vdd_{consumer}", card)
+        sources.append(f"vdd_{consumer}_meter vdd vdd_{consumer} 0")
+    text = "\n".join(cards)
+    if text.count("\n.ends") != 1:
+        raise ValueError("no single .ends in the macro")
+    text = text.replace("\n.ends", "\n* VDD of each block, read by the record\n" + "\n".join(sources) + "\n.ends")
     return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {(MACRO.parent / match[1]).as_posix()}", text)
 
 
 def retention_variant(deck, macro):
     """The retention deck with the given macro, its balance alone, and the periphery nets read at the balance."""
-    saves = " ".join(f"v(xdut.{net})" for net in NETS)
-    reads = ["* periphery nets at the balance", "if balance_v > 0", "  let at = balance_late[balance_at]"]
+    saves = " ".join([f"v({net})" for net in NETS] + [f"i(v.xdut.vdd_{consumer}_meter)" for consumer in CONSUMERS])
+    reads = ["* periphery nets and the VDD current of each block at the balance", "if balance_v > 0",
+             "  let at = balance_late[balance_at]"]
     for net in NETS:
-        name = net.replace(".", "_")
-        reads += [f"  meas tran net_{name}_v find v(xdut.{net}) at=$&at", f"  echo \"net_{name}_v = $&net_{name}_v\""]
+        name = net_figure(net)
+        reads += [f"  meas tran {name} find v({net}) at=$&at", f"  echo \"{name} = $&{name}\""]
+    for consumer in CONSUMERS:
+        reads += [f"  meas tran vdd_{consumer} find i(v.xdut.vdd_{consumer}_meter) at=$&at",
+                  f"  let vdd_{consumer}_ua = vdd_{consumer} * 1e6", f"  echo \"vdd_{consumer}_ua = $&vdd_{consumer}_ua\""]
     reads += ["end", 'echo "standby_ua = $&standby_ua"']
     deck = records.variant(deck, {"sweep": 0}, [
         (".include ../spice/macro.spice", f".include {macro}"),
         ("i(vsup) i(vsupa) i(vbalance)\n", f"i(vsup) i(vsupa) i(vbalance)\n.save {saves}\n"),
         ('echo "standby_ua = $&standby_ua"', "\n".join(reads))])
     return deck
+
+
+def net_figure(net):
+    return "net_" + net.removeprefix("xdut.").replace(".", "_") + "_v"
 
 
 def wakeup_variant(deck, macro):
@@ -116,11 +143,12 @@ def retention_result(figures, where="retention run"):
         raise ValueError(f"{where}: the balance failed")
     nets = {}
     for net in NETS:
-        name = f"net_{net.replace('.', '_')}_v"
+        name = net_figure(net)
         if name not in figures:
             raise ValueError(f"{where}: no {name}")
         nets[net] = figures[name]
-    return {**found, "nets": nets}
+    blocks = records.required(figures, [f"vdd_{consumer}_ua" for consumer in CONSUMERS], where)
+    return {**found, "nets": nets, "blocks": {consumer: blocks[f"vdd_{consumer}_ua"] for consumer in CONSUMERS}}
 
 
 def mid_rail(nets, supply):
@@ -138,22 +166,25 @@ def wakeup_result(figures, where="wakeup run"):
 def main(argv=None):
     options = records.parser(__doc__, "periphery_rail", ("ff",)).parse_args(argv)
     config = write_inputs(options.work)
-    out = pathlib.Path(options.work) / "runs"
+    # each signoff sim empties its own folder first
+    retention_out = pathlib.Path(options.work) / "retention"
+    wakeup_out = pathlib.Path(options.work) / "wakeup"
     retention_benches = [f"periphery_{option}_retention" for option in OPTIONS]
     wakeup_benches = [f"periphery_{option}_wakeup" for option in OPTIONS]
-    cpu = records.simulate(config, retention_benches, ["ff"], out, options.jobs)
-    cpu += records.simulate(config, wakeup_benches, ["ss", "ff"], out, options.jobs)
+    cpu = records.simulate(config, retention_benches, ["ff"], retention_out, options.jobs)
+    cpu += records.simulate(config, wakeup_benches, ["ss", "ff"], wakeup_out, options.jobs)
     rows = []
     for option in OPTIONS:
-        folder = records.run_folders(out, f"periphery_{option}_retention", "ff")[0]
+        folder = records.run_folders(retention_out, f"periphery_{option}_retention", "ff")[0]
         retention = retention_result(records.printed_figures(folder / "run.log"), str(folder))
         supply = float(records.run_conditions(folder).split(", ")[1].split()[0])
         wake = {}
         for corner in ("ss", "ff"):
-            where = records.run_folders(out, f"periphery_{option}_wakeup", corner)[0]
+            where = records.run_folders(wakeup_out, f"periphery_{option}_wakeup", corner)[0]
             wake[corner] = wakeup_result(records.printed_figures(where / "run.log"), str(where))
         middle = mid_rail(retention["nets"], supply)
         rows.append([DESCRIPTIONS[option], f"{retention['standby_ua']:.4g}", f"{retention['periphery_ua']:.4g}",
+                     " / ".join(f"{retention['blocks'][consumer]:.3g}" for consumer in CONSUMERS),
                      f"{retention['vddp_v']:.3g}", ", ".join(middle) if middle else "none",
                      f"{wake['ss']['wakeup_ns']:.4g}", f"{wake['ff']['peak_supply_ma']:.4g}",
                      f"{wake['ss']['data_errors'] + wake['ff']['data_errors']:g}"])
@@ -162,11 +193,13 @@ def main(argv=None):
         [f"Written by ``{COMMAND}`` (``scripts/periphery_rail.py``) from schematic runs of the macro with the "
          "extracted element: the retention deck's balance at ff, 1.98 V and 85 C with RET = 11, and the wakeup deck at "
          "ss and ff, with the sleep header's periphery part changed as each row says. Standby is the VDD and VDDAR "
-         "current at the balance, periphery the VDD current alone. A periphery net is listed as mid-rail when it sits "
+         "current at the balance, and the VDD current is split among the blocks on VDD by a zero-volt source in "
+         "each one's supply. A periphery net is listed as mid-rail when it sits "
          f"between {MID_LOW:.0%} and {MID_HIGH:.0%} of the supply at the balance; the nets read are "
          f"{records.listed(NETS)}. Every wake-up starts with VDDP at ground, its worst case. The runs took "
          f"{cpu / 60:.0f} CPU minutes."],
-        ["Periphery rail", "Standby, ff (uA)", "VDD current, ff (uA)", "VDDP, ff (V)", "Mid-rail nets, ff",
+        ["Periphery rail", "Standby, ff (uA)", "VDD current, ff (uA)",
+         f"VDD current of the {' / '.join(CONSUMERS).replace('_', ' ')}, ff (uA)", "VDDP, ff (V)", "Mid-rail nets, ff",
          "Wake-up, ss (ns)", "Peak supply, ff (mA)", "Data errors"], rows)
     (ROOT / options.doc).write_text(text)
     print(f"wrote {options.doc}")

@@ -22,6 +22,18 @@ XMA0 vdda0 arr_b vddar vddar sky130_fd_pr__pfet_01v8 L=0.18 W=100 nf=20
 """
 
 
+MACRO = """.include array.spice
+.subckt macro clk pd vdd vddar vss
+xseq clk pd
++ vdd vss sequencer
+xhdr vdd vddar vss sleep_header
+xrtree q_l0 ready vdd vss read_tree
+xarr wl0 pre_b
++ ready vdd vss array
+.ends
+"""
+
+
 def test_grounded_header_is_renamed_only():
     text = periphery_rail.header_variant(HEADER, "grounded")
     assert text == HEADER.replace(".subckt sleep_header ", ".subckt sleep_header_grounded ")
@@ -50,21 +62,32 @@ def test_an_unexpected_header_fails(broken):
 
 
 def test_macro_takes_the_option_header_with_absolute_includes():
-    text = periphery_rail.macro_variant(".include array.spice\nxhdr vdd vddar vss sleep_header\n", "long")
-    assert "sleep_header_long\n" in text
+    text = periphery_rail.macro_variant(MACRO, "long")
+    assert "xhdr vdd_sleep_header vddar vss sleep_header_long\n" in text
+    assert "xseq clk pd\n+ vdd_sequencer vss sequencer" in text
+    assert "vdd_array_meter vdd vdd_array 0" in text and "+ ready vdd_array vss array" in text
     assert f".include {(ROOT / 'spice/array.spice').as_posix()}" in text
 
 
+@pytest.mark.parametrize("broken", [MACRO.replace("xrtree q_l0 ready vdd", "xrtree q_l0 ready vddp"),
+                                    MACRO.replace("xseq clk pd", "xseq vdd clk pd"), MACRO.replace(".ends", "")])
+def test_a_macro_without_one_vdd_a_block_fails(broken):
+    with pytest.raises(ValueError):
+        periphery_rail.macro_variant(broken, "long")
+
+
 def test_mid_rail_nets_are_those_between_a_fifth_and_four_fifths():
-    nets = {"vddp": 0.5, "pre_b": 0.3, "sae": 1.7, "wl0": 0.0}
-    assert periphery_rail.mid_rail(nets, 1.98) == ["vddp"]
-    assert periphery_rail.mid_rail(nets, 1.0) == ["vddp", "pre_b"]
+    nets = {"xdut.vddp": 0.5, "xdut.pre_b": 0.3, "xdut.sae": 1.7, "xdut.wl0": 0.0}
+    assert periphery_rail.mid_rail(nets, 1.98) == ["xdut.vddp"]
+    assert periphery_rail.mid_rail(nets, 1.0) == ["xdut.vddp", "xdut.pre_b"]
 
 
 def test_a_failed_balance_or_a_missing_net_fails():
     figures = {"standby_ua": 0.3, "periphery_ua": 0.1, "current_ua": 0.2, "vddp_v": 0.6}
-    figures.update({f"net_{net.replace('.', '_')}_v": 0.1 for net in periphery_rail.NETS})
-    assert periphery_rail.retention_result(figures)["nets"]["vddp"] == 0.1
+    figures.update({periphery_rail.net_figure(net): 0.1 for net in periphery_rail.NETS})
+    figures.update({f"vdd_{consumer}_ua": 0.2 for consumer in periphery_rail.CONSUMERS})
+    found = periphery_rail.retention_result(figures)
+    assert found["nets"]["xdut.vddp"] == 0.1 and found["blocks"]["sequencer"] == 0.2
     with pytest.raises(ValueError):
         periphery_rail.retention_result({**figures, "current_ua": 1000})
     missing = dict(figures)
@@ -86,6 +109,8 @@ def test_the_bench_decks_take_the_variants():
     assert f".include {macro}" in retention and "../spice/macro.spice" not in retention
     assert "set sweep = 0" in retention
     assert "meas tran net_xarr_xcol0_bl_v find v(xdut.xarr.xcol0.bl) at=$&at" in retention
+    assert "meas tran net_q0_v find v(q0) at=$&at" in retention
+    assert "i(v.xdut.vdd_sequencer_meter)" in retention
     assert "v(xdut.pre_b)" in retention.split(".control")[0]
     wakeup = periphery_rail.wakeup_variant((ROOT / "benches/wakeup.sp").read_text(), macro)
     assert f".include {macro}" in wakeup and "../spice/macro.spice" not in wakeup

@@ -83,10 +83,10 @@ C {devices/lab_pin.sym} 2320 -190 0 1 {name=l13 sig_type=std_logic lab=ys}
 C {devices/lab_pin.sym} 2280 -160 0 0 {name=l14 sig_type=std_logic lab=ready}
 C {devices/lab_pin.sym} 2320 -130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -160 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {driver: buf_1 input, 20 fF and the pin wire} 260 -20 0 0 0.25 0.25 {}
+T {driver: buf_1 input, 20 fF and the pin wire; pmos at l 0.18, off across all of vdd in power-down} 260 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPY
-W=2.0
-L=0.15
+W=2.4
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -641,10 +641,10 @@ C {devices/lab_pin.sym} 220 930 0 1 {name=l129 sig_type=std_logic lab=q_nb_s}
 C {devices/lab_pin.sym} 180 960 0 0 {name=l130 sig_type=std_logic lab=ready}
 C {devices/lab_pin.sym} 220 990 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 960 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {output: buf_1 input and 20 fF in 0.1 ns} 960 940 0 0 0.25 0.25 {}
+T {output: l 0.18, off with all of vdd across it in power-down, where 0.15 leaked 47 na/um at ff 85 c; 2.4 um keeps a buf_1 and 20 fF in 0.1 ns} 960 940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 960 0 0 {name=MPQ
-W=2.0
-L=0.15
+W=2.4
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
