@@ -19,14 +19,18 @@ C {devices/iopin.sym} -100 -200 0 1 {name=p11 lab=per_b1}
 C {devices/iopin.sym} -100 -160 0 1 {name=p12 lab=per_b2}
 C {devices/iopin.sym} -100 -120 0 1 {name=p13 lab=per_b3}
 C {devices/iopin.sym} -100 -80 0 1 {name=p14 lab=vss}
+T {ma0, ma1: l 0.25 leaks 0.06 na open at ff 85 c against 8 na at 0.18; 140 um keeps the ss resistance of 100 um at 0.18} 660 -460 0 0 0.25 0.25 {}
+T {mt0, mt1: 16 um at l 0.25 draws 5 ma for both banks at ff from empty rails; at ss they reach 92% of vdd in one period} 660 -300 0 0 0.25 0.25 {}
+T {ms0, ms1: l 0.25 leaks 3 pa cut at ff 85 c, where 0.15 leaked 52 na; it drops about 1 mv at the retention current} 660 -140 0 0 0.25 0.25 {}
+T {mc01 to mc12: 1 um, half the first clamp's 2 um for half the array; the retained rail holds 0.86 v at fs 85 c 1.62 v} 660 20 0 0 0.25 0.25 {}
 T {trickle of 3% gives about 8 ma peak at ff into an empty vddp, settled in 3 ns} 1160 -480 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -320 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -160 0 0 0.25 0.25 {}
 T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -460 0 0 {name=MA0
-W=100
-L=0.18
-nf=20
+W=140
+L=0.25
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,9 +46,9 @@ C {devices/lab_pin.sym} 180 -460 0 0 {name=la2 sig_type=std_logic lab=arr_b}
 C {devices/lab_pin.sym} 220 -430 0 1 {name=la3 sig_type=std_logic lab=vdda0}
 C {devices/lab_pin.sym} 220 -460 0 1 {name=la4 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MT0
-W=3
-L=0.18
-nf=1
+W=16
+L=0.25
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,7 +65,7 @@ C {devices/lab_pin.sym} 220 -270 0 1 {name=la7 sig_type=std_logic lab=vdda0}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=la8 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -140 0 0 {name=MS0
 W=1
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,9 +118,9 @@ C {devices/lab_pin.sym} 180 180 0 0 {name=la18 sig_type=std_logic lab=vdda0}
 C {devices/lab_pin.sym} 220 210 0 1 {name=la19 sig_type=std_logic lab=vdda0}
 C {devices/lab_pin.sym} 220 180 0 1 {name=la20 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -460 0 0 {name=MA1
-W=100
-L=0.18
-nf=20
+W=140
+L=0.25
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,9 +136,9 @@ C {devices/lab_pin.sym} 580 -460 0 0 {name=la22 sig_type=std_logic lab=arr_b}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=la23 sig_type=std_logic lab=vdda1}
 C {devices/lab_pin.sym} 620 -460 0 1 {name=la24 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MT1
-W=3
-L=0.18
-nf=1
+W=16
+L=0.25
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +155,7 @@ C {devices/lab_pin.sym} 620 -270 0 1 {name=la27 sig_type=std_logic lab=vdda1}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=la28 sig_type=std_logic lab=vddar}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -140 0 0 {name=MS1
 W=1
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
