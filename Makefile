@@ -109,6 +109,13 @@ balance-record: build
 retention-limit: build
 	python3 scripts/retention_limit.py -j 2 $(if $(SAMPLES),--samples $(SAMPLES))
 
+# sizing of the sleep header's bank switches, trickles and clamps, with the periphery segment's leakage against
+# its length, written to doc/header_sizing.rst; outside CI
+.PHONY: header-sizing
+
+header-sizing: build
+	python3 scripts/header_sizing.py -j 1
+
 # datasheet plots from bench runs, one at a time because the wakeup run takes about 4 GB; outside CI
 .PHONY: plots
 
