@@ -175,3 +175,17 @@ periphery-rail: build
 
 wakeup-one-bank: build
 	python3 scripts/wakeup_one_bank.py -j 3
+
+# supply current, VDDP and stored nodes in power-down with the inputs toggling at 50 MHz, at tt and ff,
+# written to doc/misuse_record.rst; outside CI
+.PHONY: misuse-record
+
+misuse-record: build
+	python3 scripts/misuse_record.py -j 2
+
+# whole-macro standby current at every corner with RET = 11 and RET = 01, written to
+# doc/standby_record.rst; outside CI
+.PHONY: standby-record
+
+standby-record: build
+	python3 scripts/standby_record.py -j 2

@@ -91,6 +91,14 @@ if $balance_bracket >= 0
   if slope < 0
     let crossing = first + 1.5 - mean(fit) / slope
   end
+  * Where the current bends so sharply that the line crosses zero away from the two levels about the
+  * crossing, the crossing is read between those two levels instead.
+  if (crossing < bracket - 0.5) | (crossing > bracket + 1.5)
+    let upper = level_late[bracket]
+    let under = level_late[bracket + 1]
+    let crossing = bracket + upper / (upper - under)
+    echo "the line through four levels missed the pair about the crossing, so it is read between the pair"
+  end
   if (crossing < 0) | (crossing > 8)
     echo "the line through the levels about the crossing does not cross zero among them"
   else

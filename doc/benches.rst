@@ -50,11 +50,14 @@ and the output stage. The wordline and bitline give the split at SAE as a second
 bitline falls at its fitted rate from the wordline's rise, less a fitted lag, until SAE fires, and a
 split under 90 mV (six offset sigmas of 15 mV) makes the read return X. READY, the switch gates and
 the internal clock come from ``rtl/sequencer.sv`` with the kit's Verilog model of the clock-gating
-cell, and VDDA and VDDP follow the switch states. In power-down VDDA settles at the fitted clamp
-level, the array and clamp draw the fitted retention current, and every word turns to X if VDDA falls
-under the fitted retention limit. The rails move as exponentials with fitted time constants. VDDA
-closes onto VDD through the array switch with one and moves onto the clamp level in power-down with
-another. VDDP charges with the trickle segment's time constant scaled by 20 um over the closed width,
+cell, and the two bank rails (VDDA0, VDDA1) and VDDP follow the switch states. In power-down a kept
+bank's rail settles at the fitted clamp level and draws half the fitted retention current, a bank
+whose clamp is cut falls toward the fitted off level and draws the fitted off-bank current, and every
+word of a bank turns to X, its parity bit included, if that bank's rail falls under the fitted
+retention limit; it stays X until it is written. The rails move as exponentials with fitted time
+constants. A kept rail closes onto VDD from the trickle's edge with one time constant and moves onto
+the clamp level in power-down with another; a bank that was off rises from its off level with its
+own. VDDP charges with the trickle segment's time constant scaled by 20 um over the closed width,
 and discharges through its discharge device once every segment is open.
 
 The model bench (``scripts/model_bench.py``) is a command that writes its own decks in the run
@@ -82,20 +85,23 @@ folder, includes signoff's header and netlist of the listed cells in each, and r
      - wordline, bitline rate and lag, latch, output stage
      - 8.4 s for two runs
    * - retention
-     - the sleep header in power-down and one column with the retained pattern, on a common array
-       rail forced from VDD down to 10 mV in 10 mV steps (a DC sweep, gmin 1e-15 S)
+     - the sleep header in power-down with both clamps joined and one column with the retained
+       pattern, both bank rails on one array rail forced from VDD down to 10 mV in 10 mV steps (a DC
+       sweep, gmin 1e-15 S)
      - clamp level, retention current, retention limit
      - 15.5 s
    * - rails
-     - the sleep header waking VDDA from the clamp level and VDDP from ground and powering both
-       down, with VDDA loaded by the array and VDDP by the timing block, the decoder and the
-       periphery of every column, the switch gates from the kit's buf_1
-     - VDDA on, VDDP trickle, VDDP discharge
+     - the sleep header waking bank 0 from the clamp level, bank 1 from ground and VDDP from
+       ground at 50 MHz as the sequencer does, and powering all down, with the rails loaded by the
+       array and VDDP by the timing block, the decoder and the periphery of every column, the switch
+       gates from the kit's buf_1
+     - VDDA on, VDDA of a bank that was off, VDDP trickle, VDDP discharge
      - 4.7 s
    * - clamp
-     - two copies of the sleep header with the array in power-down for 2 s, one opening the array
-       switch on a rail at VDD and one switching VDDAR on with the rail at ground (gmin 1e-15 S)
-     - VDDA in retention
+     - two copies of the sleep header with the array in power-down for 20 s, one opening the array
+       switches on rails at VDD with bank 1's clamp cut, and one switching VDDAR on with both rails at
+       ground (gmin 1e-15 S)
+     - VDDA in retention, off level, its fall and the off bank's current
      - 5.3 s
    * - slice
      - the access bench's slice read, in its own deck
@@ -121,11 +127,15 @@ sweep of the macro at fs, also without mismatch, lost cells from 0.381 V.
 
 The rail decks load each rail with one column and draw that column's rail current sixteen more
 times through a current-controlled source, which stands for the other columns in the same state at
-the cost of one. The rails deck closes the array switch and the trickle segment together, the three
-200 um segments 40 ns apart, and opens all of them together, as the sequencer does. Each time
-constant is the time from the switching edge (the gate's half-supply crossing, or VDDAR's for the
-rise onto the clamp) until the rail has covered 63.2% of its step toward VDD, ground or the fitted
-clamp level. The rails are not exponentials. A switch in saturation charges its rail at a nearly
+the cost of one. The rails deck closes the trickle segments with the periphery's first segment, the
+main array switches and the other periphery segments on the next edges 20 ns apart, and opens all of
+them together, as the sequencer does. Each time constant is the time from the switching edge (the
+gate's half-supply crossing, or VDDAR's for the rise onto the clamp) until the rail has covered
+63.2% of its step toward VDD, ground, the fitted clamp level or the off level. A kept rail is timed
+from the trickle's edge, because the trickle alone brings it within millivolts of VDD before the main
+switch closes, and so is the rise of a bank that was off. The off level is bank 1's rail at the end
+of the clamp deck's 20 s, which must have settled within 5 mV, and the off-bank current is read by a
+zero-volt source between the header's bank-1 pin and the bank. The rails are not exponentials. A switch in saturation charges its rail at a nearly
 constant current, and in retention the array's leakage lowers VDDA almost linearly until the clamp
 takes over, so the model's rails meet the circuit's at 63% of each step and differ elsewhere. The
 retention time constant is the slower of the fall from VDD and the rise from ground, because the

@@ -51,10 +51,14 @@ Pins
    * - PD
      - input
      - power-down request, sampled on the rising edge of CLK, latched as A
+   * - RET[1:0]
+     - input
+     - banks kept in power-down, sampled with PD on the edge that enters power-down, with PD's setup
+       and hold; RET[k] high keeps bank k (words 8k to 8k + 7), low switches it off
    * - RST_N
      - input
      - reset, asserted asynchronously and released through a two-register synchronizer; the
-       macro resets into power-down
+       macro resets into power-down with both banks kept (RET = 11)
    * - READY
      - output
      - high while accesses are accepted
@@ -63,7 +67,7 @@ Pins
      - periphery and always-on logic
    * - VDDAR
      - supply
-     - array, through the array switch and the retention clamp; tied to VDD at the chip level
+     - array, through each bank's array switch and retention clamp; tied to VDD at the chip level
    * - VSS
      - ground
      -
@@ -99,22 +103,55 @@ are on VDDP, so they draw nothing in power-down.
 Power-down and wake-up
 ^^^^^^^^^^^^^^^^^^^^^^
 
+The array is split into two retention banks. Bank 0 holds words 0 to 7 and bank 1 words 8 to 15,
+each with its parity bits, and each bank has its own array rail (VDDA0, VDDA1), array switch,
+trickle segment and clamp of diode-connected PMOS behind a series switch.
+
 PD is sampled on the rising edge of CLK. The clock enable of the periphery is READY and not PD, so
 no access is made on the edge that samples PD. On that edge READY falls, WL_CLAMP pulls every
-wordline low from VDD, and both the array switch and the periphery switch open. CLK may stop one
-edge after PD. The array rail (VDDA) then falls until the clamp of diode-connected PMOS carries
-the array's leakage, and the periphery rail (VDDP) falls to a few millivolts.
+wordline low from VDD, every array switch and the periphery switch open, and RET is taken into
+the sequencer. A bank whose RET bit is 1 keeps its words: its rail falls until its clamp carries
+the bank's leakage. A bank whose RET bit is 0 is switched off: its clamp is cut too, its rail
+floats down to a few tens of millivolts and its words are lost. CLK may stop one edge after PD.
+The periphery rail (VDDP) is held at ground by its discharge device. RET is read only on the edge
+that enters power-down, so a change of RET while the macro is powered down waits for the next
+entry.
 
-On the first edge that samples PD low, the array switch and a trickle segment of the periphery
-switch close. The other three segments close on the next three edges, and READY rises with the
-last, so the first read is clocked on the fifth edge after the release. PD asserted during the
-wake-up returns the macro to power-down on the next edge.
+.. list-table::
+   :header-rows: 1
+
+   * - RET[1:0]
+     - Bank 0 (words 0 to 7)
+     - Bank 1 (words 8 to 15)
+   * - 11
+     - kept
+     - kept
+   * - 01
+     - kept
+     - off
+   * - 10
+     - off
+     - kept
+   * - 00
+     - off
+     - off
+
+On the first edge that samples PD low, the trickle segments of both array switches and of the
+periphery switch close, and the cut clamps are joined again. The main array switches close on the
+second edge and the other two periphery segments on the third and fourth, and READY rises with the
+last, so the first read is clocked on the fifth edge after the release. A bank that was off
+charges from near ground through its trickle segment and powers up with its cells in unknown
+states, which settle to one rail or the other before the first read. Its words must be written
+before they are read; the real-number model reads them, and their PERR, as unknown until then. PD
+asserted during the wake-up returns the macro to power-down on the next edge, and RET is taken
+again on that edge.
 
 Reset
 ^^^^^
 
-RST_N low forces READY and the clock enable low at once and opens both switches, with the clock
-running or stopped. Its release passes through two registers, so the wake-up starts on the edges
+RST_N low forces READY and the clock enable low at once and opens every switch, with the clock
+running or stopped, and joins both clamps, so the macro resets into power-down with both banks
+kept whatever RET is. Its release passes through two registers, so the wake-up starts on the edges
 after that.
 
 Timing
@@ -570,6 +607,5 @@ the macro's area is not known yet.
 Not built
 ---------
 
-The split of the array into two retention banks is later work.
 The periphery has no layout, so every block but the element is simulated from its schematic with
 the wire loads estimated there.

@@ -279,10 +279,13 @@ named. No limit was eased.
        periphery switch held at full drain voltage by the device that grounds VDDP, so retention
        saves far less than the array's 0.18 uA suggests.
      - serious
-     - Not fixed yet. VDDP floats, or the main segments get a longer channel, or both, chosen from
-       runs, with an own row on the whole macro's standby current.
-     - the retention banks and standby current of the later work; the retention bench prints the
-       periphery current (periphery_ua) today
+     - The split of the current by block showed that 1.62 uA was the output stages of the sense
+       amplifiers and 0.095 uA the read tree's READY gate, PMOS at L = 0.15 um off across the whole
+       supply, and 0.050 uA the periphery switch. Those PMOS are now at L = 0.18 um and the main
+       periphery segments at L = 0.25 um, with VDDP still held at ground; a floating VDDP rose only to
+       0.11 V and saved 5 nA. Own rows on the whole macro's standby current with RET = 11 and 01.
+     - retention bench, rows standby_current, standby_current_one_bank and standby_one_bank_ratio at
+       ff; :doc:`periphery_rail`; :doc:`standby_record` at every corner
    * - 25
      - 24
      - The macro's strike bench struck xc3, while the element's configuration struck xc4, the cell
@@ -305,8 +308,8 @@ Review of the parity word
 
 The specification's later work was added to the plan (a parity bit on every word, two retention
 banks and the macro's standby current) and read by a reviewer who saw the specification and the
-revised plan. The cases below name the parity word. The standby current and the banks come with
-their own part. No limit was eased.
+revised plan. The cases below name the parity word, the retention banks or the standby current,
+each with the run that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -336,9 +339,11 @@ their own part. No limit was eased.
      - serious
      - The two-node strike with PERR is a short bench of one column with the timing block, its row
        drivers and the read tree, not a macro run. PERR is judged on the runs that the access and
-       whole-array benches make anyway, and the CPU time of every bench is kept in the bench
-       notes.
-     - bench notes (Cost); the clean-clone CI run on 9be3798, 110 CPU minutes
+       whole-array benches make anyway. The wake-up with one bank off runs in CI at ss (its time)
+       and ff (its peak current) only, every corner in a make target, and the standby rows are read
+       by the retention bench at ff with RET as a parameter. The CPU time of every bench is kept in
+       the bench notes.
+     - bench notes (Cost); :doc:`wakeup_one_bank`; the clean-clone CI run
    * - 29
      - 28
      - The write tree's four XOR levels lengthen the setup time of D, while the pin table gave D
@@ -355,5 +360,17 @@ their own part. No limit was eased.
      - minor
      - The read tree is on VDDP, which the periphery switch turns off in power-down, and PERR
        passes the READY gate on VDD, which holds it low.
-     - wakeup bench (PERR at the first read after release); the standby rows of the retention
-       banks
+     - wakeup bench (PERR at the first read after release); the standby rows, where the read
+       tree's VDD draws 1.4 nA at ff and 85 C (:doc:`periphery_rail`)
+   * - 31
+     - 30
+     - An off bank fed by an open 100 um switch at L = 0.18 um with the whole supply across it was
+       put at 0.25 uA at ff and 85 C against 0.09 uA for a retained bank, so switching a bank off
+       would have raised the standby current.
+     - serious
+     - The bank switches are 140 um at L = 0.25 um, the trickle segments 16 um at L = 0.25 um and
+       the series switch that cuts each clamp 1 um at L = 0.25 um. An off bank draws 0.066 nA at ff
+       and 85 C against 94.4 nA for a retained one. The 100 um switch at L = 0.18 um leaks 8 nA
+       there, not 0.25 uA; the 0.25 uA was scaled from a current that was mostly the output stages
+       (finding 23 of the plan).
+     - :doc:`header_sizing`; retention bench, row standby_one_bank_ratio

@@ -655,3 +655,31 @@ The bank-aware checks first counted cells with ``let n = n + (v < limit)``. In n
 language ``<`` and ``>`` outside an ``if`` are redirections, so the count stayed 0 and a cell at
 0.6 V against half of a 1.3 V rail passed the release check of its test. The counts use ``lt`` and
 ``gt``, as the decks' other comparisons do, and the balance's reload test too.
+
+Standby current laid on the wrong device
+----------------------------------------
+
+The standby current of the first design, 1.76 uA at ff and 85 C, was put down to the open
+periphery switch across the whole supply, and the two-bank plan was to let VDDP float or lengthen
+the switch's main segments. A zero-volt source in the VDD feed of each block on VDD (the periphery
+rail record) showed otherwise: in the retention bench's balance at ff with RET = 11, the array's
+VDD took 1.62 uA, the read tree's 0.095 uA, the sleep header's 0.050 uA and the sequencer's
+0.004 uA. The array's share is the output stage of the seventeen sense amplifiers, and the read
+tree's is its READY gate. Each drives its pin low in power-down through an inverter whose PMOS,
+2 um at L = 0.15 um, is off with the whole of VDD across it and leaks about 47 nA/um there. A
+floating VDDP rose only to 0.11 V and cut the header's share from 50 to 45 nA, and longer main
+segments cut it to under 2 nA, neither touching the rest. The two output PMOS are now 2.4 um at
+L = 0.18 um, which leaks about 0.08 nA/um at ff and 85 C (sleep header record) and keeps the drive
+of 2 um at L = 0.15 um. The periphery rail record gives the runs of the four periphery options.
+
+Balance line missing the crossing at ss
+---------------------------------------
+
+With the two-bank sleep header the wakeup deck at ss and -40 C found no retention level: the
+fine pass read 2.09 pA at 0.9625 V and -0.23 pA at 0.95 V, the last two of its levels, and the
+straight line through its last four levels crossed zero 0.0025 V under the last one, outside the
+pass. The rail's current bends sharply just over the crossing at -40 C, where the cells' leakage
+rises steeply. Where the line crosses zero away from the two levels about the crossing, the
+balance now reads the crossing between those two levels, and a test on a made-up current that
+bends in the same way finds it within 5 mV. The line is kept wherever it lands on that pair,
+because it averages the solver's picoampere scatter from level to level.

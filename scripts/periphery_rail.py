@@ -13,21 +13,21 @@ ROOT = records.ROOT
 HEADER = ROOT / "build/netlists/sleep_header.spice"
 MACRO = ROOT / "spice/macro.spice"
 WAKEUP_DECK = ROOT / "benches/wakeup.sp"
-# main periphery segments as drawn, and the longer channel tried, at the width that keeps their on-resistance
-# at ss about the same
-MAIN_SEGMENT = "L=0.18 W=200 nf=40"
-LONG_SEGMENT = "L=0.3 W=300 nf=60"
+# the main periphery segments of the first design, and the longer channel at the width that keeps their
+# on-resistance at ss (sleep header record)
+SHORT_SEGMENT = "L=0.18 W=200 nf=40"
+LONG_SEGMENT = "L=0.25 W=270 nf=54"
 OPTIONS = {
-    "grounded": {"floating": False, "long": False},
-    "floating": {"floating": True, "long": False},
-    "long": {"floating": False, "long": True},
-    "floating_long": {"floating": True, "long": True},
+    "grounded": {"floating": False, "segment": SHORT_SEGMENT},
+    "floating": {"floating": True, "segment": SHORT_SEGMENT},
+    "long": {"floating": False, "segment": LONG_SEGMENT},
+    "floating_long": {"floating": True, "segment": LONG_SEGMENT},
 }
 DESCRIPTIONS = {
-    "grounded": "VDDP held at ground by its discharge device, main segments at L = 0.18 um",
-    "floating": "VDDP left floating (no discharge device), main segments at L = 0.18 um",
-    "long": "VDDP held at ground, main segments 300 um at L = 0.3 um",
-    "floating_long": "VDDP floating and main segments 300 um at L = 0.3 um",
+    "grounded": "VDDP held at ground by its discharge device, main segments 200 um at L = 0.18 um",
+    "floating": "VDDP left floating (no discharge device), main segments 200 um at L = 0.18 um",
+    "long": "VDDP held at ground, main segments 270 um at L = 0.25 um",
+    "floating_long": "VDDP floating and main segments 270 um at L = 0.25 um",
 }
 # periphery nets read at the balance, inside the macro and at its pins
 NETS = ("xdut.vddp", "xdut.pre_b", "xdut.we_i", "xdut.sae", "xdut.lat", "xdut.lat_b", "xdut.wlen", "xdut.wl0",
@@ -42,7 +42,7 @@ NOT_READ = 1000
 
 def header_variant(text, option):
     """The sleep header's netlist as sleep_header_OPTION, without its discharge device where VDDP floats and with
-    longer main segments where asked."""
+    the option's main segments."""
     settings = OPTIONS[option]
     if text.count(".subckt sleep_header ") != 1:
         raise ValueError("no single .subckt sleep_header in the header netlist")
@@ -61,13 +61,10 @@ def header_variant(text, option):
         if dropped != 1:
             raise ValueError(f"{dropped} discharge devices XMD in the header netlist, where one is expected")
         text = "\n".join(kept) + "\n"
-    if settings["long"]:
-        segments = re.findall(rf"(?m)^XMP[123] .*{re.escape(MAIN_SEGMENT)}", text)
-        if len(segments) != 3:
-            raise ValueError(f"{len(segments)} main segments of {MAIN_SEGMENT} in the header netlist, where three are "
-                             "expected")
-        text = re.sub(rf"(?m)^(XMP[123] .*){re.escape(MAIN_SEGMENT)}", lambda match: match[1] + LONG_SEGMENT, text)
-    return text
+    segment = re.compile(r"(?m)^(XMP[123] .*?)L=\S+ W=\S+ nf=\S+")
+    if len(segment.findall(text)) != 3:
+        raise ValueError(f"{len(segment.findall(text))} main segments in the header netlist, where three are expected")
+    return segment.sub(lambda match: match[1] + settings["segment"], text)
 
 
 def macro_variant(text, option):

@@ -37,6 +37,9 @@ xarr wl0 pre_b
 def test_grounded_header_is_renamed_only():
     text = periphery_rail.header_variant(HEADER, "grounded")
     assert text == HEADER.replace(".subckt sleep_header ", ".subckt sleep_header_grounded ")
+    # the same from a header already drawn with the long segments
+    drawn = HEADER.replace("L=0.18 W=200 nf=40", "L=0.25 W=270 nf=54")
+    assert periphery_rail.header_variant(drawn, "grounded") == text
 
 
 def test_floating_header_drops_the_discharge_device_and_its_continuations():
@@ -49,7 +52,7 @@ def test_floating_header_drops_the_discharge_device_and_its_continuations():
 
 def test_long_header_changes_the_three_main_segments_only():
     text = periphery_rail.header_variant(HEADER, "floating_long")
-    assert text.count("L=0.3 W=300 nf=60") == 3
+    assert text.count("L=0.25 W=270 nf=54") == 3
     assert "XMP0 vddp per_b0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=20 nf=4" in text
     assert "XMD" not in text
 

@@ -435,3 +435,12 @@ def test_lost_nodes_leave_out_a_bank_that_is_off(tmp_path, ret1, late):
              "tran 10u 1m", include("lost_nodes.ctl"), "meas tran late find lost at=0.5m", "echo \"late = $&late\"",
              ".endc", ".end"]
     assert float(run_deck(tmp_path, lines)["late"]) == late
+
+
+def test_balance_finds_a_crossing_close_to_the_lower_end_of_its_coarse_pair(tmp_path):
+    # as at ss, -40 C: a few picoamperes flat down to the crossing at 0.9562 V and a steep fall under it,
+    # which the coarse pass brackets between 1.05 and 0.95 V
+    load = "3e-12 * (1 - exp((0.9562 - v(xdut.vdda0)) / 0.004))"
+    found = balance(tmp_path, load)
+    # read between the pair about it, 0.9526 V, since the line through four levels misses that pair
+    assert found["balance_v"] == pytest.approx(0.9562, abs=5e-3)

@@ -24,9 +24,9 @@ T {mt0, mt1: 16 um at l 0.25 draws 5 ma for both banks at ff from empty rails; a
 T {ms0, ms1: l 0.25 leaks 3 pa cut at ff 85 c, where 0.15 leaked 52 na; it drops about 1 mv at the retention current} 660 -140 0 0 0.25 0.25 {}
 T {mc01 to mc12: 1 um, half the first clamp's 2 um for half the array; the retained rail holds 0.86 v at fs 85 c 1.62 v} 660 20 0 0 0.25 0.25 {}
 T {trickle of 3% gives about 8 ma peak at ff into an empty vddp, settled in 3 ns} 1160 -480 0 0 0.25 0.25 {}
-T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -320 0 0 0.25 0.25 {}
-T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 -160 0 0 0.25 0.25 {}
-T {a third of the main switch, 620 um in all drops about 40 mv at a 5 ma access peak} 1160 0 0 0 0.25 0.25 {}
+T {l 0.25 leaks 0.08 na a 200 um segment at ff 85 c against 16 na at 0.18; 270 um keeps the ss resistance of 200 um at 0.18} 1160 -320 0 0 0.25 0.25 {}
+T {a third of the main switch, as its first segment} 1160 -160 0 0 0.25 0.25 {}
+T {a third of the main switch, as its first segment} 1160 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -460 0 0 {name=MA0
 W=140
 L=0.25
@@ -226,9 +226,9 @@ C {devices/lab_pin.sym} 1080 -460 0 0 {name=l14 sig_type=std_logic lab=per_b0}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l15 sig_type=std_logic lab=vddp}
 C {devices/lab_pin.sym} 1120 -460 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MP1
-W=200
-L=0.18
-nf=40
+W=270
+L=0.25
+nf=54
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,9 +244,9 @@ C {devices/lab_pin.sym} 1080 -300 0 0 {name=l18 sig_type=std_logic lab=per_b1}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l19 sig_type=std_logic lab=vddp}
 C {devices/lab_pin.sym} 1120 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -140 0 0 {name=MP2
-W=200
-L=0.18
-nf=40
+W=270
+L=0.25
+nf=54
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,9 +262,9 @@ C {devices/lab_pin.sym} 1080 -140 0 0 {name=l22 sig_type=std_logic lab=per_b2}
 C {devices/lab_pin.sym} 1120 -110 0 1 {name=l23 sig_type=std_logic lab=vddp}
 C {devices/lab_pin.sym} 1120 -140 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 20 0 0 {name=MP3
-W=200
-L=0.18
-nf=40
+W=270
+L=0.25
+nf=54
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -5,8 +5,9 @@ configuration buffers of a network switch chip. Every bit is a DICE (dual interl
 cell) whose two transistor groups are placed far apart, so a charge strike on any one storage node
 cannot upset the bit. Each word also stores its even parity, and PERR flags a word read with odd
 parity, which catches the upset of a cell by a strike on two nodes of one group. A sleep header
-keeps the array at a retention voltage while the periphery is switched off, and a small sequencer
-brings the periphery back in four clocked steps.
+keeps the array's two retention banks, words 0 to 7 and 8 to 15, at a retention voltage or switches
+either off as RET asks while the periphery is switched off, and a small sequencer brings the
+periphery back in four clocked steps.
 
 The macro runs from one supply of 1.62 to 1.98 V between -40 and 85 C, with nfet_01v8 and
 pfet_01v8 only.
@@ -15,10 +16,11 @@ pfet_01v8 only.
   A[3:0] -> input latches -> predecode -> 16 row drivers -> WL[15:0] (+ clamps)
   CLK -> clock gate (sequencer) -> timing -> WLEN pulse, PRE_B, WE_I, SAE
                                               |
-   VDDAR -> array switch || clamp -> VDDA -> array: 17 bits x 2 elements of 8 cells
+   VDDAR -> bank 0: switch || trickle || clamp -> VDDA0 -> words 0-7, 17 bits x 1 element of 8 cells
+   VDDAR -> bank 1: switch || trickle || clamp -> VDDA1 -> words 8-15
    VDD ---> periphery switch (4 segments) -> VDDP -> decoder, timing, precharge,
                                                     write drivers, sense amplifiers, XOR trees
-   PD, RST_N -> sequencer (VDD) -> switch gates, WL_CLAMP, clock enable, READY
+   PD, RET[1:0], RST_N -> sequencer (VDD) -> switch gates, clamp cuts, WL_CLAMP, clock enable, READY
                                     D[15:0] -> write drivers ; sense amplifiers -> Q[15:0]
                                     D[15:0] -> write tree -> parity column's write driver
                                     17 sense latches -> read tree -> READY gate -> PERR
@@ -62,7 +64,7 @@ bench checks the logic inside that model.
 | Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer |
 | Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model | sequencer |
 | Routing violations after the OpenROAD flow | 0 | 0 | flow |
-| Worst setup and hold slack at 10 ns, slow and fast corners, 5% derate | at least 0 | 4.236 ns setup (slow), 0.132 ns hold (fast) | flow |
+| Worst setup and hold slack at 10 ns, slow and fast corners, 5% derate | at least 0 | 4.134 ns setup (slow), 0.154 ns hold (fast) | flow |
 
 The drawn element is 35.6 by 20.3 um (722 um2) for eight bits, so the array of 34 elements (16 data
 columns and the parity column) takes about 24,600 um2 without its periphery. The picture of the element is `doc/element_layout.png`, and
@@ -92,6 +94,11 @@ understates the retention margin there.
 | `make retention-limit` | steps the array rail down from its settled level to the first loss at the five corners in both patterns and writes `doc/retention_limit.rst`, outside CI; `SAMPLES=3` adds fixed-seed mismatch samples |
 | `make sense-offset` | finds the sense amplifier's input offset for 30 fixed-seed mismatch samples at tt, ss and sf and writes `doc/sense_offset.rst`, outside CI |
 | `make setup-hold` | bisects the setup and hold of A, WE, D and PD about CLK on the slice at ss and ff and writes `doc/setup_hold.rst`, outside CI |
+| `make header-sizing` | sizes the sleep header's bank switches, trickle segments, series switches and clamps from device and header runs and writes `doc/header_sizing.rst`, outside CI |
+| `make periphery-rail` | runs the retention balance at ff and the wake-up at ss and ff for four choices of the periphery rail in power-down and writes `doc/periphery_rail.rst`, outside CI |
+| `make standby-record` | reads the whole macro's standby current with RET = 11 and 01 at the five corners and writes `doc/standby_record.rst`, outside CI |
+| `make wakeup-one-bank` | runs the wake-up with bank 1 off at the five corners and writes `doc/wakeup_one_bank.rst`, outside CI, which runs ss and ff |
+| `make misuse-record` | runs the macro in power-down with A, WE and D toggling at 50 MHz at tt and ff and writes `doc/misuse_record.rst`, outside CI |
 | `make plots` | runs the access, write, strike, parity strike and wakeup benches at tt and the retention bench at the five corners, and plots them into `doc/plots/`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
