@@ -121,6 +121,7 @@ rstep0 step xdut.vdda0 1e+18
 rstep1 step xdut.vdda1 1e+18
 
 .save v(xdut.vdda0) v(xdut.vdda1) v(xdut.vddp) v(ret0) v(ret1) v(vbench) i(vsup) i(vsupa) i(vbalance)
+.save v(xdut.clamp_b0) v(xdut.clamp_b1)
 
 .control
 set num_threads=1
@@ -200,6 +201,13 @@ echo "banks_kept = $banks_kept"
 
 * With a bank off, the standby current with both kept, from a second balance on the same deck, for
 * the ratio; the rail is then not stepped, because the locked rows judge retention with both kept.
+* a bank that RET switches off must still have its clamp cut at the balance
+if ($banks_kept < 2) & ($free_rail < 1)
+  if balance_v > 0
+    let at = balance_late[balance_at]
+    .include clamp_cut.ctl
+  end
+end
 if $banks_kept < 2
   set standby_off_ua = "$&standby_ua"
   let standby_kept_ua = 1000

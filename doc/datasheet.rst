@@ -434,8 +434,10 @@ run on 9be3798.
 Retention
 ---------
 
-In power-down the array rail settles where the clamp and the open array switch carry the array's
-leakage. The retention bench finds that level as a balance: a bench source forces the rail in a
+In power-down the rail of a kept bank settles where its clamp and its open switch carry the bank's
+leakage, and the rail of a bank that is off floats down to where the leakage of its open switch,
+trickle segment and cut clamp meets the bank's. The locked retention rows are judged with both banks
+kept (RET = 11), the two rails then settling alike. The retention bench finds that level as a balance: a bench source forces the rail in a
 staircase, and the settled rail is where the current it delivers crosses zero. The array and clamp
 current is read there, and the rail is then driven down from its settled level in steps of 2 ms,
 restored for 2 ms after each, with all 256 cells read after every restore. The settled rails and

@@ -683,3 +683,32 @@ rises steeply. Where the line crosses zero away from the two levels about the cr
 balance now reads the crossing between those two levels, and a test on a made-up current that
 bends in the same way finds it within 5 mV. The line is kept wherever it lands on that pair,
 because it averages the solver's picoampere scatter from level to level.
+
+Clamp cut lost in the retention bench
+-------------------------------------
+
+With a bank off, the retention bench releases RST_N and clocks the macro awake and back into
+power-down, so that the sequencer takes RET; the balance then runs with the clock stopped. In a
+copy of the deck at sf and -40 C (RET = 01) the sequencer cut bank 1's clamp on the fourth edge, as
+its bench expects, but CLAMP_B1 fell back to 0 5.5 us into the transient (156 us without bypass),
+with RST_N, PD and CLK steady, so bank 1 was fed by its clamp and the second balance pass read
+5.9 mA through the forced rail. The same stimulus on the sequencer's gate netlist alone held
+CLAMP_B1 for 10 ms. The cause is not found. The bench now reads both clamp cuts at the balance and
+prints a standby current of 1000 uA when they do not follow RET, with a test on made-up waveforms.
+In the runs at ff and 85 C, where the standby rows are judged, the cut held. The standby record
+leaves the RET = 01 figure of a corner unread where the cut was lost.
+
+Powered-up cells between the rails at ss
+----------------------------------------
+
+In the wake-up with bank 1 off at ss and -40 C (``make wakeup-one-bank``), 34 cells of bank 1 were
+still between the rails at the first read: in words 11 and 15 of every column, X0 sat near the rail
+and X2 at 0.67 V (word 11) or 0.53 V (word 15). With X0 high and X2 between the rails, the two
+other nodes are driven by one on PMOS and one on NMOS each, while X0 and X1 float, and at -40 C
+the subthreshold current that would move the floating nodes is picoamperes, so the state outlasts
+the 100 ns to the first read. Every other cell of the bank powered up to one state. At tt, ff, sf
+and fs no cell was left between the rails. The same deck without bypass gave the same 34 cells,
+so the state is the circuit's and not the solver's. Copies of the deck at ss with other trickle
+segments gave 17 cells at 32 um, and at 8 um the balance found no retention level, so no wake-up
+was run. The row stands in the open items at ss. Each cell left so is a word of the bank that was
+off, which holds no data until written, and a write drives both of its node pairs.

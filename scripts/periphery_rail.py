@@ -38,6 +38,8 @@ MID_LOW, MID_HIGH = 0.2, 0.8
 RETENTION_FIGURES = ("standby_ua", "periphery_ua", "current_ua", "vddp_v")
 WAKEUP_FIGURES = ("wakeup_ns", "peak_supply_ma", "data_errors")
 NOT_READ = 1000
+# the periphery rail of the design
+CHOSEN = "long"
 
 
 def header_variant(text, option):
@@ -160,17 +162,38 @@ def wakeup_result(figures, where="wakeup run"):
     return found
 
 
+def closing(results, wakes):
+    """The choice, argued from the runs."""
+    chosen, first, floating = results[CHOSEN], results["grounded"], results["floating"]
+    moved_ns = abs(wakes[CHOSEN]["ss"]["wakeup_ns"] - wakes["grounded"]["ss"]["wakeup_ns"])
+    moved_ma = abs(wakes[CHOSEN]["ff"]["peak_supply_ma"] - wakes["grounded"]["ff"]["peak_supply_ma"])
+    return [f"The design takes the row {DESCRIPTIONS[CHOSEN]}. Against the first row it cut the sleep "
+            f"header's VDD current from {first['blocks']['sleep_header'] * 1e3:.3g} to "
+            f"{chosen['blocks']['sleep_header'] * 1e3:.3g} nA and the standby current from {first['standby_ua']:.3g} "
+            f"to {chosen['standby_ua']:.3g} uA, moved the wake-up by {moved_ns:.2g} ns and its peak current by "
+            f"{moved_ma:.2g} mA, and keeps VDDP at one defined level. A floating VDDP rose only to "
+            f"{floating['vddp_v']:.2g} V, where the periphery's own leakage meets the switch's, and saved "
+            f"{(first['blocks']['sleep_header'] - floating['blocks']['sleep_header']) * 1e3:.2g} nA, because the "
+            "switch's drain voltage hardly fell."]
+
+
 def main(argv=None):
-    options = records.parser(__doc__, "periphery_rail", ("ff",)).parse_args(argv)
+    parser = records.parser(__doc__, "periphery_rail", ("ff",))
+    parser.add_argument("--reuse", type=float, metavar="MINUTES",
+                        help="read the runs already in the work folder, which took MINUTES CPU minutes")
+    options = parser.parse_args(argv)
     config = write_inputs(options.work)
     # each signoff sim empties its own folder first
     retention_out = pathlib.Path(options.work) / "retention"
     wakeup_out = pathlib.Path(options.work) / "wakeup"
     retention_benches = [f"periphery_{option}_retention" for option in OPTIONS]
     wakeup_benches = [f"periphery_{option}_wakeup" for option in OPTIONS]
-    cpu = records.simulate(config, retention_benches, ["ff"], retention_out, options.jobs)
-    cpu += records.simulate(config, wakeup_benches, ["ss", "ff"], wakeup_out, options.jobs)
-    rows = []
+    if options.reuse is None:
+        cpu = records.simulate(config, retention_benches, ["ff"], retention_out, options.jobs)
+        cpu += records.simulate(config, wakeup_benches, ["ss", "ff"], wakeup_out, options.jobs)
+    else:
+        cpu = options.reuse * 60
+    rows, found, wakes = [], {}, {}
     for option in OPTIONS:
         folder = records.run_folders(retention_out, f"periphery_{option}_retention", "ff")[0]
         retention = retention_result(records.printed_figures(folder / "run.log"), str(folder))
@@ -180,6 +203,7 @@ def main(argv=None):
             where = records.run_folders(wakeup_out, f"periphery_{option}_wakeup", corner)[0]
             wake[corner] = wakeup_result(records.printed_figures(where / "run.log"), str(where))
         middle = mid_rail(retention["nets"], supply)
+        found[option], wakes[option] = retention, wake
         rows.append([DESCRIPTIONS[option], f"{retention['standby_ua']:.4g}", f"{retention['periphery_ua']:.4g}",
                      " / ".join(f"{retention['blocks'][consumer]:.3g}" for consumer in CONSUMERS),
                      f"{retention['vddp_v']:.3g}", ", ".join(middle) if middle else "none",
@@ -197,7 +221,7 @@ def main(argv=None):
          f"{cpu / 60:.0f} CPU minutes."],
         ["Periphery rail", "Standby, ff (uA)", "VDD current, ff (uA)",
          f"VDD current of the {' / '.join(CONSUMERS).replace('_', ' ')}, ff (uA)", "VDDP, ff (V)", "Mid-rail nets, ff",
-         "Wake-up, ss (ns)", "Peak supply, ff (mA)", "Data errors"], rows)
+         "Wake-up, ss (ns)", "Peak supply, ff (mA)", "Data errors"], rows, closing(found, wakes))
     (ROOT / options.doc).write_text(text)
     print(f"wrote {options.doc}")
     return 0

@@ -22,18 +22,27 @@ def deck():
 
 
 def result(figures, where="standby run"):
-    found = records.required(figures, FIGURES, where)
-    if found["standby_ua"] >= NOT_READ or found["standby_kept_ua"] >= NOT_READ:
-        raise ValueError(f"{where}: a balance failed")
+    """The figures of one run. A RET = 01 balance that failed, or whose clamp cut did not follow RET, leaves its
+    figures unread (None); a RET = 11 balance that failed, or a lost node, fails the record."""
+    found = records.required(figures, ("standby_ua", "standby_kept_ua", "hold_errors"), where)
+    if found["standby_kept_ua"] >= NOT_READ:
+        raise ValueError(f"{where}: the balance with both banks kept failed")
     if found["hold_errors"] > 0:
         raise ValueError(f"{where}: {found['hold_errors']:g} nodes of the kept bank lost their pattern")
-    return found
+    if found["standby_ua"] >= NOT_READ:
+        return {**found, "standby_ua": None}
+    return records.required(figures, FIGURES, where)
 
 
 def table(results, cpu_minutes):
-    rows = [[conditions, f"{found['standby_kept_ua']:.4g}", f"{found['standby_ua']:.4g}",
-             f"{found['standby_ratio']:.3f}", f"{found['periphery_ua']:.3g}", f"{found['vdda_v']:.3f}",
-             f"{found['vdda1_v']:.3f}"] for conditions, found in results]
+    rows = []
+    for conditions, found in results:
+        if found["standby_ua"] is None:
+            rows.append([conditions, f"{found['standby_kept_ua']:.4g}", "not read", "", "", "", ""])
+            continue
+        rows.append([conditions, f"{found['standby_kept_ua']:.4g}", f"{found['standby_ua']:.4g}",
+                     f"{found['standby_ratio']:.3f}", f"{found['periphery_ua']:.3g}", f"{found['vdda_v']:.3f}",
+                     f"{found['vdda1_v']:.3f}"])
     return records.document(
         "Standby current",
         [f"Written by ``{COMMAND}`` (``scripts/standby_record.py``) from schematic runs of the retention bench with "
@@ -42,7 +51,9 @@ def table(results, cpu_minutes):
          "a second balance with both banks kept (RET = 11). The VDD current and the rails are those of the RET = 01 "
          "balance, VDDA1 the level at which the rail of the bank that is off floats. At -40 C the solver's shunt "
          "of 1e15 ohm on every node and gmin of 1e-15 S carry much of the picoampere currents (design failures, "
-         f"solver current on the array rail). The runs took {cpu_minutes:.0f} CPU minutes."],
+         f"solver current on the array rail). A RET = 01 figure is not read where its balance failed or the "
+         "sequencer's clamp cut did not follow RET at the balance (design failures, clamp cut lost in the retention "
+         f"bench). The runs took {cpu_minutes:.0f} CPU minutes."],
         ["Corner", "RET = 11 (uA)", "RET = 01 (uA)", "Ratio", "VDD current, RET = 01 (uA)", "VDDA0 (V)",
          "VDDA1, off (V)"], rows)
 

@@ -117,3 +117,19 @@ def test_the_bench_decks_take_the_variants():
     assert "v(xdut.pre_b)" in retention.split(".control")[0]
     wakeup = periphery_rail.wakeup_variant((ROOT / "benches/wakeup.sp").read_text(), macro)
     assert f".include {macro}" in wakeup and "../spice/macro.spice" not in wakeup
+
+
+def test_the_choice_is_argued_from_the_runs():
+    def run(header_ua, standby, vddp):
+        return {"blocks": {"sleep_header": header_ua}, "standby_ua": standby, "vddp_v": vddp}
+    def wake(ns, ma):
+        return {"ss": {"wakeup_ns": ns}, "ff": {"peak_supply_ma": ma}}
+    text = " ".join(periphery_rail.closing(
+        {"grounded": run(0.050, 0.27, 0.0003), "floating": run(0.045, 0.262, 0.11), "long": run(0.002, 0.222, 0.00003),
+         "floating_long": run(0.0019, 0.221, 0.0066)},
+        {"grounded": wake(102.5, 5.56), "floating": wake(102.5, 5.62), "long": wake(102.2, 5.36),
+         "floating_long": wake(102.4, 5.6)}))
+    assert "main segments 270 um at L = 0.25 um" in text
+    assert "moved the wake-up by 0.3 ns and its peak current by 0.2 mA" in text
+    assert "from 50 to 2 nA" in text and "from 0.27 to 0.222 uA" in text
+    assert "rose only to 0.11 V" in text and "saved 5 nA" in text

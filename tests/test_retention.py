@@ -444,3 +444,16 @@ def test_balance_finds_a_crossing_close_to_the_lower_end_of_its_coarse_pair(tmp_
     found = balance(tmp_path, load)
     # read between the pair about it, 0.9526 V, since the line through four levels misses that pair
     assert found["balance_v"] == pytest.approx(0.9562, abs=5e-3)
+
+
+@pytest.mark.parametrize("ret1, cut1, wrong", [(0, "1.8", 0), (0, "pwl(0 1.8 1m 1.8 1.1m 0)", 1), (1.8, "0", 0),
+                                               (1.8, "1.8", 1)])
+def test_clamp_cuts_are_held_to_ret_at_the_balance(tmp_path, ret1, cut1, wrong):
+    # bank 1's cut read at 1.5 ms: held, lost after 1 ms, absent while kept, and cut while kept
+    lines = ["clamp cuts", "vbench vbench 0 1.8", "vret0 ret0 0 1.8", f"vret1 ret1 0 {ret1}",
+             "vcut0 xdut.clamp_b0 0 0", f"vcut1 xdut.clamp_b1 0 {cut1}", ".control", "tran 10u 2m",
+             "let standby_ua = 0.12", "let at = 1.5m", include("clamp_cut.ctl"), "echo \"wrong = $&cut_wrong\"",
+             "echo \"final_ua = $&standby_ua\"", ".endc", ".end"]
+    found = run_deck(tmp_path, lines)
+    assert float(found["wrong"]) == wrong
+    assert float(found["final_ua"]) == (1000 if wrong else 0.12)

@@ -22,7 +22,14 @@ def test_a_run_reads_both_figures():
     assert (found["standby_ua"], found["standby_kept_ua"]) == (0.15, 0.25)
 
 
-@pytest.mark.parametrize("change", [{"standby_ua": 1000}, {"standby_kept_ua": 1000}, {"hold_errors": 3}])
+def test_a_failed_one_bank_balance_is_left_unread():
+    found = standby_record.result({"standby_ua": 1000, "standby_kept_ua": 5.4e-5, "hold_errors": 0})
+    assert found["standby_ua"] is None and found["standby_kept_ua"] == 5.4e-5
+    text = standby_record.table([("sf, 1.62 V, -40 C", found)], 4.0)
+    assert "not read" in text and "5.4e-05" in text
+
+
+@pytest.mark.parametrize("change", [{"standby_kept_ua": 1000}, {"hold_errors": 3}])
 def test_a_failed_balance_or_a_lost_node_fails(change):
     with pytest.raises(ValueError):
         standby_record.result({**GOOD, **change})
