@@ -711,4 +711,4 @@ and fs no cell was left between the rails. The same deck without bypass gave the
 so the state is the circuit's and not the solver's. Copies of the deck at ss with other trickle
 segments gave 17 cells at 32 um, and at 8 um the balance found no retention level, so no wake-up
 was run. The row stands in the open items at ss. Each cell left so is a word of the bank that was
-off, which holds no data until written, and a write drives both of its node pairs.
+off, which holds no data until it is written.
