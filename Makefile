@@ -176,7 +176,7 @@ periphery-rail: build
 wakeup-one-bank: build
 	python3 scripts/wakeup_one_bank.py -j 3
 
-# supply current, VDDP and stored nodes in power-down with the inputs toggling at 50 MHz, at tt and ff,
+# supply current, VDDP and stored nodes in power-down with the inputs toggling at 50 MHz, at ff,
 # written to doc/misuse_record.rst; outside CI
 .PHONY: misuse-record
 

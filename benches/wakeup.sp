@@ -112,6 +112,10 @@ xload_ready ready 0 0 vbench vbench ready_out sky130_fd_sc_hd__buf_1
 cload_ready ready 0 20f
 
 .include power_down.spice
+* A bank that is off is held at ground through the balance passes and let go for the wake-up,
+* because its rail floating up from ground on its clamp made the passes at -40 C four times as long.
+rpark0 xdut.vdda0 0 {ret_bank0 > 0.5 ? 1e18 : 10}
+rpark1 xdut.vdda1 0 {ret_bank1 > 0.5 ? 1e18 : 10}
 * the supply behind the bench's 1 ohm and 1 nH starts at VDD
 .ic v(vdd)={vdd} v(vdd_mid)={vdd}
 
@@ -141,6 +145,8 @@ if $start_v > 0
   reset
   alter rbalance0 = 1e+18
   alter rbalance1 = 1e+18
+  alter rpark0 = 1e+18
+  alter rpark1 = 1e+18
   save $cells_high $cells_low
   tran 20p 1.89e-07 0 1n uic
   let supply = v(vbench)[0]

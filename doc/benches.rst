@@ -663,6 +663,20 @@ times of the slowest CI run seen (40f68da, 269 CPU minutes), those pairs give ab
 the present decks, over the budget: the budget holds at this CI run's speed of the machine, not at
 the slowest seen.
 
+The clean-clone CI run on ff72885, with the retention banks (``bash .ci/run`` with an empty HOME),
+was green with both configurations ending as they should (element SIGNOFF PASS, pegrise SIGNOFF
+OPEN on the one open row) in 46.4 minutes of wall time and 154 CPU minutes (8,990 s user and 248 s
+system), beside records that ran on the machine at the same time. Its run folders give these
+summed wall times: access 12.9 minutes for 24 runs, array 12.4, march 44.8 for five, retention 25.8
+for 17, wakeup 48.6 for seven, strike 1.0, write 1.0 and parity strike 1.1, and 78 s for the six
+faults. The new runs of the banks took: the retention run with RET = 01 at ff 2.8 minutes (two
+balances, no sweep, against 1.5 for the nominal run at ff), the wakeup run with RET = 01 at ff 6.0
+minutes and at ss 20.0 minutes, against 4.4 to 4.7 minutes for each wakeup run with both banks kept.
+The run at ss was long because bank 1's rail floated up from ground on its clamp, which reset
+leaves joined, through the balance passes at -40 C. The wakeup deck now holds a bank that is off
+at ground through 10 ohm during the passes and lets it go for the wake-up, which starts it at ground
+as before; with that, a ``signoff sim`` run of the deck at ss with RET = 01 took SSMIN minutes.
+
 Power-down start
 ----------------
 
@@ -793,6 +807,31 @@ corners (20.1 minutes for the five) and the present one about 5.8, for its balan
 default solver in place of KLU (about 29 minutes for the five, read from a run of the five wakeup
 and sixteen retention runs together, less the retention runs' own time).
 
+Retention banks
+---------------
+
+The retention and wakeup decks take RET from two parameters, ``ret_bank0`` and ``ret_bank1``
+(1 kept, 0 off), which the rows with one bank off set through ``at``. A bank that is off starts
+with its rail, clamp and cells at ground (``scripts/cell_states.py --by-bank`` writes each bank's
+high level times its parameter), and its rail is left off the balance's forcing source. With both
+banks kept, reset holds the sequencer in power-down with RET = 11 for the whole run, as before the
+banks. With a bank off, the retention deck releases RST_N and gives four clock edges, so that the
+macro wakes on the third and powers down on the fourth, which takes RET. The deck then reads the
+standby current (VDD and VDDAR) at the balance of the kept bank, checks that both clamp cuts
+follow RET there, and balances again with both banks kept, so the RET = 01 run prints both
+currents and their ratio. It steps no rail, because the locked rows judge retention with both
+banks kept.
+
+The wakeup deck keeps reset through its balance whatever RET is, and holds a bank that is off at
+ground through 10 ohm during the balance passes. The wake-up run lets it go and starts it at ground,
+with its clamp joined, as reset leaves it, until the release 30 ns later.
+Its checks read the banks kept from RET at the end of the run: the cells of a kept bank are held
+to their pattern at the release and at the end, and word 9, written and read after the first read,
+to its complement in either bank. The cells of a bank that was off are counted when one of their
+storage nodes lies between 20% and 80% of that bank's rail at the first read's clock edge, and
+the count is 1000 when the rail itself is then under 90% of the supply. A run with bank 0 off
+prints failing figures, because the first read is of word 6 in bank 0.
+
 Sequencer
 ---------
 
@@ -831,6 +870,18 @@ the internal clock and the words read back. Its cases are listed below.
        3 ns READY is low, WL_CLAMP high, every switch open and Q low, no access is made while it
        is low, and after its release the two synchronizer edges and the four steps follow. The
        words not being written read back.
+   * - RET
+     - each RET value (11, 01, 10, 00) is taken on the edge that enters power-down, with RET
+       flipped for two edges while powered down, which changes nothing. With the clock stopped
+       until each cut bank's rail is under the retention limit (at most 50 ms), CLAMP_B follows
+       ~RET, every kept rail stays between the limit and VDD, the kept words read back and every
+       word of a cut bank reads X on Q and PERR until it is written again
+   * - PD during the wake-up with one bank off
+     - from a power-down with bank 1 off, PD after one, two or three steps returns the macro to
+       power-down and takes RET again on that edge (10, 01 and 11)
+   * - RST_N in power-down with one bank off
+     - RST_N with bank 0 off, and with both kept, joins both clamps at once, and RET = 00 held
+       while powered down changes nothing until the next entry
 
 The reset test (``benches/sequencer_reset.sv``) runs the sequencer alone at 100 MHz in two cases,
 with the clock stopped low or high at power-on. RST_N starts unknown and falls at 2 ns with the
@@ -949,6 +1000,25 @@ These make targets record figures that CI does not judge:
      - the sense amplifier's input offset in the column, 30 fixed-seed mismatch samples at tt, ss
        and sf (:doc:`sense_offset`)
      - 21 CPU minutes for 90 runs of 14 transients, about 14 s a run
+   * - ``make header-sizing``
+     - the sleep header's bank switches, trickle segments, series switches and clamps from kit
+       devices and the header with one bank's load (:doc:`header_sizing`)
+     - 5.2 CPU minutes at one run at a time
+   * - ``make periphery-rail``
+     - the retention balance at ff and the wake-up at ss and ff for four periphery rails in
+       power-down, with the VDD current of each block (:doc:`periphery_rail`)
+     - 39 CPU minutes for 12 runs, four at a time
+   * - ``make standby-record``
+     - the whole macro's standby current with RET = 01 and 11 at the five corners
+       (:doc:`standby_record`)
+     - five runs of two balances each, two at a time
+   * - ``make wakeup-one-bank``
+     - the wake-up with bank 1 off at the five corners (:doc:`wakeup_one_bank`)
+     - 47 CPU minutes for five runs, two at a time
+   * - ``make misuse-record``
+     - the macro in power-down at ff with A, WE and D toggling at 50 MHz, against the same run
+       without (:doc:`misuse_record`)
+     - two transients of 1.2 us after the balance
 
 In ``make crossings`` on 447dc09's benches (schematic blocks with the extracted element, no
 mismatch), every figure at the four crossings held its row's limit: no upset in the strike bench,

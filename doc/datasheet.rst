@@ -211,12 +211,13 @@ Access and wake-up
 ^^^^^^^^^^^^^^^^^^
 
 The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
-sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.59 ns over ss and sf at -40 and 85 C with
-six mismatch samples each (access bench in the clean-clone CI run on 9be3798, extracted element).
-With the parity column and the read tree the slice reads in 1.711 ns at tt, and the real-number
-model gives 1.719 ns from its fitted stages, an error of 0.46% (model bench at tt in the same CI
-run, no mismatch, schematic blocks with the extracted element). The stages, from the model bench at
-tt on commit 9a45653, are:
+sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.62 ns over ss and sf at -40 and 85 C with
+six mismatch samples each (access bench in the clean-clone CI run on ff72885, extracted element).
+With the parity column and the read tree the slice reads in 1.728 ns at tt, and the real-number
+model gives 1.734 ns from its fitted stages, an error of 0.34% (model bench at tt in the same CI
+run, no mismatch, schematic blocks with the extracted element). The output stage's PMOS at
+L = 0.18 um, which cut its leakage in power-down, added 0.01 ns to the output stage. The stages, from the model bench at
+tt in the same CI run, are:
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +225,7 @@ tt on commit 9a45653, are:
    * - Stage
      - Delay at tt (ns)
    * - clock gate
-     - 0.102
+     - 0.107
    * - clock buffer
      - 0.095
    * - WLEN
@@ -236,26 +237,35 @@ tt on commit 9a45653, are:
    * - sense latch
      - 0.491
    * - output stage
-     - 0.157
+     - 0.167
    * - read tree, sense latch to PERR
-     - 0.903
+     - 0.914
 
 CLK to PERR is the time to the sense latch plus the read tree's delay, because the read tree
 takes the latch outputs and not Q. PERR is loaded as Q is. The model bench fits the read tree's
 delay on the tree alone, from its first input to PERR through the READY gate, so the model gives
-2.465 ns from CLK to PERR against the slice's 2.462 ns at tt, an error of 0.13% (model bench in the
-CI run on 9be3798). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.94
+2.482 ns from CLK to PERR against the slice's 2.486 ns at tt, an error of 0.15% (model bench in
+the clean-clone CI run on ff72885). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.96
 to 3.82 ns, slowest at ss and -40 C (access bench in the same CI run, extracted element).
 
-The smallest bitline split at SAE is 416 mV over the access bench's runs above, against the 90 mV
+The smallest bitline split at SAE is 304 mV over the access bench's runs above, against the 90 mV
 that six offset sigmas of the sense amplifier's budget need. The sense amplifier's offset sigma
 itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples each (``make
 sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
 from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.5 ns
-at every corner with a 50 MHz clock, from the array rail's settled retention level (``signoff sim
-wakeup retention`` on the decks that take KLU and bypass, and the same in the clean-clone CI run on
-9be3798, extracted element), with a peak supply current of at most 10.4 mA and a droop of at most
-46.1 mV, both at ff, through the bench's 1 ohm and 1 nH feed.
+at every corner with a 50 MHz clock and both banks kept, from the array rails' settled retention
+level (wakeup bench in the clean-clone CI run on ff72885, extracted element), with a peak supply current of at most
+5.47 mA and a droop of at most 46.8 mV, both at ff, through the bench's 1 ohm and 1 nH feed.
+
+With bank 1 off (RET = 01), the wake-up to the first correct read of bank 0 is 101.0 to 102.5 ns
+at every corner, with a peak supply current of at most 5.97 mA (ff) through the same feed, and
+word 9 of bank 1 is written and read back correctly after it (``make wakeup-one-bank``, schematic
+blocks with the extracted element, :doc:`wakeup_one_bank`). Bank 1's rail charges from near ground
+through its 16 um trickle segment on the first edge. At tt, ff, sf and fs every cell of bank 1 has
+settled to one state or the other by the first read. At ss and -40 C the cells of words 11 and 15
+are still in a power-up state with one node pair fighting at the first read, which the row on the
+powered-up bank does not meet (open items). The words of a bank that was off hold no data until
+they are written.
 
 .. figure:: plots/read.png
 
@@ -274,8 +284,9 @@ Characteristics
 ---------------
 
 The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
-by their bench. Each row holds at every corner it lists. The figures are those of the clean-clone CI
-run on 9be3798.
+by their bench. Each row holds at every corner it lists, except the one marked not met, which stands in
+the open items. The figures are those of the clean-clone CI
+run on ff72885.
 
 .. list-table::
    :header-rows: 1
@@ -300,14 +311,14 @@ run on 9be3798.
      - extracted element
    * - Read access, CLK to valid Q, with mismatch
      - at most 5 ns
-     - 2.59 ns
-     - ss, -40 C, sample 1 (worst of 24 runs at ss and sf, -40 and 85 C)
+     - 2.62 ns
+     - ss, -40 C, sample 6 (worst of 24 runs at ss and sf, -40 and 85 C)
      - access
      - extracted element
    * - Smallest bitline split at SAE, with mismatch (own row)
      - at least 90 mV
-     - 416 mV
-     - ss, -40 C, sample 2 (same 24 runs)
+     - 304 mV
+     - ss, -40 C, sample 4 (same 24 runs)
      - access
      - extracted element
    * - Wordline rise to cell flip as a share of the wordline pulse (own row)
@@ -342,7 +353,7 @@ run on 9be3798.
      - extracted element
    * - Wake-up at typical (stretch)
      - at most 120 ns
-     - 101.4 ns
+     - 101.5 ns
      - tt
      - wakeup
      - extracted element
@@ -354,7 +365,7 @@ run on 9be3798.
      - extracted element
    * - Array and clamp current in retention
      - at most 5 uA
-     - 0.186 uA
+     - 0.191 uA
      - ff, 85 C
      - retention
      - extracted element
@@ -364,6 +375,48 @@ run on 9be3798.
      - three samples at each corner
      - retention
      - extracted element
+   * - Whole-macro standby current, VDD and VDDAR, RET = 11 (own row)
+     - at most 0.5 uA
+     - 0.222 uA
+     - ff, 85 C
+     - retention
+     - extracted element
+   * - Whole-macro standby current, VDD and VDDAR, RET = 01 (own row)
+     - at most 0.5 uA
+     - 0.127 uA
+     - ff, 85 C
+     - retention
+     - extracted element
+   * - Standby current with RET = 01 over RET = 11, same run (own row)
+     - at most 0.99
+     - 0.570
+     - ff, 85 C
+     - retention
+     - extracted element
+   * - Wake-up with bank 1 off, PD release to first correct read (own row)
+     - at most 200 ns
+     - 102.5 ns
+     - ss
+     - wakeup
+     - extracted element
+   * - Bits of the kept bank and of word 9 lost across a wake-up with bank 1 off (own row)
+     - 0
+     - 0
+     - ss, ff
+     - wakeup
+     - extracted element
+   * - Cells of bank 1 between 20% and 80% of its rail at the first read (own row)
+     - 0
+     - 34 at ss, not met (open items); 0 at ff
+     - ss, ff
+     - wakeup
+     - extracted element
+   * - Peak supply current of a wake-up with bank 1 off, 1 ohm and 1 nH feed (own row)
+     - at most 20 mA
+     - 5.97 mA
+     - ff
+     - wakeup
+     - extracted element
    * - DMIN, drain spacing of the off transistors of a cell's two groups
      - at least 5 um
      - 16.16 um
@@ -372,13 +425,13 @@ run on 9be3798.
      - drawn GDS
    * - Model access time against the transistors
      - at most 10%
-     - 0.46% (model 1.719 ns, slice 1.711 ns)
+     - 0.34% (model 1.734 ns, slice 1.728 ns)
      - tt
      - model
      - model and extracted element
    * - CLK to PERR, with mismatch (own row)
      - at most 5 ns
-     - 3.82 ns (2.94 to 3.82 ns over the 24 runs)
+     - 3.82 ns (2.96 to 3.82 ns over the 24 runs)
      - ss and sf, -40 and 85 C, six samples each
      - access
      - extracted element
@@ -441,9 +494,8 @@ kept (RET = 11), the two rails then settling alike. The retention bench finds th
 staircase, and the settled rail is where the current it delivers crosses zero. The array and clamp
 current is read there, and the rail is then driven down from its settled level in steps of 2 ms,
 restored for 2 ms after each, with all 256 cells read after every restore. The settled rails and
-currents below come from ``signoff sim wakeup retention`` with three mismatch samples at each corner
-and the nominal run at ff, on the decks that take KLU and bypass, and the same in the clean-clone CI
-run on 9be3798 (bench notes, Cost; schematic blocks with the extracted element, ngspice's gmin at
+currents below come from the retention bench's three mismatch samples at each corner and its
+nominal run at ff in the clean-clone CI run on ff72885 (schematic blocks with the extracted element, ngspice's gmin at
 1e-15 S), and the retention limit from ``make
 retention-limit`` without mismatch, in the checkerboard and its complement (:doc:`retention_limit`).
 
@@ -456,30 +508,30 @@ retention-limit`` without mismatch, in the checkerboard and its complement (:doc
      - Retention limit (V)
      - Margin to the limit (V)
    * - tt, 1.8 V, 27 C
-     - 1.253 to 1.275
-     - 0.75 to 0.77 nA
+     - 1.322 to 1.352
+     - 0.82 to 0.85 nA
      - under 0.054
-     - at least 1.19
+     - at least 1.26
    * - ss, 1.62 V, -40 C
-     - 0.847 to 0.867
-     - about 9.5 pA
+     - 0.942 to 0.973
+     - about 8.7 pA
      - under 0.064
-     - at least 0.78
+     - at least 0.87
    * - ff, 1.98 V, 85 C
-     - 1.205 to 1.239
-     - 0.186 to 0.196 uA
+     - 1.261 to 1.289
+     - 0.191 to 0.208 uA
      - 0.198
-     - 1.01 to 1.04
+     - 1.06 to 1.09
    * - sf, 1.62 V, -40 C
-     - 0.807 to 0.823
+     - 0.844 to 0.883
      - about 10 pA
      - under 0.052
-     - at least 0.75
+     - at least 0.79
    * - fs, 1.62 V, 85 C
-     - 0.765 to 0.786
-     - 0.332 to 0.338 uA
+     - 0.857 to 0.887
+     - 0.357 to 0.363 uA
      - 0.381
-     - 0.38 to 0.41
+     - 0.47 to 0.50
 
 The retention limit is the lowest level held before the first level that lost a cell. It was found
 at ff (0.198 V, 320 of 512 storage nodes lost at 0.173 V) and fs (0.381 V, 256 lost at 0.356 V), the
@@ -494,10 +546,57 @@ At ss and sf ngspice's shunt of 1e15 ohm on every node, which the power-down ben
 most of the current shown, so the settled rail there is 0.12 to 0.14 V lower than without it and
 the margin is understated (design failures, solver current on the array rail). At 27 and 85 C the
 shunt's share is under 2%. At tt the default gmin of 1e-12 S would have pulled the settled rail from
-1.304 to 1.155 V (``make gmin-record``). The real-number model settles VDDA at 1.299 V with 0.670 nA
-and keeps its words down to 0.13 V, the figures that the model bench fitted at tt from the sleep
-header and one column in power-down, scaled to 17 columns (model bench at tt on commit 9a45653,
-schematic blocks and extracted element).
+1.304 to 1.155 V (``make gmin-record``, before the banks). The real-number model settles a kept
+bank's rail at 1.342 V with 0.699 nA for both banks and keeps its words down to 0.13 V, and an off
+bank's rail falls to 2.7 mV with 10.5 ms of time constant, the figures that the model bench fitted
+at tt from the sleep header and one column in power-down, scaled to 17 columns (``make
+model-params`` on 5dea60b, schematic blocks and extracted element).
+
+Standby current
+^^^^^^^^^^^^^^^
+
+The whole macro's standby current is the VDD and VDDAR current in power-down with the clock
+stopped. Most of it is the kept banks' clamps at 85 C: at ff and 85 C the array and clamps take
+0.191 uA of 0.222 uA with RET = 11, and the blocks on VDD 0.031 uA, of which the periphery switch
+takes 2 nA and each sense amplifier's output stage 1.4 nA (:doc:`periphery_rail`). A bank that is
+off draws almost nothing from the supply, because its clamp is cut and its switch and trickle
+segment at L = 0.25 um leak 0.07 nA there (:doc:`header_sizing`). The figures below are from
+``make standby-record`` (one run a corner without mismatch, schematic blocks with the extracted
+element, :doc:`standby_record`); the figures at ff are also those of the standby rows in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RET = 11
+     - RET = 01
+     - RET = 01 over RET = 11
+   * - tt, 1.8 V, 27 C
+     - 0.90 nA
+     - 0.55 nA
+     - 0.62
+   * - ss, 1.62 V, -40 C
+     - 52 pA
+     - 50 pA
+     - 0.96
+   * - ff, 1.98 V, 85 C
+     - 0.222 uA
+     - 0.127 uA
+     - 0.57
+   * - sf, 1.62 V, -40 C
+     - 54 pA
+     - not read
+     -
+   * - fs, 1.62 V, 85 C
+     - 0.358 uA
+     - 0.186 uA
+     - 0.52
+
+At tt and ss the rail of the bank that is off (1.43 and 0.45 V) was still falling at the balance
+from the level that the bench's wake-up edge gave it, fed only by its own charge. At sf the
+sequencer's clamp cut did not hold in the run, so the RET = 01 figure there is not read (design
+failures, clamp cut lost in the retention bench). At -40 C the solver's shunt on every node
+carries most of the picoamperes shown.
 
 The wake-up from power-down to the first correct read is given under Timing. No stored bit was
 lost across power-down and wake-up at any corner.
@@ -587,8 +686,16 @@ Misuse
      - Allowed from one edge after the edge that samples PD. The array is held by the clamp.
      - sequencer bench, around the model (the clock stopped for 5 us, every word read back)
    * - PD asserted during the wake-up
-     - The macro returns to power-down on the next edge.
-     - sequencer bench, around the model
+     - The macro returns to power-down on the next edge, and RET is taken again on that edge. A
+       bank that was off and is now kept holds whatever its cells powered up to.
+     - sequencer bench, around the model, with bank 1 off
+   * - RET changed while powered down
+     - Ignored until the next entry into power-down; the banks stay as RET was on the entry edge.
+     - sequencer bench, around the model, every RET value
+   * - A word of a bank that was off read before it is written
+     - Q and PERR give whatever the cells powered up to; the model gives X.
+     - wakeup bench with bank 1 off (cells settled at the first read at tt, ff, sf and fs, not at
+       ss); sequencer bench (X in the model)
    * - Inputs moving in power-down
      - The input latches are on the switched-off VDDP and the inputs reach only their gates, so no
        current flows into the off rail and no write can be made, because WL_CLAMP holds every

@@ -9,12 +9,13 @@ import sys
 import records
 
 COMMAND = "make misuse-record"
-CORNERS = ("tt", "ff")
+CORNERS = ("ff",)
 WAKEUP_DECK = records.ROOT / "benches/wakeup.sp"
 BENCH = "misuse_toggling"
 INPUTS = ["a0", "a1", "a2", "a3", "we"] + [f"d{bit}" for bit in range(16)]
-# toggling from 0.5 us, read over the last microsecond of a 2 us run
-TOGGLE_FROM, READ_FROM, STOP = 0.5e-6, 1.0e-6, 2.0e-6
+# toggling from 0.2 us, read over the last half microsecond of a 1.2 us run; a run of 2 us at ff took over
+# 45 CPU minutes
+TOGGLE_FROM, READ_FROM, STOP = 0.2e-6, 0.7e-6, 1.2e-6
 FIGURES = ("quiet_ua", "toggling_ua", "vddp_quiet_v", "vddp_toggling_v", "vddp_toggling_max_v", "lost_quiet",
            "lost_toggling")
 NOT_READ = 1000

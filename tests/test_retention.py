@@ -347,7 +347,7 @@ def test_gmin_record_refuses_a_run_without_its_figures(tmp_path, text):
 
 # forced-rail balance
 
-def balance(tmp_path, load, header="3e-9 * v(xdut.vdda0)", lost=None):
+def balance(tmp_path, load, header="3e-9 * v(xdut.vdda0)", lost=None, extra=(), control_extra=()):
     """Run both balance passes on a made-up rail that draws `load` (A, an expression of v(xdut.vdda0) and
     time) while a header supplies `header` through vhead, and return the figures. lost, a B-source
     expression, adds a storage node that should stay high."""
@@ -358,7 +358,8 @@ def balance(tmp_path, load, header="3e-9 * v(xdut.vdda0)", lost=None):
     lines += [f"r{index} xdut.{node} 0 1meg" for index, node in
               enumerate(("xhdr.clamp0", "xhdr.cut0", "xhdr.clamp1", "xhdr.cut1", "vddp", "arr_b", "trickle_b",
                          "per_b0", "per_b1", "per_b2", "per_b3", "wl_clamp", "clamp_b0", "clamp_b1"))]
-    control = [".control", "set num_threads=1", "set balance_current = \"i(vhead)\""]
+    lines += list(extra)
+    control = [".control", "set num_threads=1", "set balance_current = \"i(vhead)\"", *control_extra]
     if lost is not None:
         lines.append(f"bcell cell 0 v = {lost}")
         control += ["set balance_lost", "set cells_high = ( cell )", "set cells_low = ( )", "set cells_high0 = ( cell )",
@@ -457,3 +458,4 @@ def test_clamp_cuts_are_held_to_ret_at_the_balance(tmp_path, ret1, cut1, wrong):
     found = run_deck(tmp_path, lines)
     assert float(found["wrong"]) == wrong
     assert float(found["final_ua"]) == (1000 if wrong else 0.12)
+

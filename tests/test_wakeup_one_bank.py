@@ -40,3 +40,11 @@ def test_the_table_names_each_corner_and_verdict():
     text = wakeup_one_bank.table([("ss, 1.62 V, -40 C", (GOOD, True)),
                                   ("ff, 1.98 V, 85 C", ({**GOOD, "peak_supply_ma": 25.0}, False))], 12.0)
     assert "ss, 1.62 V, -40 C" in text and "not met" in text and "12 CPU minutes" in text
+
+
+def test_a_bank_that_is_off_is_parked_through_the_balance_and_let_go_for_the_wake_up():
+    text = wakeup_one_bank.deck()
+    assert "rpark1 xdut.vdda1 0 {ret_bank1 > 0.5 ? 1e18 : 10}" in text
+    control = text[text.index(".control"):]
+    release = control.index("alter rpark1 = 1e+18")
+    assert control.index(".include balance.ctl") < control.index("reset") < release < control.index("tran 20p")

@@ -30,7 +30,7 @@ pfet_01v8 only.
 
 The macro's benches simulate the basic element as drawn and extracted by Magic (capacitance only,
 with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
-its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of 9be3798, whose table in
+its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of ff72885, whose table in
 `build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
 which come from single `signoff sim` runs. The model's figures come from the real-number model,
 fitted by its bench from block runs at the same corner (Benches, Model bench), and the sequencer
@@ -40,9 +40,9 @@ bench checks the logic inside that model.
 |---|---|---|---|
 | Upsets after a 150 fC strike on any storage node, both states | 0 | 0 at tt, ss, ff, sf and fs | strike |
 | Upsets on the extracted element alone, all its couplings kept | 0 | 0 at tt, ss and ff | element strike (`signoff run signoff/element.toml`) |
-| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | 2.59 ns, worst of 24 runs at ss and sf, -40 and 85 C, six mismatch samples each (ss, -40 C, sample 1); 1.71 ns at tt | access |
-| CLK to PERR through the read tree's five levels (own row) | 5 ns at ss and sf, -40 and 85 C, with mismatch | 3.82 ns, worst of the same 24 runs (ss, -40 C, sample 1); 2.46 ns at tt | access |
-| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | 416 mV, worst of the same 24 runs (ss, -40 C, sample 2) | access |
+| Read access, clock edge to Q | 5 ns at ss and sf, -40 and 85 C, with mismatch | 2.62 ns, worst of 24 runs at ss and sf, -40 and 85 C, six mismatch samples each (ss, -40 C, sample 6); 1.73 ns at tt | access |
+| CLK to PERR through the read tree's five levels (own row) | 5 ns at ss and sf, -40 and 85 C, with mismatch | 3.82 ns, worst of the same 24 runs (ss, -40 C, sample 3); 2.49 ns at tt | access |
+| Smallest bitline split at SAE (own row) | at least 90 mV at ss and sf with mismatch | 304 mV, worst of the same 24 runs (ss, -40 C, sample 4) | access |
 | Wordline rise to cell flip as a share of the wordline pulse (own row) | at most 0.5 at sf and fs with mismatch | 0.19, worst of 6 runs (fs, sample 2); 0.14 at tt | write |
 | March C- read errors, slice | 0 | 0 at tt, ss, ff, sf and fs | march |
 | Whole-array checkerboard errors, reads and final cell states, 17 columns | 0 | 0 at tt | array |
@@ -50,17 +50,23 @@ bench checks the logic inside that model.
 | PERR on the read of a word stored with a wrong parity bit (own row) | 1 | 1 at tt | array |
 | PERR on the read of a word after a two-node strike that upsets one of its cells (own row) | 1 | 1 at tt, ss, ff, sf and fs | parity strike |
 | Supply power at 50 MHz, checkerboard write and read | 0.8 mW | 0.46 mW at tt | array |
-| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101.0 to 102.5 ns at all five corners from the settled retention rail, peak supply current at most 10.4 mA and droop at most 46.1 mV (ff) | wakeup |
+| Wake-up, PD release to first correct read | 200 ns (stretch 120 ns) | 101.0 to 102.5 ns at all five corners from the settled retention rail with both banks kept, peak supply current at most 5.47 mA and droop at most 46.8 mV (ff) | wakeup |
 | Bits lost across power-down and wake-up | 0 | 0 at all five corners | wakeup |
-| Array and clamp current in retention | 5 uA at ff and 85 C | 0.186 uA at ff, VDDA settled at 1.239 V (the balance of a forced rail) | retention |
+| Array and clamp current in retention | 5 uA at ff and 85 C | 0.191 uA at ff, both bank rails settled at 1.272 V (the balance of a forced rail) | retention |
 | Retention voltage above the data-retention limit | 0.2 V at every corner, three mismatch samples | at least 0.25 V at every corner on every sample, the depth of the bench's sweep, with no cell lost | retention |
-| Data-retention limit, no mismatch, both patterns (datasheet) | | 0.381 V at fs, 0.198 V at ff, no loss down to 0.05 to 0.06 V at tt, ss and sf; margin at least 0.39 V | `make retention-limit` |
+| Data-retention limit, no mismatch, both patterns (datasheet) | | 0.381 V at fs, 0.198 V at ff, no loss down to 0.05 to 0.06 V at tt, ss and sf (before the banks); margin at least 0.47 V on the rails of the CI run | `make retention-limit` |
+| Whole-macro standby current, VDD and VDDAR, RET = 11 (own row) | 0.5 uA at ff and 85 C | 0.222 uA | retention |
+| Whole-macro standby current, RET = 01 (own row), and its ratio to RET = 11 | 0.5 uA, and a ratio under 0.99, at ff and 85 C | 0.127 uA, ratio 0.570 | retention with RET = 01 |
+| Wake-up with bank 1 off (own row) | 200 ns at ss | 102.5 ns; 101.0 to 102.5 ns at all five corners (`make wakeup-one-bank`) | wakeup with RET = 01 |
+| Bits of the kept bank and of word 9 lost across a wake-up with bank 1 off (own row) | 0 at ss and ff | 0 | wakeup with RET = 01 |
+| Cells of bank 1 between 20% and 80% of its rail at the first read (own row) | 0 at ss and ff | 0 at ff; 34 at ss, not met and open in `signoff/pending` | wakeup with RET = 01 |
+| Peak supply current of the wake-up with bank 1 off (own row) | 20 mA at ff | 5.97 mA | wakeup with RET = 01 |
 | Sense amplifier offset sigma (budget, datasheet) | 15 mV | 7.49 mV at tt, 6.72 mV at ss, 6.87 mV at sf, 30 mismatch samples each | sense offset (`make sense-offset`) |
 | Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup of D through the write tree 0.88 ns (ss), of A, WE and PD at most 0.11 ns (PD, ss); hold at most 0.17 ns (WE, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
-| Model access time against the slice's | 10% at tt | 0.46% at tt | model |
-| Model CLK to PERR against the slice's (own row) | 10% at tt | 0.13% at tt | model |
+| Model access time against the slice's | 10% at tt | 0.34% at tt | model |
+| Model CLK to PERR against the slice's (own row) | 10% at tt | 0.15% at tt | model |
 | Sequencer outputs unknown or away from their reset value after RST_N falls | 0 | 0, RTL and gate netlist in Icarus | sequencer |
 | Sequencer bench failures around the model | 0 | 0, RTL and gate netlist inside the model | sequencer |
 | Routing violations after the OpenROAD flow | 0 | 0 | flow |
@@ -98,7 +104,7 @@ understates the retention margin there.
 | `make periphery-rail` | runs the retention balance at ff and the wake-up at ss and ff for four choices of the periphery rail in power-down and writes `doc/periphery_rail.rst`, outside CI |
 | `make standby-record` | reads the whole macro's standby current with RET = 11 and 01 at the five corners and writes `doc/standby_record.rst`, outside CI |
 | `make wakeup-one-bank` | runs the wake-up with bank 1 off at the five corners and writes `doc/wakeup_one_bank.rst`, outside CI, which runs ss and ff |
-| `make misuse-record` | runs the macro in power-down with A, WE and D toggling at 50 MHz at tt and ff and writes `doc/misuse_record.rst`, outside CI |
+| `make misuse-record` | runs the macro in power-down with A, WE and D toggling at 50 MHz at ff and writes `doc/misuse_record.rst`, outside CI |
 | `make plots` | runs the access, write, strike, parity strike and wakeup benches at tt and the retention bench at the five corners, and plots them into `doc/plots/`, outside CI |
 
 The build needs xschem, ngspice, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with pytest,
@@ -108,9 +114,11 @@ under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 CI's CPU budget is 170 CPU minutes, so that it stays under 95 minutes on two cores; the clean-clone
-CI runs on 9be3798 and 55d1755, with the same decks, took 110 and 148 CPU minutes and 25 and 37
-minutes on 8 cores (bench notes, Cost, which also say how much the same runs' cost varies between
-hours on this machine).
+CI run on ff72885, with the retention banks, took 154 CPU minutes and 46 minutes on 8 cores, beside
+other runs on the machine (bench notes, Cost, which also say how much the same runs' cost varies
+between hours on this machine). The macro's configuration now ends in `SIGNOFF OPEN`, not signed off: every row is met
+but the count of powered-up cells between the rails after a wake-up with bank 1 off at ss, which
+stands in `signoff/pending` with its attempts.
 
 ## Contents
 
