@@ -675,7 +675,7 @@ minutes and at ss 20.0 minutes, against 4.4 to 4.7 minutes for each wakeup run w
 The run at ss was long because bank 1's rail floated up from ground on its clamp, which reset
 leaves joined, through the balance passes at -40 C. The wakeup deck now holds a bank that is off
 at ground through 10 ohm during the passes and lets it go for the wake-up, which starts it at ground
-as before; with that, a ``signoff sim`` run of the deck at ss with RET = 01 took SSMIN minutes.
+as before; with that, a ``signoff sim`` run of the deck at ss with RET = 01 took 5.8 minutes of wall time beside one other run, with the same figures (102.49 ns, 34 cells, 2.35 mA).
 
 Power-down start
 ----------------
