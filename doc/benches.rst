@@ -677,6 +677,15 @@ leaves joined, through the balance passes at -40 C. The wakeup deck now holds a 
 at ground through 10 ohm during the passes and lets it go for the wake-up, which starts it at ground
 as before; with that, a ``signoff sim`` run of the deck at ss with RET = 01 took 5.8 minutes of wall time beside one other run, with the same figures (102.49 ns, 34 cells, 2.35 mA).
 
+The clean-clone CI run on c298f74, with that deck and nothing else running on the machine, ended
+the same way in 29.6 minutes of wall time and 132 CPU minutes (7,676 s user and 242 s system),
+within the budget's 170. Every row's figure was that of the run on ff72885 but the peak supply
+current of the wake-up with bank 1 off at ff, 5.980 against 5.967 mA. Its summed wall times were
+access 16.5 minutes, array 10.7, march 37.4, retention 24.7, wakeup 31.7, strike 1.7, write 1.0 and
+parity strike 1.1. The runs of the banks took: retention with RET = 01 at ff 3.1 minutes, wakeup
+with RET = 01 at ff 4.4 and at ss 4.6, against 4.4 to 4.7 minutes for each wakeup run with both banks
+kept. On two cores 132 CPU minutes come to about 66 minutes of runs.
+
 Power-down start
 ----------------
 

@@ -212,7 +212,7 @@ Access and wake-up
 
 The read access time runs from the rising edge of CLK to valid Q, with Q loaded by a
 sky130_fd_sc_hd__buf_1 input and 20 fF. It is at most 2.62 ns over ss and sf at -40 and 85 C with
-six mismatch samples each (access bench in the clean-clone CI run on ff72885, extracted element).
+six mismatch samples each (access bench in the clean-clone CI run on c298f74, extracted element).
 With the parity column and the read tree the slice reads in 1.728 ns at tt, and the real-number
 model gives 1.734 ns from its fitted stages, an error of 0.34% (model bench at tt in the same CI
 run, no mismatch, schematic blocks with the extracted element). The output stage's PMOS at
@@ -245,7 +245,7 @@ CLK to PERR is the time to the sense latch plus the read tree's delay, because t
 takes the latch outputs and not Q. PERR is loaded as Q is. The model bench fits the read tree's
 delay on the tree alone, from its first input to PERR through the READY gate, so the model gives
 2.482 ns from CLK to PERR against the slice's 2.486 ns at tt, an error of 0.15% (model bench in
-the clean-clone CI run on ff72885). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.96
+the clean-clone CI run on c298f74). CLK to PERR at ss and sf, -40 and 85 C, with six mismatch samples each, is 2.96
 to 3.82 ns, slowest at ss and -40 C (access bench in the same CI run, extracted element).
 
 The smallest bitline split at SAE is 304 mV over the access bench's runs above, against the 90 mV
@@ -254,7 +254,7 @@ itself is 7.5 mV at tt, 6.7 mV at ss and 6.9 mV at sf over 30 mismatch samples e
 sense-offset``, schematic sense amplifier in the column with the extracted element). The wake-up
 from the release of PD, 0.5 ns after a rising edge, to the first correct read is 101.0 to 102.5 ns
 at every corner with a 50 MHz clock and both banks kept, from the array rails' settled retention
-level (wakeup bench in the clean-clone CI run on ff72885, extracted element), with a peak supply current of at most
+level (wakeup bench in the clean-clone CI run on c298f74, extracted element), with a peak supply current of at most
 5.47 mA and a droop of at most 46.8 mV, both at ff, through the bench's 1 ohm and 1 nH feed.
 
 With bank 1 off (RET = 01), the wake-up to the first correct read of bank 0 is 101.0 to 102.5 ns
@@ -286,7 +286,7 @@ Characteristics
 The specification's rows and the project's own rows, as judged by ``signoff run`` in CI, named
 by their bench. Each row holds at every corner it lists, except the one marked not met, which stands in
 the open items. The figures are those of the clean-clone CI
-run on ff72885.
+run on c298f74.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +413,7 @@ run on ff72885.
      - extracted element
    * - Peak supply current of a wake-up with bank 1 off, 1 ohm and 1 nH feed (own row)
      - at most 20 mA
-     - 5.97 mA
+     - 5.98 mA
      - ff
      - wakeup
      - extracted element
@@ -495,7 +495,7 @@ staircase, and the settled rail is where the current it delivers crosses zero. T
 current is read there, and the rail is then driven down from its settled level in steps of 2 ms,
 restored for 2 ms after each, with all 256 cells read after every restore. The settled rails and
 currents below come from the retention bench's three mismatch samples at each corner and its
-nominal run at ff in the clean-clone CI run on ff72885 (schematic blocks with the extracted element, ngspice's gmin at
+nominal run at ff in the clean-clone CI run on c298f74 (schematic blocks with the extracted element, ngspice's gmin at
 1e-15 S), and the retention limit from ``make
 retention-limit`` without mismatch, in the checkerboard and its complement (:doc:`retention_limit`).
 

@@ -30,7 +30,7 @@ pfet_01v8 only.
 
 The macro's benches simulate the basic element as drawn and extracted by Magic (capacitance only,
 with its couplings under 0.5 fF grounded, as the bench notes describe), and every other block from
-its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of ff72885, whose table in
+its schematic. The figures come from the `signoff run` of `bash .ci/run` in a fresh clone of c298f74, whose table in
 `build/signoff/pegrise/spec/` is the record, except the figures at tt of rows judged elsewhere,
 which come from single `signoff sim` runs. The model's figures come from the real-number model,
 fitted by its bench from block runs at the same corner (Benches, Model bench), and the sequencer
@@ -60,7 +60,7 @@ bench checks the logic inside that model.
 | Wake-up with bank 1 off (own row) | 200 ns at ss | 102.5 ns; 101.0 to 102.5 ns at all five corners (`make wakeup-one-bank`) | wakeup with RET = 01 |
 | Bits of the kept bank and of word 9 lost across a wake-up with bank 1 off (own row) | 0 at ss and ff | 0 | wakeup with RET = 01 |
 | Cells of bank 1 between 20% and 80% of its rail at the first read (own row) | 0 at ss and ff | 0 at ff; 34 at ss, not met and open in `signoff/pending` | wakeup with RET = 01 |
-| Peak supply current of the wake-up with bank 1 off (own row) | 20 mA at ff | 5.97 mA | wakeup with RET = 01 |
+| Peak supply current of the wake-up with bank 1 off (own row) | 20 mA at ff | 5.98 mA | wakeup with RET = 01 |
 | Sense amplifier offset sigma (budget, datasheet) | 15 mV | 7.49 mV at tt, 6.72 mV at ss, 6.87 mV at sf, 30 mismatch samples each | sense offset (`make sense-offset`) |
 | Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup of D through the write tree 0.88 ns (ss), of A, WE and PD at most 0.11 ns (PD, ss); hold at most 0.17 ns (WE, ss) | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
@@ -114,8 +114,8 @@ under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine
 is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 CI's CPU budget is 170 CPU minutes, so that it stays under 95 minutes on two cores; the clean-clone
-CI run on ff72885, with the retention banks, took 154 CPU minutes and 46 minutes on 8 cores, beside
-other runs on the machine (bench notes, Cost, which also say how much the same runs' cost varies
+CI run on c298f74, with the retention banks, took 132 CPU minutes and 30 minutes on 8 cores (bench
+notes, Cost, which also say how much the same runs' cost varies
 between hours on this machine). The macro's configuration now ends in `SIGNOFF OPEN`, not signed off: every row is met
 but the count of powered-up cells between the rails after a wake-up with bank 1 off at ss, which
 stands in `signoff/pending` with its attempts.
