@@ -143,27 +143,35 @@ model has one for both. The trickle must reach 63% before the first 200 um segme
 under 50 mV, one that never reaches its level and one resolved by fewer than four time points all
 fail the bench.
 
-One ``signoff sim`` run of the model bench at each corner, on schematic blocks with the extracted
-element, fitted these time constants:
+The two-bank header's rails were fitted by ``make model-params`` at tt on 5dea60b (schematic blocks
+with the extracted element), the figures that the committed parameters hold:
 
 .. list-table::
    :header-rows: 1
 
-   * - Time constant
+   * - Figure
      - tt, 1.8 V, 27 C
-     - ss, 1.62 V, -40 C
-   * - VDDA on, clamp level to VDD
-     - 0.590 ns
-     - 1.04 ns
-   * - VDDA in retention, fall from VDD (rise from ground)
-     - 1.39 ms (0.043 ms)
-     - 49.6 ms (26.6 ms)
+   * - kept rail on, from the trickle's edge to VDD
+     - 1.52 ns
+   * - kept rail in retention, the slower of the fall from VDD and the rise from ground
+     - 1.29 ms
+   * - rail of a bank that was off, from the trickle's edge to VDD
+     - 1.05 ns
+   * - off level of a bank with its clamp cut, and its fall from VDD
+     - 2.7 mV, 10.5 ms
+   * - current of an off bank
+     - 0.59 pA
    * - VDDP through the trickle alone
-     - 0.443 ns
-     - 0.635 ns
+     - 1.29 ns
    * - VDDP discharge
-     - 38.9 ns
-     - 39.9 ns
+     - 55.9 ns
+
+At ss the same bench failed in the clamp deck: the rail of the bank that is off was still moving
+by millivolts between its last reads at the end of the 20 s run (steps of -4.72 and 0.0163 mV), so
+its settle check failed and no ss figures were fitted. CI fits the model at tt only. The earlier
+single-rail header fitted 0.590 ns (tt) and 1.04 ns (ss) for VDDA on from the array switch's own
+edge, 1.39 ms and 49.6 ms in retention, 0.443 and 0.635 ns for the VDDP trickle and 38.9 and 39.9 ns
+for its discharge.
 
 At tt the array rail was still at 1.806 V 10 us after the switch opened, above VDD from the switch
 gate's coupling. With the fitted constants the model's VDDA is 1.798 V after the sequencer bench's

@@ -66,9 +66,11 @@ end
 
 
 def toggling_source(pin, phase):
-    """A 50 MHz square wave from TOGGLE_FROM, of amplitude VDD times toggle; odd inputs half a period later."""
+    """A 50 MHz square wave from TOGGLE_FROM, of amplitude VDD times toggle, held back as the wakeup deck's stimulus
+    is while the balance runs, because its edges would set a breakpoint every 10 ns there; every second input half
+    a period later."""
     delay = TOGGLE_FROM + phase * 10e-9
-    return f"v{pin}_src {pin}_src 0 pulse(0 {{vdd*toggle}} {delay:g} 100p 100p 9.9n 20n)"
+    return f"v{pin}_src {pin}_src 0 pulse(0 {{vdd*toggle}} {{stimulus_delay+{delay:g}}} 100p 100p 9.9n 20n)"
 
 
 def deck():

@@ -19,7 +19,7 @@ def test_the_deck_stops_the_clock_holds_pd_and_toggles_every_input():
     for pin in misuse_record.INPUTS:
         assert len(re.findall(rf"(?m)^v{pin}_src {pin}_src 0 pulse\(0 \{{vdd\*toggle\}} ", text)) == 1
     # half of them half a period later
-    assert text.count("pulse(0 {vdd*toggle} 2.1e-07 ") == len(misuse_record.INPUTS) // 2
+    assert text.count("pulse(0 {vdd*toggle} {stimulus_delay+2.1e-07} ") == len(misuse_record.INPUTS) // 2
     assert ".param toggle=0" in text and "alterparam toggle = $run" in text
     assert "wakeup_checks.ctl" not in text
 
