@@ -1035,7 +1035,7 @@ These make targets record figures that CI does not judge:
    * - ``make misuse-record``
      - the macro in power-down at ff with A, WE and D toggling at 50 MHz, against the same run
        without (:doc:`misuse_record`)
-     - two transients of 1.2 us after the balance
+     - 17 CPU minutes for one run at ff (two transients of 1.2 us after the balance)
 
 In ``make crossings`` on 447dc09's benches (schematic blocks with the extracted element, no
 mismatch), every figure at the four crossings held its row's limit: no upset in the strike bench,
