@@ -700,8 +700,8 @@ Misuse
      - The input latches are on the switched-off VDDP and the inputs reach only their gates, and
        WL_CLAMP holds every wordline low from VDD, so no write can be made. With A, WE and D
        toggling at 50 MHz and CLK stopped, the VDD and VDDAR current was 0.187 uA against 0.185 uA
-       without the toggling, VDDP averaged 0.45 mV against 0.03 mV and rose to 0.12 V for an instant
-       at the first edge only, and no stored node was lost (ff, 85 C, RET = 11, averages over the
+       without the toggling, VDDP averaged 0.45 mV against 0.03 mV with its highest, 0.12 V, at the
+       first edge, and no stored node was lost (ff, 85 C, RET = 11, averages over the
        last 0.5 us of 1.2 us runs).
      - ``make misuse-record`` on 98c5b35 (:doc:`misuse_record`, schematic blocks with the
        extracted element)
