@@ -2,7 +2,6 @@
 """Record the macro in power-down with CLK stopped while A, WE and D toggle at 50 MHz: the supply current and VDDP
 with and without the toggling, and the stored nodes lost."""
 
-import pathlib
 import re
 import sys
 
@@ -124,17 +123,8 @@ def table(results, cpu_minutes):
 
 def main(argv=None):
     options = records.parser(__doc__, "misuse_record", CORNERS).parse_args(argv)
-    corners = options.corners.split(",")
-    work = pathlib.Path(options.work)
-    config = records.write_benches(work, BENCH, {BENCH: deck()}, minutes=90)
-    runs = work / "signoff"
-    cpu = records.simulate(config, [BENCH], corners, runs, options.jobs)
-    results = []
-    for corner in corners:
-        folder = records.run_folders(runs, BENCH, corner)[0]
-        results.append((records.run_conditions(folder), result(records.printed_figures(folder / "run.log"),
-                                                                str(folder))))
-    (records.ROOT / options.doc).write_text(table(results, cpu / 60))
+    results, cpu_minutes = records.run_one_bench(options, BENCH, deck(), result, minutes=90)
+    (records.ROOT / options.doc).write_text(table(results, cpu_minutes))
     print(f"wrote {options.doc}")
     return 0
 

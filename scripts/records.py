@@ -167,3 +167,18 @@ def simulate(config, benches, corners, out, jobs=1, samples=0):
                 if not (folder / "run.log").is_file():
                     raise RuntimeError(f"{' '.join(command)} left no run log in {folder}")
     return cpu
+
+
+def run_one_bench(options, bench, deck, result, minutes):
+    """Write one deck as a bench, run it at the options' corners and read each corner's figures through result;
+    returns (corner conditions, result) pairs and the CPU minutes of the runs."""
+    corners = options.corners.split(",")
+    work = pathlib.Path(options.work)
+    config = write_benches(work, bench, {bench: deck}, minutes=minutes)
+    runs = work / "signoff"
+    cpu = simulate(config, [bench], corners, runs, options.jobs)
+    results = []
+    for corner in corners:
+        folder = run_folders(runs, bench, corner)[0]
+        results.append((run_conditions(folder), result(printed_figures(folder / "run.log"), str(folder))))
+    return results, cpu / 60

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Record the macro's whole standby current (VDD and VDDAR) at every corner with RET = 01 and RET = 11."""
 
-import pathlib
 import sys
 
 import records
@@ -60,17 +59,8 @@ def table(results, cpu_minutes):
 
 def main(argv=None):
     options = records.parser(__doc__, "standby_record", CORNERS).parse_args(argv)
-    corners = options.corners.split(",")
-    work = pathlib.Path(options.work)
-    config = records.write_benches(work, BENCH, {BENCH: deck()}, minutes=30)
-    runs = work / "signoff"
-    cpu = records.simulate(config, [BENCH], corners, runs, options.jobs)
-    results = []
-    for corner in corners:
-        folder = records.run_folders(runs, BENCH, corner)[0]
-        results.append((records.run_conditions(folder), result(records.printed_figures(folder / "run.log"),
-                                                                str(folder))))
-    (records.ROOT / options.doc).write_text(table(results, cpu / 60))
+    results, cpu_minutes = records.run_one_bench(options, BENCH, deck(), result, minutes=30)
+    (records.ROOT / options.doc).write_text(table(results, cpu_minutes))
     print(f"wrote {options.doc}")
     return 0
 

@@ -2,7 +2,6 @@
 """Record the wake-up with bank 1 off (RET = 01) at every corner: its time, peak supply current, data errors and
 the cells of the powered-up bank left between the rails at the first read."""
 
-import pathlib
 import sys
 
 import records
@@ -48,17 +47,8 @@ def table(results, cpu_minutes):
 
 def main(argv=None):
     options = records.parser(__doc__, BENCH, CORNERS).parse_args(argv)
-    corners = options.corners.split(",")
-    work = pathlib.Path(options.work)
-    config = records.write_benches(work, BENCH, {BENCH: deck()}, minutes=30)
-    runs = work / "signoff"
-    cpu = records.simulate(config, [BENCH], corners, runs, options.jobs)
-    results = []
-    for corner in corners:
-        folder = records.run_folders(runs, BENCH, corner)[0]
-        results.append((records.run_conditions(folder),
-                        result(records.printed_figures(folder / "run.log"), str(folder))))
-    (records.ROOT / options.doc).write_text(table(results, cpu / 60))
+    results, cpu_minutes = records.run_one_bench(options, BENCH, deck(), result, minutes=30)
+    (records.ROOT / options.doc).write_text(table(results, cpu_minutes))
     print(f"wrote {options.doc}")
     return 0 if all(met for _, (_, met) in results) else 1
 
