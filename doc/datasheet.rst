@@ -160,13 +160,12 @@ Timing
 Setup and hold
 ^^^^^^^^^^^^^^
 
-The times are measured between the half-supply points of the input and of CLK at the macro's
-pins, with the inputs driven through sky130_fd_sc_hd__buf_2 cells with 100 ps source edges. Each is
-the longer of the rising and falling input. A negative time means that the input may change after
-the clock edge (setup) or before it (hold). They come from bisection to 10 ps on the slice at ss and
-ff (``make setup-hold``, schematic blocks with the extracted element, no mismatch), where the
-criterion is the word read (A), the value written or not written (D, WE) and the edge on which
-READY falls or rises (PD).
+The times are measured between the half-supply points of the sources of the sky130_fd_sc_hd__buf_2
+cells that drive the input and CLK, with 100 ps source edges. Each is the longer of the rising and
+falling input. A negative time means that the input may change after the clock edge (setup) or
+before it (hold). They come from bisection to 10 ps on the slice at ss and ff (``make setup-hold``,
+schematic blocks with the extracted element, no mismatch), where the criterion is the word read (A),
+the value written or not written (D, WE) and the edge on which READY falls or rises (PD).
 
 .. list-table::
    :header-rows: 1
@@ -188,9 +187,9 @@ READY falls or rises (PD).
      - 0.10
    * - D[15:0]
      - 0.88
-     - -0.87
+     - held after the edge
      - 0.45
-     - -0.37
+     - held after the edge
    * - PD
      - 0.11
      - -0.07
@@ -200,10 +199,14 @@ READY falls or rises (PD).
 A chip should allow margin on these for its own clock skew and for mismatch, which was not applied.
 
 D also feeds the write tree, whose four XOR levels lie between the D pins and the parity column's
-data latch, so D has a setup time of its own, about 0.8 ns longer than A's at ss, and may change
-before the edge in hold. The slice writes its column through the write tree, so the D row holds for
-every data pin. A D that misses this setup but meets A's stores the previous word's parity bit, and
-the next read of that word raises PERR.
+data latch, so D has a setup time of its own, about 0.8 ns longer than A's at ss. A D that misses
+this setup but meets A's stores the previous word's parity bit, and the next read of that word
+raises PERR. Each data column's write driver latches its own D pin in a latch that closes on the
+rising edge of CLK, as A's latches do, so D[15:0] must also be held after the edge. The slice writes
+its column through the write tree, so its D setup bounds every data pin, but its negative hold
+(-0.87 ns at ss, -0.37 ns at ff) belongs to the parity path alone. A D that changes that long before
+the edge writes its new value into the data columns. The hold of D on a data column has not been
+measured.
 The project's benches change the inputs 0.5 ns after the rising edge before the access and hold
 them through it.
 

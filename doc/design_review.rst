@@ -374,3 +374,10 @@ each with the run that covers it. No limit was eased.
        there, not 0.25 uA; the 0.25 uA was scaled from a current that was mostly the output stages
        (finding 23 of the plan).
      - :doc:`header_sizing`; retention bench, row standby_one_bank_ratio
+   * - 32
+     - none
+     - The datasheet gave D[15:0] the parity path's negative hold, but data columns latch D at the
+       edge, so D changed before it wrote wrong data.
+     - serious
+     - The datasheet says D must be held after the edge.
+     - none; not measured

@@ -385,8 +385,10 @@ def table(results, cpu_minutes=None):
         "WE: a write of 1 into a word that holds 0 is made when WE is set up or held high, and nothing is "
         "written when it is set up or held low, judged by the cell at the end of the run.",
         "D: the written cell holds the value that D had at the edge. The slice writes its column through the "
-        "write tree, as the parity column is written, so these times include the tree's four XOR levels and "
-        "bound every data pin.",
+        "write tree, as the parity column is written, so these times include the tree's four XOR levels. The "
+        "setup bounds every data pin. The hold is the parity path's alone: each data column's write driver "
+        "latches its own D pin in a latch that closes on the rising edge of CLK, so a data pin must be held "
+        "after the edge.",
         "PD: the edge that samples PD high drops READY before the next edge, and READY rises with the fourth "
         "edge that samples PD low, so a late request or release moves READY by one edge. These probes run at "
         "100 MHz, as the access bench's wake-up does, and the others at 50 MHz.",

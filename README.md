@@ -62,7 +62,7 @@ bench checks the logic inside that model.
 | Cells of bank 1 between 20% and 80% of its rail at the first read (own row) | 0 at ss and ff | 0 at ff; 34 at ss, not met and open in `signoff/pending` | wakeup with RET = 01 |
 | Peak supply current of the wake-up with bank 1 off (own row) | 20 mA at ff | 5.98 mA | wakeup with RET = 01 |
 | Sense amplifier offset sigma (budget, datasheet) | 15 mV | 7.49 mV at tt, 6.72 mV at ss, 6.87 mV at sf, 30 mismatch samples each | sense offset (`make sense-offset`) |
-| Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup of D through the write tree 0.88 ns (ss), of A, WE and PD at most 0.11 ns (PD, ss); hold at most 0.17 ns (WE, ss) | `make setup-hold` |
+| Setup and hold of A, WE, D and PD about CLK (datasheet) | | setup of D through the write tree 0.88 ns (ss), of A, WE and PD at most 0.11 ns (PD, ss); hold of A, WE and PD at most 0.17 ns (WE, ss); hold of D measured on the parity path only, and D must be held after the edge | `make setup-hold` |
 | DMIN, off-transistor drain spacing between a cell's groups | 5 um | 16.16 um | dmin, on the drawn GDS |
 | Drain spacing of the off PMOS and NMOS of one group (reported) | | 1.34 um | dmin |
 | Model access time against the slice's | 10% at tt | 0.34% at tt | model |
